@@ -1,0 +1,67 @@
+# Shared procedures of the command benches: constants, decks and ngspice runs
+
+proc read_constants {path} {
+    set values [dict create]
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] name value
+        dict set values $name $value
+    }
+    close $handle
+    return $values
+}
+
+# Write DECK.sp in the run folder, run ngspice on it, and return the "name = value" lines it echoed.
+# Any ngspice error, a missing figure or a value that is not a number fails the bench.
+proc run_deck {name text required} {
+    global run_dir
+    set deck [file join $run_dir $name.sp]
+    set log [file join $run_dir $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "$name: ngspice stopped: $message (see $log)"
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*failed*" $line]} {
+            fail "$name: $line (see $log)"
+        }
+    }
+
+    set figures [dict create wall_s $seconds]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set figures [string tolower $key] $value
+        }
+    }
+    foreach key $required {
+        if {![dict exists $figures $key]} {
+            fail "$name: no figure $key in $log"
+        }
+        if {![string is double -strict [dict get $figures $key]]} {
+            fail "$name: $key is not a number: [dict get $figures $key]"
+        }
+    }
+    return $figures
+}
+
+proc fail {message} {
+    puts stderr "bench failed: $message"
+    exit 1
+}
+
+proc note {message} {
+    global run_dir
+    set handle [open [file join $run_dir bench.log] a]
+    puts $handle $message
+    close $handle
+}

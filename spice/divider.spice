@@ -1,0 +1,5 @@
+* Feedback divider: divide-by-two, then the programmable counter (N = 2M)
+.subckt divider VDD VSS CK M0 M1 M2 M3 FB
+xdiv2 VDD VSS CK half div2
+xdivcnt VDD VSS half M0 M1 M2 M3 FB divcnt
+.ends divider
