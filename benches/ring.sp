@@ -1,0 +1,115 @@
+* ring: oscillator range, band overlap and gain through regulator and level shifter
+
+.param band=0 vc=0.95
+
+* supply and bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias
+xcp_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+xpre_load ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+
+* control inputs behind 50 ohm
+vpd pd_source 0 0
+rpd pd_source pd 50
+vpre pre_source 0 0
+rpre_in pre_source pre 50
+ven en_source 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+ren en_source en 50
+vband0 band0_source 0 {vdd*(band-2*floor(band/2))}
+rband0 band0_source band0 50
+vband1 band1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
+rband1 band1_source band1 50
+vband2 band2_source 0 {vdd*floor(band/4)}
+rband2 band2_source band2 50
+
+* control voltage as the loop filter would hold it
+vctrl_source ctrl_source 0 {vc}
+rctrl ctrl_source vctrl 1k
+
+* regulator, ring and level shifter
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+xring vreg 0 vdd en band0 band1 band2 ring_out ring
+xlvshift vdd vreg 0 ib_ls pd ring_out clk lvshift
+
+* divide-by-two input, output driver clock input and wire
+cload clk 0 25f
+
+.control
+set num_threads=1
+let levels = vector(5)
+let levels[0] = 0.75
+let levels[1] = 0.90
+let levels[2] = 0.95
+let levels[3] = 1.00
+let levels[4] = 1.15
+let freq = vector(40)
+let current = vector(40)
+
+* every band at every control level
+let b = 0
+while b < 8
+  let k = 0
+  while k < 5
+    let vcnow = levels[k]
+    let fguess = (850e6 + (vcnow - 0.75) * 3e9) / 1.21^b
+    let tmax = 1 / (65 * fguess)
+    let tstop = 30n + 10 / (0.4 * fguess)
+    alterparam band = $&b
+    alterparam vc = $&vcnow
+    reset
+    tran $&tmax $&tstop 0 $&tmax
+    meas tran ta when v(clk)=0.9 rise=1 td=30n > /dev/null
+    meas tran tb when v(clk)=0.9 rise=9 td=30n > /dev/null
+    meas tran ireg avg i(vsupply) from=30n to=$&tb > /dev/null
+    let freq[5*b+k] = 8 / (tb - ta)
+    let current[5*b+k] = -ireg
+    destroy all
+    let k = k + 1
+  end
+  let b = b + 1
+end
+
+* figures
+let f_low_mhz = freq[35] / 1e6
+let f_high_mhz = freq[4] / 1e6
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_high_mhz = $&f_high_mhz"
+let overlap_min_pct = 1000
+let b = 0
+while b < 7
+  let span_fast = freq[5*b+4] - freq[5*b]
+  let span_slow = freq[5*b+9] - freq[5*b+5]
+  let span = span_fast
+  if span_slow < span_fast
+    let span = span_slow
+  end
+  let overlap = 100 * (freq[5*b+9] - freq[5*b]) / span
+  if overlap < overlap_min_pct
+    let overlap_min_pct = overlap
+  end
+  let b = b + 1
+end
+echo "overlap_min_pct = $&overlap_min_pct"
+let b = 0
+while b < 8
+  let f_mid = freq[5*b+2] / 1e6
+  let kv = (freq[5*b+3] - freq[5*b+1]) / 0.1 / 1e6
+  echo "f_mid_b{$&b}_mhz = $&f_mid"
+  echo "kv_b{$&b}_mhz_per_v = $&kv"
+  let b = b + 1
+end
+
+* band table for the record
+let b = 0
+while b < 8
+  let f75 = freq[5*b] / 1e6
+  let f95 = freq[5*b+2] / 1e6
+  let f115 = freq[5*b+4] / 1e6
+  let i95 = current[5*b+2] * 1e3
+  echo "table band $&b: $&f75 $&f95 $&f115 MHz at vctrl 0.75 0.95 1.15, vdd current $&i95 mA"
+  let b = b + 1
+end
+.endc
+
+.end
