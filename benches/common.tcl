@@ -32,7 +32,8 @@ proc run_deck {name text required} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*failed*" $line]} {
+        # gmin and source stepping report "failed" on the way to a good operating point
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {^\s*meas.* failed!} $line]} {
             fail "$name: $line (see $log)"
         }
     }

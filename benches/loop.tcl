@@ -181,6 +181,8 @@ xcore vdd 0 ref 0 cpen [join $bits]
 + 0 vdd 0 vdd vdd vdd out fb pll_core
 xstub out 0 vdd spine_stub
 .ic v(xcore.vctrl)=$preset v(xcore.vc1)=$preset
+* the dynamic PFD's precharge nodes have no DC path with both inputs low
+.ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd
 .save $saves
 .tran 1p $t_stop 0 20p
 .control
@@ -190,22 +192,23 @@ run
     return $text
 }
 
-set t_pre 260e-9
+set t_pre 620e-9
 set text [loop_deck "loop, pump off, feedback edges" 0 1 $t_pre "v(fb)"]
-for {set edge 1} {$edge <= 12} {incr edge} {
+for {set edge 1} {$edge <= 28} {incr edge} {
     append text "meas tran fb_$edge when v(fb)=[expr {$vdd / 2}] rise=$edge\n"
 }
 append text "rusage totiter\n.endc\n.end\n"
 set edges [run_deck loop_edges $text {}]
 set close_edge ""
-for {set edge 1} {$edge <= 11} {incr edge} {
-    if {[dict exists $edges fb_$edge] && [dict get $edges fb_$edge] > 150e-9} {
+# The regulator needs about 400 ns to recover from the ring's start.
+for {set edge 1} {$edge <= 27} {incr edge} {
+    if {[dict exists $edges fb_$edge] && [dict get $edges fb_$edge] > 500e-9} {
         set close_edge $edge
         break
     }
 }
 if {$close_edge eq "" || ![dict exists $edges fb_[expr {$close_edge + 1}]]} {
-    fail "loop_edges: the divider gives no feedback edges after 150 ns"
+    fail "loop_edges: the divider gives no feedback edges after 500 ns"
 }
 set t_close [expr {[dict get $edges fb_$close_edge] + 3e-9}]
 set first_ref [expr {[dict get $edges fb_[expr {$close_edge + 1}]] - 2e-9}]

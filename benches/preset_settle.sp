@@ -12,7 +12,6 @@ XB vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias
 
 * loads on the other bias outputs, as in their consumers
 XDCP ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
-XDLDO ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 XDLS ib_ls ib_ls vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 
 * controls: tap 2, then tap 3 with the step sourced at t1, then sunk at t2
@@ -29,10 +28,10 @@ RSTEP0 step0_src step0 50
 RSTEP1 step1_src step1 50
 REN en_src en 50
 
-* preset, filter, and the regulator input as a small MIM
+* preset, filter, and the regulator whose input loads VCTRL
 XP vdd 0 ib_pre tap0 tap1 tap2 step0 step1 en vctrl vc1 preset
 XL vctrl vc1 0 lpf
-XCREG vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XREG vdd 0 vctrl ib_ldo pd 0 vreg ldo
 
 .control
 set num_threads=1
