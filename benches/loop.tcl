@@ -155,8 +155,11 @@ set code [expr {max($code_min, min($code_max, $code))}]
 note "lock voltage $vlock V, gain [expr {$kv / 1e6}] MHz/V, I_LSB $i_lsb A, code $code"
 
 # Whole loop
-# A first run with the pump off finds the feedback edges, so that the reference can be placed
-# 2 ns ahead of the first feedback edge after the pump is enabled.
+# The core starts from power-down, as after the sequencer's bias step, because with the ring
+# stopped the level shifter's self-biased input leaves the divider's clock at mid-rail and the
+# operating point does not converge (the preset voltages would then be lost). A first run with the
+# pump off finds the feedback edges, so that the reference can be placed 2 ns ahead of the first
+# feedback edge after the pump is enabled.
 set preset [expr {$vlock + 0.02}]
 proc loop_deck {title ref_delay t_close t_stop saves} {
     global preamble vdd preset best_band code
@@ -175,8 +178,9 @@ vsup vsrc 0 $vdd
 rref refsrc ref 50
 vref refsrc 0 pulse(0 $vdd $ref_delay 100p 100p 9.9n 20n)
 vcpen cpen 0 pwl(0 0 $t_close 0 [expr {$t_close + 100e-12}] $vdd)
-vringen ringen 0 pwl(0 0 2n 0 2.1n $vdd)
-xcore vdd 0 ref 0 cpen [join $bits]
+vpd pd 0 pwl(0 $vdd 2n $vdd 2.1n 0)
+vringen ringen 0 pwl(0 0 20n 0 20.1n $vdd)
+xcore vdd 0 ref pd cpen [join $bits]
 + 0 0 0 0 0 0 0 ringen [join $band_bits]
 + 0 vdd 0 vdd vdd vdd out fb pll_core
 xstub out 0 vdd spine_stub
@@ -192,26 +196,19 @@ run
     return $text
 }
 
-set t_pre 620e-9
+set t_pre 900e-9
 set text [loop_deck "loop, pump off, feedback edges" 0 1 $t_pre "v(fb)"]
-for {set edge 1} {$edge <= 28} {incr edge} {
-    append text "meas tran fb_$edge when v(fb)=[expr {$vdd / 2}] rise=$edge\n"
-}
-append text "rusage totiter\n.endc\n.end\n"
-set edges [run_deck loop_edges $text {}]
-set close_edge ""
-# The regulator needs about 400 ns to recover from the ring's start.
-for {set edge 1} {$edge <= 27} {incr edge} {
-    if {[dict exists $edges fb_$edge] && [dict get $edges fb_$edge] > 500e-9} {
-        set close_edge $edge
-        break
-    }
-}
-if {$close_edge eq "" || ![dict exists $edges fb_[expr {$close_edge + 1}]]} {
-    fail "loop_edges: the divider gives no feedback edges after 500 ns"
-}
-set t_close [expr {[dict get $edges fb_$close_edge] + 3e-9}]
-set first_ref [expr {[dict get $edges fb_[expr {$close_edge + 1}]] - 2e-9}]
+append text "meas tran fb_1 when v(fb)=[expr {$vdd / 2}] rise=1 td=800n
+meas tran fb_2 when v(fb)=[expr {$vdd / 2}] rise=2 td=800n
+.endc
+.end
+"
+set edges [run_deck loop_edges $text {fb_1 fb_2}]
+set fb_1 [dict get $edges fb_1]
+set fb_2 [dict get $edges fb_2]
+note "feedback period before closing: [format %.3f [expr {($fb_2 - $fb_1) * 1e9}]] ns"
+set t_close [expr {$fb_1 + 3e-9}]
+set first_ref [expr {$fb_2 - 2e-9}]
 set ref_delay [expr {$first_ref - 20e-9 * floor($first_ref / 20e-9)}]
 set t_stop [expr {$t_close + 5e-6}]
 note "pump enabled at $t_close s, reference delay $ref_delay s, run to $t_stop s"

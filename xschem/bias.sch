@@ -183,10 +183,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l32 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l33 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l34 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {kick from PB into NB while X is high} 640 -60 0 0 0.2 0.2 {}
+T {W 1 L 0.5 kick, on only at start-up: sinks PB to VSS while X is high. A PB-to-NB kick held a dead state at ss -40 C} 640 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MI1
 L=0.15

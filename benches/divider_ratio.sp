@@ -1,0 +1,70 @@
+* divider ratio: div2 and divcnt in series, every M from 5 to 10
+
+.param fin=1.6e9
+.param mcode=5
+
+* supply, ramped so that both dividers start from power-up
+vsup vsrc 0 pwl(0 0 5n {vdd})
+rsup vsrc vdd 0.5
+
+* input clock: pulse behind 50 ohm, squared up by a kit inverter
+vclk clk_src 0 pulse(0 {vdd} 6n {0.15/fin} {0.15/fin} {0.35/fin} {1/fin})
+rclk clk_src clk_in 50
+xbuf clk_in 0 0 vdd vdd ck sky130_fd_sc_hd__inv_4
+
+* ratio code, static CMOS levels through a source impedance
+vm0 m0_src 0 {vdd*(mcode%2)}
+vm1 m1_src 0 {vdd*(floor(mcode/2)%2)}
+vm2 m2_src 0 {vdd*(floor(mcode/4)%2)}
+vm3 m3_src 0 {vdd*(floor(mcode/8)%2)}
+rm0 m0_src m0 1k
+rm1 m1_src m1 1k
+rm2 m2_src m2 1k
+rm3 m3_src m3 1k
+
+xdiv2 vdd 0 ck ck2 div2
+xcnt vdd 0 ck2 m0 m1 m2 m3 fb divcnt
+
+* FB loads: PFD input and the logic's counter
+cpfd fb 0 5f
+clogic fb 0 5f
+
+.save v(ck) v(fb)
+.option method=trap
+.tran 5p {45n + 160/fin} uic
+
+* Edge times come from the samples rather than from meas, which would print its own
+* "name = value" lines. Edges before 40 ns are skipped, the worst counter start-up.
+.control
+set num_threads=1
+set errors = 0
+foreach m 5 6 7 8 9 10
+  alterparam mcode = $m
+  reset
+  run
+  let last = length(time) - 1
+  let t = time[1,$&last]
+
+  let high = v(fb)[1,$&last] gt 0.9
+  let before = v(fb)[0,$&last - 1] gt 0.9
+  let edge = high * (1 - before) * (t gt 40n)
+  let edges = mean(edge) * length(edge)
+  let first = vecmin(t * edge + (1 - edge))
+  let final = vecmax(t * edge)
+
+  let high = v(ck)[1,$&last] gt 0.9
+  let before = v(ck)[0,$&last - 1] gt 0.9
+  let cedge = high * (1 - before) * (t ge first) * (t le final)
+  let cedges = mean(cedge) * length(cedge)
+  let cfirst = vecmin(t * cedge + (1 - cedge))
+  let cfinal = vecmax(t * cedge)
+
+  let ratio = ((final - first) / (edges - 1)) / ((cfinal - cfirst) / (cedges - 1))
+  let count = $errors + (abs(ratio - 2 * $m) gt 0.01)
+  set errors = "$&count"
+  echo "n_m$m = $&ratio"
+  destroy all
+end
+echo "ratio_errors = $errors"
+.endc
+.end
