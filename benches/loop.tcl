@@ -25,41 +25,64 @@ set preamble "* %s
 "
 
 # Ring table
-# Every band at V_MID, as the band search sees it, then the chosen band across the taps.
+# Every band at V_MID, as the band search sees it, then the chosen band across the taps. Each
+# table is one run: the regulator needs about 500 ns to recover from the ring's start, and later
+# steps of band or control voltage move the ring's load only a little.
 proc ring_deck {title points} {
     global preamble vdd
-    set text [format $preamble $title]
-    append text "
-.param vc=0.95 bit0=0 bit1=0 bit2=0
-rsup vsrc vdd 0.5
-vsup vsrc 0 $vdd
-xbias vdd 0 0 ib_cp ib_ldo ib_pre ib_ls bias
-vctrl vctrl 0 {vc}
-xvco vdd 0 vctrl ib_ldo ib_ls 0 0 en b0 b1 b2 ck vco
-ven en 0 pwl(0 0 2n 0 2.1n $vdd)
-vb0 b0 0 {bit0*$vdd}
-vb1 b1 0 {bit1*$vdd}
-vb2 b2 0 {bit2*$vdd}
-xload vdd 0 ck half div2
-.tran 1p 140n 0 20p
-.control
-set num_threads=1
-"
+    set first 600e-9
+    set step 150e-9
+    set stop [expr {$first + $step * ([llength $points] - 1)}]
+    set ramp 1e-9
+
+    set waves [dict create bit0 {} bit1 {} bit2 {} vc {}]
     set index 0
     foreach point $points {
         lassign $point band vc
-        append text "alterparam vc=$vc
-alterparam bit0=[expr {$band & 1}]
-alterparam bit1=[expr {($band >> 1) & 1}]
-alterparam bit2=[expr {($band >> 2) & 1}]
-reset
+        set start [expr {$index == 0 ? 0 : $first + $step * ($index - 1)}]
+        set values [dict create bit0 [expr {($band & 1) * $vdd}] bit1 [expr {(($band >> 1) & 1) * $vdd}] \
+            bit2 [expr {(($band >> 2) & 1) * $vdd}] vc $vc]
+        dict for {name value} $values {
+            set wave [dict get $waves $name]
+            if {$index > 0} {
+                lappend wave [expr {$start + $ramp}] $value
+            } else {
+                lappend wave 0 $value
+            }
+            set end [expr {$index == 0 ? $first : $start + $step}]
+            lappend wave $end $value
+            dict set waves $name $wave
+        }
+        incr index
+    }
+
+    set text [format $preamble $title]
+    append text "
+rsup vsrc vdd 0.5
+vsup vsrc 0 $vdd
+xbias vdd 0 0 ib_cp ib_ldo ib_pre ib_ls bias
+vctrl vctrl 0 pwl([dict get $waves vc])
+xvco vdd 0 vctrl ib_ldo ib_ls 0 0 en b0 b1 b2 ck vco
+ven en 0 pwl(0 0 2n 0 2.1n $vdd)
+vb0 b0 0 pwl([dict get $waves bit0])
+vb1 b1 0 pwl([dict get $waves bit1])
+vb2 b2 0 pwl([dict get $waves bit2])
+xload vdd 0 ck half div2
+.save v(ck)
+.tran 1p $stop 0 20p
+.control
+set num_threads=1
 run
-meas tran ta when v(ck)=[expr {$vdd / 2}] rise=10
-meas tran tb when v(ck)=[expr {$vdd / 2}] rise=40
-let fval = 30/(tb-ta)
+"
+    # sixteen cycles at the end of each segment
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        set end [expr {$index == 0 ? $first : $first + $step * $index}]
+        set from [expr {$end - 70e-9}]
+        append text "meas tran ta_$index when v(ck)=[expr {$vdd / 2}] rise=1 td=$from
+meas tran tb_$index when v(ck)=[expr {$vdd / 2}] rise=17 td=$from
+let fval = 16/(tb_$index-ta_$index)
 echo \"f_$index = \$&fval\"
 "
-        incr index
     }
     append text ".endc\n.end\n"
     return $text
@@ -155,11 +178,11 @@ set code [expr {max($code_min, min($code_max, $code))}]
 note "lock voltage $vlock V, gain [expr {$kv / 1e6}] MHz/V, I_LSB $i_lsb A, code $code"
 
 # Whole loop
-# The core starts from power-down, as after the sequencer's bias step, because with the ring
-# stopped the level shifter's self-biased input leaves the divider's clock at mid-rail and the
-# operating point does not converge (the preset voltages would then be lost). A first run with the
-# pump off finds the feedback edges, so that the reference can be placed 2 ns ahead of the first
-# feedback edge after the pump is enabled.
+# The run starts from the preset voltages with every other node at zero (uic) and holds the core
+# in power-down for 50 ns, as the sequencer's bias step does. A DC operating point is not used
+# because it fails to converge at ff, and ngspice's fallback then drops the preset voltages. A
+# first run with the pump off finds the feedback edges, so that the reference can be placed 2 ns
+# ahead of the first feedback edge after the pump is enabled.
 set preset [expr {$vlock + 0.02}]
 proc loop_deck {title ref_delay t_close t_stop saves} {
     global preamble vdd preset best_band code
@@ -178,17 +201,17 @@ vsup vsrc 0 $vdd
 rref refsrc ref 50
 vref refsrc 0 pulse(0 $vdd $ref_delay 100p 100p 9.9n 20n)
 vcpen cpen 0 pwl(0 0 $t_close 0 [expr {$t_close + 100e-12}] $vdd)
-vpd pd 0 pwl(0 $vdd 2n $vdd 2.1n 0)
-vringen ringen 0 pwl(0 0 20n 0 20.1n $vdd)
+vpd pd 0 pwl(0 $vdd 50n $vdd 50.1n 0)
+vringen ringen 0 pwl(0 0 70n 0 70.1n $vdd)
 xcore vdd 0 ref pd cpen [join $bits]
 + 0 0 0 0 0 0 0 ringen [join $band_bits]
 + 0 vdd 0 vdd vdd vdd out fb pll_core
 xstub out 0 vdd spine_stub
 .ic v(xcore.vctrl)=$preset v(xcore.vc1)=$preset
-* the dynamic PFD's precharge nodes have no DC path with both inputs low
+* the dynamic PFD's precharge nodes start high, as after a reset
 .ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd
 .save $saves
-.tran 1p $t_stop 0 20p
+.tran 1p $t_stop 0 20p uic
 .control
 set num_threads=1
 run
@@ -197,15 +220,22 @@ run
 }
 
 set t_pre 900e-9
-set text [loop_deck "loop, pump off, feedback edges" 0 1 $t_pre "v(fb)"]
+set text [loop_deck "loop, pump off, feedback edges" 0 1 $t_pre "v(fb) v(xcore.vctrl)"]
 append text "meas tran fb_1 when v(fb)=[expr {$vdd / 2}] rise=1 td=800n
 meas tran fb_2 when v(fb)=[expr {$vdd / 2}] rise=2 td=800n
+meas tran vctrl_held find v(xcore.vctrl) at=800n
 .endc
 .end
 "
-set edges [run_deck loop_edges $text {fb_1 fb_2}]
+set edges [run_deck loop_edges $text {fb_1 fb_2 vctrl_held}]
 set fb_1 [dict get $edges fb_1]
 set fb_2 [dict get $edges fb_2]
+set held [dict get $edges vctrl_held]
+note "vctrl before closing: $held V against a preset of $preset V"
+# start-up coupling moves vctrl by a few millivolts
+if {abs($held - $preset) > 10e-3} {
+    fail "loop_edges: vctrl is $held V before the pump is enabled, not the preset $preset V"
+}
 note "feedback period before closing: [format %.3f [expr {($fb_2 - $fb_1) * 1e9}]] ns"
 set t_close [expr {$fb_1 + 3e-9}]
 set first_ref [expr {$fb_2 - 2e-9}]
@@ -227,7 +257,9 @@ set loop [run_deck loop_run $text {}]
 set log [open [file join $run_dir loop_run.log]]
 set points ""
 foreach line [split [read $log] \n] {
-    regexp {length\(time\)\s*=\s*(\d+)} $line -> points
+    if {[regexp {length\(time\)\s*=\s*(\S+)} $line -> count] && [string is double -strict $count]} {
+        set points [expr {round($count)}]
+    }
 }
 close $log
 note "whole loop: [dict get $loop wall_s] s wall time, $points time points"

@@ -1,6 +1,9 @@
 * ring: oscillator range, band overlap and gain through regulator and level shifter
 
-.param band=0 vc=0.95
+.param band=0 hold_start=500n hold_large=350n hold_small=250n
+.csparam hold_start=500n
+.csparam hold_large=350n
+.csparam hold_small=250n
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -24,7 +27,15 @@ vband2 band2_source 0 {vdd*floor(band/4)}
 rband2 band2_source band2 50
 
 * control voltage as the loop filter would hold it
-vctrl_source ctrl_source 0 {vc}
+* Starting the ring is a 0.5 mA load step on the regulator, and its tail near
+* 2 MHz lasts a few hundred ns, so 0.75 V is held until VREG has recovered.
+* The 0.15 V steps get a longer hold than the 0.05 V steps for the same reason.
+vctrl_source ctrl_source 0 pwl(
++ 0 0.75 {hold_start} 0.75
++ {hold_start+1n} 0.90 {hold_start+hold_large} 0.90
++ {hold_start+hold_large+1n} 0.95 {hold_start+hold_large+hold_small} 0.95
++ {hold_start+hold_large+hold_small+1n} 1.00 {hold_start+hold_large+2*hold_small} 1.00
++ {hold_start+hold_large+2*hold_small+1n} 1.15 {hold_start+2*hold_large+2*hold_small} 1.15)
 rctrl ctrl_source vctrl 1k
 
 * regulator, ring and level shifter
@@ -43,30 +54,53 @@ let levels[1] = 0.90
 let levels[2] = 0.95
 let levels[3] = 1.00
 let levels[4] = 1.15
+let level_end = vector(5)
+let level_end[0] = hold_start
+let level_end[1] = level_end[0] + hold_large
+let level_end[2] = level_end[1] + hold_small
+let level_end[3] = level_end[2] + hold_small
+let level_end[4] = level_end[3] + hold_large
+let tstop = level_end[4]
+let window = 50n
 let freq = vector(40)
 let current = vector(40)
+let drift = vector(40)
+save clk vsupply#branch
 
-* every band at every control level
+* one run per band, every control level in turn
 let b = 0
 while b < 8
+  let ftop = 2.05e9 / 1.21^b
+  let tmax = 1 / (60 * ftop)
+  alterparam band = $&b
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+
+  * frequency over the last window of each level and the window before it
   let k = 0
   while k < 5
-    let vcnow = levels[k]
-    let fguess = (850e6 + (vcnow - 0.75) * 3e9) / 1.21^b
-    let tmax = 1 / (65 * fguess)
-    let tstop = 30n + 10 / (0.4 * fguess)
-    alterparam band = $&b
-    alterparam vc = $&vcnow
-    reset
-    tran $&tmax $&tstop 0 $&tmax
-    meas tran ta when v(clk)=0.9 rise=1 td=30n > /dev/null
-    meas tran tb when v(clk)=0.9 rise=9 td=30n > /dev/null
-    meas tran ireg avg i(vsupply) from=30n to=$&tb > /dev/null
-    let freq[5*b+k] = 8 / (tb - ta)
-    let current[5*b+k] = -ireg
-    destroy all
+    let fwin = vector(2)
+    let j = 0
+    while j < 2
+      let tend = level_end[k] - j * window
+      let tfrom = tend - window
+      meas tran ta when v(clk)=0.9 rise=1 td=$&tfrom > /dev/null
+      meas tran tp when v(clk)=0.9 rise=2 td=$&tfrom > /dev/null
+      let cycles = floor((tend - ta) / (tp - ta)) - 1
+      let edge = cycles + 1
+      meas tran tb when v(clk)=0.9 rise=$&edge td=$&tfrom > /dev/null
+      let fwin[j] = cycles / (tb - ta)
+      if j = 0
+        meas tran ireg avg i(vsupply) from=$&ta to=$&tb > /dev/null
+        let current[5*b+k] = -ireg
+      end
+      let j = j + 1
+    end
+    let freq[5*b+k] = fwin[0]
+    let drift[5*b+k] = 100 * (fwin[0] - fwin[1]) / fwin[0]
     let k = k + 1
   end
+  destroy all
   let b = b + 1
 end
 
@@ -100,7 +134,9 @@ while b < 8
   let b = b + 1
 end
 
-* band table for the record
+* band table and settling check for the record
+* The drift is the change from the second-last to the last 50 ns window of a
+* level, and it must stay within 0.1 % for the level to count as settled.
 let b = 0
 while b < 8
   let f75 = freq[5*b] / 1e6
@@ -110,6 +146,26 @@ while b < 8
   echo "table band $&b: $&f75 $&f95 $&f115 MHz at vctrl 0.75 0.95 1.15, vdd current $&i95 mA"
   let b = b + 1
 end
+let worst = 0
+let b = 0
+while b < 8
+  let k = 0
+  while k < 5
+    let d = abs(drift[5*b+k])
+    if d > worst
+      let worst = d
+    end
+    let k = k + 1
+  end
+  let d0 = drift[5*b]
+  let d1 = drift[5*b+1]
+  let d2 = drift[5*b+2]
+  let d3 = drift[5*b+3]
+  let d4 = drift[5*b+4]
+  echo "settling band $&b: drift $&d0 $&d1 $&d2 $&d3 $&d4 % at vctrl 0.75 0.90 0.95 1.00 1.15"
+  let b = b + 1
+end
+echo "settling worst drift $&worst %"
 .endc
 
 .end

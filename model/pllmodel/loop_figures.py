@@ -31,15 +31,18 @@ def main(argv):
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1
 
+    # The phase error, spur and power are defined in lock only. An unlocked run prints its
+    # last skew means under other names, so that no row reads them as figures of a locked loop.
     print(f"locked = {lock['locked']}")
-    print(f"spe_ps = {lock['spe'] * 1e12:.3f}")
-    print(f"spe_signed_ps = {lock['spe_signed'] * 1e12:.3f}")
-    print(f"spe_before_ps = {lock['spe_before'] * 1e12:.3f}")
+    suffix = "" if lock["locked"] else "_unlocked"
+    print(f"spe{suffix}_ps = {lock['spe'] * 1e12:.3f}")
+    print(f"spe_signed{suffix}_ps = {lock['spe_signed'] * 1e12:.3f}")
+    print(f"spe_before{suffix}_ps = {lock['spe_before'] * 1e12:.3f}")
     print(f"skew_peak_ps = {lock['skew_peak'] * 1e12:.3f}")
     print(f"period_error_ppm = {lock['period_error'] * 1e6:.1f}")
-    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur{suffix}_dbc = {spur:.2f}")
     if power is not None:
-        print(f"power_mw = {power * 1e3:.3f}")
+        print(f"power{suffix}_mw = {power * 1e3:.3f}")
     return 0
 
 
