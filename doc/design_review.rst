@@ -32,7 +32,8 @@ First review
      - The range rows had 1.5 to 2% margin at the window ends, and the MIM corner alone lifts the
        slowest band by about 7.6% at ff.
      - Range budget carries the MIM corner, with 10% margin at the window ends.
-     - Ring bench at tt, ss and ff (rows ``range_low``, ``range_high``). Crossings not run yet.
+     - Ring bench at tt, ss and ff (rows ``range_low``, ``range_high``), each frequency taken
+       after the regulator has settled. Crossings not run yet on this bench.
    * - DR-3
      - serious
      - A standard-Vt ring PMOS runs near threshold at the window bottom, so the gain is 2 to 3.5
@@ -90,13 +91,17 @@ First review
        the last two 50-cycle means within 2 ps. The behavioural loop (``make behavioural``) still
        drifted 3.2 ps between those means after 4 us, because the tail's time constant is R C1
        (0.5 us), so the run is 5 us after the pump is enabled.
-     - Loop bench prints both means (``spe_ps``, ``spe_before_ps``).
+     - Loop bench prints both means (``spe_ps``, ``spe_before_ps``) and prints the phase
+       error, spur and power only when locked. At tt the means were 10.2 and 10.7 ps. At ss the
+       slow tail is longer (R and C1 high) and the run had not settled after 5 us, so
+       ``lock_corners`` stays open.
    * - DR-12
      - moderate
      - The loop command repeated every block run in series, 24 to 39 minutes a corner.
      - The loop bench runs only the ring table, the pump current and the loop, with
        ``minutes = 60``.
-     - Loop bench prints its wall time and time-point count.
+     - Loop bench prints its wall time and time-point count: 2200 s and 315,110 points for the
+       whole-loop simulation at tt (5.8 us simulated), about 40 minutes for the bench.
    * - DR-13
      - moderate
      - The power budget booked the ring at vreg and left out the pass device's drop.

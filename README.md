@@ -19,7 +19,42 @@ NMOS node, keeps the pump's charge per cycle small and symmetric.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaf cells and the SPICE levels above them,
+with junction areas and estimated wire loads), simulated in ngspice with the kit's models. Nothing
+is drawn or extracted yet, and the model does not exist yet, so no figure is from an extraction
+or from the model. The runs are named by their bench and corner (`signoff sim signoff/pll.toml
+BENCH --corner C`). `signoff/pending` lists every row that is not met or not built.
+
+| Row (specification) | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lock on transistors | locked | locked | not settled in 5 us | see `signoff/pending` | loop |
+| Static phase error, loop | 50 ps or less | 10.2 ps | no figure (not locked) | see `signoff/pending` | loop |
+| Reference spur at 1.0 GHz | -33 dBc or less | -69.2 dBc | no figure (not locked) | see `signoff/pending` | loop |
+| Power at 1.0 GHz | 14 mW or less | 4.07 mW | | | loop |
+| Lowest output frequency | 500 MHz or less | 209 MHz | 168 MHz | 280 MHz | ring |
+| Highest output frequency | 1000 MHz or more | 2037 MHz | 1579 MHz | 2600 MHz | ring |
+| Smallest band overlap | 10% or more | 84% | 81% | 87% | ring |
+| Bandwidth, phase margin, jitter, supply step, mismatch phase error | | not built yet | | | |
+
+At tt the loop bench chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and
+a pump LSB of 1.006 uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with
+a 2 ns phase error. The whole-loop simulation took 2200 s of wall time for 315,110 time points
+(5.8 us simulated), so the bench takes about 40 minutes a corner. The ss and ff ring figures come
+from the ring bench with its final hold times, the tt ring figures from the same bench with holds
+about 30% shorter.
+
+The review findings have project rows of their own (every corner, schematic):
+
+| Row (project) | Limit | Bench |
+|---|---|---|
+| vctrl error at the start of a gain count (DR-5) | 1 mV or less | preset_settle |
+| Reference cycles until OUT carries REF, PLL clock stopped high or low (DR-6) | 4 or less | outdrv_stop |
+| Shortest pulse at OUT as a share of its half period (DR-6) | 0.5 or more | outdrv_stop |
+| Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | ldo_sweep |
+| Values of M from 5 to 10 with a wrong divider ratio at 1.6 GHz | 0 | divider_ratio |
+
+`doc/design_review.rst` tells which run covers each review finding, and `doc/notes/` holds a note
+on every design failure met so far, with its cause and fix.
 
 ## Running it
 
