@@ -27,9 +27,9 @@ BENCH --corner C`). `signoff/pending` lists every row that is not met or not bui
 
 | Row (specification) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock on transistors | locked | locked | not settled in 5 us | see `signoff/pending` | loop |
-| Static phase error, loop | 50 ps or less | 10.2 ps | no figure (not locked) | see `signoff/pending` | loop |
-| Reference spur at 1.0 GHz | -33 dBc or less | -69.2 dBc | no figure (not locked) | see `signoff/pending` | loop |
+| Lock on transistors | locked | locked | not settled in 5 us | run not finished in 60 min | loop |
+| Static phase error, loop | 50 ps or less | 10.2 ps | no figure (not locked) | no figure | loop |
+| Reference spur at 1.0 GHz | -33 dBc or less | -69.2 dBc | no figure (not locked) | no figure | loop |
 | Power at 1.0 GHz | 14 mW or less | 4.07 mW | | | loop |
 | Lowest output frequency | 500 MHz or less | 209 MHz | 168 MHz | 280 MHz | ring |
 | Highest output frequency | 1000 MHz or more | 2037 MHz | 1579 MHz | 2600 MHz | ring |
@@ -39,7 +39,9 @@ BENCH --corner C`). `signoff/pending` lists every row that is not met or not bui
 At tt the loop bench chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and
 a pump LSB of 1.006 uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with
 a 2 ns phase error. The whole-loop simulation took 2200 s of wall time for 315,110 time points
-(5.8 us simulated), so the bench takes about 40 minutes a corner. The ss and ff ring figures come
+(5.8 us simulated), so the bench takes about 40 minutes at tt. At ff the same bench does not
+finish within its 60 minutes, and the split run that the specification allows for such a corner
+is not built yet. The ss and ff ring figures come
 from the ring bench with its final hold times, the tt ring figures from the same bench with holds
 about 30% shorter.
 
