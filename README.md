@@ -36,7 +36,9 @@ BENCH --corner C`). `signoff/pending` lists every row that is not met or not bui
 | Smallest band overlap | 10% or more | 84% | 81% | 87% | ring |
 | Bandwidth, phase margin, jitter, supply step, mismatch phase error | | not built yet | | | |
 
-At tt the loop bench chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plot is from the loop bench at tt (schematic), written by `make lock`. At tt the loop bench chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and
 a pump LSB of 1.006 uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with
 a 2 ns phase error. The whole-loop simulation took 2200 s of wall time for 315,110 time points
 (5.8 us simulated), so the bench takes about 40 minutes at tt. At ff the same bench does not
