@@ -38,14 +38,14 @@ BENCH --corner C`). `signoff/pending` lists every row that is not met or not bui
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt (schematic), written by `make lock`. At tt the loop bench chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and
-a pump LSB of 1.006 uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with
-a 2 ns phase error. The whole-loop simulation took 2200 s of wall time for 315,110 time points
-(5.8 us simulated), so the bench takes about 40 minutes at tt. At ff the same bench does not
-finish within its 60 minutes, and the split run that the specification allows for such a corner
-is not built yet. The ss and ff ring figures come
-from the ring bench with its final hold times, the tt ring figures from the same bench with holds
-about 30% shorter.
+The plot is from the loop bench at tt (schematic), written by `make lock`. At tt the loop bench
+chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and a pump LSB of 1.006
+uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with a 2 ns phase error.
+The whole-loop simulation took 2200 s of wall time for 315,110 time points (5.8 us simulated), so
+the bench takes about 40 minutes at tt. At ff the same bench does not finish within its 60
+minutes, and the split run that the specification allows for such a corner is not built yet. The
+ss and ff ring figures come from the ring bench with its final hold times, the tt ring figures
+from the same bench with holds about 30% shorter.
 
 The review findings have project rows of their own (every corner, schematic):
 
