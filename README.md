@@ -44,8 +44,8 @@ uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with a
 The whole-loop simulation took 2200 s of wall time for 315,110 time points (5.8 us simulated), so
 the bench takes about 40 minutes at tt. At ff the same bench does not finish within its 60
 minutes, and the split run that the specification allows for such a corner is not built yet. The
-ss and ff ring figures come from the ring bench with its final hold times, the tt ring figures
-from the same bench with holds about 30% shorter.
+ring figures come from the ring bench with its final hold times, run in a clean clone through
+`make check`.
 
 The review findings have project rows of their own (every corner, schematic):
 
