@@ -31,3 +31,5 @@ The script `matrix.py` writes and runs one deck for every process (tt, ss, ff, s
 | 125 C | 11.48 to 13.82 uA | 0.94 us or less | 59 ns or less | 125 nA or less |
 
 The ramp figure is dominated by the ramp itself, because the output follows VDD up. The current rises with temperature by about 65 % from -40 to 125 C, which is the beta multiplier's own temperature coefficient with res_high_po and is not changed by this fix. At -40 C every corner is below 9 uA. The power-down current at 125 C is leakage of the PD inverter PMOS MI1 (L 0.15).
+
+The pump and preset outputs have since moved to a V/R reference in the same cell (note on the pump current over temperature). IB_LDO and IB_LS remain copies of this core, whose devices did not change, and the new reference takes its amplifier's tail from PB, so it starts whenever the core does. With the reference in place, the 1 us ramp at ss, -40 C, 1.71 V settles the pump current within 1% 0.51 us after the ramp ends (scratch transient, schematic).
