@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=xu}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
 T {W 1: precharges xu while REF is low} -40 -240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=MNXU W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=MNXU W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -330 0 0 {name=l5 lab=xu}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l6 lab=rst}
 C {devices/lab_pin.sym} 270 -270 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 270 -300 0 0 {name=l8 lab=VSS}
-T {W 1: reset discharge} 210 -240 0 0 0.2 0.2 {}
+T {W 1.5: reset discharge, overlap 214 ps at ss -40 C} 210 -240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MPUU W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MPUU W=1.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=xu}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l11 lab=upb}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l12 lab=VDD}
-T {W 1: clears upb on reset} 460 -240 0 0 0.2 0.2 {}
+T {W 1.25: clears upb on reset} 460 -240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 750 -300 0 0 {name=MNU1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -330 0 0 {name=l13 lab=upb}
@@ -70,19 +70,19 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l31 lab=xd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 lab=VDD}
 T {W 1: precharges xd while FB is low} -40 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MNXD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MNXD W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 0 {name=l33 lab=xd}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l34 lab=rst}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l36 lab=VSS}
-T {W 1: reset discharge} 210 60 0 0 0.2 0.2 {}
+T {W 1.5: reset discharge, overlap 214 ps at ss -40 C} 210 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPDD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPDD W=1.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l38 lab=xd}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l39 lab=dnb}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l40 lab=VDD}
-T {W 1: clears dnb on reset} 460 60 0 0 0.2 0.2 {}
+T {W 1.25: clears dnb on reset} 460 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MND1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l41 lab=dnb}
@@ -113,19 +113,19 @@ C {devices/lab_pin.sym} 1520 0 0 0 {name=l56 lab=VSS}
 T {W 2: output inverter} 1460 60 0 0 0.2 0.2 {}
 
 T {reset} -40 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPR1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPR1 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l58 lab=upb}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l59 lab=rn}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l60 lab=VDD}
-T {W 2: NOR series pull-up} -40 360 0 0 0.2 0.2 {}
+T {W 3: NOR series pull-up} -40 360 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 250 300 0 0 {name=MPR2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 300 0 0 {name=MPR2 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 270 0 0 {name=l61 lab=rn}
 C {devices/lab_pin.sym} 230 300 0 0 {name=l62 lab=dnb}
 C {devices/lab_pin.sym} 270 330 0 0 {name=l63 lab=rst}
 C {devices/lab_pin.sym} 270 300 0 0 {name=l64 lab=VDD}
-T {W 2: NOR series pull-up} 210 360 0 0 0.2 0.2 {}
+T {W 3: NOR series pull-up} 210 360 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNR1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l65 lab=rst}
@@ -143,17 +143,17 @@ T {W 0.5: NOR pull-down} 710 360 0 0 0.2 0.2 {}
 
 T {wire loads} -40 480 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 600 0 0 {name=cw_upb m=1 value=1f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l89 lab=upb}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l73 lab=upb}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l74 lab=VSS}
 C {devices/capa.sym} 100 600 0 0 {name=cw_dnb m=1 value=1f}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l91 lab=dnb}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 100 570 0 0 {name=l75 lab=dnb}
+C {devices/lab_pin.sym} 100 630 0 0 {name=l76 lab=VSS}
 C {devices/capa.sym} 200 600 0 0 {name=cw_rst m=1 value=2f}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l93 lab=rst}
-C {devices/lab_pin.sym} 200 630 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 200 570 0 0 {name=l77 lab=rst}
+C {devices/lab_pin.sym} 200 630 0 0 {name=l78 lab=VSS}
 C {devices/capa.sym} 300 600 0 0 {name=cw_up m=1 value=3f}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l95 lab=UP}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l79 lab=UP}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l80 lab=VSS}
 C {devices/capa.sym} 400 600 0 0 {name=cw_dn m=1 value=3f}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l97 lab=DN}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l81 lab=DN}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l82 lab=VSS}
