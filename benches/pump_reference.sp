@@ -1,4 +1,4 @@
-* pump reference: pump current times filter resistor from -40 to 125 C
+* pump reference: pump current times filter resistor from -40 to 125 C against the ring's gain
 
 * supply and bias
 VSUP vsup 0 {vdd}
@@ -101,21 +101,39 @@ foreach temperature -40 27 125
   set ratio_list = ( $ratio_list $&ratio )
 end
 
-* largest change from the 27 C value, either end and either direction
-let up_cold = $up_r_list[1] / $up_r_list[2] - 1
-let up_hot = $up_r_list[3] / $up_r_list[2] - 1
-let dn_cold = $dn_r_list[1] / $dn_r_list[2] - 1
-let dn_hot = $dn_r_list[3] / $dn_r_list[2] - 1
-let icp_r_drift_pct = 100 * max(max(abs(up_cold), abs(up_hot)), max(abs(dn_cold), abs(dn_hot)))
+* I_cp R at each end over its 27 C value, and the loop gain that is left after the ring's gain
+let up_cold = $up_r_list[1] / $up_r_list[2]
+let up_hot = $up_r_list[3] / $up_r_list[2]
+let dn_cold = $dn_r_list[1] / $dn_r_list[2]
+let dn_hot = $dn_r_list[3] / $dn_r_list[2]
+
+* ring gain at -40 and 125 C over its gain at 27 C: band 1, slope from vctrl 0.9 to 1.1 V, ring with
+* regulator, bias and level shifter (schematic, scratch transients at tt, ss and ff agree within 0.7%)
+let gain_cold = 1.232
+let gain_hot = 0.772
+let target_cold = 1 / gain_cold
+let target_hot = 1 / gain_hot
+let up_track_cold = up_cold * gain_cold - 1
+let up_track_hot = up_hot * gain_hot - 1
+let dn_track_cold = dn_cold * gain_cold - 1
+let dn_track_hot = dn_hot * gain_hot - 1
+let icp_r_track_pct = 100 * max(max(abs(up_track_cold), abs(up_track_hot)), max(abs(dn_track_cold), abs(dn_track_hot)))
+echo "icp_r_target_cold = $&target_cold"
+echo "icp_r_target_hot = $&target_hot"
+echo "icp_up_r_ratio_cold = $&up_cold"
+echo "icp_up_r_ratio_hot = $&up_hot"
+echo "icp_dn_r_ratio_cold = $&dn_cold"
+echo "icp_dn_r_ratio_hot = $&dn_hot"
+
 let ratio_cold = $ratio_list[1] / $ratio_list[2] - 1
 let ratio_hot = $ratio_list[3] / $ratio_list[2] - 1
 let step_ratio_drift_pct = 100 * max(abs(ratio_cold), abs(ratio_hot))
-* a pump that sinks on UP or sources on DN gives no drift figures, so its rows fail
+* a pump that sinks on UP or sources on DN gives no figures, so its rows fail
 if $reversed = 0
-  echo "icp_r_drift_pct = $&icp_r_drift_pct"
+  echo "icp_r_track_pct = $&icp_r_track_pct"
   echo "step_ratio_drift_pct = $&step_ratio_drift_pct"
 else
-  echo "pump current reversed in one direction: no drift figures"
+  echo "pump current reversed in one direction: no figures"
 end
 .endc
 

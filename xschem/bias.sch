@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Beta-multiplier bias with a V/R reference for the pump and the preset} -400 -520 0 0 0.4 0.4 {}
-T {IB_LDO and IB_LS are beta-multiplier copies. IB_CP and IB_PRE are copies of IREF = (VDD / 6) / (5 R),
-where R is a copy of the filter resistor, so the pump current times the filter resistor is flat over
-temperature and process and moves with VDD only.} -400 -480 0 0 0.2 0.2 {}
+T {Beta-multiplier bias with a blended reference for the pump and the preset} -400 -520 0 0 0.4 0.4 {}
+T {IB_LDO and IB_LS are beta-multiplier copies. IB_CP and IB_PRE are copies of IREF, the sum of a
+beta-multiplier copy (about 0.9 of it) and a V/R current (VDD / 6) / (5 R) on copies of the filter resistor.
+The pump current times the filter resistor then rises with temperature as the ring's gain falls.} -400 -480 0 0 0.2 0.2 {}
 T {core} -40 -300 0 0 0.3 0.3 {}
 T {start-up} 360 -320 0 0 0.3 0.3 {}
 T {power-down} 760 -320 0 0 0.3 0.3 {}
@@ -342,12 +342,12 @@ T {NB runs to MO2, MO4 and MS3} 1420 40 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 1550 0 0 0 {name=cw_pb
 m=1
-value=3f
+value=6f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1550 -30 0 0 {name=l74 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1550 30 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {local net} 1570 40 0 0 0.2 0.2 {}
+T {runs to MT and MPB} 1570 40 0 0 0.2 0.2 {}
 
 T {VDD / 6 divider} -40 500 0 0 0.3 0.3 {}
 
@@ -560,7 +560,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l147 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {NG to VSS in power-down, minimum} 840 1240 0 0 0.2 0.2 {}
 
-T {IREF = VREF / (5 R)} -40 1300 0 0 0.3 0.3 {}
+T {IVR = VREF / (5 R)} -40 1300 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MREG
 L=2
@@ -591,7 +591,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l153 sig_type=std_logic lab=SR}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l154 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l155 sig_type=std_logic lab=VSS}
-T {five copies of the filter resistor (W 1 L 37): 4.8 uA at tt} 220 1540 0 0 0.2 0.2 {}
+T {five copies of the filter resistor (W 1 L 37): IVR 4.8 uA at tt} 220 1540 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 320 1500 0 0 {name=RR2
 W=1
@@ -654,8 +654,8 @@ C {devices/lab_pin.sym} 920 1400 0 0 {name=l171 sig_type=std_logic lab=VDD}
 T {L 2 for matching} 940 1440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1400 0 0 {name=MPN
-L=2
-W=8
+L=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -671,7 +671,28 @@ C {devices/lab_pin.sym} 1120 1370 0 0 {name=l172 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 1430 0 0 {name=l173 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1080 1400 0 0 {name=l174 sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 1120 1400 0 0 {name=l175 sig_type=std_logic lab=VDD}
-T {same as MPR: 1:1 copy of IREF} 1140 1440 0 0 0.2 0.2 {}
+T {W 1 L 4: IVR / 9, 0.52 uA at tt, a tenth of IREF} 1140 1440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MPB
+L=2
+W=3.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1370 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 1430 0 0 {name=l241 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 1280 1400 0 0 {name=l242 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1320 1400 0 0 {name=l243 sig_type=std_logic lab=VDD}
+T {W 3.3 L 2 copy of MP1: 4.7 uA at tt. Its share of IREF (0.9) sets the rise of I_cp R
+over temperature, which offsets the fall of the ring's gain. Change it only with the ring} 1340 1440 0 0 0.2 0.2 {}
 
 T {cascoded sinks} -40 1700 0 0 0.3 0.3 {}
 
@@ -684,7 +705,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l176 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l177 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {four filter-resistor copies: NC sits 4 R IREF = 0.24 V above NR at any temperature} 20 1840 0 0 0.2 0.2 {}
+T {four filter-resistor copies: NC sits 4 R IREF above NR, 0.21 to 0.33 V from -40 to 125 C at tt} 20 1840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 120 1800 0 0 {name=RB2
 W=1
@@ -758,8 +779,8 @@ T {ten units of W 1 L 2 carry IREF} 640 1990 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MOCC
 L=1
-W=14
-nf=14
+W=16
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,12 +795,12 @@ C {devices/lab_pin.sym} 1020 1770 0 0 {name=l196 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 1020 1830 0 0 {name=l197 sig_type=std_logic lab=XC}
 C {devices/lab_pin.sym} 980 1800 0 0 {name=l198 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l199 sig_type=std_logic lab=VSS}
-T {cascode: may stay at 14 when MOCP moves a few units} 1040 1840 0 0 0.2 0.2 {}
+T {cascode units W 1 L 1, as many as MOCP} 1040 1840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1950 0 0 {name=MOCP
 L=2
-W=14
-nf=14
+W=16
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -794,8 +815,8 @@ C {devices/lab_pin.sym} 1020 1920 0 0 {name=l200 sig_type=std_logic lab=XC}
 C {devices/lab_pin.sym} 1020 1980 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 1950 0 0 {name=l202 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 1020 1950 0 0 {name=l203 sig_type=std_logic lab=VSS}
-T {sets the pump LSB: 14 units of W 1 L 2 give IB_CP = 1.4 IREF,
-6.7 uA and a pump LSB of 0.70 uA at tt (0.05 uA a unit)} 1040 1990 0 0 0.2 0.2 {}
+T {sets the pump LSB: 16 units of W 1 L 2 give IB_CP = 1.6 IREF,
+8.3 uA and a pump LSB of 0.83 uA at tt (0.052 uA a unit)} 1040 1990 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=MOPC
 L=1
@@ -835,7 +856,7 @@ C {devices/lab_pin.sym} 1520 1920 0 0 {name=l208 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1520 1980 0 0 {name=l209 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 1950 0 0 {name=l210 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 1520 1950 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {20 units: IB_PRE = 2 IREF, 9.6 uA at tt} 1540 1990 0 0 0.2 0.2 {}
+T {20 units: IB_PRE = 2 IREF, 10.4 uA at tt} 1540 1990 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1800 0 0 {name=MDN1
 L=0.15

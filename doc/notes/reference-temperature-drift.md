@@ -37,3 +37,5 @@ At ff with VDD at 1.71 V (the fast, hot, low-supply crossing) the figures are 3.
 ## Scaling the pump LSB
 
 The finger count of MOCP alone sets the pump LSB. At tt each unit (W 1 L 2) is IREF / 10 = 0.48 uA of IB_CP, or 0.050 uA of I_LSB through the pump's own 1:10 DAC. So 14 units give 0.70 uA. Set `nf` to the new count and `W` to the same number in micrometres. The cascode MOCC may stay at 14 units for moves of a few units either way. The preset step does not move with it, so the ratio step_v / (I_LSB R) scales by 14 / units, and the logic's gain constant must follow. The constant is about 2 pi fc (1 + C2 / C1) x 512 / f_ref times that ratio, which is 163.5 x 3.25 = 531 for 14 units at tt.
+
+The reference has since become a blend with a beta-multiplier share, and MOCP has 16 units. The note "Flat pump current times resistor left the loop gain falling with temperature" gives the present figures and gain constant.
