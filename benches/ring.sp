@@ -1,9 +1,15 @@
 * ring: oscillator range, band overlap and gain through regulator and level shifter
 
-.param band=0 hold_start=500n hold_large=350n hold_small=250n
-.csparam hold_start=500n
-.csparam hold_large=350n
-.csparam hold_small=250n
+.param band=0
+.param hold_start=180n hold_large=160n hold_small=150n
+.param window=50n gap=60n
+.param f_top_band7=600e6
+.csparam hold_start={hold_start}
+.csparam hold_large={hold_large}
+.csparam hold_small={hold_small}
+.csparam window={window}
+.csparam gap={gap}
+.csparam f_top_band7={f_top_band7}
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -27,9 +33,9 @@ vband2 band2_source 0 {vdd*floor(band/4)}
 rband2 band2_source band2 50
 
 * control voltage as the loop filter would hold it
-* Starting the ring is a 0.5 mA load step on the regulator, and its tail near
-* 2 MHz lasts a few hundred ns, so 0.75 V is held until VREG has recovered.
-* The 0.15 V steps get a longer hold than the 0.05 V steps for the same reason.
+* Starting the ring is a load step on the regulator, so the first level is held
+* longest. Every hold must exceed window plus gap, and the settling row says
+* whether the holds still suffice after a change to the regulator.
 vctrl_source ctrl_source 0 pwl(
 + 0 0.75 {hold_start} 0.75
 + {hold_start+1n} 0.90 {hold_start+hold_large} 0.90
@@ -48,12 +54,6 @@ cload clk 0 25f
 
 .control
 set num_threads=1
-let levels = vector(5)
-let levels[0] = 0.75
-let levels[1] = 0.90
-let levels[2] = 0.95
-let levels[3] = 1.00
-let levels[4] = 1.15
 let level_end = vector(5)
 let level_end[0] = hold_start
 let level_end[1] = level_end[0] + hold_large
@@ -61,28 +61,32 @@ let level_end[2] = level_end[1] + hold_small
 let level_end[3] = level_end[2] + hold_small
 let level_end[4] = level_end[3] + hold_large
 let tstop = level_end[4]
-let window = 50n
 let freq = vector(40)
 let current = vector(40)
 let drift = vector(40)
+let points = vector(8)
+let time_points = 0
 save clk vsupply#branch
 
-* one run per band, every control level in turn
-let b = 0
-while b < 8
-  let ftop = 2.05e9 / 1.21^b
-  let tmax = 1 / (60 * ftop)
+* one run per band, slowest first
+* The time step gives 50 points a cycle at the top level. Band 7 starts from
+* a bound, and each faster band from the last band's top frequency times 1.35,
+* above the largest band step met so far (1.32 at ss and -40 C).
+let ftop = f_top_band7
+let b = 7
+while b > -1
+  let tmax = 1 / (50 * ftop)
   alterparam band = $&b
   reset
   tran $&tmax $&tstop 0 $&tmax
 
-  * frequency over the last window of each level and the window before it
+  * frequency over the last window of each level and over a window one gap earlier
   let k = 0
   while k < 5
     let fwin = vector(2)
     let j = 0
     while j < 2
-      let tend = level_end[k] - j * window
+      let tend = level_end[k] - j * gap
       let tfrom = tend - window
       meas tran ta when v(clk)=0.9 rise=1 td=$&tfrom > /dev/null
       meas tran tp when v(clk)=0.9 rise=2 td=$&tfrom > /dev/null
@@ -100,8 +104,11 @@ while b < 8
     let drift[5*b+k] = 100 * (fwin[0] - fwin[1]) / fwin[0]
     let k = k + 1
   end
+  let points[b] = 1 / (tmax * freq[5*b+4])
+  let ftop = 1.35 * freq[5*b+4]
+  let time_points = time_points + length(time)
   destroy all
-  let b = b + 1
+  let b = b - 1
 end
 
 * figures
@@ -129,33 +136,47 @@ let b = 0
 while b < 8
   let f_mid = freq[5*b+2] / 1e6
   let kv = (freq[5*b+3] - freq[5*b+1]) / 0.1 / 1e6
+  let kv_relative = kv / f_mid
   echo "f_mid_b{$&b}_mhz = $&f_mid"
   echo "kv_b{$&b}_mhz_per_v = $&kv"
+  echo "kv_relative_b{$&b}_per_v = $&kv_relative"
+  let b = b + 1
+end
+let b = 0
+while b < 7
+  let c = b + 1
+  let step = freq[5*b+2] / freq[5*c+2]
+  echo "mid_ratio_b{$&b}_b{$&c} = $&step"
   let b = b + 1
 end
 
-* band table and settling check for the record
-* The drift is the change from the second-last to the last 50 ns window of a
-* level, and it must stay within 0.1 % for the level to count as settled.
+* band table, time step and settling check
+* The drift is the change from the window one gap before the end of a level
+* to the last window, and a level counts as settled when it is within 0.1 %.
 let b = 0
 while b < 8
   let f75 = freq[5*b] / 1e6
   let f95 = freq[5*b+2] / 1e6
   let f115 = freq[5*b+4] / 1e6
   let i95 = current[5*b+2] * 1e3
-  echo "table band $&b: $&f75 $&f95 $&f115 MHz at vctrl 0.75 0.95 1.15, vdd current $&i95 mA"
+  let per_cycle = points[b]
+  echo "table band $&b: $&f75 $&f95 $&f115 MHz at vctrl 0.75 0.95 1.15, vdd current $&i95 mA, $&per_cycle points a cycle at the top"
   let b = b + 1
 end
-let worst = 0
+let settle_drift_max_pct = 0
+let points_per_cycle_min = 1000
 let b = 0
 while b < 8
   let k = 0
   while k < 5
     let d = abs(drift[5*b+k])
-    if d > worst
-      let worst = d
+    if d > settle_drift_max_pct
+      let settle_drift_max_pct = d
     end
     let k = k + 1
+  end
+  if points[b] < points_per_cycle_min
+    let points_per_cycle_min = points[b]
   end
   let d0 = drift[5*b]
   let d1 = drift[5*b+1]
@@ -165,7 +186,9 @@ while b < 8
   echo "settling band $&b: drift $&d0 $&d1 $&d2 $&d3 $&d4 % at vctrl 0.75 0.90 0.95 1.00 1.15"
   let b = b + 1
 end
-echo "settling worst drift $&worst %"
+echo "settle_drift_max_pct = $&settle_drift_max_pct"
+echo "points_per_cycle_min = $&points_per_cycle_min"
+echo "time points in all bands: $&time_points"
 .endc
 
 .end

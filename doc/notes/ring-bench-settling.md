@@ -35,3 +35,6 @@ Figures from `signoff sim signoff/pll.toml ring`, schematic of bias, ldo, ring a
 The tt column was run with the first holds (400, 300 and 200 ns). At ss the longer holds moved the figures by at most 0.15 %, so the tt figures with the present holds should differ by about as much, and that run (about 11 min expected) is still to be made. With the new band 2 row at tt, 1 GHz falls at VCTRL 0.947 V, within about 1 mV of the whole-loop lock point.
 
 The ff run takes 17.5 min against the aim of 12 min. The step limit is the same as at tt, so the solver is probably taking shorter steps on the faster edges at -40 C, but this was not examined. ff settles well inside the check (worst drift 0.043 %), so its holds have room to shrink.
+
+The holds, windows and time step have changed since, with the recompensated regulator. The note
+*Ring bench run time* gives the present values.
