@@ -1,0 +1,69 @@
+// Reference watchdog. It runs on the divider clock, so that it keeps counting when the reference
+// stops: after WATCHDOG_CYCLES divider cycles with no reference edge it raises lost_fb, which
+// gates the pump at once. The flag is passed to the reference domain and held until that domain
+// has seen it, so a short loss is never missed.
+module pll_watchdog
+  import pll_pkg::*;
+(
+    input  logic ref_clk,
+    input  logic ref_rst_n,
+    input  logic fb,
+    input  logic fb_rst_n,
+    output logic lost_fb,
+    output logic lost_ref
+);
+
+  localparam int QuietWidth = $clog2(WATCHDOG_CYCLES + 1);
+
+  // Reference edges are seen as steps of a 4-bit Gray count. A single toggle would alias when
+  // the divider runs near half the reference (one toggle period a sample); the count's period
+  // of 16 reference cycles is longer than any divider period in use.
+  logic [3:0]            ref_binary;
+  logic [3:0]            ref_gray;
+  logic                  lost_meta;
+  logic [3:0]            gray_meta;
+  logic [3:0]            gray_sync;
+  logic [3:0]            gray_seen;
+  logic [1:0]            ack_sync;
+  logic [QuietWidth-1:0] quiet;
+  logic                  ref_edge;
+
+  // reference domain
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      ref_binary <= '0;
+      ref_gray   <= '0;
+      lost_meta  <= 1'b0;
+      lost_ref   <= 1'b0;
+    end else begin
+      ref_binary <= ref_binary + 1'b1;
+      ref_gray   <= (ref_binary + 1'b1) ^ ((ref_binary + 1'b1) >> 1);
+      lost_meta  <= lost_fb;
+      lost_ref   <= lost_meta;
+    end
+  end
+
+  // divider domain
+  assign ref_edge = gray_sync != gray_seen;
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      gray_seen <= '0;
+      ack_sync  <= '0;
+      quiet     <= '0;
+      lost_fb   <= 1'b0;
+    end else begin
+      gray_meta <= ref_gray;
+      gray_sync <= gray_meta;
+      gray_seen <= gray_sync;
+      ack_sync  <= {ack_sync[0], lost_ref};
+      if (ref_edge) quiet <= '0;
+      else if (quiet != QuietWidth'(WATCHDOG_CYCLES)) quiet <= quiet + 1'b1;
+      if (quiet == QuietWidth'(WATCHDOG_CYCLES - 1) && !ref_edge) lost_fb <= 1'b1;
+      else if (ack_sync[1] && ref_edge) lost_fb <= 1'b0;
+    end
+  end
+
+endmodule

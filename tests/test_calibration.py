@@ -1,0 +1,117 @@
+import json
+
+import numpy as np
+import pytest
+
+from pllmodel import calibration
+from pllmodel import constants as k
+
+
+def table(scale=1.0, slope=2.0):
+    """Bands 25% apart, band 7 at 300 MHz at V_MID, frequency linear in vctrl with a relative slope."""
+    vctrl = [0.75, 0.95, 1.15]
+    freq = [[scale * 300e6 * 1.25 ** (7 - band) * (1 + slope * (v - 0.95)) for v in vctrl]
+            for band in range(8)]
+    taps = np.array([0.85, 0.90, 0.95, 1.00, 1.05])
+    return {"ring": {"vctrl_v": vctrl, "freq_hz": freq},
+            "preset": {"tap_v": list(taps), "source_v": list(taps + 0.03), "sink_v": list(taps - 0.03)}}
+
+
+def test_known_answer_at_n10():
+    # Target 500 MHz, 64-cycle counts floor(f / 7.8125 MHz): band 7 38, band 6 48, band 5 60,
+    # band 4 75 (past the target, so the search stops). Band 5 is nearest (4 counts off).
+    # Tap: (64 - 60) * 256 / (60 * 29) = 0.59 taps above V_MID, so tap 3 (1.00 V).
+    # Gain counts at 1.03 V and 0.97 V: floor(256 * 543.75 / 500) = 278 and
+    # floor(256 * 487.5 / 500) = 249, so D = 29 and code = round(380 / 29) = 13.
+    result = calibration.emulate(table(), 10)
+    assert result["band_counts"] == [38, 48, 60, 75]
+    assert result["band"] == 5
+    assert result["tap"] == 3
+    assert result["gain_counts"] == [249, 278]
+    assert result["code"] == 13
+    assert not result["failed"] and not result["clamped"]
+
+
+def test_lock_point_estimate_both_directions():
+    # a band count 4 below the target moves up a tap, 4 above moves down a tap
+    assert calibration.nearest_tap(60, 29) == 3
+    assert calibration.nearest_tap(68, 29) == 1
+    assert calibration.nearest_tap(64, 29) == 2
+    # 16 below with half the nominal gain is far past the top tap
+    assert calibration.nearest_tap(48, 14) == 4
+    assert calibration.nearest_tap(80, 14) == 0
+    # no gain means no estimate: the middle tap
+    assert calibration.nearest_tap(50, 0) == 2
+
+
+def test_gain_code_rounding_and_clamps():
+    assert calibration.gain_code(29) == (13, False)
+    assert calibration.gain_code(40) == (10, False)  # 9.5 rounds up
+    assert calibration.gain_code(13) == (29, False)
+    assert calibration.gain_code(12) == (k.CODE_MAX, True)  # 31.7
+    assert calibration.gain_code(800) == (k.CODE_MIN, True)  # 0.48
+    assert calibration.gain_code(0) == (k.CODE_MAX, True)
+    assert calibration.gain_code(-5) == (k.CODE_MAX, True)
+
+
+def test_code_clamps_on_a_flat_ring():
+    result = calibration.emulate(table(slope=0.1), 10)
+    assert not result["failed"]
+    assert result["clamped"] and result["code"] == k.CODE_MAX
+
+
+def test_target_beyond_the_last_band_fails():
+    # even band 0 counts 27 at N = 20: far below 64 - 9
+    result = calibration.emulate(table(scale=0.3), 20)
+    assert result["failed"]
+    assert result["band"] == 0 and len(result["band_counts"]) == 8
+    assert result["code"] == 0 and result["tap"] == 2
+
+
+def test_target_below_the_first_band_fails():
+    result = calibration.emulate(table(scale=3.0), 10)
+    assert result["failed"]
+    assert result["band_counts"] == [115] and result["band"] == 7
+
+
+def test_ratio_and_gain_are_checked():
+    for ratio in (9, 15, 22, 8):
+        with pytest.raises(calibration.CalibrationError):
+            calibration.emulate(table(), ratio)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.emulate(table(), 10, gain_nominal=300)
+
+
+def test_missing_or_garbled_table_fails():
+    good = table()
+    broken = [{}, {"ring": good["ring"]}, {"preset": good["preset"]}, "ring"]
+    short = json.loads(json.dumps(good))
+    short["ring"]["freq_hz"] = short["ring"]["freq_hz"][:7]
+    broken.append(short)
+    nan = json.loads(json.dumps(good))
+    nan["ring"]["freq_hz"][3][1] = float("nan")
+    broken.append(nan)
+    unsorted = json.loads(json.dumps(good))
+    unsorted["ring"]["vctrl_v"] = [0.95, 0.75, 1.15]
+    broken.append(unsorted)
+    taps = json.loads(json.dumps(good))
+    taps["preset"]["sink_v"] = taps["preset"]["sink_v"][:4]
+    broken.append(taps)
+    words = json.loads(json.dumps(good))
+    words["preset"]["tap_v"][0] = "high"
+    broken.append(words)
+    for blocks in broken:
+        with pytest.raises(calibration.CalibrationError):
+            calibration.emulate(blocks, 10)
+
+
+def test_command_line(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(table()))
+    assert calibration.main([str(path), "10"]) == 0
+    assert json.loads(capsys.readouterr().out)["code"] == 13
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"ring\": [")
+    assert calibration.main([str(garbled), "10"]) == 1
+    assert calibration.main([str(tmp_path / "missing.json"), "10"]) == 1
+    assert calibration.main([str(path)]) == 2

@@ -1,40 +1,224 @@
 # Start-up logic and registers
 
-The logic is not built yet. This page holds the rules that it must follow, so that its bench can
-check them when it is written. Every value shared with the decks and the model comes from
-`design/constants.tsv` through the generated package `rtl/pll_pkg.sv`.
+The logic brings the analog core from power-down to lock, keeps watch over the lock and the
+reference, and holds the registers. It is synthesisable SystemVerilog in `rtl/`, one module a
+file, clocked by the reference (REF, 50 MHz) with an active-low asynchronous reset that is
+released through two flops. Its outputs are the control inputs of `pll_core`, and it reads the
+divider output FB. Every number it shares with the decks and the model (cycle counts, tolerances,
+taps, band and code limits, K) comes from `design/constants.tsv` through the generated package
+`pll_pkg`.
 
-## Sequence
+| Module | Contents |
+|---|---|
+| `pll_logic` | top: reset synchronisers for both clocks, the blocks below, and the pump gate |
+| `pll_sequencer` | start-up, band search, tap estimate, gain count, close, modes and restarts |
+| `pll_edge_counter` | 12-bit Gray counter on FB, read through two flops in the REF domain |
+| `pll_lock_detect` | lock and loss-of-lock detector on 256-cycle windows |
+| `pll_watchdog` | reference watchdog in the FB domain |
+| `pll_registers` | register block |
+| `pll_reset_sync` | reset synchroniser |
 
-The logic runs on the reference clock. The output carries the reference from reset until lock, and
-returns to it before any recalibration or power-down.
+## Ports
 
-| Step | Action | Reference cycles |
+| Port | Direction | Meaning |
 |---|---|---|
-| Bias up | PD released, the beta multiplier starts | 64 |
-| Regulator precharge | vreg precharged, the preset drives vctrl and C1 to V_MID | 128 |
-| Band search | from band 7 (slowest) upward, 64 cycles settling and a 64-cycle count each, nearest band wins | up to 1024 |
-| Gain count | preset to the tap nearest the estimated lock point, step sourced then sunk, 64 cycles settling and a 256-cycle count each, code = round(K / count difference) | 640 |
-| Close | preset released at a reference edge, pump enabled with the code | 1 |
-| Lock detect | divider count equals 256 within 1 in four windows running, then the output moves to the PLL clock | 1024 |
+| `ref_clk` | in | reference clock (REF) |
+| `rst_n` | in | asynchronous reset, active low |
+| `fb` | in | divider output (FB), clock of the edge counter and the watchdog |
+| `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_we` | in | register write, taken on a rising REF edge |
+| `reg_rdata[7:0]` | out | register at `reg_addr`, combinational |
+| `pd`, `cp_en`, `code[4:0]`, `preset_en`, `tap[2:0]`, `step[1:0]`, `ldo_pre`, `ring_en`, `band[2:0]`, `m[3:0]`, `sel`, `out_en` | out | the `pll_core` inputs of the same names |
 
-A code outside 1 to 31 is clamped and flagged. Calibration fails, says so in STATUS, and leaves the
-pump off with vctrl at V_MID and the output on the reference, when the target lies beyond the first
-or last band by more than the acceptance.
+`step[0]` sources the preset's step current into the tap and `step[1]` sinks it. `tap` is the
+ladder tap 0 to 4 (0.85 to 1.05 V at 1.8 V), and `sel` high puts the PLL clock on the output.
+Every control output is a flop except `cp_en`, which is the sequencer's enable gated by the
+watchdog.
+
+## Start-up sequence
+
+From reset the output carries the reference (`sel` low, `out_en` high) and the core is powered
+down. The sequencer then runs these steps, each timed in REF cycles.
+
+| Step | Controls | REF cycles |
+|---|---|---|
+| Bias up | `pd` low | 64 |
+| Regulator precharge | `ldo_pre`, `ring_en`, preset at the middle tap (V_MID) | 128 |
+| Band search | preset at V_MID; each band from 7 (slowest) down to 0 gets 64 cycles to settle, a 64-cycle count and a cycle to judge it | 129 a band, 1 to 8 bands |
+| Tap estimate | the products, then two cycles for each candidate tap | 12 |
+| Gain count | preset at the chosen tap, step sourced, then sunk; 64 cycles to settle and a 256-cycle count each | 640 |
+| Code | round(K / D) by repeated subtraction | 1 to 33 |
+| Close | preset released and pump enabled with the code, on one REF edge | 1 |
+| Lock detect | four 256-cycle windows in a row with 256 edges, within 1 | 1024 or more |
+
+So a start-up takes about 980 to 1910 cycles (20 to 38 us) to close, and lock is declared at
+least 1024 cycles later. When lock is declared, `sel` goes high on the next edge.
+
+The edge counter sits on FB, so its count is of divider edges and does not depend on N: at lock a
+window of W reference cycles holds W edges. The Gray count passes two synchroniser flops and is
+decoded into a binary register, and a count is the difference of two readings of that register,
+so it covers the W cycles that end three cycles before the second reading.
+
+### Band search
+
+For each band the count at V_MID is compared with the target of 64. The search stops at the
+first band whose count reaches 64, or at band 0, and the band whose count is nearest the target
+wins (on a tie the slower band, counted first). It is accepted when it is within 9 counts of the
+target, which is half the largest band step (21% of 64 counts) plus two counts, about 14%.
+Otherwise calibration fails.
+
+### Tap estimate
+
+The winning count c at V_MID and the GAIN register give the lock point in taps above V_MID:
+
+    offset = (64 - c) * 256 / (c * GAIN)
+
+GAIN is the ring's frequency change per tap step (50 mV) in 1/256 of its frequency. Its reset
+value of 29 is 11.3% a tap, from the gain of 2.25 GHz/V near 1 GHz that the loop bench found at
+tt (schematic). The sequencer tries the taps from the middle outward (2, 1, 3, 0, 4) and keeps a
+later one only when its error |numerator - offset x denominator| is strictly smaller, so the
+result is the nearest tap, a tie going toward V_MID. For example, c = 60 with GAIN = 29 gives an
+offset of 0.59, so tap 3 (1.00 V). The count is saturated at 255 for the estimate, which only a
+forced band can reach, and there every GAIN already points below V_MID.
+
+### Gain count and code
+
+At the chosen tap the step current moves vctrl by about +-30 mV, and the two 256-cycle counts give
+the difference D. The pump code that puts the unity-gain frequency at f_c is
+
+    I_cp = 2 pi f_c (1 + C2/C1) N / (R K_v)
+
+and the count difference is D = 256 K_v (V_source - V_sink) / (N f_ref). Eliminating K_v / N,
+
+    code = K / D,   K = 2 pi f_c (1 + C2/C1) * 256 * (V_source - V_sink) / (R * I_LSB * f_ref)
+
+With f_c = 2.5 MHz, C2/C1 = 0.67/40, a step of 59.9 mV in all (tap 3, tt), R = 12.4 kohm,
+I_LSB = 0.830 uA and f_ref = 50 MHz (pump_reference and preset_settle benches, schematic, tt),
+K = 475.9, so `gain_constant` is 475. Because the step current and the pump's unit current come
+from the same reference in the bias cell and the ladder is the filter's res_high_po, the spread
+of the resistor, the reference current and the ring gain cancel in the code.
+
+The code is round(K / D) = floor((2K + D) / 2D). A result above 31, or a difference of zero or
+less, gives 31, a result below 1 gives 1, and either sets the clamped flag. For example, D = 33
+gives code 14, and D = 15 gives 31.7, which is clamped to 31.
+
+### Failed calibration
+
+When the best band is more than 9 counts from the target, calibration fails: STATUS shows it,
+the pump stays off, the preset holds vctrl at V_MID, and the output stays on the reference. The
+sequencer waits there for a restart, a DIV write or a mode change.
+
+## Lock and loss of lock
+
+While the loop runs, every 256-cycle window is checked. Lock is declared after four windows in a
+row with 256 edges within 1. Once locked, a window off by more than 4 (a stalled divider counts
+0) clears lock and sets the sticky loss-of-lock flag. With auto-relock set, the sequencer then
+moves the output to the reference and restarts from the band search. With auto-relock clear, the
+output moves to the reference and the loop keeps running, and lock (and the PLL clock) returns
+after four good windows.
+
+## Reference watchdog
+
+The watchdog runs on FB, so it keeps counting when the reference stops. The REF domain keeps a
+4-bit Gray count of its own edges, and the FB domain reads it through two flops. When 16 FB
+cycles pass with no change, `lost_fb` is raised and `cp_en` drops at once, leaving vctrl on C1.
+The flag is passed to the REF domain, which sets the sticky reference-lost flag and restarts
+calibration when the reference returns. `lost_fb` clears only after the REF domain has
+acknowledged it, so a short loss is never missed. The restart presets vctrl again, so the droop of
+the held vctrl while the reference is away does not matter. A Gray count is used rather than a
+toggle because a toggle sampled by a divider near half the reference rate can look still for
+many cycles (see the note on watchdog aliasing).
+
+## Modes and restarts
+
+| Mode (CTRL[1:0]) | Output | Core |
+|---|---|---|
+| 0 run | the PLL clock once locked, else the reference | calibrates and tracks |
+| 1 reference bypass | the reference | calibrates and tracks as in run |
+| 2 power-down | gated low | off, vreg pulled low by the regulator |
+
+Every recalibration and every power-down first lowers `sel` and waits 8 REF cycles, twice the 4
+cycles that the output driver needs to move to the reference. Power-down then lowers `out_en`,
+waits another 8 cycles, and turns off the pump, preset, ring, regulator and bias together (`pd`
+high). Leaving power-down runs the whole start-up from bias up, in run or bypass. Leaving bypass
+puts the PLL clock back only while lock holds.
+
+A restart (the handover, then the band search) starts on any of these:
+
+- CTRL restart written as 1;
+- any accepted DIV write while the loop is tracking or after a failed calibration;
+- loss of lock with auto-relock set;
+- the reference returning after the watchdog flagged it.
+
+A restart during bias up or precharge is not needed and is ignored, because the band search that
+follows latches the registers anyway.
 
 ## Registers
 
-| Register | Fields |
-|---|---|
-| CTRL | mode (run, reference bypass, power-down), restart, auto-relock |
-| DIV | M, 5 to 10. Other values are refused and flagged, and the old value is kept |
-| BAND | override enable, band |
-| CODE | override enable, code |
-| GAIN | nominal gain for the lock-point estimate |
-| STATUS | lock, calibration done, calibration failed, code clamped, sticky loss of lock, reference lost, refused write, state |
-| CAL | band and code found |
+Registers are 8 bits, written on a rising REF edge with `reg_we` high and read combinationally.
 
-A write to DIV, BAND or CODE never changes the running loop. It is held and takes effect at the
-next restart, which first moves the output to the reference. A write to DIV while locked starts
-that restart by itself and clears the lock bit at once, so software that waits for lock after
-changing M never sees the old lock. Writes to BAND or CODE wait for a restart through CTRL.
+| Address | Register | Bits | Reset | Notes |
+|---|---|---|---|---|
+| 0 | CTRL | [1:0] mode, [2] restart, [3] auto-relock, [7:4] sequencer step | mode 0, auto-relock 1 | mode 3 refused; restart reads 0; step read only |
+| 1 | DIV | [3:0] M | 10 | 5 to 10 (N = 2M); any other byte refused |
+| 2 | BAND | [7] override, [2:0] band | 0 | |
+| 3 | CODE | [7] override, [4:0] code | 0 | override with code 0 refused |
+| 4 | GAIN | [7:0] ring gain per tap, 1/256 | 29 | |
+| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock, [5] reference lost, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1 |
+| 6 | CAL | [7:5] band, [4:0] code found | 0 | read only; code 0 after a failure |
+| 7 | | | 0 | reads 0 |
+
+A refused write leaves the whole register as it was and sets the refused flag. Bits that no field
+holds are ignored on a write and read 0. DIV, BAND, CODE and GAIN are latched when a band search
+starts, so a write never changes the running loop. A write made during bias up or precharge is
+used by that start-up. A DIV write while the loop is
+tracking starts a restart on the same edge, which also clears lock, so software that waits for
+lock after changing M never sees the old lock. A DIV write during calibration is held until the
+calibration closes, and the restart follows at once, before any lock can be declared. BAND and
+CODE writes wait for a restart. With the band override set, only that band is counted and it is
+taken whatever its count. With the code override set, the gain count still runs and CAL shows
+the code it found, but the pump gets the forced code.
+
+The sequencer steps in CTRL[7:4] are 0 off, 1 bias up, 2 precharge, 3 band settle, 4 band count,
+5 band check, 6 tap estimate, 7 gain settle, 8 gain count, 9 code, 10 track, 11 failed,
+12 handover and 13 shutdown. Busy is set in every step except off, track and failed.
+
+## Verification
+
+The calibration is emulated step by step in `model/pllmodel/calibration.py` (`emulate(blocks,
+ratio, gain_nominal)`, or `python3 -m pllmodel.calibration BLOCKS.json N` from the command line),
+which the model uses for its bandwidth rows. Its unit tests in `tests/test_calibration.py` work a
+synthetic table by hand.
+
+The logic bench (`make logic`, bench `logic`) runs the reset test and then the cases below with
+cocotb on Icarus, around a plant that reads the block tables of tt, ss and ff in `tests/cases/`.
+They are written by `make cases`, which runs the model bench at each corner, and
+`tclsh scripts/cases.tcl --copy CORNER` copies the table of the last model run without a new one. The plant turns band, preset tap and step, M and
+the pump into FB edges from the table's frequency, with a per-cycle phase-domain loop (pump charge
+from the code and the phase error into R, C1 and C2) once the pump is enabled. It sets the
+divider's phase to zero three cycles before each count window, so every window holds
+floor(cycles x f / (N f_ref)) edges, the count that `emulate` takes. On every REF edge it checks
+the mode rules: `sel` high only with the loop running, and no band, M, preset, ring or bias change
+until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
+
+| Case | What it checks |
+|---|---|
+| startup, each table at N = 10, 14, 20 | lock, band, tap, code and clamped flag equal `emulate`, bands counted, vctrl in the window, output on the PLL clock; at tt N = 20 the step lengths |
+| agreement, each table | band, tap and code equal `emulate` at N = 12, 16 and 18, and with GAIN 3 and 6, which reach the outer taps |
+| calibration_fails_slow, _fast | target above band 0 (N = 20) and below band 7 (N = 10): failed in STATUS, pump off, vctrl at V_MID, output on the reference |
+| code_clamps | a flat ring: code 31 and the clamped flag, as `emulate` |
+| reference_lost_relock, _no_relock | reference stopped for 10 us: pump off within 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
+| divider_stalled_relock, _no_relock | loss of lock within two windows, output to the reference; with auto-relock a failed recalibration, then lock after a restart; without, lock again once the divider runs |
+| div_written_locked | lock cleared and output moved on the edge of the write, relock at the new N; illegal M refused, old value kept, no restart |
+| div_written_calibrating | a DIV write during the gain count: no lock seen at the old M |
+| overrides | BAND and CODE held until a restart, then the forced band and code, then back to the calibrated ones |
+| bypass | bypass entered and left while locked, and a start-up in bypass |
+| power_down | the power-down order, nothing running in power-down, then power-down to bypass to run |
+| power_down_in_handover | power-down written during a restart's handover: straight to power-down, no recalibration |
+| lock_rule | the divider held at exact rates: 258 edges a window never lock, 257 lock after four windows, 260 keep lock, 251 lose it |
+| gain_curvature | a ring whose gain varies more than 15% across the window (DR-10): lock and `emulate` agree |
+| registers | reset values, read-back, refused mode and code, read-only CAL |
+
+The bench prints `failures` (checks that missed, each also listed with its reason on the error
+output), `cases` and `reset_unknown`, the number of outputs that are X or Z after a reset with
+every input driven in a plain Icarus testbench. The planted fault `watchdog-wrong-clock.patch`
+clocks the watchdog from the reference, and the reference-lost cases catch it.
