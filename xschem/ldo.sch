@@ -6,11 +6,11 @@ S {}
 E {}
 T {Ring supply regulator, VREG = 1.2 x VCTRL} -400 -820 0 0 0.4 0.4 {}
 T {Error amplifier: lvt pair with lag network at A, then A -> N -> G current chain into a ratioed pass mirror (K = 6).
-Dominant pole is the 51 pF on VREG. RZ-CZ flattens the first stage above 2 MHz so the loop crosses near 35-75 MHz.
-PRE adds 40 uA to the tail, which speeds the slew of A and CZ during start-up and lets the loop bring VREG to its target fast.
-Phase margin drops to 33-43 degrees while PRE is high, and VREG sits up to 2% high until PRE falls.
-Pull-ups MK (A) and MPU (G) win whenever the pair is starved, so the pass device turns off and VREG can only fall.
-MK charges CZ at only about 20 mV/us, so after a fast VCTRL drop to zero the pass device takes microseconds to shut.} -400 -770 0 0 0.2 0.2 {}
+Dominant pole is the 51 pF on VREG. RZ-CZ flattens the first stage above 26 MHz, so the loop crosses near 50-90 MHz
+with nothing between 0.25 and 25 MHz in the VCTRL to VREG response.
+At light load the G pole falls with the pass current, so MMIN sinks a fixed 450 uA from VREG.
+PRE adds 40 uA to the tail, which speeds the slew of A during start-up.
+Pull-ups MK (A) and MPU (G) win whenever the pair is starved, so the pass device turns off and VREG can only fall.} -400 -770 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -610 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=VCTRL}
@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 420 -370 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l11 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {W 10 L 1: unit NMOS for the tail and MC, wide for a low VDSAT} 380 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MT L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MT L=1 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l15 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {2x: 20 uA tail, saturated at VCTRL 0.70 V in every corner} 580 -350 0 0 0.15 0.15 {}
+T {13x: 130 uA tail. gm of the pair times RZ sets the loop gain above the lag zero} 580 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MTP L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l17 sig_type=std_logic lab=TAILP}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -64,25 +64,25 @@ C {devices/lab_pin.sym} 1220 -400 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {6x: 60 uA floor under M6, keeps gm6 near constant over load} 1160 -350 0 0 0.15 0.15 {}
 
 T {error amplifier, first stage} -40 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l29 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l31 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {W 40 L 1: weak inversion, low VGS keeps the tail saturated at VCTRL 0.70 V} -60 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=M2 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 20 L 0.5: moderate inversion at 65 uA, small gate and drain load on A, D1 and FB} -60 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=M2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l33 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l34 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l35 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {same as M1} 180 -30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M3 L=0.75 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l38 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l39 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {W 4 L 1 lvt: small gate, mirror pole near 1 GHz (estimate)} 380 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 12 L 0.75 lvt: low VSG, so M4 matches M3 at the window top at ss (supply rejection). Mirror pole near 1 GHz (estimate)} 380 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M4 L=0.75 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l42 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l43 sig_type=std_logic lab=D1}
@@ -93,16 +93,16 @@ C {devices/lab_pin.sym} 820 -130 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l46 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l47 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {keeper, 1/40 IB: lifts A when the pair is starved, 1 mV offset} 760 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -100 0 0 {name=RZ W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+T {keeper, 1/40 IB: lifts A when the pair is starved} 760 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -100 0 0 {name=RZ W=0.69 L=3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l49 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l50 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {6.1 k: first-stage gain about 2 above the zero} 960 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CZ W=80 L=80 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1.9 k: first-stage gain about 1.8 above the zero} 960 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CZ W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -130 0 0 {name=l52 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1200 -70 0 0 {name=l53 sig_type=std_logic lab=VDD}
-T {12.8 pF: zero near 2 MHz, far under the crossover. Bottom plate on VDD} 1160 -40 0 0 0.15 0.15 {}
+T {3.2 pF: zero near 26 MHz, a decade above the PLL loop and under the crossover. Bottom plate on VDD} 1160 -40 0 0 0.15 0.15 {}
 
 T {current chain and pass device} -40 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M6 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -176,10 +176,10 @@ C {sky130_fd_pr/res_high_po.sym} 750 500 0 0 {name=RB5 W=0.69 L=20 model=res_hig
 C {devices/lab_pin.sym} 750 470 0 0 {name=l97 sig_type=std_logic lab=F4}
 C {devices/lab_pin.sym} 750 530 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 730 500 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CFF W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CFF W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l100 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 900 530 0 0 {name=l101 sig_type=std_logic lab=VREG}
-T {0.8 pF across RT: keeps the divider flat past the gate load of M1} 860 560 0 0 0.15 0.15 {}
+T {0.4 pF across RT: cancels the gate load of M1, divider flat to 100 MHz} 860 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 500 0 0 {name=CO W=80 L=80 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 470 0 0 {name=l102 sig_type=std_logic lab=VREG}
 C {devices/lab_pin.sym} 1050 530 0 0 {name=l103 sig_type=std_logic lab=VSS}
@@ -257,3 +257,11 @@ C {devices/lab_pin.sym} 750 1130 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 900 1100 0 0 {name=cw_vctrl m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=l148 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 900 1130 0 0 {name=l149 sig_type=std_logic lab=VSS}
+
+T {minimum load} -40 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MMIN L=1 W=450 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l_mmin_d sig_type=std_logic lab=VREG}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l_mmin_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l_mmin_g sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l_mmin_b sig_type=std_logic lab=VSS}
+T {45x MB2: 450 uA keeps the G pole above 200 MHz with the ring off (estimate)} 780 1510 0 0 0.15 0.15 {}
