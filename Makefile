@@ -1,17 +1,19 @@
 # despur-ringpll
 SHELL := /bin/bash
 PYTHON ?= python3
+export PYTHON
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist constants unit check lock behavioural ring clean
+.PHONY: all setup netlist constants unit check lock lock-whole behavioural ring model logic cases clean
 
 all: netlist
 
-# Python packages the model, measurements and plots import
+# Python packages the model, measurements and plots import (np.trapezoid needs NumPy 2)
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check \
+	    'numpy>=2.0' 'scipy>=1.13' 'matplotlib>=3.8' 'pytest>=8.0' 'cocotb>=2.0'
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -35,18 +37,46 @@ check: setup netlist build/generated unit
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# The main job: the whole transistor loop at the typical corner, with its lock-transient plot
+# The main job: the loop bench at the typical corner, printing each simulation's start and end
+# while it runs, then its figures and the lock plot
+LOCK_DIR := build/signoff/pll.sim.loop/spec/loop/tt
 lock: setup netlist
-	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) -m pllmodel.plot_lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	@mkdir -p build && rm -f $(LOCK_DIR)/bench.log
+	@signoff sim signoff/pll.toml loop --corner tt > build/lock.log 2>&1 & sim=$$!; \
+	    tail -F -n +1 --pid=$$sim $(LOCK_DIR)/bench.log 2>/dev/null; \
+	    wait $$sim; status=$$?; cat build/lock.log; \
+	    $(PYTHON) -m pllmodel.plot_lock $(LOCK_DIR) doc/plots/lock_tt.png && exit $$status
 
-# Behavioural loop at N = 20, used to settle the loop values
+# The whole loop on transistors from the preset tap at one corner (CORNER=tt, ss or ff), over the
+# settling run's length: 40 minutes or more of one core. Results are recorded in doc/runs.
+CORNER ?= tt
+LOOP_COMMAND := tclsh benches/pll.tcl loop
+LOOP_CELLS := "bias", "pfd", "cp", "lpf", "preset", "ldo", "ring", "lvshift", "div2", "divcnt", "outdrv"
+lock-whole: setup netlist
+	@mkdir -p build/whole
+	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_whole"' \
+	    'command = "$(LOOP_COMMAND)"' 'cell = [$(LOOP_CELLS)]' 'minutes = 360' > build/whole/pll_whole.toml
+	LOOP_RUN=whole signoff sim build/whole/pll_whole.toml loop_whole --corner $(CORNER)
+
+# Behavioural loop at N = 20 (ideal pump), used to settle the loop values
 behavioural:
 	mkdir -p build && cd benches && ngspice -b loop_behavioural.sp > ../build/loop_behavioural.log
-	$(PYTHON) -m pllmodel.loop_figures build/loop_behavioural.txt 20
+	$(PYTHON) -m pllmodel.loop_figures behavioural build/loop_behavioural.txt 20
 
 ring: netlist
-	signoff sim signoff/pll.toml ring --corner tt
+	signoff sim signoff/pll.toml ring --corner $(CORNER)
+
+# Block measurements and the phase-domain model at one corner
+model: setup netlist
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
+# Logic bench: reset test and the cocotb cases around the block tables in tests/cases
+logic: setup
+	signoff sim signoff/pll.toml logic
+
+# Block tables of every corner from the model bench, for the logic bench
+cases: netlist
+	tclsh scripts/cases.tcl
 
 clean:
 	rm -rf build

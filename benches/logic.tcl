@@ -55,4 +55,5 @@ foreach line [split $output \n] {
 }
 puts "failures = [figure $output failures {the cocotb cases}]"
 puts "cases = [figure $output cases {the cocotb cases}]"
+puts "watchdog_failures = [figure $output watchdog_failures {the cocotb cases}]"
 puts "reset_unknown = $reset_unknown"

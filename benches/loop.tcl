@@ -1,279 +1,440 @@
-# Loop bench: measure the ring and pump at the corner, trim, then run the whole transistor loop at N = 20
-set root [pwd]
-source [file join $root benches common.tcl]
+# Loop bench: a settling run with a behavioural oscillator, then ten reference cycles on transistors
+package require json
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
+set loop_root [pwd]
+
+# Reference cycles of each stretch
+set loop_settle_cycles 320
+set loop_lead_cycles 14
+set loop_transistor_cycles 10
+
+# Phase error at closing (positive: feedback late) and the placed error of the transistor run
+set loop_phase0 1e-9
+set loop_transistor_offset 50e-12
+
+proc loop_python {args} {
+    global env loop_root
+    set python [expr {[info exists env(PYTHON)] && $env(PYTHON) ne "" ? $env(PYTHON) : "python3"}]
+    set path [file join $loop_root model]
+    if {[info exists env(PYTHONPATH)] && $env(PYTHONPATH) ne ""} {
+        append path ":$env(PYTHONPATH)"
     }
+    if {[catch {exec env PYTHONPATH=$path $python -m pllmodel.loop_figures {*}$args 2>@ stderr} output]} {
+        fail "loop_figures [lindex $args 0]: $output"
+    }
+    return $output
 }
-set run_dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set constants [read_constants [file join $root design constants.tsv]]
-foreach name {f_ref fc_target r_filter c1_filter c2_filter v_mid code_min code_max band_max} {
-    set $name [dict get $constants $name]
+
+proc loop_progress {message} {
+    puts stderr "[clock format [clock seconds] -format %H:%M:%S -gmt 1] loop: $message"
+    flush stderr
+    note $message
 }
-set ratio 20
-set f_target [expr {$ratio * $f_ref}]
-set preamble "* %s
+
+# run_deck with progress lines and the run's time points
+proc loop_simulate {name text required} {
+    global run_dir
+    loop_progress "$name started"
+    set figures [run_deck $name $text $required]
+    set points ""
+    set handle [open [file join $run_dir $name.log]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {length\(time\)\s*=\s*(\S+)} $line -> count] && [string is double -strict $count]} {
+            set points [expr {round($count)}]
+        }
+    }
+    close $handle
+    dict set figures points $points
+    loop_progress "$name finished: [format %.1f [dict get $figures wall_s]] s, $points time points"
+    return $figures
+}
+
+proc loop_figures_dict {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc loop_bits {value count} {
+    set bits {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend bits [expr {(($value >> $bit) & 1) ? "vdd" : "0"}]
+    }
+    return [join $bits]
+}
+
+# Settling run
+# The oscillator holds the lock frequency until closing, so the feedback edges before it are
+# known: the ring's first rising edge comes half an output period after zero, and the divider and
+# bridge add their delays. The reference is placed phase0 ahead of them. With the feedback late,
+# the first reference edge must come before the first feedback edge, or the PFD takes the
+# feedback as 19 ns early, holds DN for most of every cycle, and the loop slips a cycle after
+# closing.
+proc loop_settling {name oscillator code v_start phase0 preset} {
+    global loop_root run_dir env loop_settle_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set f_ref [dict get $::loop_constants f_ref]
+    set ratio $::loop_ratio
+    set period [expr {1.0 / $f_ref}]
+    set latency [dict get $oscillator latency_s]
+    set fb_first [expr {0.5 / ($ratio * $f_ref) + 1e-12 + $latency + 50e-12}]
+    set ref_cross [expr {$fb_first - $phase0}]
+    while {$ref_cross < 0.2e-9} {
+        set ref_cross [expr {$ref_cross + $period}]
+    }
+    set ref_delay [expr {$ref_cross - 50e-12}]
+    set t_close [expr {$ref_delay + 15 * $period + 0.3e-9}]
+    set t_stop [expr {$t_close + ($loop_settle_cycles + 0.5) * $period}]
+
+    set control [dict get $oscillator control_v]
+    set freq [dict get $oscillator freq_hz]
+    set waves [file join $run_dir $name.txt]
+    set values [list \
+        @RATIO@ $ratio @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
+        @REF_DELAY@ $ref_delay @REF_HIGH@ [expr {$period / 2 - 100e-12}] @REF_PERIOD@ $period \
+        @PRESET@ [expr {$preset ? $vdd : 0}] @T_CLOSE@ $t_close @T_CLOSE_END@ [expr {$t_close + 100e-12}] @T_STOP@ $t_stop \
+        @CODE_BITS@ [loop_bits $code 5] @TAP_BITS@ [loop_bits [dict get $oscillator tap] 3] \
+        @V_START@ $v_start @V_START_NEG@ [expr {-$v_start}] @V_LOCK@ [dict get $oscillator vlock_v] \
+        @REG_NUM@ [join [dict get $oscillator regulator_numerator]] \
+        @REG_DEN@ [join [dict get $oscillator regulator_denominator]] \
+        @REG_SCALE@ [dict get $oscillator regulator_scale_rad_s] \
+        @CONTROL_ARRAY@ [join $control] @FREQ_ARRAY@ [join $freq] \
+        @LATENCY@ [expr {max($latency, 1e-12)}] @HIGH_CYCLES@ [expr {$ratio / 2}] @WAVES@ $waves]
+    set handle [open [file join $loop_root benches loop_settling_behavioural.sp]]
+    set text [string map $values [read $handle]]
+    close $handle
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        fail "$name: template value $missing not filled"
+    }
+
+    set run [loop_simulate $name $text {}]
+    set figures [loop_figures_dict [loop_python settling $waves $ratio $vdd $t_close \
+        $::loop_blocks $::loop_band $code [dict get $oscillator vlock_v]]]
+    dict set figures wall_s [dict get $run wall_s]
+    dict set figures points [dict get $run points]
+    dict set figures t_close $t_close
+    return $figures
+}
+
+# Transistor decks
+# A first run starts from power-down with only vctrl, C1 and the PFD's precharge nodes set (uic),
+# because a DC operating point fails at ff and ngspice's fallback then drops the preset voltages.
+# A restart takes every node from the run before it, with the core already up.
+proc loop_core_deck {title band code ref_source pump_enable ic saves tran {restart 0}} {
+    global env
+    set vdd $env(SIGNOFF_VDD)
+    if {$restart} {
+        set power_down 0
+        set ring_enable $vdd
+    } else {
+        set power_down "pwl(0 $vdd 50n $vdd 50.1n 0)"
+        set ring_enable "pwl(0 0 70n 0 70.1n $vdd)"
+    }
+    set root $::loop_root
+    return "* $title
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/vco.spice
 .include $root/spice/divider.spice
 .include $root/spice/pll_core.spice
 .include $root/spice/spine_stub.spice
-"
-
-# Ring table
-# Every band at V_MID, as the band search sees it, then the chosen band across the taps. Each
-# table is one run: the regulator needs about 500 ns to recover from the ring's start, and later
-# steps of band or control voltage move the ring's load only a little.
-proc ring_deck {title points} {
-    global preamble vdd
-    set first 600e-9
-    set step 150e-9
-    set stop [expr {$first + $step * ([llength $points] - 1)}]
-    set ramp 1e-9
-
-    set waves [dict create bit0 {} bit1 {} bit2 {} vc {}]
-    set index 0
-    foreach point $points {
-        lassign $point band vc
-        set start [expr {$index == 0 ? 0 : $first + $step * ($index - 1)}]
-        set values [dict create bit0 [expr {($band & 1) * $vdd}] bit1 [expr {(($band >> 1) & 1) * $vdd}] \
-            bit2 [expr {(($band >> 2) & 1) * $vdd}] vc $vc]
-        dict for {name value} $values {
-            set wave [dict get $waves $name]
-            if {$index > 0} {
-                lappend wave [expr {$start + $ramp}] $value
-            } else {
-                lappend wave 0 $value
-            }
-            set end [expr {$index == 0 ? $first : $start + $step}]
-            lappend wave $end $value
-            dict set waves $name $wave
-        }
-        incr index
-    }
-
-    set text [format $preamble $title]
-    append text "
-rsup vsrc vdd 0.5
-vsup vsrc 0 $vdd
-xbias vdd 0 0 ib_cp ib_ldo ib_pre ib_ls bias
-vctrl vctrl 0 pwl([dict get $waves vc])
-xvco vdd 0 vctrl ib_ldo ib_ls 0 0 en b0 b1 b2 ck vco
-ven en 0 pwl(0 0 2n 0 2.1n $vdd)
-vb0 b0 0 pwl([dict get $waves bit0])
-vb1 b1 0 pwl([dict get $waves bit1])
-vb2 b2 0 pwl([dict get $waves bit2])
-xload vdd 0 ck half div2
-.save v(ck)
-.tran 1p $stop 0 20p
-.control
-set num_threads=1
-run
-"
-    # sixteen cycles at the end of each segment
-    for {set index 0} {$index < [llength $points]} {incr index} {
-        set end [expr {$index == 0 ? $first : $first + $step * $index}]
-        set from [expr {$end - 70e-9}]
-        append text "meas tran ta_$index when v(ck)=[expr {$vdd / 2}] rise=1 td=$from
-meas tran tb_$index when v(ck)=[expr {$vdd / 2}] rise=17 td=$from
-let fval = 16/(tb_$index-ta_$index)
-echo \"f_$index = \$&fval\"
-"
-    }
-    append text ".endc\n.end\n"
-    return $text
-}
-
-set points {}
-for {set band 0} {$band <= $band_max} {incr band} {
-    lappend points [list $band $v_mid]
-}
-set table [run_deck ring_bands [ring_deck "ring table, every band at V_MID" $points] {}]
-set best_band -1
-set best_error 1e9
-for {set band 0} {$band <= $band_max} {incr band} {
-    if {![dict exists $table f_$band]} {
-        fail "ring_bands: no frequency for band $band"
-    }
-    set f_band [dict get $table f_$band]
-    note "band $band at V_MID: [format %.1f [expr {$f_band / 1e6}]] MHz"
-    set error [expr {abs(log($f_band / $f_target))}]
-    if {$error < $best_error} {
-        set best_error $error
-        set best_band $band
-    }
-}
-
-set taps {0.85 0.90 0.95 1.00 1.05}
-set points {}
-foreach vc $taps {
-    lappend points [list $best_band $vc]
-}
-set sweep [run_deck ring_taps [ring_deck "ring table, band $best_band across the taps" $points] {f_0 f_1 f_2 f_3 f_4}]
-set frequencies {}
-foreach index {0 1 2 3 4} {
-    lappend frequencies [dict get $sweep f_$index]
-}
-note "band $best_band across the taps: $frequencies"
-
-# Predicted lock voltage and gain, by linear interpolation between taps
-set vlock ""
-for {set index 0} {$index < 4} {incr index} {
-    set f0 [lindex $frequencies $index]
-    set f1 [lindex $frequencies [expr {$index + 1}]]
-    set v0 [lindex $taps $index]
-    set v1 [lindex $taps [expr {$index + 1}]]
-    if {($f0 - $f_target) * ($f1 - $f_target) <= 0 && $f1 != $f0} {
-        set vlock [expr {$v0 + ($f_target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        set kv [expr {($f1 - $f0) / ($v1 - $v0)}]
-        break
-    }
-}
-if {$vlock eq ""} {
-    fail "band $best_band does not reach [expr {$f_target / 1e6}] MHz between the taps: $frequencies"
-}
-
-# Pump current at the lock voltage, code 16, both directions
-set text [format $preamble "pump current at the predicted lock voltage"]
-append text "
-.param upv=0 dnv=0
-vsup vdd 0 $vdd
-xbias vdd 0 0 ib_cp ib_ldo ib_pre ib_ls bias
-xcp vdd 0 up dn en 0 0 0 0 en ib_cp out cp
-ven en 0 $vdd
-vup up 0 {upv}
-vdn dn 0 {dnv}
-vout out 0 $vlock
-.control
-set num_threads=1
-alterparam upv=$vdd
-alterparam dnv=0
-reset
-op
-let current = i(vout)
-echo \"i_up = \$&current\"
-alterparam upv=0
-alterparam dnv=$vdd
-reset
-op
-let current = -i(vout)
-echo \"i_dn = \$&current\"
-.endc
-.end
-"
-set pump [run_deck pump_current $text {i_up i_dn}]
-set i_up [dict get $pump i_up]
-set i_dn [dict get $pump i_dn]
-if {$i_up <= 0 || $i_dn <= 0} {
-    fail "pump current has the wrong sign: up $i_up, down $i_dn"
-}
-set i_lsb [expr {($i_up + $i_dn) / 2 / 16.0}]
-set pi 3.14159265358979
-set code [expr {round(2 * $pi * $fc_target * (1 + $c2_filter / $c1_filter) * $ratio / ($r_filter * $kv * $i_lsb))}]
-set code [expr {max($code_min, min($code_max, $code))}]
-note "lock voltage $vlock V, gain [expr {$kv / 1e6}] MHz/V, I_LSB $i_lsb A, code $code"
-
-# Whole loop
-# The run starts from the preset voltages with every other node at zero (uic) and holds the core
-# in power-down for 50 ns, as the sequencer's bias step does. A DC operating point is not used
-# because it fails to converge at ff, and ngspice's fallback then drops the preset voltages. A
-# first run with the pump off finds the feedback edges, so that the reference can be placed 2 ns
-# ahead of the first feedback edge after the pump is enabled.
-set preset [expr {$vlock + 0.02}]
-proc loop_deck {title ref_delay t_close t_stop saves} {
-    global preamble vdd preset best_band code
-    set text [format $preamble $title]
-    set bits {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend bits [expr {(($code >> $bit) & 1) ? "vdd" : "0"}]
-    }
-    set band_bits {}
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend band_bits [expr {(($best_band >> $bit) & 1) ? "vdd" : "0"}]
-    }
-    append text "
 rsup vsrc vdd 0.5
 vsup vsrc 0 $vdd
 rref refsrc ref 50
-vref refsrc 0 pulse(0 $vdd $ref_delay 100p 100p 9.9n 20n)
-vcpen cpen 0 pwl(0 0 $t_close 0 [expr {$t_close + 100e-12}] $vdd)
-vpd pd 0 pwl(0 $vdd 50n $vdd 50.1n 0)
-vringen ringen 0 pwl(0 0 70n 0 70.1n $vdd)
-xcore vdd 0 ref pd cpen [join $bits]
-+ 0 0 0 0 0 0 0 ringen [join $band_bits]
+vref refsrc 0 $ref_source
+vcpen cpen 0 $pump_enable
+vpd pd 0 $power_down
+vringen ringen 0 $ring_enable
+xcore vdd 0 ref pd cpen [loop_bits $code 5]
++ 0 0 0 0 0 0 0 ringen [loop_bits $band 3]
 + 0 vdd 0 vdd vdd vdd out fb pll_core
 xstub out 0 vdd spine_stub
-.ic v(xcore.vctrl)=$preset v(xcore.vc1)=$preset
-* the dynamic PFD's precharge nodes start high, as after a reset
-.ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd
+$ic
 .save $saves
-.tran 1p $t_stop 0 20p uic
+.tran 1p $tran 0 20p uic
 .control
 set num_threads=1
 run
 "
-    return $text
 }
 
-set t_pre 900e-9
-set text [loop_deck "loop, pump off, feedback edges" 0 1 $t_pre "v(fb) v(xcore.vctrl)"]
-append text "meas tran fb_1 when v(fb)=[expr {$vdd / 2}] rise=1 td=800n
-meas tran fb_2 when v(fb)=[expr {$vdd / 2}] rise=2 td=800n
-meas tran vctrl_held find v(xcore.vctrl) at=800n
-.endc
-.end
-"
-set edges [run_deck loop_edges $text {fb_1 fb_2 vctrl_held}]
-set fb_1 [dict get $edges fb_1]
-set fb_2 [dict get $edges fb_2]
-set held [dict get $edges vctrl_held]
-note "vctrl before closing: $held V against a preset of $preset V"
-# start-up coupling moves vctrl by a few millivolts
-if {abs($held - $preset) > 10e-3} {
-    fail "loop_edges: vctrl is $held V before the pump is enabled, not the preset $preset V"
-}
-note "feedback period before closing: [format %.3f [expr {($fb_2 - $fb_1) * 1e9}]] ns"
-set t_close [expr {$fb_1 + 3e-9}]
-set first_ref [expr {$fb_2 - 2e-9}]
-set ref_delay [expr {$first_ref - 20e-9 * floor($first_ref / 20e-9)}]
-set t_stop [expr {$t_close + 5e-6}]
-note "pump enabled at $t_close s, reference delay $ref_delay s, run to $t_stop s"
-
-set waves [file join $run_dir loop_waves.txt]
-set text [loop_deck "whole loop at N = $ratio" $ref_delay $t_close $t_stop \
-    "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"]
-append text "wrdata $waves v(ref) v(fb) v(out) v(vsrc) i(vsup)
-wrdata [file join $run_dir loop_vctrl.txt] v(xcore.vctrl) v(xcore.vc1)
+# Lead-in with the pump off: the core starts, the regulator and ring settle on the held vctrl, and
+# the run ends with every node voltage written for the next run. The reference runs so that the
+# output select sees its clocks, and it is low at the end. With a run before it, the lead-in
+# continues from that run's end for eight cycles with vctrl and C1 moved to v_start, which leaves
+# the regulator six cycles to settle before the frequency is taken.
+proc loop_lead {name band code v_start {before ""}} {
+    global run_dir env loop_lead_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set nodes [file join $run_dir $name.ic]
+    set waves [file join $run_dir $name.txt]
+    if {$before eq ""} {
+        set t_lead [expr {($loop_lead_cycles + 0.6) * $period}]
+        set delay 0
+        set restart 0
+        set ic ".ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start
+* the dynamic PFD's precharge nodes start high, as after a reset
+.ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd"
+    } else {
+        set t_lead [expr {8 * $period}]
+        set delay [expr {0.4 * $period}]
+        set restart 1
+        set ic [loop_restart_ic [dict get $before nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
+        append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
+    }
+    set text [loop_core_deck "loop lead-in, pump off" $band $code \
+        "pulse(0 $vdd $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)" 0 $ic \
+        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_lead $restart]
+    append text "wrnodev $nodes
+wrdata $waves v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)
 rusage time totiter traniter
 print length(time)
 .endc
 .end
 "
-set loop [run_deck loop_run $text {}]
-set log [open [file join $run_dir loop_run.log]]
-set points ""
-foreach line [split [read $log] \n] {
-    if {[regexp {length\(time\)\s*=\s*(\S+)} $line -> count] && [string is double -strict $count]} {
-        set points [expr {round($count)}]
+    set run [loop_simulate $name $text {}]
+    set run [dict merge $run [loop_figures_dict [loop_python lead $waves $::loop_ratio $vdd]]]
+    foreach key {f_out fb_a fb_b vctrl_end vc1_end vc1_mid} {
+        if {![dict exists $run $key]} {
+            fail "$name: no $key"
+        }
     }
+    dict set run t_lead $t_lead
+    dict set run nodes $nodes
+    return $run
 }
-close $log
-note "whole loop: [dict get $loop wall_s] s wall time, $points time points"
 
-if {[catch {exec env PYTHONPATH=[file join $root model] python3 -m pllmodel.loop_figures $waves $ratio --power} figures]} {
-    fail "loop figures: $figures"
+# Node voltages of the lead-in as initial conditions, less the nodes that sources drive and the
+# nodes that the next run sets itself
+proc loop_restart_ic {nodes skip} {
+    set handle [open $nodes]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {![regexp -nocase {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)} $line -> node value]} continue
+        if {[lsearch -exact $skip [string tolower $node]] >= 0} continue
+        lappend lines ".ic v($node)=$value"
+    }
+    close $handle
+    if {[llength $lines] < 100} {
+        fail "[file tail $nodes]: only [llength $lines] node voltages written by the lead-in"
+    }
+    return [join $lines \n]
 }
-puts $figures
-puts "band = $best_band"
-puts "code = $code"
-puts "vlock_v = [format %.4f $vlock]"
-puts "kv_mhz_per_v = [format %.1f [expr {$kv / 1e6}]]"
-puts "ilsb_ua = [format %.4f [expr {$i_lsb * 1e6}]]"
-puts "loop_wall_s = [format %.1f [dict get $loop wall_s]]"
-if {$points ne ""} {
-    puts "loop_time_points = $points"
+
+# From the end of a lead-in with the pump off, every node as it left them: the feedback edges go
+# on at the lead-in's own period, the first reference edge clears whatever the PFD held, and the
+# second is placed skew ahead of the second feedback edge, where the pump is enabled.
+proc loop_restart {name lead band code skew cycles waves} {
+    global env
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set fb_period [expr {[dict get $lead fb_b] - [dict get $lead fb_a]}]
+    set fb_first [expr {[dict get $lead fb_b] - [dict get $lead t_lead]}]
+    while {$fb_first < 1e-9} {
+        set fb_first [expr {$fb_first + $fb_period}]
+    }
+    set clear [expr {$fb_first + 3e-9}]
+    set ref_first [expr {$fb_first + $fb_period - $skew}]
+    set points [list 0 0 $clear 0 [expr {$clear + 100e-12}] $vdd [expr {$clear + 5e-9}] $vdd \
+        [expr {$clear + 5.1e-9}] 0]
+    for {set index 0} {$index <= $cycles + 1} {incr index} {
+        set edge [expr {$ref_first + $index * $period - 50e-12}]
+        lappend points $edge 0 [expr {$edge + 100e-12}] $vdd [expr {$edge + $period / 2}] $vdd \
+            [expr {$edge + $period / 2 + 100e-12}] 0
+    }
+    set t_enable [expr {$ref_first + 0.3e-9}]
+    set t_stop [expr {$ref_first + ($cycles + 0.5) * $period}]
+    set ic [loop_restart_ic [dict get $lead nodes] {vsrc refsrc cpen pd ringen}]
+    set text [loop_core_deck $name $band $code "pwl($points)" \
+        "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)" $ic \
+        "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)" $t_stop 1]
+    append text "wrdata $waves v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)
+rusage time totiter traniter
+print length(time)
+.endc
+.end
+"
+    set run [loop_simulate $name $text {}]
+    dict set run ref_first $ref_first
+    dict set run t_enable $t_enable
+    return $run
+}
+
+# Whole loop on transistors from the preset tap, for the make targets: the lead-in holds C1 on the
+# tap, and the loop closes at its end with the feedback phase0 late
+proc loop_whole {band code tap_v phase0} {
+    global run_dir env loop_settle_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set lead [loop_lead lead_in $band $code $tap_v]
+    set waves [file join $run_dir whole.txt]
+    set run [loop_restart whole $lead $band $code $phase0 $loop_settle_cycles $waves]
+    set figures [loop_python whole $waves $::loop_ratio $vdd]
+    puts $figures
+    puts "band = $band"
+    puts "code = $code"
+    puts "whole_start_v = [format %.5f [dict get $lead vc1_end]]"
+    puts "lead_wall_s = [format %.1f [dict get $lead wall_s]]"
+    puts "lead_time_points = [dict get $lead points]"
+    puts "whole_wall_s = [format %.1f [dict get $run wall_s]]"
+    puts "whole_time_points = [dict get $run points]"
+}
+
+# Entry: both runs at N = 20 for the band and code that calibration chose
+proc loop_runs {blocks_json band code} {
+    global env run_dir loop_root loop_phase0 loop_transistor_offset loop_transistor_cycles
+    global loop_constants loop_ratio loop_settle_cycles
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set"
+        }
+    }
+    set run_dir $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+    set loop_constants [read_constants [file join $loop_root design constants.tsv]]
+    set loop_ratio [dict get $loop_constants n_max]
+    set f_ref [dict get $loop_constants f_ref]
+    if {![file readable $blocks_json]} {
+        fail "no block table $blocks_json"
+    }
+
+    # A failed calibration leaves the pump off (code 0), and the loop cannot lock
+    if {$code < [dict get $loop_constants code_min]} {
+        loop_progress "calibration at N = $loop_ratio failed (band $band, code $code), so no loop run"
+        puts "locked = 0"
+        puts "calibration_failed = 1"
+        return
+    }
+
+    set oscillator [json::json2dict [loop_python oscillator $blocks_json $loop_ratio $band]]
+    set ::loop_blocks $blocks_json
+    set ::loop_band $band
+    set vlock [dict get $oscillator vlock_v]
+    set tap_v [dict get $oscillator tap_v]
+    loop_progress [format "band %d, code %d, lock voltage %.4f V, %.1f MHz/V, tap %d at %.4f V" \
+        $band $code $vlock [expr {[dict get $oscillator kvco_hz_per_v] / 1e6}] \
+        [dict get $oscillator tap] $tap_v]
+
+    if {[info exists env(LOOP_RUN)] && $env(LOOP_RUN) eq "whole"} {
+        loop_whole $band $code $tap_v $loop_phase0
+        return
+    }
+
+    # Settling runs: from the tap with the feedback late, then from the mirror of that start, which
+    # lies between taps, so C1 holds it alone until closing
+    set settling [loop_settling settling $oscillator $code $tap_v $loop_phase0 1]
+    if {![dict exists $settling settling_locked]} {
+        fail "settling: no lock state"
+    }
+    set other [loop_settling settling_other $oscillator $code [expr {2 * $vlock - $tap_v}] \
+        [expr {-$loop_phase0}] 0]
+
+    # Transistor run: lead-in at the settled voltage, a short second lead-in at the voltage that
+    # the table's gain puts at N f_ref, then ten cycles from there at the voltage that the two
+    # lead-ins put at N f_ref
+    set locked [dict get $settling settling_locked]
+    set v_final [expr {$locked ? [dict get $settling vc1_final_v] : [dict get $settling vc1_final_unlocked_v]}]
+    set f_target [expr {$loop_ratio * $f_ref}]
+    set kvco [dict get $oscillator kvco_hz_per_v]
+    set lead [loop_lead lead_in $band $code $v_final]
+    set v_trim [expr {[dict get $lead vc1_end] - ([dict get $lead f_out] - $f_target) / $kvco}]
+    loop_progress [format "lead-in: %.3f%% off at %.4f V, C1 moved %.2f mV in its second half, next at %.4f V" \
+        [expr {([dict get $lead f_out] / $f_target - 1) * 100}] [dict get $lead vc1_end] \
+        [expr {([dict get $lead vc1_end] - [dict get $lead vc1_mid]) * 1e3}] $v_trim]
+    set trim [loop_lead lead_trim $band $code $v_trim $lead]
+    set moved [expr {[dict get $trim vc1_end] - [dict get $lead vc1_end]}]
+    if {abs($moved) > 1e-3} {
+        set kvco [expr {([dict get $trim f_out] - [dict get $lead f_out]) / $moved}]
+    }
+    set miss [expr {[dict get $trim f_out] / $f_target - 1}]
+    set v_start [expr {[dict get $trim vc1_end] - ([dict get $trim f_out] - $f_target) / $kvco}]
+    loop_progress [format "second lead-in: %.3f%% off at %.4f V, gain %.1f MHz/V, next at %.4f V" \
+        [expr {$miss * 100}] [dict get $trim vc1_end] [expr {$kvco / 1e6}] $v_start]
+
+    # Last lead-ins at v_start take up the restart's own disturbance, so that the ten cycles
+    # start without a step and their feedback edges come at a measured period. A second one
+    # follows when the first is still 0.05% or more off, because a frequency error that large
+    # widens every pump pulse and shows as reference spur in the ten cycles.
+    set ready [loop_lead lead_ready $band $code $v_start $trim]
+    set ready_miss [expr {[dict get $ready f_out] / $f_target - 1}]
+    loop_progress [format "last lead-in: %.3f%% off at %.4f V" [expr {$ready_miss * 100}] [dict get $ready vc1_end]]
+    if {abs($ready_miss) >= 0.5e-3} {
+        set v_again [expr {[dict get $ready vc1_end] - ([dict get $ready f_out] - $f_target) / $kvco}]
+        set ready [loop_lead lead_again $band $code $v_again $ready]
+        set ready_miss [expr {[dict get $ready f_out] / $f_target - 1}]
+        loop_progress [format "repeated last lead-in: %.3f%% off at %.4f V" [expr {$ready_miss * 100}] \
+            [dict get $ready vc1_end]]
+    }
+    set zero_skew [dict get $settling [expr {$locked ? "spe_signed_ps" : "spe_signed_unlocked_ps"}]]
+    set skew [expr {$zero_skew * 1e-12 + $loop_transistor_offset}]
+    set waves [file join $run_dir transistor.txt]
+    set run [loop_restart transistor $ready $band $code $skew $loop_transistor_cycles $waves]
+    set ten [loop_figures_dict [loop_python transistor $waves $loop_ratio $vdd [expr {$zero_skew * 1e-12}] \
+        [dict get $run t_enable]]]
+    if {![dict exists $ten transistor_good]} {
+        fail "transistor run: no verdict"
+    }
+
+    set handle [open [file join $run_dir loop_runs.json] w]
+    puts $handle [format {{"corner": "%s", "vdd_v": %s, "ratio": %d, "close_s": %s, "transistor_enable_s": %s, "zero_skew_s": %s}} \
+        $env(SIGNOFF_CORNER) $vdd $loop_ratio [dict get $settling t_close] [dict get $run t_enable] \
+        [expr {$zero_skew * 1e-12}]]
+    close $handle
+
+    # Figures, each named by its run
+    set both [expr {$locked && [dict get $ten transistor_good]}]
+    puts "locked = $both"
+    if {$locked} {
+        puts "spe_ps = [dict get $settling spe_ps]"
+        puts "spe_signed_ps = [dict get $settling spe_signed_ps]"
+    }
+    if {$both} {
+        puts "spur_dbc = [dict get $ten spur_edges_dbc]"
+        puts "power_mw = [dict get $ten power_run_mw]"
+    }
+    if {[dict exists $settling step_error_pct]} {
+        puts "step_error_pct = [dict get $settling step_error_pct]"
+    }
+    if {[dict exists $other settling_locked] && [dict get $other settling_locked] && $locked} {
+        puts "spe_other_side_ps = [dict get $other spe_ps]"
+        puts "spe_side_difference_ps = [format %.3f [expr {abs([dict get $other spe_signed_ps] - [dict get $settling spe_signed_ps])}]]"
+    }
+
+    # Diagnostics
+    puts "band = $band"
+    puts "code = $code"
+    puts "vlock_v = [format %.4f $vlock]"
+    puts "kv_mhz_per_v = [format %.1f [expr {[dict get $oscillator kvco_hz_per_v] / 1e6}]]"
+    puts "tap_v = [format %.4f $tap_v]"
+    foreach {prefix figures} [list settling $settling settling_other $other] {
+        dict for {key value} $figures {
+            if {$key in {wall_s points t_close}} continue
+            set key [regsub {^settling_} $key ""]
+            puts "${prefix}_$key = $value"
+        }
+        puts "${prefix}_wall_s = [format %.1f [dict get $figures wall_s]]"
+        puts "${prefix}_time_points = [dict get $figures points]"
+    }
+    puts "lead_f_error_pct = [format %.4f [expr {([dict get $lead f_out] / $f_target - 1) * 100}]]"
+    puts "lead_trim_f_error_pct = [format %.4f [expr {$miss * 100}]]"
+    puts "lead_trim_kv_mhz_per_v = [format %.1f [expr {$kvco / 1e6}]]"
+    puts "lead_ready_f_error_pct = [format %.4f [expr {$ready_miss * 100}]]"
+    foreach {prefix figures} [list lead $lead lead_trim $trim lead_ready $ready] {
+        puts "${prefix}_wall_s = [format %.1f [dict get $figures wall_s]]"
+        puts "${prefix}_time_points = [dict get $figures points]"
+    }
+    puts "transistor_start_v = [format %.5f $v_start]"
+    dict for {key value} $ten {
+        if {[string match transistor_* $key]} {
+            puts "$key = $value"
+        } else {
+            puts "transistor_$key = $value"
+        }
+    }
+    puts "transistor_wall_s = [format %.1f [dict get $run wall_s]]"
+    puts "transistor_time_points = [dict get $run points]"
 }

@@ -150,3 +150,114 @@ Second reading
      - The bandwidth rows assumed the intended preset step, because no bench measured it.
      - The model bench will feed the measured tap and step voltages to the emulated calibration.
      - ``preset_settle`` prints the measured step and taps. Model bench not built yet.
+
+Review of the first loop
+------------------------
+
+The first loop, every block as first-cut transistors and locked at tt, was reviewed by reading its
+netlists and benches and by short single-block runs at the corners and crossings. Every figure
+below is from the schematic unless it says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - RV-1
+     - serious
+     - The pump's unit current followed the beta multiplier, so I_cp R rose 1.81 times from -40
+       to 125 C at ss, and a loop calibrated cold ran at about 4.5 MHz hot.
+     - The pump and preset-step currents come from one reference in the bias cell, a blend of a
+       beta-multiplier copy (0.9) and VDD/6 across five copies of the filter resistor (0.1). Its
+       I_cp R rises with temperature by the inverse of the ring gain's fall (about 0.3% per
+       kelvin), so I_cp R K_vco stays flat, and the step keeps its ratio to I_LSB R.
+     - ``pump_reference`` bench, rows ``pump_reference_track`` (5% or less) and
+       ``pump_reference_step_ratio`` (2% or less), with the fault ``bias_reference_no_ptat``.
+       Model bench rows ``bandwidth_low_drift``, ``bandwidth_high_drift``,
+       ``phase_margin_drift`` and ``lock_window_drift`` (calibrated at one temperature, run at
+       the other).
+   * - RV-2
+     - serious
+     - The UP path reached node a through two inversions and DN reached node b through three, so
+       b switched 24 to 46 ps late and the balance drifted with corner.
+     - Three stages on each path (a NAND with the enable and two inverters on the up side, a
+       transmission gate, the NAND and an inverter on the down side), then the balancing
+       capacitor trimmed to 1.6 x 1.6 um.
+     - ``pump`` bench prints the a-to-b crossing difference (3.1, 7.3 and -4.1 ps at tt, ss and
+       ff) and the zero-charge skew; row ``pump_balance`` (19 ps), with the balancing-capacitor
+       fault.
+   * - RV-3
+     - serious
+     - The regulator's lag zero at 2 MHz lay inside the 2.5 MHz loop, and with the ring off the
+       regulator had 20 degrees of margin at ff -40 C.
+     - Lag zero moved to about 25 MHz (RZ 1.9 kohm, CZ 3.2 pF) with a larger first-stage current
+       and a fixed minimum load, so the regulator's bandwidth is 73 to 137 MHz.
+     - ``ldo_ac`` bench, rows ``regulator_margin_ring_on``, ``_ring_off``, ``_precharge`` (45
+       degrees or more) and ``regulator_phase_3m25`` (-5 degrees or better). The model uses the
+       measured response.
+   * - RV-4
+     - serious
+     - Supply rejection fell to 18 to 35 dB from 1 to 50 MHz.
+     - The recompensated regulator gives about -55, -38 and -28 dB at 1, 10 and 50 MHz at tt.
+     - ``supply`` bench prints the rejection beside the settled step (row ``supply_step``).
+   * - RV-5
+     - serious
+     - The ring gain was 2.27 GHz/V at tt, and the trimmed code 11 at tt and about 6 at ff hot.
+     - A poly resistor in each stage's output lowers the gain by about a fifth (1.59 GHz/V at
+       919 MHz at tt), and the pump LSB is 0.83 uA. The ring PMOS stays at L 0.4 um because
+       twice minimum misses ``range_high`` at ss (``doc/notes/ring-gain.md``).
+     - Ring bench prints the gain per band; model bench prints the code for every N.
+   * - RV-6
+     - serious
+     - The loop bench took about 40 minutes at tt and did not finish at ff, the ring bench 9
+       minutes alone, and CI 62 minutes on 8 cores.
+     - The loop bench is two runs, a settling run with a behavioural oscillator and dividers and
+       ten reference cycles of the whole transistor loop. The ring bench holds were cut after the
+       regulator repair.
+     - Each bench's CPU time in the README, from the clean-clone run. The whole-transistor runs
+       are the make target ``lock-whole``, recorded in ``doc/runs/``.
+   * - RV-7
+     - moderate
+     - The pump's mismatch was centred at code 16 only, and its lvt source leaked 55 nA in
+       reverse when held off at ff 125 C 1.71 V.
+     - Regular-Vt sources, with the up source 2% wider. The mismatch stays within -5.2% to +2.5%
+       over codes 6 to 31 and the window, and the reverse leak is 0.36 nA (0.09 mV over 10 us).
+     - Scratch runs over codes at five corners. The transistor watchdog run is not built yet.
+   * - RV-8
+     - moderate
+     - The PFD's reset overlap reached 249 ps at ss -40 C.
+     - Wider NOR pull-ups, reset discharge and clear devices: 214 ps at ss -40 C, 135 ps at ff -40
+       C.
+     - Scratch runs at the crossings. The drawn PFD's ``pfd_reset`` row is not built yet.
+   * - RV-9
+     - moderate
+     - The spur came from rising edges only, the phase error's threshold followed the run's
+       extremes, and mutated measurement code passed every test.
+     - Spur from both edges of the output, thresholds at half of each signal's supply.
+     - Unit tests that fail on each listed mutation (``tests/test_measure.py``,
+       ``tests/test_loop_figures.py``).
+   * - RV-10
+     - moderate
+     - Near lock the skew sat at -26 ps and then jumped 14 ps.
+     - The pump's charge against skew was swept in 2 ps steps through zero: it is monotonic and
+       straight within 1 ps at tt, ss and ff with ``reltol=1e-5``, while the default tolerance
+       gives steps of 0.1 to 0.4 fC. The step was the simulator's.
+     - ``pump`` bench runs at ``reltol=1e-5``. The loop bench's settling run approaches lock from
+       both sides (row ``spe_sides``).
+   * - RV-11
+     - moderate
+     - Tried as a new user would, ``make lock`` died at 60 minutes and the README named two
+       targets.
+     - ``make lock`` runs the split loop bench at tt with progress, the README names every target,
+       the packages have minimum versions, and one interpreter is used throughout.
+     - The README's commands in the clean-clone run.
+   * - RV-12
+     - moderate
+     - The pump needed 150 to 180 ns after enable, with the up current 70 ns ahead.
+     - The pump's bias runs whenever the bias cell does, and the enable gates only the switches:
+       both currents reach 95% within 0.07 to 0.23 ns.
+     - Scratch enable runs at tt, ss and ff (``doc/notes/cp-enable.md``).

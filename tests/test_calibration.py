@@ -22,13 +22,13 @@ def test_known_answer_at_n10():
     # band 4 75 (past the target, so the search stops). Band 5 is nearest (4 counts off).
     # Tap: (64 - 60) * 256 / (60 * 29) = 0.59 taps above V_MID, so tap 3 (1.00 V).
     # Gain counts at 1.03 V and 0.97 V: floor(256 * 543.75 / 500) = 278 and
-    # floor(256 * 487.5 / 500) = 249, so D = 29 and code = round(380 / 29) = 13.
+    # floor(256 * 487.5 / 500) = 249, so D = 29 and code = round(475 / 29) = 16.
     result = calibration.emulate(table(), 10)
     assert result["band_counts"] == [38, 48, 60, 75]
     assert result["band"] == 5
     assert result["tap"] == 3
     assert result["gain_counts"] == [249, 278]
-    assert result["code"] == 13
+    assert result["code"] == 16
     assert not result["failed"] and not result["clamped"]
 
 
@@ -45,11 +45,11 @@ def test_lock_point_estimate_both_directions():
 
 
 def test_gain_code_rounding_and_clamps():
-    assert calibration.gain_code(29) == (13, False)
-    assert calibration.gain_code(40) == (10, False)  # 9.5 rounds up
-    assert calibration.gain_code(13) == (29, False)
-    assert calibration.gain_code(12) == (k.CODE_MAX, True)  # 31.7
-    assert calibration.gain_code(800) == (k.CODE_MIN, True)  # 0.48
+    assert calibration.gain_code(29) == (16, False)
+    assert calibration.gain_code(50) == (10, False)  # 9.5 rounds up
+    assert calibration.gain_code(16) == (30, False)
+    assert calibration.gain_code(15) == (k.CODE_MAX, True)  # 31.7
+    assert calibration.gain_code(1000) == (k.CODE_MIN, True)  # 0.475
     assert calibration.gain_code(0) == (k.CODE_MAX, True)
     assert calibration.gain_code(-5) == (k.CODE_MAX, True)
 
@@ -109,7 +109,7 @@ def test_command_line(tmp_path, capsys):
     path = tmp_path / "blocks.json"
     path.write_text(json.dumps(table()))
     assert calibration.main([str(path), "10"]) == 0
-    assert json.loads(capsys.readouterr().out)["code"] == 13
+    assert json.loads(capsys.readouterr().out)["code"] == 16
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{\"ring\": [")
     assert calibration.main([str(garbled), "10"]) == 1

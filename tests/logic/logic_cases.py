@@ -202,6 +202,16 @@ for _corner in CORNERS:
 
 # band and code against the emulation at the other ratios
 
+async def finished_calibration(dut, blocks, ratio, case, plant, since, gain=None):
+    """Wait for calibration to end, then hold the RTL to the emulation, a failure included."""
+    label = f"{blocks.get('corner', 'table')} N = {ratio}" + (f", GAIN {gain}" if gain else "")
+    expected = calibration.emulate(blocks, ratio, gain)
+    wanted = FAILED if expected["failed"] else DONE
+    cycle = await wait_status(dut, wanted, 3000)
+    case.expect(cycle is not None, f"{label}: calibration not {'failed' if expected['failed'] else 'done'}")
+    if not expected["failed"]:
+        await check_calibration(dut, blocks, ratio, case, plant, since, gain)
+
 async def agreement(dut, corner):
     case = Case(f"agreement_{corner}")
     blocks = load_table(corner)
@@ -212,9 +222,7 @@ async def agreement(dut, corner):
         if ratio != 12:
             await write(dut, CTRL, AUTO_RELOCK | RESTART)
             await cycles(dut, 3)
-        cycle = await wait_status(dut, DONE, 3000)
-        case.expect(cycle is not None, f"{corner} N = {ratio}: calibration not done")
-        await check_calibration(dut, blocks, ratio, case, plant, since)
+        await finished_calibration(dut, blocks, ratio, case, plant, since)
 
     # a small GAIN puts the estimate at the outer taps
     for ratio, gain in ((10, 6), (20, 6), (14, 3)):
@@ -223,9 +231,7 @@ async def agreement(dut, corner):
         await write(dut, GAIN, gain)
         await write(dut, CTRL, AUTO_RELOCK | RESTART)
         await cycles(dut, 3)
-        cycle = await wait_status(dut, DONE, 3000)
-        case.expect(cycle is not None, f"{corner} N = {ratio}, GAIN {gain}: calibration not done")
-        await check_calibration(dut, blocks, ratio, case, plant, since, gain)
+        await finished_calibration(dut, blocks, ratio, case, plant, since, gain)
     case.close(plant)
 
 

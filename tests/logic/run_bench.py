@@ -58,23 +58,31 @@ def main():
             entry = json.loads(line)
             recorded[entry["case"]] = entry
     failures = 0
+    watchdog_failures = 0
     for name, failed in sorted(ran.items()):
         entry = recorded.get(name)
         if entry is None:
-            failures += 1
+            missed = 1
             print(f"miss: {name}: the case stopped before its checks were recorded")
-            continue
-        failures += len(entry["misses"])
-        for miss in entry["misses"]:
-            print(f"miss: {name}: {miss}")
-        if failed and not entry["misses"]:
-            failures += 1
-            print(f"miss: {name}: cocotb reports a failure")
+        else:
+            missed = len(entry["misses"])
+            for miss in entry["misses"]:
+                print(f"miss: {name}: {miss}")
+            if failed and not entry["misses"]:
+                missed = 1
+                print(f"miss: {name}: cocotb reports a failure")
+        failures += missed
+        if name.startswith("reference_lost"):
+            watchdog_failures += missed
     if not ran:
         print("logic bench: no case ran", file=sys.stderr)
         return 1
+    if not any(name.startswith("reference_lost") for name in ran):
+        print("logic bench: no reference-loss case ran", file=sys.stderr)
+        return 1
     print(f"failures = {failures}")
     print(f"cases = {len(ran)}")
+    print(f"watchdog_failures = {watchdog_failures}")
     return 0
 
 

@@ -1,0 +1,1196 @@
+# Block measurements of the model and loop benches: decks and the arithmetic on their waveforms
+
+# Waveform arithmetic
+# Every procedure here raises an error on input that it cannot use, and the bench turns that
+# error into a failure.
+
+# A plain decimal number; Tcl's own test also takes nan and inf
+proc is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# Columns of a file that wrdata wrote with wr_singlescale: time, then COUNT vectors
+proc read_waves {path count} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    for {set index 0} {$index <= $count} {incr index} {
+        set column($index) {}
+    }
+    set rows 0
+    foreach line $lines {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 0} continue
+        incr rows
+        if {[llength $values] != $count + 1} {
+            error "$path: line $rows has [llength $values] values, expected [expr {$count + 1}]"
+        }
+        set index 0
+        foreach value $values {
+            if {![is_number $value]} {
+                error "$path: line $rows holds '$value', not a number"
+            }
+            lappend column($index) $value
+            incr index
+        }
+    }
+    if {$rows < 2} {
+        error "$path: $rows rows of data"
+    }
+    set columns {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend columns $column($index)
+    }
+    return $columns
+}
+
+proc check_series {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length ([llength $times] and [llength $values])"
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two samples"
+    }
+    set previous ""
+    foreach time $times value $values {
+        if {![is_number $time] || ![is_number $value]} {
+            error "sample '$time $value' is not a number"
+        }
+        if {$previous ne "" && $time < $previous} {
+            error "time runs backwards at $time"
+        }
+        set previous $time
+    }
+}
+
+# Times at which VALUES crosses LEVEL (direction rise or fall), interpolated linearly
+proc crossings {times values level direction} {
+    check_series $times $values
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set edges {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$hit} {
+            lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $edges
+}
+
+# Frequency over the whole cycles between the first and last edge inside FROM to TO
+proc window_frequency {edges from to} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} {
+            lappend inside $edge
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "[llength $inside] edges between $from and $to s, three or more needed"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Mean of a waveform from FROM to TO by the trapezoid rule
+proc window_average {times values from to} {
+    check_series $times $values
+    if {$to <= $from} {
+        error "empty averaging window $from to $to s"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "averaging window $from to $to s lies outside the waveform"
+    }
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set start [expr {max($t0, $from)}]
+        set stop [expr {min($t1, $to)}]
+        if {$stop > $start && $t1 > $t0} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set a [expr {$v0 + $slope * ($start - $t0)}]
+            set b [expr {$v0 + $slope * ($stop - $t0)}]
+            set area [expr {$area + 0.5 * ($a + $b) * ($stop - $start)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Time from FROM to TO during which both A and B are above LEVEL
+proc overlap_time {times a b level from to} {
+    check_series $times $a
+    check_series $times $b
+    set total 0.0
+    set t0 [lindex $times 0]
+    set a0 [lindex $a 0]
+    set b0 [lindex $b 0]
+    foreach t1 [lrange $times 1 end] a1 [lrange $a 1 end] b1 [lrange $b 1 end] {
+        set start [expr {max($t0, $from)}]
+        set stop [expr {min($t1, $to)}]
+        if {$stop > $start} {
+            # share of the step during which each signal is high, by linear interpolation
+            set high_a [high_interval $t0 $a0 $t1 $a1 $level]
+            set high_b [high_interval $t0 $b0 $t1 $b1 $level]
+            if {$high_a ne "" && $high_b ne ""} {
+                set low [expr {max($start, [lindex $high_a 0], [lindex $high_b 0])}]
+                set high [expr {min($stop, [lindex $high_a 1], [lindex $high_b 1])}]
+                if {$high > $low} {
+                    set total [expr {$total + $high - $low}]
+                }
+            }
+        }
+        set t0 $t1
+        set a0 $a1
+        set b0 $b1
+    }
+    return $total
+}
+
+proc high_interval {t0 v0 t1 v1 level} {
+    if {$v0 >= $level && $v1 >= $level} {
+        return [list $t0 $t1]
+    }
+    if {$v0 < $level && $v1 < $level} {
+        return ""
+    }
+    set cross [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    if {$v0 >= $level} {
+        return [list $t0 $cross]
+    }
+    return [list $cross $t1]
+}
+
+# Latest edge of EDGES at or before TIME
+proc edge_before {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$edge <= $time} {
+            set found $edge
+        } else {
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "no edge before $time s"
+    }
+    return $found
+}
+
+# Impulse sensitivity from charge kicks
+# The phase shift of a kick is the change of the mean edge offset (kicked run minus quiet run)
+# across the kick, each mean taken over the edges between SKIP and the next kick. A kick that
+# advances the edges has a positive ISF.
+proc kick_gamma {quiet kicked kicks period skip q_kick q_max} {
+    if {[llength $kicks] < 2} {
+        error "two or more kicks needed"
+    }
+    if {$q_kick <= 0 || $q_max <= 0 || $period <= 0} {
+        error "kick charge, charge swing and period must be positive"
+    }
+    set pi 3.14159265358979
+    set bounds [concat [list [expr {[lindex $kicks 0] - ([lindex $kicks 1] - [lindex $kicks 0])}]] $kicks]
+    set offsets {}
+    for {set index 0} {$index < [llength $bounds]} {incr index} {
+        set from [expr {[lindex $bounds $index] + $skip}]
+        set to [expr {$index + 1 < [llength $bounds] ? [lindex $bounds $index+1] : 1e99}]
+        set sum 0.0
+        set count 0
+        foreach edge $quiet {
+            if {$edge < $from || $edge >= $to} continue
+            set nearest [nearest_edge $kicked $edge [expr {$period / 2}]]
+            set sum [expr {$sum + $nearest - $edge}]
+            incr count
+        }
+        if {$count == 0} {
+            error "no edges between $from and $to s to measure a kick"
+        }
+        lappend offsets [expr {$sum / $count}]
+    }
+    set gamma {}
+    for {set index 1} {$index < [llength $offsets]} {incr index} {
+        set shift [expr {[lindex $offsets $index] - [lindex $offsets $index-1]}]
+        lappend gamma [expr {-2 * $pi * $shift / $period * $q_max / $q_kick}]
+    }
+    return $gamma
+}
+
+proc nearest_edge {edges time limit} {
+    set best ""
+    foreach edge $edges {
+        if {abs($edge - $time) < $limit && ($best eq "" || abs($edge - $time) < abs($best - $time))} {
+            set best $edge
+        }
+    }
+    if {$best eq ""} {
+        error "no edge within $limit s of $time s in the kicked run"
+    }
+    return $best
+}
+
+# Phase of each kick as a fraction of the period, from the node's last rising edge
+proc kick_phases {node_edges kicks} {
+    set phases {}
+    foreach kick $kicks {
+        set before [edge_before $node_edges $kick]
+        set index [lsearch -exact $node_edges $before]
+        if {$index + 1 >= [llength $node_edges]} {
+            error "no edge after the kick at $kick s"
+        }
+        set period [expr {[lindex $node_edges $index+1] - $before}]
+        lappend phases [expr {($kick - $before) / $period}]
+    }
+    return $phases
+}
+
+# Filter values from the admittance at the vctrl node
+# Y = j w C2 + j w C1 / (1 + j w R C1). C2 comes from the highest frequency, and R and C1 from
+# 1 / (Y - j w C2) = R + 1 / (j w C1) at a middle frequency. Two passes remove C1's share at the
+# highest frequency.
+proc filter_fit {f_mid y_mid f_high y_high} {
+    foreach value [concat $y_mid $y_high [list $f_mid $f_high]] {
+        if {![is_number $value]} {
+            error "admittance value '$value' is not a number"
+        }
+    }
+    if {$f_mid <= 0 || $f_high <= $f_mid} {
+        error "frequencies must be positive and ascending"
+    }
+    set pi 3.14159265358979
+    set w_mid [expr {2 * $pi * $f_mid}]
+    set w_high [expr {2 * $pi * $f_high}]
+    lassign $y_mid g_mid b_mid
+    lassign $y_high g_high b_high
+    set c2 [expr {$b_high / $w_high}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set real $g_mid
+        set imag [expr {$b_mid - $w_mid * $c2}]
+        set size [expr {$real * $real + $imag * $imag}]
+        if {$size == 0} {
+            error "no admittance left at $f_mid Hz after C2"
+        }
+        set r [expr {$real / $size}]
+        set x [expr {-$imag / $size}]
+        if {$r <= 0 || $x >= 0} {
+            error "admittance at $f_mid Hz does not fit a resistor in series with a capacitor"
+        }
+        set c1 [expr {-1 / ($w_mid * $x)}]
+        set share [expr {$c1 / (1 + pow($w_high * $r * $c1, 2))}]
+        set c2 [expr {$b_high / $w_high - $share}]
+    }
+    if {$c2 < 0} {
+        error "negative C2 from the admittance at $f_high Hz"
+    }
+    return [list $r $c1 $c2]
+}
+
+# Active area from a netlist
+# Kit devices only: MOS W times L (W is the total over the fingers), MIM and resistors W times
+# L, each times the instance's m. MF and mult are left out because the kit's models ignore them
+# for the value. A subcircuit counts once for every instance of it; the cells that nothing
+# instantiates are the blocks.
+proc netlist_area {path} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    # quoted expressions (junction areas and perimeters) may hold spaces
+    regsub -all {'[^'\n]*'} $text {?} text
+
+    set current ""
+    set own [dict create]
+    set children [dict create]
+    set used {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            dict set own $current 0.0
+            dict set children $current {}
+            continue
+        }
+        if {$first eq ".ends"} {
+            set current ""
+            continue
+        }
+        if {$current eq "" || [string index $first 0] ne "x"} continue
+        set names {}
+        set values [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([a-z_]+)=(.*)$} $word -> key value]} {
+                dict set values $key $value
+            } else {
+                lappend names $word
+            }
+        }
+        set model [lindex $names end]
+        set multiplier [expr {[dict exists $values m] ? [dict get $values m] : 1}]
+        if {[string match sky130_fd_pr__* $model]} {
+            if {![dict exists $values w] || ![dict exists $values l]} {
+                error "$path: $first ($model) has no W or L"
+            }
+            foreach key {w l} {
+                set number [dict get $values $key]
+                if {![is_number $number]} {
+                    error "$path: $first has $key = [dict get $values $key], not a number"
+                }
+                set $key $number
+            }
+            if {![is_number $multiplier]} {
+                error "$path: $first has m = $multiplier, not a number"
+            }
+            dict set own $current [expr {[dict get $own $current] + $w * $l * $multiplier}]
+        } else {
+            dict lappend children $current [list $model $multiplier]
+            lappend used $model
+        }
+    }
+    if {[dict size $own] == 0} {
+        error "$path holds no subcircuit"
+    }
+    set total 0.0
+    dict for {cell area} $own {
+        if {$cell ni $used} {
+            set total [expr {$total + [cell_area $cell $own $children {}]}]
+        }
+    }
+    return $total
+}
+
+proc cell_area {cell own children path} {
+    if {$cell in $path} {
+        error "subcircuit $cell instantiates itself"
+    }
+    if {![dict exists $own $cell]} {
+        error "subcircuit $cell is used but not defined"
+    }
+    set area [dict get $own $cell]
+    foreach child [dict get $children $cell] {
+        lassign $child name multiplier
+        set area [expr {$area + $multiplier * [cell_area $name $own $children [concat $path $cell]]}]
+    }
+    return $area
+}
+
+# Adjacent-band steps at one control voltage, in percent, fastest band first
+proc band_steps {frequencies} {
+    if {[llength $frequencies] < 2} {
+        error "two or more bands needed"
+    }
+    set steps {}
+    foreach fast [lrange $frequencies 0 end-1] slow [lrange $frequencies 1 end] {
+        if {![is_number $fast] || ![is_number $slow] || $slow <= 0} {
+            error "band frequency '$fast' or '$slow' is not a positive number"
+        }
+        lappend steps [expr {100.0 * ($fast / $slow - 1)}]
+    }
+    return $steps
+}
+
+# Decks
+# The procedures below read these globals, set by the driver: header, netlist, vdd, run_dir,
+# and the constants v_mid and band_max.
+
+# One simulation, its wall time noted in the run folder's bench.log. The log must show every
+# analysis at the deck's temperature: the corner's, or the one a deck sets after the header.
+proc run_block {name text {required {}}} {
+    global run_dir temp
+    set figures [run_deck $name $text $required]
+    note "$name: [format %.1f [dict get $figures wall_s]] s wall time"
+    foreach key $required {
+        if {![is_number [dict get $figures $key]]} {
+            error "$name: $key is [dict get $figures $key], not a number"
+        }
+    }
+    set expected $temp
+    regexp -line {^\.temp\s+(\S+)\s*$} $text -> expected
+    set handle [open [file join $run_dir $name.log]]
+    # ngspice's stderr can cut into these lines, so only whole ones count
+    set found [regexp -all -inline {Doing analysis at TEMP = (\S+) and TNOM} [read $handle]]
+    close $handle
+    if {[llength $found] == 0} {
+        error "$name: the log names no analysis temperature"
+    }
+    foreach {line value} $found {
+        if {abs($value - $expected) > 1e-3} {
+            error "$name: analysis at $value C, not $expected C"
+        }
+    }
+    return $figures
+}
+
+proc deck_start {title temp {solver ""}} {
+    global header netlist
+    set text "* $title\n.include $header\n.include $netlist\n"
+    if {$temp ne ""} {
+        # a later .temp replaces the header's, and the log's "Doing analysis at TEMP" shows it
+        append text ".temp $temp\n"
+    }
+    if {$solver eq "klu"} {
+        append text ".options klu\n"
+    }
+    return $text
+}
+
+# Supply, power-down and bias, with the unused bias outputs loaded as by their consumers
+proc supply_and_bias {loaded} {
+    global vdd
+    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 0\nrpd pd_source pd 50\n"
+    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
+    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
+        if {$output ni $loaded} {
+            append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
+        }
+    }
+    return $text
+}
+
+# A logic input behind 50 ohm
+proc logic_input {node value} {
+    return "v$node ${node}_source 0 $value\nr$node ${node}_source $node 50\n"
+}
+
+proc bits {value count} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# Ring table
+# One transient for a group of bands. The ring starts once, then the control voltage walks up
+# the window in one band and down it in the next, so that every change is one small step of
+# vctrl or one band. Each point is held long enough for the regulator to settle, and the
+# frequency is taken over whole cycles in the last WINDOW of the hold. The regulator settles
+# more slowly on a falling vctrl, when only the load pulls vreg down, so steps down get their
+# own hold.
+proc ring_schedule {bands levels holds} {
+    lassign $holds hold_start hold_up hold_down hold_band
+    set points {}
+    set time 0.0
+    set index 0
+    foreach band $bands {
+        set order [expr {$index % 2 ? [lreverse $levels] : $levels}]
+        set first 1
+        foreach level $order {
+            if {[llength $points] == 0} {
+                set hold $hold_start
+            } elseif {$first} {
+                set hold $hold_band
+            } elseif {$level > [lindex $points end 1]} {
+                set hold $hold_up
+            } else {
+                set hold $hold_down
+            }
+            lappend points [list $band $level $time [expr {$time + $hold}]]
+            set time [expr {$time + $hold}]
+            set first 0
+        }
+        incr index
+    }
+    return $points
+}
+
+proc ring_deck {title points tmax temp waves} {
+    global vdd
+    set ramp 1e-9
+    set names {vc b0 b1 b2}
+    foreach name $names {
+        set wave($name) {}
+    }
+    foreach point $points {
+        lassign $point band level start stop
+        lassign [bits $band 3] bit0 bit1 bit2
+        set values [list $level [expr {$bit0 * $vdd}] [expr {$bit1 * $vdd}] [expr {$bit2 * $vdd}]]
+        foreach name $names value $values {
+            if {$start == 0} {
+                lappend wave($name) 0 $value
+            } else {
+                lappend wave($name) [expr {$start + $ramp}] $value
+            }
+            lappend wave($name) $stop $value
+        }
+    }
+    set stop [lindex $points end 3]
+    set text [deck_start $title $temp klu]
+    append text [supply_and_bias {ib_ldo ib_ls}]
+    append text "
+* control voltage as the loop filter would hold it
+vctrl ctrl_source 0 pwl($wave(vc))
+rctrl ctrl_source vctrl 1k
+vb0 b0_source 0 pwl($wave(b0))
+rb0 b0_source b0 50
+vb1 b1_source 0 pwl($wave(b1))
+rb1 b1_source b1 50
+vb2 b2_source 0 pwl($wave(b2))
+rb2 b2_source b2 50
+ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
+ren en_source en 50
+vpre pre_source 0 0
+rpre pre_source pre 50
+
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+xring vreg 0 vdd en b0 b1 b2 ring_out ring
+xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
+xdiv2 vdd 0 ck half div2
+cw_ckpll ck 0 8f
+.probe i(xring,1) i(xlvshift,2)
+.save v(ck) v(vreg)
+.control
+set wr_singlescale
+tran $tmax $stop 0 $tmax
+wrdata $waves v(ck) v(vreg) i(xring:vreg) i(xlvshift:vreg)
+.endc
+.end
+"
+    return $text
+}
+
+# Frequency, settling drift, vreg and vreg load current of every point of a ring run
+proc ring_results {points waves window} {
+    global vdd
+    lassign [read_waves $waves 4] times ck vreg ring_current shifter_current
+    set edges [crossings $times $ck [expr {$vdd / 2}] rise]
+    set results {}
+    foreach point $points {
+        lassign $point band level start stop
+        # five cycles a window for the slow bands, within half the hold
+        set last [edge_before $edges $stop]
+        set span [expr {max($window, 5 * ($last - [edge_before $edges [expr {$last - 1e-15}]]))}]
+        set span [expr {min($span, ($stop - $start) / 2)}]
+        set frequency [window_frequency $edges [expr {$stop - $span}] $stop]
+        set before [window_frequency $edges [expr {$stop - 2 * $span}] [expr {$stop - $span}]]
+        set first [lindex $edges [lsearch -bisect -real $edges [expr {$stop - $span}]]+1]
+        set load 0.0
+        foreach current [list $ring_current $shifter_current] {
+            set load [expr {$load + [window_average $times $current $first $last]}]
+        }
+        lappend results [dict create band $band vctrl $level freq $frequency \
+            drift_pct [expr {100.0 * ($frequency - $before) / $frequency}] \
+            vreg [window_average $times $vreg $first $last] load_a $load]
+    }
+    return $results
+}
+
+proc measure_ring {tag groups levels holds window steps temp} {
+    global run_dir
+    set results {}
+    set f_top ""
+    set index 0
+    foreach group $groups {
+        lassign $group bands f_guess
+        # a later group runs below the top of the previous group's slowest band
+        if {$f_top ne ""} {
+            set f_guess $f_top
+        }
+        set tmax [format %.3g [expr {1.0 / ($steps * $f_guess)}]]
+        note "$tag group $index: bands $bands, maximum step $tmax s"
+        set points [ring_schedule $bands $levels $holds]
+        set waves [file join $run_dir ${tag}_$index.txt]
+        set deck [ring_deck "ring table, bands $bands" $points $tmax $temp $waves]
+        run_block ${tag}_$index $deck
+        set found [ring_results $points $waves $window]
+        file delete $waves
+        foreach result $found {
+            note [format "%s band %d at %.3f V: %.2f MHz, drift %+.3f%%, vreg %.4f V, load %.1f uA" $tag \
+                [dict get $result band] [dict get $result vctrl] [expr {[dict get $result freq] / 1e6}] \
+                [dict get $result drift_pct] [dict get $result vreg] [expr {[dict get $result load_a] * 1e6}]]
+        }
+        set results [concat $results $found]
+        set f_top 0
+        foreach result $found {
+            if {[dict get $result band] == [lindex $bands end]} {
+                set f_top [expr {max($f_top, [dict get $result freq])}]
+            }
+        }
+        incr index
+    }
+    return $results
+}
+
+# Frequencies as one list per band, 0 to band_max, across the levels
+proc ring_table {results levels} {
+    global band_max
+    set table {}
+    for {set band 0} {$band <= $band_max} {incr band} {
+        set row {}
+        foreach level $levels {
+            set found ""
+            foreach result $results {
+                if {[dict get $result band] == $band && abs([dict get $result vctrl] - $level) < 1e-9} {
+                    set found [dict get $result freq]
+                }
+            }
+            if {$found eq ""} {
+                error "ring table has no point for band $band at $level V"
+            }
+            lappend row $found
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# Regulator response
+# The running ring is represented at vreg by its average: a resistor of vreg over the mean load
+# current (ring and the level shifter's vreg side) and a capacitor of half the charge that the
+# ring draws a cycle over vreg, I / (2 f vreg), because every node charges from vreg once a
+# cycle and hangs on vreg through its PMOS for half of it. Both are bench parts.
+proc ring_equivalent_lines {point} {
+    set vreg [dict get $point vreg]
+    set load [dict get $point load_a]
+    if {$load <= 0} {
+        error "ring load current at band [dict get $point band], [dict get $point vctrl] V is not positive: $load A"
+    }
+    set resistance [expr {$vreg / $load}]
+    set capacitance [expr {$load / (2 * [dict get $point freq] * $vreg)}]
+    return "r_ring_equivalent vreg 0 [format %.6g $resistance]\nc_ring_equivalent vreg 0 [format %.6g $capacitance]\n"
+}
+
+proc regulator_deck {point waves} {
+    global v_mid
+    set text [deck_start "regulator, vctrl to vreg, ring as its average load" ""]
+    append text [supply_and_bias {ib_ldo}]
+    append text "vctrl ctrl_source 0 dc $v_mid ac 1
+rctrl ctrl_source vctrl 1k
+[logic_input pre 0]
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+[ring_equivalent_lines $point]
+.control
+set wr_singlescale
+op
+echo \"vreg_dc = \$&v(vreg)\"
+ac dec 10 100k 500meg
+let gain = mag(v(vreg) / v(vctrl))
+let phase = 180 / pi * cph(v(vreg) / v(vctrl))
+wrdata $waves gain phase
+.endc
+.end
+"
+    return $text
+}
+
+# Pump currents
+# UP or DN held on, the output held by a source, every code; a DC sweep takes the three output
+# voltages at once.
+proc pump_deck {codes levels temp} {
+    global vdd
+    set text [deck_start "pump currents, every code, output held" $temp]
+    append text [supply_and_bias {ib_cp}]
+    foreach node {up dn code0 code1 code2 code3 code4} {
+        append text [logic_input $node 0]
+    }
+    append text [logic_input en $vdd]
+    append text "vhold out 0 [lindex $levels 0]
+xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
+.control
+"
+    set from [lindex $levels 0]
+    set to [lindex $levels end]
+    set step [expr {([lindex $levels end] - [lindex $levels 0]) / ([llength $levels] - 1)}]
+    foreach code $codes {
+        foreach bit [bits $code 5] index {0 1 2 3 4} {
+            append text "alter vcode$index dc = [expr {$bit * $vdd}]\n"
+        }
+        foreach direction {up down} on {vup vdn} off {vdn vup} sign {1 -1} {
+            append text "alter $on dc = $vdd\nalter $off dc = 0\ndc vhold $from $to $step\n"
+            for {set index 0} {$index < [llength $levels]} {incr index} {
+                append text "let value = $sign * i(vhold)\[$index\]\necho \"${direction}_c${code}_v$index = \$&value\"\n"
+            }
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc measure_pump {tag codes levels temp} {
+    set required {}
+    foreach code $codes {
+        foreach direction {up down} {
+            for {set index 0} {$index < [llength $levels]} {incr index} {
+                lappend required ${direction}_c${code}_v$index
+            }
+        }
+    }
+    set figures [run_block $tag [pump_deck $codes $levels $temp] $required]
+    set table [dict create vout_v $levels code $codes up_a {} down_a {}]
+    foreach direction {up down} key {up_a down_a} {
+        set rows {}
+        foreach code $codes {
+            set row {}
+            for {set index 0} {$index < [llength $levels]} {incr index} {
+                set value [dict get $figures ${direction}_c${code}_v$index]
+                if {$value <= 0} {
+                    error "pump $direction current at code $code, [lindex $levels $index] V flows the wrong way: $value A"
+                }
+                lappend row $value
+            }
+            lappend rows $row
+        }
+        dict set table $key $rows
+    }
+    return $table
+}
+
+# Filter and vctrl node
+# An AC current into vctrl gives the node's admittance with everything that loads it: the lpf
+# cell, the pump's output (enabled, switches off), the preset's released switches and the
+# regulator's input, with the ring's average load on vreg. A 1 Gohm feed holds the DC point and
+# is negligible at the two frequencies used.
+proc filter_deck {point temp f_mid f_high} {
+    global vdd v_mid
+    set text [deck_start "filter admittance at vctrl" $temp]
+    append text [supply_and_bias {ib_cp ib_ldo ib_pre}]
+    foreach node {up dn code0 code1 code2 code3 tap0 tap1 tap2 step0 step1 pre preset_en} {
+        append text [logic_input $node 0]
+    }
+    append text [logic_input code4 $vdd]
+    append text [logic_input en $vdd]
+    append text "vfeed feed 0 $v_mid
+r_dc_feed feed vctrl 1e9
+iprobe 0 vctrl dc 0 ac 1
+xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp vctrl cp
+xlpf vctrl vc1 0 lpf
+xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+[ring_equivalent_lines $point]
+.control
+op
+echo \"vctrl_dc = \$&v(vctrl)\"
+ac lin 1 $f_mid $f_mid
+let y = 1 / v(vctrl)
+let g_mid = real(y)
+let b_mid = imag(y)
+echo \"g_mid = \$&g_mid\"
+echo \"b_mid = \$&b_mid\"
+ac lin 1 $f_high $f_high
+let y = 1 / v(vctrl)
+let g_high = real(y)
+let b_high = imag(y)
+echo \"g_high = \$&g_high\"
+echo \"b_high = \$&b_high\"
+.endc
+.end
+"
+    return $text
+}
+
+proc measure_filter {tag point temp} {
+    set f_mid 1e6
+    set f_high 1e9
+    set figures [run_block $tag [filter_deck $point $temp $f_mid $f_high] {g_mid b_mid g_high b_high vctrl_dc}]
+    lassign [filter_fit $f_mid [list [dict get $figures g_mid] [dict get $figures b_mid]] \
+        $f_high [list [dict get $figures g_high] [dict get $figures b_high]]] r c1 c2
+    return [dict create r_ohm $r c1_f $c1 c2_f $c2]
+}
+
+# Preset levels
+# Each tap alone, then with the step current sourced and sunk, into the filter and the
+# regulator's input, each from its own operating point.
+proc preset_deck {temp} {
+    global vdd
+    set text [deck_start "preset taps and steps into the filter" $temp]
+    append text [supply_and_bias {ib_cp ib_ldo ib_pre}]
+    foreach node {up dn code0 code1 code2 code3 code4 cp_en tap0 tap1 tap2 step0 step1 pre} {
+        append text [logic_input $node 0]
+    }
+    append text [logic_input preset_en $vdd]
+    append text "xcp vdd 0 up dn cp_en code0 code1 code2 code3 code4 ib_cp vctrl cp
+xlpf vctrl vc1 0 lpf
+xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+.control
+"
+    for {set tap 0} {$tap < 5} {incr tap} {
+        foreach bit [bits $tap 3] index {0 1 2} {
+            append text "alter vtap$index dc = [expr {$bit * $vdd}]\n"
+        }
+        foreach state {tap source sink} step0 {0 1 0} step1 {0 0 1} {
+            append text "alter vstep0 dc = [expr {$step0 * $vdd}]\nalter vstep1 dc = [expr {$step1 * $vdd}]\nop\n"
+            append text "echo \"${state}_$tap = \$&v(vctrl)\"\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc measure_preset {tag temp} {
+    set required {}
+    foreach state {tap source sink} {
+        for {set tap 0} {$tap < 5} {incr tap} {
+            lappend required ${state}_$tap
+        }
+    }
+    set figures [run_block $tag [preset_deck $temp] $required]
+    set table [dict create]
+    foreach state {tap source sink} key {tap_v source_v sink_v} {
+        set row {}
+        for {set tap 0} {$tap < 5} {incr tap} {
+            lappend row [dict get $figures ${state}_$tap]
+        }
+        dict set table $key $row
+    }
+    return $table
+}
+
+# Latency and pump on-time
+# The divider (div2, then divcnt at M = 10) runs from a 1 GHz clock with ring-like edges and
+# drives a PFD input as its load. A second PFD with the pump gets REF and FB from sources: the
+# first pair aligned, for the reset overlap, then FB 2 ns ahead of REF, so that the down current
+# settles before the reset and its half-height crossing is clear.
+proc latency_deck {waves} {
+    global vdd v_mid
+    set text [deck_start "latency of divider, PFD and pump; reset overlap" "" klu]
+    append text [supply_and_bias {ib_cp}]
+    append text "vck ck_source 0 pulse(0 $vdd 1n 60p 60p 440p 1n)
+rck ck_source ck 50
+[logic_input m0 0][logic_input m1 $vdd][logic_input m2 0][logic_input m3 $vdd]
+xdiv2 vdd 0 ck half div2
+xdivcnt vdd 0 half m0 m1 m2 m3 fb_divider divcnt
+xpfd_load vdd 0 0 fb_divider up_load dn_load pfd
+vref ref_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 27n 0 27.1n $vdd 37n $vdd 37.1n 0)
+rref ref_source ref 50
+vfb fb_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 25n 0 25.1n $vdd 35n $vdd 35.1n 0)
+rfb fb_source fb 50
+[logic_input en $vdd][logic_input code0 0][logic_input code1 0][logic_input code2 0][logic_input code3 0][logic_input code4 $vdd]
+xpfd vdd 0 ref fb up dn pfd
+xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
+vhold out 0 $v_mid
+.control
+set wr_singlescale
+tran 5p 30n 0 5p
+wrdata $waves v(ck) v(half) v(fb_divider) v(fb) v(up) v(dn) i(vhold)
+.endc
+.end
+"
+    return $text
+}
+
+proc measure_latency {tag} {
+    global run_dir vdd
+    set waves [file join $run_dir $tag.txt]
+    run_block $tag [latency_deck $waves]
+    lassign [read_waves $waves 7] times ck half fb_divider fb up dn current
+    set level [expr {$vdd / 2}]
+
+    # divider: clock to half, then half (either edge) to feedback
+    set ck_edges [crossings $times $ck $level rise]
+    set half_edges [lsort -real [concat [crossings $times $half $level rise] [crossings $times $half $level fall]]]
+    set fb_edges [crossings $times $fb_divider $level rise]
+    if {[llength $fb_edges] < 1} {
+        error "the divider gave no feedback edge"
+    }
+    set fb_edge [lindex $fb_edges end]
+    set half_edge [edge_before $half_edges $fb_edge]
+    set ck_edge [edge_before $ck_edges $half_edge]
+    set divider [expr {$fb_edge - $ck_edge}]
+    if {$half_edge - $ck_edge > 0.9e-9 || $fb_edge - $half_edge > 0.9e-9} {
+        error "divider stage delays [expr {$half_edge - $ck_edge}] and [expr {$fb_edge - $half_edge}] s exceed the clock's half period"
+    }
+
+    # pump: feedback edge to half of the down current reached before REF arrives
+    set fb_in [lindex [crossings $times $fb $level rise] end]
+    set plateau [window_average $times $current [expr {$fb_in + 1.5e-9}] [expr {$fb_in + 1.9e-9}]]
+    if {$plateau >= 0} {
+        error "no down current after the feedback edge: $plateau A"
+    }
+    set onset ""
+    foreach edge [crossings $times $current [expr {$plateau / 2}] fall] {
+        if {$edge > $fb_in} {
+            set onset $edge
+            break
+        }
+    }
+    if {$onset eq ""} {
+        error "the down current never reaches half its plateau"
+    }
+    set pump [expr {$onset - $fb_in}]
+
+    # both pump inputs high with REF and FB aligned
+    set on_time [overlap_time $times $up $dn $level 4e-9 14e-9]
+    if {$on_time <= 0} {
+        error "UP and DN never overlap with REF and FB aligned"
+    }
+    file delete $waves
+    return [dict create latency_s [expr {$divider + $pump}] divider_s $divider pump_s $pump on_time_s $on_time]
+}
+
+# Impulse sensitivity of the ring
+# The kicked node is the ring's output. Its capacitance comes from an AC run with the ring
+# stopped (EN low, the node high), as the imaginary part of its admittance at 100 MHz, and the
+# charge swing is that capacitance times the node's swing in the quiet run. The kicks are placed
+# from the quiet run's edges, so that they walk once round the cycle in steps of 1/KICKS. The
+# quiet run has no kick breakpoints, and its time steps differ from the kicked run's after the
+# first kick only.
+proc isf_capacitance_deck {band level} {
+    global vdd
+    set text [deck_start "ring output node capacitance, ring stopped" ""]
+    append text [supply_and_bias {ib_ldo ib_ls}]
+    lassign [bits $band 3] bit0 bit1 bit2
+    append text "vctrl ctrl_source 0 $level
+rctrl ctrl_source vctrl 1k
+[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en 0][logic_input pre 0]
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+xring vreg 0 vdd en b0 b1 b2 ring_out ring
+xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
+xdiv2 vdd 0 ck half div2
+cw_ckpll ck 0 8f
+iprobe 0 ring_out dc 0 ac 1
+.control
+op
+ac lin 1 100meg 100meg
+let node_c = imag(1 / v(ring_out)) / (2 * pi * 100e6)
+echo \"node_c = \$&node_c\"
+.endc
+.end
+"
+    return $text
+}
+
+proc isf_deck {title band level kicks q_kick stop tmax waves} {
+    global vdd
+    # a triangle 20 ps wide; at 10 ps, ngspice stopped on a too small time step at the first kick
+    set width 20e-12
+    set peak [expr {2 * $q_kick / $width}]
+    set wave {0 0}
+    foreach kick $kicks {
+        lappend wave [format %.9g [expr {$kick - $width / 2}]] 0 [format %.9g $kick] [format %.6g $peak] \
+            [format %.9g [expr {$kick + $width / 2}]] 0
+    }
+    set text [deck_start $title "" klu]
+    append text [supply_and_bias {ib_ldo ib_ls}]
+    lassign [bits $band 3] bit0 bit1 bit2
+    append text "vctrl ctrl_source 0 $level
+rctrl ctrl_source vctrl 1k
+[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input pre 0]
+ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
+ren en_source en 50
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+xring vreg 0 vdd en b0 b1 b2 ring_out ring
+xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
+xdiv2 vdd 0 ck half div2
+cw_ckpll ck 0 8f
+* bench charge kicks (zero in the quiet run, with the same breakpoints)
+i_kick_bench 0 ring_out pwl([join $wave])
+.save v(ck) v(ring_out) v(vreg)
+.control
+set wr_singlescale
+tran $tmax $stop 0 $tmax
+wrdata $waves v(ck) v(ring_out) v(vreg)
+.endc
+.end
+"
+    return $text
+}
+
+proc measure_isf {tag point kick_count kick_cycles settle steps share} {
+    global run_dir vdd
+    set band [dict get $point band]
+    set level [dict get $point vctrl]
+    set period [expr {1.0 / [dict get $point freq]}]
+    set figures [run_block ${tag}_node [isf_capacitance_deck $band $level] {node_c}]
+    set node_c [dict get $figures node_c]
+    if {$node_c <= 0} {
+        error "ring output node capacitance is not positive: $node_c F"
+    }
+    set swing_guess [expr {[dict get $point vreg] * $node_c}]
+    set q_kick [expr {$share * $swing_guess}]
+
+    # the quiet run first, long enough for the kicks with 2% to spare on the period
+    set stop [expr {$settle + ($kick_count * $kick_cycles + 4) * $period * 1.02}]
+    set tmax [format %.3g [expr {$period / $steps}]]
+    set quiet_file [file join $run_dir ${tag}_quiet.txt]
+    set kicked_file [file join $run_dir ${tag}_kicked.txt]
+    run_block ${tag}_quiet [isf_deck "ring ISF, quiet run" $band $level {} 0 $stop $tmax $quiet_file]
+    lassign [read_waves $quiet_file 3] times ck node vreg
+    set quiet [crossings $times $ck [expr {$vdd / 2}] rise]
+    set vreg_mean [window_average $times $vreg $settle [lindex $times end]]
+    set node_edges [crossings $times $node [expr {$vreg_mean / 2}] rise]
+
+    # kick k at k/KICKS of the quiet run's own cycle, KICK_CYCLES cycles after the one before
+    set first [lsearch -bisect -real $node_edges $settle]
+    set kicks {}
+    for {set index 0} {$index < $kick_count} {incr index} {
+        set edge [expr {$first + 1 + $index * $kick_cycles}]
+        if {$edge + 3 >= [llength $node_edges]} {
+            error "the quiet run has too few cycles for $kick_count kicks"
+        }
+        set start [lindex $node_edges $edge]
+        set cycle [expr {[lindex $node_edges $edge+1] - $start}]
+        lappend kicks [expr {$start + $cycle * $index / double($kick_count)}]
+    }
+    run_block ${tag}_kicked [isf_deck "ring ISF, kicked run" $band $level $kicks $q_kick $stop $tmax $kicked_file]
+
+    set low 1e9
+    set high -1e9
+    foreach time $times value $node {
+        if {$time >= $settle} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    set q_max [expr {$node_c * ($high - $low)}]
+    set measured [window_frequency $quiet $settle $stop]
+    lassign [read_waves $kicked_file 3] times ck
+    set kicked [crossings $times $ck [expr {$vdd / 2}] rise]
+    set skip [expr {2.0 * $period}]
+    set gamma [kick_gamma $quiet $kicked $kicks [expr {1.0 / $measured}] $skip $q_kick $q_max]
+    set phases [kick_phases $node_edges $kicks]
+    file delete $quiet_file $kicked_file
+
+    # ascending phase
+    set pairs {}
+    foreach phase $phases value $gamma {
+        lappend pairs [list $phase $value]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    return [dict create band $band vctrl_v $level freq_hz $measured \
+        phase [lmap pair $pairs {lindex $pair 0}] gamma [lmap pair $pairs {lindex $pair 1}] \
+        q_max_c $q_max q_kick_c $q_kick node_c_f $node_c]
+}
+
+# Noise
+# Every .noise run uses the same grid, without KLU, which breaks .noise in ngspice. A current is
+# read through a bench current-controlled source of 1 ohm, so its density in V2/Hz is the
+# current's in A2/Hz.
+proc noise_grid {} {
+    return "dec 5 1e3 1e9"
+}
+
+# The gain reference of .noise is a source of its own, connected to nothing else
+proc noise_control {output waves} {
+    return "v_noise_reference noise_reference 0 dc 0 ac 1
+r_noise_reference noise_reference 0 1e3
+.control
+set wr_singlescale
+noise $output v_noise_reference [noise_grid]
+setplot noise1
+let density = onoise_spectrum * onoise_spectrum
+wrdata $waves density
+.endc
+.end
+"
+}
+
+proc pump_noise_deck {code waves} {
+    global vdd v_mid
+    set text [deck_start "pump output current noise, both sources on" ""]
+    append text [supply_and_bias {ib_cp}]
+    foreach bit [bits $code 5] index {0 1 2 3 4} {
+        append text [logic_input code$index [expr {$bit * $vdd}]]
+    }
+    append text "[logic_input en $vdd][logic_input up $vdd][logic_input dn $vdd]
+xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
+vhold out 0 $v_mid
+h_sense_bench sense 0 vhold 1
+"
+    append text [noise_control v(sense) $waves]
+    return $text
+}
+
+proc resistor_noise_deck {waves} {
+    global v_mid
+    set text [deck_start "filter resistor noise, both ends held" ""]
+    append text "vhold_c1 vc1 0 $v_mid
+vhold vctrl 0 $v_mid
+xlpf vctrl vc1 0 lpf
+h_sense_bench sense 0 vhold 1
+"
+    append text [noise_control v(sense) $waves]
+    return $text
+}
+
+proc regulator_noise_deck {point waves} {
+    global v_mid
+    set text [deck_start "regulator output noise, vctrl quiet, ring as its average load" ""]
+    append text [supply_and_bias {ib_ldo}]
+    append text "vctrl ctrl_source 0 $v_mid
+rctrl ctrl_source vctrl 1k
+[logic_input pre 0]
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+[ring_equivalent_lines $point]"
+    append text [noise_control v(vreg) $waves]
+    return $text
+}
+
+# The ring's DC point with EN high is the one where every stage sits at its switching point.
+# The noise run holds all three nodes there, so the current into the output's holding source
+# is the last stage's own drain noise.
+proc ring_bias_deck {band level} {
+    global vdd
+    set text [deck_start "ring at its switching point" ""]
+    append text [supply_and_bias {ib_ldo}]
+    lassign [bits $band 3] bit0 bit1 bit2
+    append text "vctrl ctrl_source 0 $level
+rctrl ctrl_source vctrl 1k
+[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en $vdd][logic_input pre 0]
+xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
+xring vreg 0 vdd en b0 b1 b2 ring_out ring
+"
+    return $text
+}
+
+proc measure_noise {tag point code} {
+    global run_dir
+    set results [dict create]
+    foreach name {pump resistor regulator ring} {
+        set waves($name) [file join $run_dir ${tag}_$name.txt]
+    }
+    run_block ${tag}_pump [pump_noise_deck $code $waves(pump)]
+    run_block ${tag}_resistor [resistor_noise_deck $waves(resistor)]
+    run_block ${tag}_regulator [regulator_noise_deck $point $waves(regulator)]
+
+    set band [dict get $point band]
+    set level [dict get $point vctrl]
+    set text [ring_bias_deck $band $level]
+    append text ".control\nop\necho \"n1 = \$&v(xring.n1)\"\necho \"n2 = \$&v(xring.n2)\"\necho \"out = \$&v(ring_out)\"\n.endc\n.end\n"
+    set bias [run_block ${tag}_ring_bias $text {n1 n2 out}]
+    set text [ring_bias_deck $band $level]
+    append text "vhold_n1 xring.n1 0 [dict get $bias n1]
+vhold_n2 xring.n2 0 [dict get $bias n2]
+vhold ring_out 0 [dict get $bias out]
+h_sense_bench sense 0 vhold 1
+"
+    append text [noise_control v(sense) $waves(ring)]
+    run_block ${tag}_ring $text
+
+    set grid ""
+    foreach name {pump resistor regulator ring} {
+        lassign [read_waves $waves($name) 1] frequencies density
+        if {$grid ne "" && $frequencies ne $grid} {
+            error "noise runs disagree on their frequencies"
+        }
+        foreach value $density {
+            if {$value <= 0} {
+                error "$name noise density is not positive: $value"
+            }
+        }
+        set grid $frequencies
+        dict set results $name $density
+        file delete $waves($name)
+    }
+    dict set results freq_hz $grid
+    dict set results ring_bias [list [dict get $bias n1] [dict get $bias n2] [dict get $bias out]]
+    return $results
+}

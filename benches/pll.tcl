@@ -1,0 +1,254 @@
+# Model and loop benches: measure the blocks at the corner, then run the model or the loop
+set root [pwd]
+source [file join $root benches common.tcl]
+source [file join $root benches blocks.tcl]
+package require json
+package require json::write
+
+set mode [lindex $argv 0]
+if {[llength $argv] != 1 || $mode ni {model loop}} {
+    fail "usage: tclsh benches/pll.tcl model|loop"
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set run_dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+set temp $env(SIGNOFF_TEMP)
+set corner $env(SIGNOFF_CORNER)
+foreach name {vdd temp} {
+    if {![is_number [set $name]]} {
+        fail "SIGNOFF_[string toupper $name] is not a number: [set $name]"
+    }
+}
+set python [expr {[info exists env(PYTHON)] && $env(PYTHON) ne "" ? $env(PYTHON) : "python3"}]
+set constants [read_constants [file join $root design constants.tsv]]
+foreach name {v_mid vctrl_low vctrl_high tap_first tap_step tap_count band_max code_max n_max} {
+    set $name [dict get $constants $name]
+}
+
+# Settings
+# The holds follow the regulator's settling after the ring starts, after a 0.1 V step of vctrl
+# up and down, and after a band change; the bench log prints each point's drift between its
+# last two windows.
+set levels [list $vctrl_low $tap_first $v_mid [expr {$tap_first + ($tap_count - 1) * $tap_step}] $vctrl_high]
+set ring_holds {200e-9 60e-9 100e-9 60e-9}
+set ring_window 15e-9
+set ring_steps 25
+# the first group's step is set for 2.7 GHz, above band 0 at the top of the window at ff
+set ring_groups {{{0} 2.7e9} {{1 2 3} 0} {{4 5 6 7} 0}}
+set pump_levels [list $vctrl_low $v_mid $vctrl_high]
+set pump_codes {}
+for {set code 1} {$code <= $code_max} {incr code} {
+    lappend pump_codes $code
+}
+set noise_code 16
+set isf_kicks 24
+set isf_cycles 4
+set isf_settle 60e-9
+set isf_steps 80
+set isf_share 0.005
+set target_hz 1e9
+
+# the other end of the temperature range: -40 C at the hot corner, 125 C at tt and the cold one
+set other_temp [expr {$temp > 100 ? -40 : 125}]
+
+proc number_text {value} {
+    if {![is_number $value]} {
+        error "value '$value' is not a finite number"
+    }
+    return [format %.7g $value]
+}
+
+proc json_numbers {values} {
+    return [json::write array {*}[lmap value $values {number_text $value}]]
+}
+
+proc json_rows {rows} {
+    return [json::write array {*}[lmap row $rows {json_numbers $row}]]
+}
+
+proc json_dict {pairs} {
+    set fields {}
+    foreach {key value} $pairs {
+        lappend fields $key $value
+    }
+    return [json::write object {*}$fields]
+}
+
+proc ring_point {results band level} {
+    foreach result $results {
+        if {[dict get $result band] == $band && abs([dict get $result vctrl] - $level) < 1e-9} {
+            return $result
+        }
+    }
+    error "no ring point for band $band at $level V"
+}
+
+# Ring section of blocks.json, with the settling drift, vreg and vreg load of every point
+proc ring_json {results} {
+    global levels band_max
+    set table [ring_table $results $levels]
+    foreach key {drift_pct vreg load_a} {
+        set rows($key) {}
+        for {set band 0} {$band <= $band_max} {incr band} {
+            lappend rows($key) [lmap level $levels {dict get [ring_point $results $band $level] $key}]
+        }
+    }
+    return [json_dict [list vctrl_v [json_numbers $levels] freq_hz [json_rows $table] \
+        drift_pct [json_rows $rows(drift_pct)] vreg_v [json_rows $rows(vreg)] load_a [json_rows $rows(load_a)]]]
+}
+
+proc pump_json {pump} {
+    return [json_dict [list vout_v [json_numbers [dict get $pump vout_v]] code [json_numbers [dict get $pump code]] \
+        up_a [json_rows [dict get $pump up_a]] down_a [json_rows [dict get $pump down_a]]]]
+}
+
+proc filter_json {filter} {
+    return [json_dict [list r_ohm [number_text [dict get $filter r_ohm]] c1_f [number_text [dict get $filter c1_f]] \
+        c2_f [number_text [dict get $filter c2_f]]]]
+}
+
+proc preset_json {preset} {
+    return [json_dict [list tap_v [json_numbers [dict get $preset tap_v]] source_v [json_numbers [dict get $preset source_v]] \
+        sink_v [json_numbers [dict get $preset sink_v]]]]
+}
+
+# Band at V_MID nearest the target, and the table point nearest it
+proc nearest_points {results} {
+    global v_mid target_hz
+    set mid ""
+    set any ""
+    foreach result $results {
+        set distance [expr {abs(log([dict get $result freq] / $target_hz))}]
+        if {abs([dict get $result vctrl] - $v_mid) < 1e-9 && ($mid eq "" || $distance < [lindex $mid 0])} {
+            set mid [list $distance $result]
+        }
+        if {$any eq "" || $distance < [lindex $any 0]} {
+            set any [list $distance $result]
+        }
+    }
+    return [list [lindex $mid 1] [lindex $any 1]]
+}
+
+if {[catch {
+    set start [clock milliseconds]
+    note "$mode bench at $corner: $vdd V, $temp C; other temperature $other_temp C"
+    set sections [list corner [json::write string $corner] temp_c [number_text $temp] vdd_v [number_text $vdd]]
+
+    # Ring and the loads it puts on the regulator
+    set ring [measure_ring ring $ring_groups $levels $ring_holds $ring_window $ring_steps ""]
+    lappend sections ring [ring_json $ring]
+    lassign [nearest_points $ring] mid_point isf_point
+    note "regulator load taken at band [dict get $mid_point band], [dict get $mid_point vctrl] V"
+
+    # Regulator response
+    set waves [file join $run_dir regulator.txt]
+    run_block regulator [regulator_deck $mid_point $waves] {vreg_dc}
+    lassign [read_waves $waves 2] frequencies gain phase
+    lappend sections regulator [json_dict [list freq_hz [json_numbers $frequencies] gain [json_numbers $gain] \
+        phase_deg [json_numbers $phase] band [dict get $mid_point band] vctrl_v [number_text [dict get $mid_point vctrl]]]]
+
+    set pump [measure_pump pump $pump_codes $pump_levels ""]
+    lappend sections pump [pump_json $pump]
+    set filter [measure_filter filter $mid_point ""]
+    note "filter: R [dict get $filter r_ohm] ohm, C1 [dict get $filter c1_f] F, C2 [dict get $filter c2_f] F"
+    lappend sections filter [filter_json $filter]
+    set preset [measure_preset preset ""]
+    lappend sections preset [preset_json $preset]
+    set latency [measure_latency latency]
+    note "latency: divider [dict get $latency divider_s] s, pump [dict get $latency pump_s] s"
+    lappend sections latency_s [number_text [dict get $latency latency_s]] \
+        latency_divider_s [number_text [dict get $latency divider_s]] \
+        latency_pump_s [number_text [dict get $latency pump_s]]
+
+    if {$mode eq "model"} {
+        set isf [measure_isf isf $isf_point $isf_kicks $isf_cycles $isf_settle $isf_steps $isf_share]
+        lappend sections isf [json_dict [list band [dict get $isf band] vctrl_v [number_text [dict get $isf vctrl_v]] \
+            freq_hz [number_text [dict get $isf freq_hz]] phase [json_numbers [dict get $isf phase]] \
+            gamma [json_numbers [dict get $isf gamma]] q_max_c [number_text [dict get $isf q_max_c]] \
+            q_kick_c [number_text [dict get $isf q_kick_c]] node_c_f [number_text [dict get $isf node_c_f]]]]
+
+        set noise [measure_noise noise $mid_point $noise_code]
+        lappend sections noise [json_dict [list freq_hz [json_numbers [dict get $noise freq_hz]] \
+            pump_a2_per_hz [json_numbers [dict get $noise pump]] pump_code $noise_code \
+            on_time_s [number_text [dict get $latency on_time_s]] \
+            resistor_v2_per_hz [json_numbers [lmap value [dict get $noise resistor] {expr {$value * pow([dict get $filter r_ohm], 2)}}]] \
+            regulator_v2_per_hz [json_numbers [dict get $noise regulator]] \
+            ring_a2_per_hz [json_numbers [dict get $noise ring]] \
+            ring_bias_v [json_numbers [dict get $noise ring_bias]]]]
+
+        lappend sections area_um2 [number_text [netlist_area $netlist]]
+
+        # Other end of the temperature range
+        set other_ring [measure_ring ring_other $ring_groups $levels $ring_holds $ring_window $ring_steps $other_temp]
+        lassign [nearest_points $other_ring] other_mid
+        set other_pump [measure_pump pump_other $pump_codes $pump_levels $other_temp]
+        set other_filter [measure_filter filter_other $other_mid $other_temp]
+        set other_preset [measure_preset preset_other $other_temp]
+        lappend sections other_temp [json_dict [list temp_c [number_text $other_temp] ring [ring_json $other_ring] \
+            pump [pump_json $other_pump] filter [filter_json $other_filter] preset [preset_json $other_preset]]]
+    }
+
+    set blocks [file join $run_dir blocks.json]
+    set handle [open $blocks w]
+    puts $handle [json_dict $sections]
+    close $handle
+    note "blocks measured in [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+
+    set mid_row {}
+    for {set band 0} {$band <= $band_max} {incr band} {
+        lappend mid_row [dict get [ring_point $ring $band $v_mid] freq]
+    }
+    set steps [band_steps $mid_row]
+    set drift 0.0
+    foreach result [expr {$mode eq "model" ? [concat $ring $other_ring] : $ring}] {
+        set drift [expr {max($drift, abs([dict get $result drift_pct]))}]
+    }
+} message]} {
+    note $errorInfo
+    fail "$message"
+}
+
+# Model or loop
+set environment [list env PYTHONPATH=[file join $root model]]
+if {$mode eq "model"} {
+    if {![file exists [file join $root model pllmodel bench.py]]} {
+        fail "the model's command (pllmodel.bench) does not exist yet; blocks are in $blocks"
+    }
+    if {[catch {exec {*}$environment $python -m pllmodel.bench $blocks} output]} {
+        fail "model: $output"
+    }
+    puts $output
+    if {![regexp -line {^band_step_min_pct\s*=} $output]} {
+        puts "band_step_min_pct = [format %.3f [tcl::mathfunc::min {*}$steps]]"
+        puts "band_step_max_pct = [format %.3f [tcl::mathfunc::max {*}$steps]]"
+    }
+    puts "ring_drift_max_pct = [format %.4f $drift]"
+} else {
+    if {![file exists [file join $root model pllmodel calibration.py]]} {
+        fail "the calibration's command (pllmodel.calibration) does not exist yet; blocks are in $blocks"
+    }
+    if {[catch {exec {*}$environment $python -m pllmodel.calibration $blocks $n_max} output]} {
+        fail "calibration: $output"
+    }
+    if {[catch {json::json2dict $output} found] || ![dict exists $found band] || ![dict exists $found code]} {
+        fail "calibration printed no band and code: $output"
+    }
+    set band [dict get $found band]
+    set code [dict get $found code]
+    note "calibration at N = $n_max: band $band, code $code"
+    set library [file join $root benches loop.tcl]
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^proc loop_runs } $text]} {
+        fail "benches/loop.tcl has no procedure loop_runs yet"
+    }
+    source $library
+    loop_runs $blocks $band $code
+}

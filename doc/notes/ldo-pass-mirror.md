@@ -9,3 +9,8 @@ The cause is DIBL. M7 is diode-connected, so its VDS is its VSG (about 0.7 V), w
 ## Fix
 
 MP and M7 now use L = 0.25 um (MP W = 480 um), where the same VDS difference moves the ratio far less. A cascode MCS on M7, biased from the VREG/3 tap, lowers the VDS of M7 toward that of MP at high VREG. The first stage gain above the lag zero was reduced to match (RZ 6.1 kohm). After the change the same corner gives a phase margin of 52 degrees, and every corner and load stays at or above 46 degrees with at least 50 dB DC supply rejection.
+
+## Later change
+
+The lag zero of this fix (RZ 6.1 kohm) sat at 2 MHz, inside the PLL's loop, and was moved to about
+25 MHz. The new values are in `ldo-lag-zero.md`.

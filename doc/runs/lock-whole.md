@@ -1,0 +1,22 @@
+# Whole-transistor loop runs
+
+`make lock-whole CORNER=tt` (or `ss`, `ff`) runs the whole loop on transistors, pll_core and the
+spine stub, through the same driver as the loop bench (`tclsh benches/pll.tcl loop` with
+`LOOP_RUN=whole`). The driver measures the blocks and calibrates, then the core runs a 14.6-cycle
+lead-in with the pump off and C1 on the preset tap, and restarts from the lead-in's node voltages
+with the loop closed, the feedback 1 ns late, for the settling run's 320 reference cycles. The
+figures are the loop bench's (lock rule, static phase error, spur from both output edges, power
+over the last 50 cycles). A run takes 40 minutes or more of one core, so it is a make target and not
+a row of CI. Every run is recorded here, failures too.
+
+## Runs
+
+All runs are of the schematic at N = 20. Wall times are of one core beside other jobs on this
+machine.
+
+| Deck | Corner | Result | Figures | Wall time | Time points |
+|---|---|---|---|---|---|
+| first loop bench (preset 20 mV above the predicted lock voltage, 2 ns, 5 us after closing) | tt | locked | 10.2 ps, -69.2 dBc (rising edges only), 4.07 mW | 2200 s | 315,110 for 5.8 us |
+| same | ss | not settled after 5 us | last two 50-cycle means -32.5 and -42.1 ps | | |
+| same | ff | not finished within the bench's 60 minutes | none | over 3600 s | |
+| lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC with `make lock-whole CORNER=tt`, running when this was written | | | |
