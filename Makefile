@@ -30,12 +30,20 @@ build/generated: design/constants.tsv scripts/constants.tcl
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# The test command: unit tests, then sign-off of every row at every corner
+# The test command: unit tests, then sign-off of every configuration, every row at every corner
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: setup netlist build/generated unit
-	signoff run signoff/pll.toml 2>&1 | tee build/signoff.log
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+	done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	        { echo "check: $$config is not signed off or open" >&2; exit 1; }; \
+	done
 
 # The main job: the loop bench at the typical corner, printing each simulation's start and end
 # while it runs, then its figures and the lock plot

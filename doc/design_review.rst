@@ -25,8 +25,11 @@ First review
        ff (N = 10), because the band steps were 10 to 25%.
      - Seven equal-ratio steps of about 21% from graded MIM units, thermometer decoded. The
        nearest band wins, accepted within half the largest step plus two counts.
-     - Ring bench prints every band's V_MID frequency. The emulated calibration (model bench) and
-       the logic cases are not built yet.
+     - Ring bench prints every band's V_MID frequency. The model bench emulates calibration at
+       every N (row ``calibration_every_n``) and holds the band steps to 10 to 28% (rows
+       ``band_step_min``, ``band_step_max``, with the fault ``band_decoder_swap``). The logic
+       bench starts up at N = 10, 14 and 20 on each corner's table. At ss, N = 20 fails (see
+       ``signoff/pending``).
    * - DR-2
      - serious
      - The range rows had 1.5 to 2% margin at the window ends, and the MIM corner alone lifts the
@@ -39,14 +42,15 @@ First review
      - A standard-Vt ring PMOS runs near threshold at the window bottom, so the gain is 2 to 3.5
        times the plan's.
      - Ring PMOS is ``pfet_01v8_lvt``. The pump LSB is set from the measured gain.
-     - Ring bench prints the gain at V_MID per band. Supply bench not built yet.
+     - Ring bench prints the gain at V_MID per band. Supply bench (row ``supply_step``) at tt, ss
+       and ff, and once at the crossings.
    * - DR-4
      - serious
      - The planned gain contradicted the band span, putting the ff code past the 5-bit DAC, and the
        plan said both clamp and fail.
      - Gain from the ring bench. One rule: clamp to 1..31 and flag.
-     - Loop bench prints the code it computes from the measured gain and pump current. Model
-       bench not built yet.
+     - Model bench prints the code for every N and corner, and the logic bench has a case whose
+       code clamps.
    * - DR-5
      - serious
      - The preset charged C1 through the filter resistor, so the gain count started 2 to 9% short.
@@ -59,20 +63,22 @@ First review
        clock out.
      - Output on the reference until lock, the PLL-side enable clears at once when the ring is
        disabled, and the level shifter output is low in power-down.
-     - ``outdrv_stop`` bench with the PLL clock stopped high and stopped low. Logic case not built
-       yet.
+     - ``outdrv_stop`` bench with the PLL clock stopped high and stopped low. Logic cases for
+       power-down, bypass and power-down during the hand-over.
    * - DR-7
      - serious
      - A starved error amplifier pulls the pass gate low, so vreg rises as vctrl falls.
      - ``nfet_01v8_lvt`` input pair and a weak pull-up on the pass gate. The reference watchdog
        belongs to the logic.
-     - ``ldo_sweep`` bench (vctrl 0 to 1.5 V). Watchdog case and the gated-reference run not built
-       yet.
+     - ``ldo_sweep`` bench (vctrl 0 to 1.5 V). Logic cases with the reference lost, with and
+       without auto-relock (row ``logic_watchdog``, fault ``watchdog_wrong_clock``). The
+       transistor run with the reference gated off is not built yet.
    * - DR-8
      - serious
      - With RC 35% high at ss, C1/C2 = 40 left 52.5 degrees of phase margin.
      - C1/C2 = 60 with the vctrl node capacitance counted in C2.
-     - Model bench not built yet.
+     - Model bench measures the vctrl node's capacitance into C2 and prints the margin of a loop
+       crossing at 3.25 MHz (row ``phase_margin_at_limit``).
    * - DR-9
      - moderate
      - A standard-Vt error-amplifier pair leaves its tail in triode at the window bottom when
@@ -83,25 +89,23 @@ First review
      - moderate
      - The trim budget left out count quantisation and the gain curvature away from V_MID.
      - Gain count centred on the tap nearest the estimated lock point.
-     - Model bench and logic case not built yet.
+     - Model bench prints the bandwidth at each N's lock point. Logic cases with a small GAIN put
+       the estimate at the outer taps, and their band and code agree with the emulation.
    * - DR-11
      - moderate
      - A loop run started at V_MID carries the slow settling tail into the static phase error.
-     - Loop run starts 20 mV from the predicted lock voltage with a 2 ns phase error. Lock needs
-       the last two 50-cycle means within 2 ps. The behavioural loop (``make behavioural``) still
-       drifted 3.2 ps between those means after 4 us, because the tail's time constant is R C1
-       (0.5 us), so the run is 5 us after the pump is enabled.
-     - Loop bench prints both means (``spe_ps``, ``spe_before_ps``) and prints the phase
-       error, spur and power only when locked. At tt the means were 10.2 and 10.7 ps. At ss the
-       slow tail is longer (R and C1 high) and the run had not settled after 5 us, so
-       ``lock_corners`` stays open.
+     - The settling run starts from the preset tap nearest the predicted lock voltage with a 1 ns
+       phase error and runs 320 reference cycles after closing. Lock needs the last two 50-cycle
+       means within 2 ps.
+     - Loop bench prints both means and prints the phase error, spur and power only when locked
+       (``doc/runs/loop-bench.md``).
    * - DR-12
      - moderate
      - The loop command repeated every block run in series, 24 to 39 minutes a corner.
-     - The loop bench runs only the ring table, the pump current and the loop, with
-       ``minutes = 60``.
-     - Loop bench prints its wall time and time-point count: 2200 s and 315,110 points for the
-       whole-loop simulation at tt (5.8 us simulated), about 40 minutes for the bench.
+     - The loop bench measures only what the settling run needs (no noise, ISF or other
+       temperature), then runs the settling run and ten transistor cycles.
+     - Loop bench prints each simulation's wall time and time points; the README gives each
+       bench's time at each corner.
    * - DR-13
      - moderate
      - The power budget booked the ring at vreg and left out the pass device's drop.
@@ -111,7 +115,7 @@ First review
      - moderate
      - The supply step was taken only at V_MID, where the pass device has the most headroom.
      - Step also at the window top in the fastest band.
-     - Supply bench not built yet.
+     - Supply bench steps VDD at both points and prints the worst settled shift.
 
 Second reading
 --------------
@@ -131,7 +135,9 @@ Second reading
        bandwidth reaches about 3.8 MHz and the lock point can leave the window.
      - The model will calibrate at each temperature end and run at the other, with the same
        bandwidth, margin and window limits (described in the model's notes).
-     - Not built yet (model).
+     - Model bench rows ``bandwidth_low_drift``, ``bandwidth_high_drift``,
+       ``phase_margin_drift`` and ``lock_window_drift``, calibrating at one temperature and
+       running at the other, both ways (RV-1).
    * - R2-2
      - serious
      - No bench ran the transistor divider at any ratio but 10, so a decode slip would pass every
@@ -144,12 +150,13 @@ Second reading
      - A write to DIV, BAND or CODE while locked had no defined effect.
      - Such writes take effect only at a restart, after the output has moved to the reference,
        and clear lock (register rules in the logic's notes).
-     - Not built yet (logic).
+     - Logic cases ``div_written_locked``, ``div_written_calibrating`` and ``overrides``.
    * - R2-4
      - moderate
      - The bandwidth rows assumed the intended preset step, because no bench measured it.
      - The model bench will feed the measured tap and step voltages to the emulated calibration.
-     - ``preset_settle`` prints the measured step and taps. Model bench not built yet.
+     - ``preset_settle`` prints the measured step and taps, and the model bench feeds the measured
+       taps and steps of its corner to the emulated calibration.
 
 Review of the first loop
 ------------------------
