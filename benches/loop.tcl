@@ -83,7 +83,7 @@ proc loop_settling {name oscillator code v_start phase0 preset} {
     set latency [dict get $oscillator latency_s]
     set fb_first [expr {0.5 / ($ratio * $f_ref) + 1e-12 + $latency + 50e-12}]
     set ref_cross [expr {$fb_first - $phase0}]
-    while {$ref_cross < 0.2e-9} {
+    while {$ref_cross < 0.1e-9} {
         set ref_cross [expr {$ref_cross + $period}]
     }
     set ref_delay [expr {$ref_cross - 50e-12}]

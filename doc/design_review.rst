@@ -268,3 +268,42 @@ below is from the schematic unless it says model.
      - The pump's bias runs whenever the bias cell does, and the enable gates only the switches:
        both currents reach 95% within 0.07 to 0.23 ns.
      - Scratch enable runs at tt, ss and ff (``doc/notes/cp-enable.md``).
+
+Found while closing the corners
+-------------------------------
+
+These cases were met while the loop, the model and the logic were first run together at every
+corner. Each has a note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - C-1
+     - serious
+     - At ss the preset ladder, which hangs from VDD, puts the middle tap at 0.905 V, where the
+       fastest band runs at about 830 MHz. The band search counts 52 of 64 for N = 20, beyond its
+       9-count acceptance, so calibration fails there (``loop-ss-calibration.md``).
+     - None yet. The top band needs more speed at ss, or the taps must not follow VDD.
+     - Model bench row ``calibration_every_n``, logic case ``startup_ss_n20`` and the loop bench
+       at ss, all listed in ``signoff/pending``.
+   * - C-2
+     - serious
+     - The PFD runs before the pump is enabled, so at the closing edge it can hold the state of
+       the opposite phase error. In the settling run at tt it read a 1 ns lag as a 19 ns lead, and
+       the loop slipped a cycle after closing (``loop-pfd-start-state.md``).
+     - The bench now places the first reference edge ahead of the first feedback edge. Clearing
+       the PFD until the closing edge is not built yet.
+     - Loop bench settling runs from both sides (row ``spe_sides``) and ``model_agreement``.
+   * - C-3
+     - moderate
+     - The logic bench's agreement case waited for calibration to finish, so a calibration that
+       the emulation also fails read as a disagreement.
+     - The case now waits for the done or failed flag that the emulation predicts, and compares
+       band and code only after a success.
+     - Logic case ``agreement_ss``.

@@ -6,74 +6,165 @@ accelerator. The loop filter voltage sets the ring's supply through a regulator,
 little of the chip's supply noise. Its low-spur front end follows "A 4224 MHz low jitter
 phase-locked loop in 0.13-um CMOS technology" (sections 3.1 and 3.2): a dynamic-logic PFD keeps
 the reset pulse short, and a charge pump switched on the source side of its current sources, with
-UP and DN buffers sized so that both source nodes switch together and a balancing capacitor on the
-NMOS node, keeps the pump's charge per cycle small and symmetric.
+UP and DN buffers of equal depth sized so that both source nodes switch together and a balancing
+capacitor on the NMOS node, keeps the pump's charge per cycle small and symmetric. Start-up, band
+search and gain trim are done by SystemVerilog logic clocked by the reference, and a NumPy and
+SciPy phase-domain model predicts bandwidth, margin, lock time and jitter from block simulations.
 
 ```
  ref ──► pfd ──UP/DN──► cp ──► lpf ── vctrl ──► ldo ── vreg ──► ring ──► lvshift ──┬──► outdrv ──► spine stub
           ▲              ▲           ▲                            ▲ band[2:0]       │     ▲ ref
           │           code[4:0]   preset ◄── ladder taps, ±step                     │
           └────────────── fb ◄── divcnt (M = 5..10) ◄── div2 ◄──────────────────────┘
- bias ──► currents for cp, ldo, preset, lvshift
+ bias ──► currents for cp, ldo, preset, lvshift          logic (ref domain): sequencer, lock detect, registers
 ```
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells and the SPICE levels above them,
-with junction areas and estimated wire loads), simulated in ngspice with the kit's models. Nothing
-is drawn or extracted yet, and the model does not exist yet, so no figure is from an extraction
-or from the model. The runs are named by their bench and corner (`signoff sim signoff/pll.toml
-BENCH --corner C`). `signoff/pending` lists every row that is not met or not built.
+Every figure below is from the schematic (xschem leaf cells and the SPICE levels above them, with
+junction areas and estimated wire loads) simulated in ngspice with the kit's models, or from the
+model fed by those simulations at the same corner. Nothing is drawn or extracted yet. The figures
+come from the clean-clone run of `make check` at commit `9b35e4d` (`signoff run
+signoff/pll.toml`), except the loop bench's at ff, which come from a rerun
+(`signoff sim signoff/pll.toml loop --corner ff`) after the settling run's start was mended there
+(`doc/runs/loop-bench.md`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+-40 C). `signoff/pending` lists every row that is not met or not built.
 
-| Row (specification) | Limit | tt | ss | ff | Run |
+| Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lock on transistors | locked | locked | not settled in 5 us | run not finished in 60 min | loop |
-| Static phase error, loop | 50 ps or less | 10.2 ps | no figure (not locked) | no figure | loop |
-| Reference spur at 1.0 GHz | -33 dBc or less | -69.2 dBc | no figure (not locked) | no figure | loop |
-| Power at 1.0 GHz | 14 mW or less | 4.07 mW | | | loop |
-| Lowest output frequency | 500 MHz or less | 209 MHz | 168 MHz | 280 MHz | ring |
-| Highest output frequency | 1000 MHz or more | 2037 MHz | 1579 MHz | 2600 MHz | ring |
-| Smallest band overlap | 10% or more | 84% | 81% | 87% | ring |
-| Bandwidth, phase margin, jitter, supply step, mismatch phase error | | not built yet | | | |
+| Lowest output frequency | 500 MHz or less | 172.3 MHz | 136.7 MHz | 230.9 MHz | ring, schematic |
+| Highest output frequency | 1000 MHz or more | 1451 MHz | 1127 MHz | 1835 MHz | ring, schematic |
+| Smallest band overlap | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
+| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.46 MHz | 2.44 MHz | model |
+| Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.54 MHz | 2.53 MHz | model |
+| Smallest phase margin | 55 degrees or more | 65.1 | 64.3 | 64.9 | model |
+| Static phase error, loop | 50 ps or less | 0.62 ps | no figure (not calibrated) | 7.84 ps | loop, settling run |
+| Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.7 ps | 21.6 ps | 14.0 ps | pump, schematic |
+| Reference spur at 1.0 GHz | -33 dBc or less | -42.9 dBc | no figure | -51.8 dBc | loop, transistor run |
+| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.16 ps | 9.67 ps | 5.75 ps | model |
+| Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
+| Power at 1.0 GHz | 14 mW or less | 5.36 mW | | | loop, transistor run |
+| Lock on transistors | locked | locked | not calibrated at N = 20 | locked | loop, both runs |
+| Model against transistors after a phase step | 20% or less | 29.1% | no figure | 24.7% | loop, settling run against the model |
+| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 5, 28, 0 | | | logic, RTL in Icarus |
+| OpenROAD flow of the logic | | not built yet | | | |
+
+The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
+stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
+the model; ngspice's transients are noiseless. At ss the emulated calibration fails at N = 20,
+because the preset ladder follows VDD and puts the middle tap at 0.905 V, where the fastest band
+runs at about 830 MHz; that miss sets the ss gaps above and the five logic failures
+(`doc/notes/loop-ss-calibration.md`). The trimmed codes run 15 to 21 at tt, 13 to 18 at ss and 18
+to 22 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt (schematic), written by `make lock`. At tt the loop bench
-chose band 2, predicted lock at vctrl 0.948 V with a gain of 2.25 GHz/V and a pump LSB of 1.006
-uA, trimmed the pump code to 11, and locked from 20 mV above that voltage with a 2 ns phase error.
-The whole-loop simulation took 2200 s of wall time for 315,110 time points (5.8 us simulated), so
-the bench takes about 40 minutes at tt. At ff the same bench does not finish within its 60
-minutes, and the split run that the specification allows for such a corner is not built yet. The
-ring figures come from the ring bench with its final hold times, run in a clean clone through
-`make check`.
+The plot is from the loop bench at tt in the clean-clone run (`make lock` writes it). The loop
+bench measures the blocks at its corner (ring table through the regulator, regulator response,
+pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
+and code at N = 20 (band 1, code 21 at tt), then runs two simulations. The settling run keeps
+bias, PFD, pump, filter and preset on transistors with a behavioural oscillator and divider fitted
+to those measurements, starts on the preset tap with the feedback 1 ns late, and runs 320
+reference cycles; it locked 4.7 us after closing. The transistor run is ten reference cycles of
+the whole core and spine stub, started at the settling run's voltage after lead-ins with the pump
+off, with the reference 50 ps off the settled skew: it counted 20 output edges in every feedback
+cycle and corrected the skew from 48.6 to 25.2 ps. `doc/runs/loop-bench.md` records every loop
+run, and `doc/runs/lock-whole.md` the whole-transistor runs.
 
-The review findings have project rows of their own (every corner, schematic):
+The project's own rows hold the review findings (every corner, schematic unless it says model):
 
-| Row (project) | Limit | Bench |
+| Row (project) | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| vctrl error at the start of a gain count (DR-5) | 1 mV or less | 0.002 | 0.089 | 0.003 | preset_settle |
+| Reference cycles until OUT carries REF, clock stopped high / low (DR-6) | 4 or less | 2 / 1 | 2 / 1 | 2 / 1 | outdrv_stop |
+| Shortest pulse at OUT, share of a half period (DR-6) | 0.5 or more | 0.98 | 0.96 | 1.00 | outdrv_stop |
+| Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | 0 | 0 | 0 | ldo_sweep |
+| Divider ratios wrong at 1.6 GHz, M = 5 to 10 | 0 | 0 | 0 | 0 | divider_ratio |
+| I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.64% | 2.25% | 3.09% | pump_reference |
+| Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.16% | 1.11% | 1.42% | pump_reference |
+| Zero-charge skew without mismatch (RV-2) | 19 ps or less | 2.7 ps | 8.5 ps | 9.6 ps | pump |
+| Regulator margin, ring running / off / precharge (RV-3) | 45 degrees or more | 56.0 / 50.7 / 51.0 | 58.2 / 53.5 / 54.2 | 54.0 / 47.9 / 48.1 | ldo_ac |
+| vctrl to vreg phase at 3.25 MHz (RV-3) | -5 degrees or better | -0.94 | -1.41 | -0.66 | ldo_ac |
+| Ring settling drift at the end of a level | 0.1% or less | 0.058% | 0.071% | 0.044% | ring |
+| Time points a ring cycle | 50 or more | 55.9 | 55.3 | 54.0 | ring |
+| Band steps at V_MID (DR-1) | 10 to 28% | 20.8 to 22.8% | 21.6 to 24.1% | 18.8 to 20.4% | model |
+| N values whose calibration fails (DR-1) | 0 | 0 | 1 (N = 20) | 0 | model |
+| Lock voltage's distance inside the window | 0 mV or more | 144 | 102 | 120 | model |
+| Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.39 to 2.66 | 2.05 to 2.94 | 2.38 to 2.69 | model |
+| Phase margin, same case (R2-1) | 55 degrees or more | 64.8 | 62.2 | 64.5 | model |
+| Lock voltage inside the window, same case (R2-1) | 0 mV or more | 65 | 107 | -16.4 | model |
+| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 61.9 | 59.7 | 62.6 | model |
+| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.17 ps | no figure | 0.02 ps | loop, settling runs |
+| Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
+
+The regulator and supply rejection figures behind RV-3 and RV-4 (-55, -38 and -28 dB at 1, 10
+and 50 MHz at tt) are printed by the supply bench. `doc/design_review.rst` tells which run covers
+each review finding, and `doc/notes/` holds a note on every design failure met so far, with its
+cause and fix.
+
+### Planted faults
+
+| Fault | Patch | Row that catches it |
 |---|---|---|
-| vctrl error at the start of a gain count (DR-5) | 1 mV or less | preset_settle |
-| Reference cycles until OUT carries REF, PLL clock stopped high or low (DR-6) | 4 or less | outdrv_stop |
-| Shortest pulse at OUT as a share of its half period (DR-6) | 0.5 or more | outdrv_stop |
-| Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | ldo_sweep |
-| Values of M from 5 to 10 with a wrong divider ratio at 1.6 GHz | 0 | divider_ratio |
+| Pump's balancing capacitor on node a instead of node b | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (20.3 ps at ss, 20.6 ps at ff in a patched copy) |
+| Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (model bench) |
+| Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks in a patched copy) |
+| Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` |
 
-`doc/design_review.rst` tells which run covers each review finding, and `doc/notes/` holds a note
-on every design failure met so far, with its cause and fix.
+### Run time
+
+The clean-clone run of `.ci/run` (commit `9b35e4d`, empty HOME, CI=true) took 3203 s on this
+machine's 8 cores, over the 45 minutes that CI aims at: the whole-transistor run of
+`make lock-whole` and a loop bench at ff ran beside it on one or two cores. That run failed only
+the lock check, because the drawn front end's locked rows (`signoff/pfdcp.limits.toml`) were not
+yet copied into the project; they are now, with their configuration `signoff/pfdcp.toml`, whose
+two rows stand in `signoff/pending` until the cells are drawn. The wall time of each bench at each
+corner in that run, one thread a run beside up to nine others, was:
+
+| Bench | tt | ss | ff | Notes |
+|---|---|---|---|---|
+| ring | 613 s | 464 s | 788 s | |
+| model | 717 s | 656 s | 874 s | two ring tables of 40 points each |
+| loop | 1360 s | 261 s | 1614 s | ss stops after calibration |
+| pump | 235 s | 198 s | 239 s | nominal run and 10 mismatch samples |
+| supply | 250 s | 237 s | 261 s | |
+| divider_ratio | 282 s | 267 s | 298 s | |
+| outdrv_stop | 159 s | 154 s | 152 s | |
+| ldo_sweep | 68 s | 78 s | 106 s | |
+| ldo_ac | 52 s | 49 s | 50 s | |
+| preset_settle, pump_reference | 10 s | 10 s | 12 s | |
+| logic | 51 s | | | no corners |
+
+The benches took 176 minutes of simulation in all and the four planted faults 33 more (31 of them
+for the band-decoder fault, which reruns the model bench at every corner), 209 minutes against the
+200 that keep a 2-core machine inside CI's 120 minutes. These times are summed from the run
+folders' file times. Both overruns stand in `signoff/pending`
+(`ci-budget`); the model bench's two ring tables are the first thing to cut.
 
 ## Running it
 
-Both commands install the Python packages they need and build every netlist from source. The
-machine must have the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Tcl and the `signoff`
-command.
+Every command installs the Python packages it needs (NumPy 2 or later, SciPy, matplotlib, pytest
+and cocotb, all with minimum versions in the Makefile's `setup`) and builds every netlist from
+source, with the one interpreter that `PYTHON` names (default `python3`). The machine must have
+the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Tcl with tcllib, and the
+`signoff` command.
 
-| Command | What it does |
-|---|---|
-| `make lock` | The main job: the whole transistor loop at the typical corner. It prints the loop figures and writes `doc/plots/lock_tt.png`. |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests of the measurements, then `signoff run signoff/pll.toml` over every row and corner, then the open items of `signoff/pending`. |
+| Command | What it does | Time (one core) |
+|---|---|---|
+| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | about 20 minutes |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see below |
+| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | about 10 minutes |
+| `make ring CORNER=tt` | Ring bench at one corner | 3 to 9 minutes |
+| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | about 1 minute |
+| `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | about 35 minutes |
+| `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 40 minutes or more |
+| `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | seconds |
+| `make unit` | The unit tests alone | about 1 minute |
+| `make netlist`, `make constants` | Netlists of the xschem leaf cells; the generated constants from `design/constants.tsv` | seconds |
 
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`.
+that everything that failed stands in `signoff/pending`, which `make check` prints.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/pll.toml BENCH --corner tt`.
@@ -84,8 +175,10 @@ While designing, one bench at one corner is run with
 |---|---|
 | `xschem/` | Leaf blocks, one xschem schematic each, with the reason for each size beside the device |
 | `spice/` | The levels above the leaves (`vco`, `divider`, `pll_core`) and the clock-spine stub |
-| `benches/` | ngspice decks and the Tcl loop bench; `loop_behavioural.sp` is behavioural and not part of the IP |
+| `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model and loop benches, `blocks.tcl` measures the blocks, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
+| `rtl/` | Start-up logic in SystemVerilog, one module a file; `pll_pkg.sv` is generated |
+| `model/pllmodel/` | The phase-domain model, the calibration emulation and the loop bench's waveform measurements |
 | `design/constants.tsv` | The shared loop constants, from which `spice/constants.spice`, `model/pllmodel/constants.py` and `rtl/pll_pkg.sv` are generated (`make constants`) |
-| `model/pllmodel/` | Waveform measurements of the loop bench and, later, the phase-domain model |
-| `signoff/` | The sign-off configuration, the locked corners and rows, and the list of open items |
-| `doc/` | Design review, notes on design failures, attempts on unmet rows, plots |
+| `signoff/` | The two configurations (`pll.toml` of kind models, `pfdcp.toml` of kind analog for the drawn front end), the locked corners and rows, and the list of open items |
+| `tests/` | Unit tests, the logic bench, the block tables (`tests/cases/`, made by `make cases`) and the planted faults (`tests/faults/`) |
+| `doc/` | Design review, the logic and model documents, notes on design failures, records of longer runs, plots |

@@ -85,6 +85,49 @@ bench now prints `locked = 0` in that case.
 Calibration chose band 2 and code 19. The table puts lock at 0.9566 V with 1810 MHz/V, and the
 preset tap 1 sits at 0.9393 V. The settling run locked 4.12 us after closing, with a static phase
 error of 7.96 ps (signed +7.96, the 50 cycles before +7.85), and the model missed its start by
-1159% of the step (settling, 180.4 s, 59,946 time points). The run from the other side, the
-lead-ins and the ten cycles were still running when this was written, so the bench's figures at ff
-are not recorded yet.
+1159% of the step (settling, 180.4 s, 59,946 time points). The run was stopped before its
+transistor run ended, so it has no further figures.
+
+### Clean-clone run of `make check`, commit 9b35e4d
+
+This run had the first fix of the PFD's start (note "PFD started in the wrong state in the
+settling run") and a repeated last lead-in when the first is 0.05% or more off. Wall times are of
+one core, with seven to nine other simulations running.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| band, code | 1, 21 | calibration failed at N = 20 | 2, 19 | calibration emulation |
+| locked | 1 | 0 | 1 | both |
+| spe_ps | 0.620 | | 7.956 | settling |
+| spur_dbc | -42.93 | | -53.07 | transistor |
+| power_mw | 5.359 | | 5.882 | transistor |
+| step_error_pct | 29.13 | | 1159.5 | settling against the model |
+| spe_side_difference_ps | 0.167 | | 0.103 | both settling runs |
+| skew at the first and last of the ten cycles | 48.6 and 25.2 ps | | | transistor |
+| bench wall time | 1360 s | 261 s | 1614 s | whole bench |
+
+At tt the settling run now pulls in without a slip, and the model misses it by 29% of the step. At
+ff the first reference edge still came a cycle late: the feedback's first edge there is at
+1.19 ns, so a reference 1 ns ahead fell under the bench's 0.2 ns floor and was moved a cycle on.
+The PFD started in the wrong state again and the loop slipped, which is what the 1159% shows. The
+floor is now 0.1 ns.
+
+### ff rerun after the 0.1 ns floor
+
+`signoff sim signoff/pll.toml loop --corner ff`, with the floor lowered, beside one other
+simulation. The first reference edge now comes at 0.19 ns, ahead of the first feedback edge at
+1.19 ns, and the settling run pulls in without a slip.
+
+| Figure | Value | Run |
+|---|---|---|
+| band, code | 2, 19 | calibration emulation |
+| locked | 1 | both |
+| spe_ps | 7.835 | settling |
+| lock after closing | 3.72 us | settling |
+| spur_dbc | -51.82 | transistor |
+| power_mw | 5.883 | transistor |
+| step_error_pct | 24.67 | settling against the model |
+| spe_side_difference_ps | 0.018 | both settling runs |
+| last lead-in | -0.025% off at 0.9542 V | transistor lead-ins |
+| skew at the first and last of the ten cycles | 59.5 and 5.1 ps | transistor |
+| ten cycles | 257.6 s, 13,976 time points | transistor |
