@@ -1,10 +1,11 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from ngspice_batch import run_batch
 from scipy.optimize import brentq
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "ldo_ac_measure.inc"
@@ -118,18 +119,7 @@ ireg_pre 0 vreg_pre dc 0 ac 0
 .include {MEASURE}
 .end
 """
-    path = tmp_path / "ldo_ac_test.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures, result.stdout + result.stderr
+    return run_batch(tmp_path, "ldo_ac_test.sp", deck)
 
 
 def test_ring_load_and_frequency(tmp_path):

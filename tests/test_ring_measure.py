@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_batch import run_batch
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "ring_measure.inc"
 HOLD = 70e-9
@@ -70,18 +71,7 @@ bclk_behavioural clk 0 V = {clock}
 .include {MEASURE}
 .end
 """
-    path = tmp_path / "ring_test.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures, result.stdout + result.stderr
+    return run_batch(tmp_path, "ring_test.sp", deck)
 
 
 def test_known_range_gain_and_ratio(tmp_path):

@@ -1,9 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_batch import run_batch
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "supply_measure.inc"
 START = 20e-9
@@ -56,18 +57,7 @@ rring vreg 0 1e9
 .include {MEASURE}
 .end
 """
-    path = tmp_path / "supply_test.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return figures, result.stdout + result.stderr
+    return run_batch(tmp_path, "supply_test.sp", deck)
 
 
 def rejection_db(frequency, corner_hz=10e6, transfer=0.1):
