@@ -1,0 +1,9 @@
+# model_agreement
+
+Limit: the model's phase error after a phase step within 20% of the step of the transistor loop's.
+
+| Attempt | What was changed | Run | Figure |
+|---|---|---|---|
+| 1 | First loop bench as a settling run; model step prediction in continuous time with a Pade delay | loop bench, tt, 02:50 UTC | 1029% (the PFD started in the wrong state and the loop slipped a cycle) |
+| 2 | Model step prediction sampled once a reference period; the settling run's first reference edge ahead of the first feedback edge (0.2 ns floor) | clean-clone run, commit 9b35e4d | 29.1% at tt; ff still slipped (1159.5%); no figure at ss |
+| 3 | Floor lowered to 0.1 ns | loop bench rerun at ff | 24.7% at ff |
