@@ -168,7 +168,8 @@ def whole_waves(path, cycles=110, late=30e-12, inside_ma=3.0, outside_ma=1.0):
     window = ref[-51]
     current = np.where(time >= window, inside_ma, outside_ma) * -1e-3
     write(path, time, [slow_reference(time, ref, ref[-10] + 5e-9), edge_wave(time, fb, fb + 0.3 * T_REF),
-                       edge_wave(time, out_rising, out_rising + T_REF / 40), np.full_like(time, VDD), current])
+                       edge_wave(time, out_rising, out_rising + T_REF / 40), np.full_like(time, VDD), current,
+                       np.full_like(time, 1.0), np.full_like(time, 1.0)])
 
 
 def test_whole_known_answer(tmp_path, capsys):

@@ -202,7 +202,7 @@ def transistor(path, ratio, vdd, zero_skew, enable):
 
 def whole(path, ratio, vdd):
     """Lock figures of a whole-transistor run from the preset: the old single run."""
-    time, wave = load_columns(path, ["ref", "fb", "out", "vdd", "isupply"])
+    time, wave = load_columns(path, TRANSISTOR_WAVES)
     ref = crossings(time, wave["ref"], vdd / 2)
     fb = crossings(time, wave["fb"], vdd / 2)
     rising = crossings(time, wave["out"], vdd / 2)

@@ -19,4 +19,11 @@ machine.
 | first loop bench (preset 20 mV above the predicted lock voltage, 2 ns, 5 us after closing) | tt | locked | 10.2 ps, -69.2 dBc (rising edges only), 4.07 mW | 2200 s | 315,110 for 5.8 us |
 | same | ss | not settled after 5 us | last two 50-cycle means -32.5 and -42.1 ps | | |
 | same | ff | not finished within the bench's 60 minutes | none | over 3600 s | |
-| lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC with `make lock-whole CORNER=tt`, running when this was written | | | |
+| lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC; stopped before it ended, with the session of its caller | none | | |
+| same, started 03:24 UTC with `make lock-whole CORNER=tt` | tt | locked; the bench itself failed after the run, because its figure step read 5 of the 7 columns that the deck writes (mended since); figures computed from the run's waveforms with `python3 -m pllmodel.loop_figures whole whole.txt 20 1.8` | 8.98 ps (signed -8.98, the 50 cycles before -8.79), -66.1 dBc from both edges, 5.357 mW | 4373 s for the whole run, 148 s for the lead-in | 351,380 |
+
+The whole-transistor run at tt settles 8.4 ps from the settling run's static phase error (-0.62
+ps, clean-clone run), which holds the oscillator and divider behavioural. Its spur, -66.1 dBc over
+the last 50 cycles of a settled loop, is 23 dB lower than the ten-cycle transistor run's -42.9 dBc,
+whose pump is still correcting a 50 ps error. The model's step prediction has not been compared
+with this run yet, and ss and ff have not been run with today's blocks.
