@@ -69,7 +69,9 @@ reference cycles; it locked 4.7 us after closing. The transistor run is ten refe
 the whole core and spine stub, started at the settling run's voltage after lead-ins with the pump
 off, with the reference 50 ps off the settled skew: it counted 20 output edges in every feedback
 cycle and corrected the skew from 48.6 to 25.2 ps. `doc/runs/loop-bench.md` records every loop
-run, and `doc/runs/lock-whole.md` the whole-transistor runs.
+run, and `doc/runs/lock-whole.md` the whole-transistor runs: at tt the whole loop on transistors,
+from the same start over the same 320 cycles, locked with a static phase error of 9.0 ps, a spur
+of -66.1 dBc and 5.36 mW (schematic, 4373 s of one core).
 
 The project's own rows hold the review findings (every corner, schematic unless it says model):
 
