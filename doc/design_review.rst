@@ -246,7 +246,8 @@ below is from the schematic unless it says model.
        extremes, and mutated measurement code passed every test.
      - Spur from both edges of the output, thresholds at half of each signal's supply.
      - Unit tests that fail on each listed mutation (``tests/test_measure.py``,
-       ``tests/test_loop_figures.py``).
+       ``tests/test_loop_figures.py``), except falling output edges taken for the period, which
+       give the same period by construction.
    * - RV-10
      - moderate
      - Near lock the skew sat at -26 ps and then jumped 14 ps.
