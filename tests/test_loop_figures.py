@@ -6,6 +6,7 @@ import pytest
 
 from pllmodel import loop_figures, table
 from pllmodel.measure import divided_edges
+import waves
 
 T_REF = 20e-9
 VDD = 1.8
@@ -13,14 +14,8 @@ BLOCKS = Path(__file__).parent / "cases" / "blocks_synthetic.json"
 
 
 def edge_wave(time, rising, falling, swing=VDD, edge=40e-12):
-    """Piecewise-linear clock whose edges cross swing / 2 at the given times."""
-    corners = [(time[0], 0.0)]
-    for at, up in sorted([(t, 1) for t in rising] + [(t, 0) for t in falling]):
-        low, high = (0.0, swing) if up else (swing, 0.0)
-        corners += [(at - edge / 2, low), (at + edge / 2, high)]
-    corners.append((time[-1], corners[-1][1]))
-    points = np.array(corners)
-    return np.interp(time, points[:, 0], points[:, 1])
+    """Clock with 40 ps edges crossing swing / 2 at the given times."""
+    return waves.edge_wave(time, rising, falling, swing, edge)
 
 
 def slow_reference(time, rising, overshoot_at):

@@ -4,6 +4,7 @@ import pytest
 from pllmodel.measure import (MeasureError, correction, crossings, cycle_average, cycle_counts, divided_edges,
                               load_columns, lock_figures, lock_time, mean_period, mean_power, pair_skew,
                               spectrum_spur_dbc, spur_dbc)
+from waves import edge_wave
 
 T_REF = 20e-9
 
@@ -13,17 +14,6 @@ def square(time, period, delay=0.0, duty=0.5, swing=1.8, edge=50e-12):
     rise = np.clip(phase / edge, 0, 1)
     fall = np.clip((phase - duty * period) / edge, 0, 1)
     return swing * (rise - fall)
-
-
-def edge_wave(time, rising, falling, swing=1.8, edge=20e-12):
-    """Piecewise-linear clock whose rising and falling edges cross swing / 2 at the given times."""
-    corners = [(time[0], 0.0)]
-    for at, up in sorted([(t, 1) for t in rising] + [(t, 0) for t in falling]):
-        low, high = (0.0, swing) if up else (swing, 0.0)
-        corners += [(at - edge / 2, low), (at + edge / 2, high)]
-    corners.append((time[-1], corners[-1][1]))
-    points = np.array(corners)
-    return np.interp(time, points[:, 0], points[:, 1])
 
 
 def test_crossings_period_and_edge_sense():
