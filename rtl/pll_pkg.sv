@@ -22,7 +22,6 @@ package pll_pkg;
   localparam int WATCHDOG_CYCLES = 16;  // divider cycles without a reference edge
   localparam int GAIN_CONSTANT = 475;  // gain count: code = round(gain_constant / count difference)
   localparam int GAIN_NOMINAL = 29;  // reset value of GAIN: ring frequency change per preset tap, in 1/256
-  localparam int BAND_ACCEPT_COUNTS = 9;  // band search: count error accepted (half the largest band step plus two)
   localparam int HANDOVER_CYCLES = 8;  // reference cycles allowed for the output to move to the reference
   localparam int GAIN_SCALE = 256;  // GAIN register unit: frequency change per tap in 1/gain_scale
   localparam int ESTIMATE_COUNT_MAX = 255;  // band count saturation in the lock-point estimate

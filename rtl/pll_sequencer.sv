@@ -123,6 +123,7 @@ module pll_sequencer
   logic [2:0]              tap_best;
   logic signed [3:0]       tap_offset;
   logic signed [3:0]       tap_offset_tested;
+  logic                    estimate_inside;
 
   // gain count and code
   logic                    sinking;
@@ -142,6 +143,10 @@ module pll_sequencer
   // the tap nearer V_MID. Each takes two cycles, one for its error and one for the comparison,
   // and the offset of the next candidate is loaded on the comparison's edge.
   assign candidate = 3'(estimate_step >> 1);
+
+  // The estimate lies within half a tap step of the nearest tap when twice that tap's error is
+  // no more than the denominator, so the lock point is inside the taps or half a step beyond.
+  assign estimate_inside = {tap_error_best, 1'b0} <= 21'(denominator);
 
   always_comb begin
     if (candidate == 3'd0) tap_offset = 4'sd0;
@@ -197,13 +202,17 @@ module pll_sequencer
         BandCount:   if (timer == '0) state_next = BandCheck;
         BandCheck: begin
           if (band_override_active) state_next = TapEstimate;
-          else if (window_count >= WIDTH'(BAND_COUNT_CYCLES) || band_current == 3'(BAND_MIN)) begin
-            if ((window_better ? window_error : best_error) <= WIDTH'(BAND_ACCEPT_COUNTS))
-              state_next = TapEstimate;
-            else state_next = Failed;
-          end else state_next = BandSettle;
+          else if (window_count >= WIDTH'(BAND_COUNT_CYCLES) || band_current == 3'(BAND_MIN))
+            state_next = TapEstimate;
+          else state_next = BandSettle;
         end
-        TapEstimate: if (estimate_step == 4'(2 * TAP_COUNT + 1)) state_next = GainSettle;
+        // a searched band is kept only when its lock point is within half a step of a tap
+        TapEstimate: begin
+          if (estimate_step == 4'(2 * TAP_COUNT + 1)) begin
+            if (band_override_active || estimate_inside) state_next = GainSettle;
+            else state_next = Failed;
+          end
+        end
         GainSettle:  if (timer == '0) state_next = GainCount;
         GainCount: begin
           if (timer == '0 && sinking) state_next = Divide;
@@ -329,12 +338,6 @@ module pll_sequencer
           estimate_count <= (window_better ? window_count : best_count) > WIDTH'(ESTIMATE_COUNT_MAX)
                             ? 8'(ESTIMATE_COUNT_MAX) : 8'(window_better ? window_count : best_count);
         end
-        if (state_next == Failed) begin
-          band_current <= window_better ? band_current : best_band;
-          cal_failed   <= 1'b1;
-          cal_band     <= window_better ? band_current : best_band;
-          cal_code     <= '0;
-        end
       end
 
       // tap estimate: the products, then an error and a comparison for each candidate
@@ -353,6 +356,13 @@ module pll_sequencer
             tap_best       <= 3'(TapMiddle + tap_offset_tested);
           end
         end
+      end
+
+      // a lock point beyond the taps fails the calibration with the band that was found
+      if (state == TapEstimate && state_next == Failed) begin
+        cal_failed <= 1'b1;
+        cal_band   <= band_current;
+        cal_code   <= '0;
       end
 
       // gain counts
@@ -462,7 +472,7 @@ module pll_sequencer
             preset_en <= 1'b1;
             tap       <= 3'(TapMiddle);
             step      <= StepNone;
-            band      <= window_better ? band_current : best_band;
+            band      <= band_current;
           end
         end
         Handover, Shutdown: begin

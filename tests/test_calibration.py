@@ -44,6 +44,29 @@ def test_lock_point_estimate_both_directions():
     assert calibration.nearest_tap(50, 0) == 2
 
 
+def test_estimate_inside_the_taps_both_directions():
+    # GAIN 29: count 50 puts the lock point 2.47 taps above V_MID, inside half a step of the top
+    # tap; count 49 puts it 2.70 taps above, beyond. Downward, 89 is 2.48 and 90 is 2.55 taps.
+    assert calibration.tap_estimate(50, 29) == (4, True)
+    assert calibration.tap_estimate(49, 29) == (4, False)
+    assert calibration.tap_estimate(89, 29) == (0, True)
+    assert calibration.tap_estimate(90, 29) == (0, False)
+    # half the gain doubles the offset: 58 is 1.89 taps, 55 is 2.99
+    assert calibration.tap_estimate(58, 14) == (4, True)
+    assert calibration.tap_estimate(55, 14) == (4, False)
+    # no gain gives no estimate, so only a count on the target is inside
+    assert calibration.tap_estimate(64, 0) == (2, True)
+    assert calibration.tap_estimate(63, 0) == (2, False)
+
+
+def test_fastest_band_short_of_the_target_is_kept():
+    # band 0 counts 52 at N = 20, 12 short: the lock point is 2.04 taps above V_MID, so tap 4
+    result = calibration.emulate(table(scale=0.575), 20)
+    assert result["band_counts"][-1] == 52 and result["band"] == 0
+    assert not result["failed"]
+    assert result["tap"] == 4 and result["code"] > 0
+
+
 def test_gain_code_rounding_and_clamps():
     assert calibration.gain_code(29) == (16, False)
     assert calibration.gain_code(50) == (10, False)  # 9.5 rounds up
@@ -61,7 +84,7 @@ def test_code_clamps_on_a_flat_ring():
 
 
 def test_target_beyond_the_last_band_fails():
-    # even band 0 counts 27 at N = 20: far below 64 - 9
+    # even band 0 counts 27 at N = 20: the lock point would be 12 taps above V_MID
     result = calibration.emulate(table(scale=0.3), 20)
     assert result["failed"]
     assert result["band"] == 0 and len(result["band_counts"]) == 8

@@ -61,13 +61,15 @@ def edge_count(table, band, vctrl, ratio, cycles):
     return math.floor(cycles * ring_frequency(table, band, vctrl) / (ratio * k.F_REF))
 
 
-def nearest_tap(count, gain):
-    """Tap nearest the estimated lock point, from a band count at V_MID and the GAIN register.
+def tap_estimate(count, gain):
+    """Tap nearest the estimated lock point, and whether the estimate lies within the taps.
 
     GAIN is the ring's frequency change per tap step in 1/GAIN_SCALE of its frequency. The offset
     in taps is (target - count) * GAIN_SCALE / (count * GAIN), with the count saturated as in the
     logic; the middle tap is tried first and then its neighbours outward, and a later tap wins
-    only with a strictly smaller error.
+    only with a strictly smaller error |numerator - (tap - middle) * denominator|. The estimate
+    is inside when 2 * error <= denominator: the offset is within half a step of that tap.
+    Returns (tap, inside).
     """
     count = min(count, k.ESTIMATE_COUNT_MAX)
     middle = (k.TAP_COUNT - 1) // 2
@@ -81,7 +83,12 @@ def nearest_tap(count, gain):
         error = abs(numerator - (tap - middle) * denominator)
         if best_error is None or error < best_error:
             best, best_error = tap, error
-    return best
+    return best, 2 * best_error <= denominator
+
+
+def nearest_tap(count, gain):
+    """Tap nearest the estimated lock point (see tap_estimate)."""
+    return tap_estimate(count, gain)[0]
 
 
 def gain_code(difference):
@@ -124,13 +131,14 @@ def emulate(blocks, ratio, gain_nominal=None):
         if count >= target:
             break
 
+    # lock point: a band whose estimate falls beyond the taps fails the calibration
     result = {"band": best_band, "band_counts": band_counts, "ratio": int(ratio), "gain": gain}
-    if best_error > k.BAND_ACCEPT_COUNTS:
+    tap, inside = tap_estimate(best_count, gain)
+    if not inside:
         result.update(code=0, tap=middle, failed=True, clamped=False, gain_counts=[0, 0])
         return result
 
-    # lock point and gain count
-    tap = nearest_tap(best_count, gain)
+    # gain count
     high = edge_count(table, best_band, table["source"][tap], ratio, k.GAIN_COUNT_CYCLES)
     low = edge_count(table, best_band, table["sink"][tap], ratio, k.GAIN_COUNT_CYCLES)
     code, clamped = gain_code(high - low)

@@ -224,8 +224,8 @@ async def agreement(dut, corner):
             await cycles(dut, 3)
         await finished_calibration(dut, blocks, ratio, case, plant, since)
 
-    # a small GAIN puts the estimate at the outer taps
-    for ratio, gain in ((10, 6), (20, 6), (14, 3)):
+    # a small GAIN puts the estimate at the outer taps, or beyond them where calibration fails
+    for ratio, gain in ((10, 6), (20, 6), (14, 3), (20, 14)):
         since = plant.tick
         await write(dut, DIV, ratio // 2)
         await write(dut, GAIN, gain)
@@ -454,9 +454,16 @@ async def div_written_calibrating(dut):
         if int(dut.step.value):
             break
     case.expect(int(dut.step.value) != 0, "gain count never started")
-    since = plant.tick
     await write(dut, DIV, 7)
     case.expect(await read(dut, DIV) == 7, "DIV does not read back")
+    # the write is held until this calibration closes, so the recalibration is judged from the
+    # end of its gain count
+    for _ in range(2 * (k.GAIN_SETTLE_CYCLES + k.GAIN_COUNT_CYCLES) + 40):
+        await FallingEdge(dut.ref_clk)
+        if not int(dut.step.value):
+            break
+    case.expect(int(dut.step.value) == 0, "the gain count never ends after the DIV write")
+    since = plant.tick
     seen_lock_at = []
     for _ in range(LOCK_LIMIT):
         await FallingEdge(dut.ref_clk)

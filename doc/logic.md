@@ -62,9 +62,15 @@ so it covers the W cycles that end three cycles before the second reading.
 
 For each band the count at V_MID is compared with the target of 64. The search stops at the
 first band whose count reaches 64, or at band 0, and the band whose count is nearest the target
-wins (on a tie the slower band, counted first). It is accepted when it is within 9 counts of the
-target, which is half the largest band step (21% of 64 counts) plus two counts, about 14%.
-Otherwise calibration fails.
+wins (on a tie the slower band, counted first). Whether it is kept is decided by the tap
+estimate below: the band is kept when its lock point lies within the taps or half a step beyond
+the outer ones, and otherwise calibration fails. A band forced through BAND is always kept.
+
+The search first accepted a band within 9 counts of the target (half the largest band step plus
+two counts, about 14%). At ss with 1.71 V the middle tap, which follows VDD, sits at 0.905 V,
+where band 0 counts 52 at N = 20; that band locks at about 1.04 V, inside the control window, but
+12 counts failed the calibration. The estimate judges what matters, whether the lock point is
+within reach of the preset, and with GAIN = 29 it keeps counts from 50 to 89.
 
 ### Tap estimate
 
@@ -103,7 +109,8 @@ gives code 14, and D = 15 gives 31.7, which is clamped to 31.
 
 ### Failed calibration
 
-When the best band is more than 9 counts from the target, calibration fails: STATUS shows it,
+When the estimate for the best band lies more than half a tap step beyond the outer taps
+(2 x error > c x GAIN at the nearest tap), calibration fails: STATUS shows it,
 the pump stays off, the preset holds vctrl at V_MID, and the output stays on the reference. The
 sequencer waits there for a restart, a DIV write or a mode change.
 
