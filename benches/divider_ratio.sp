@@ -31,7 +31,9 @@ clogic fb 0 5f
 
 .save v(ck) v(fb)
 .option method=trap
-.tran 5p {45n + 160/fin} uic
+* A 20 ps step limit (1/31 of the input period) gives the same ratios as 5 ps at 1.6 GHz and the
+* same three wrong ones at 1.9 GHz at ff, in half the time (note ci-time).
+.tran 20p {45n + 160/fin} uic
 
 * Edge times come from the samples rather than from meas, which would print its own
 * "name = value" lines. Edges before 40 ns are skipped, the worst counter start-up.

@@ -2,16 +2,15 @@
 
 .control
 set num_threads=1
-let level_end = vector(5)
+* levels 0.75, 0.95 and 1.15 V
+let level_end = vector(3)
 let level_end[0] = hold_start
-let level_end[1] = level_end[0] + hold_large
-let level_end[2] = level_end[1] + hold_small
-let level_end[3] = level_end[2] + hold_small
-let level_end[4] = level_end[3] + hold_large
-let tstop = level_end[4]
-let freq = vector(40)
-let current = vector(40)
-let drift = vector(40)
+let level_end[1] = level_end[0] + hold_level
+let level_end[2] = level_end[1] + hold_level
+let tstop = level_end[2]
+let freq = vector(24)
+let current = vector(24)
+let drift = vector(24)
 let points = vector(8)
 let time_points = 0
 save clk vsupply#branch
@@ -30,7 +29,7 @@ while b > -1
 
   * frequency over the last window of each level and over a window one gap earlier
   let k = 0
-  while k < 5
+  while k < 3
     let fwin = vector(2)
     let j = 0
     while j < 2
@@ -44,36 +43,36 @@ while b > -1
       let fwin[j] = cycles / (tb - ta)
       if j = 0
         meas tran ireg avg i(vsupply) from=$&ta to=$&tb > /dev/null
-        let current[5*b+k] = -ireg
+        let current[3*b+k] = -ireg
       end
       let j = j + 1
     end
-    let freq[5*b+k] = fwin[0]
-    let drift[5*b+k] = 100 * (fwin[0] - fwin[1]) / fwin[0]
+    let freq[3*b+k] = fwin[0]
+    let drift[3*b+k] = 100 * (fwin[0] - fwin[1]) / fwin[0]
     let k = k + 1
   end
-  let points[b] = 1 / (tmax * freq[5*b+4])
-  let ftop = 1.35 * freq[5*b+4]
+  let points[b] = 1 / (tmax * freq[3*b+2])
+  let ftop = 1.35 * freq[3*b+2]
   let time_points = time_points + length(time)
   destroy all
   let b = b - 1
 end
 
 * figures
-let f_low_mhz = freq[35] / 1e6
-let f_high_mhz = freq[4] / 1e6
+let f_low_mhz = freq[21] / 1e6
+let f_high_mhz = freq[2] / 1e6
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 let overlap_min_pct = 1000
 let b = 0
 while b < 7
-  let span_fast = freq[5*b+4] - freq[5*b]
-  let span_slow = freq[5*b+9] - freq[5*b+5]
+  let span_fast = freq[3*b+2] - freq[3*b]
+  let span_slow = freq[3*b+5] - freq[3*b+3]
   let span = span_fast
   if span_slow < span_fast
     let span = span_slow
   end
-  let overlap = 100 * (freq[5*b+9] - freq[5*b]) / span
+  let overlap = 100 * (freq[3*b+5] - freq[3*b]) / span
   if overlap < overlap_min_pct
     let overlap_min_pct = overlap
   end
@@ -82,8 +81,8 @@ end
 echo "overlap_min_pct = $&overlap_min_pct"
 let b = 0
 while b < 8
-  let f_mid = freq[5*b+2] / 1e6
-  let kv = (freq[5*b+3] - freq[5*b+1]) / 0.1 / 1e6
+  let f_mid = freq[3*b+1] / 1e6
+  let kv = (freq[3*b+2] - freq[3*b]) / 0.4 / 1e6
   let kv_relative = kv / f_mid
   echo "f_mid_b{$&b}_mhz = $&f_mid"
   echo "kv_b{$&b}_mhz_per_v = $&kv"
@@ -93,7 +92,7 @@ end
 let b = 0
 while b < 7
   let c = b + 1
-  let step = freq[5*b+2] / freq[5*c+2]
+  let step = freq[3*b+1] / freq[3*c+1]
   echo "mid_ratio_b{$&b}_b{$&c} = $&step"
   let b = b + 1
 end
@@ -103,10 +102,10 @@ end
 * to the last window, and a level counts as settled when it is within 0.1 %.
 let b = 0
 while b < 8
-  let f75 = freq[5*b] / 1e6
-  let f95 = freq[5*b+2] / 1e6
-  let f115 = freq[5*b+4] / 1e6
-  let i95 = current[5*b+2] * 1e3
+  let f75 = freq[3*b] / 1e6
+  let f95 = freq[3*b+1] / 1e6
+  let f115 = freq[3*b+2] / 1e6
+  let i95 = current[3*b+1] * 1e3
   let per_cycle = points[b]
   echo "table band $&b: $&f75 $&f95 $&f115 MHz at vctrl 0.75 0.95 1.15, vdd current $&i95 mA, $&per_cycle points a cycle at the top"
   let b = b + 1
@@ -116,8 +115,8 @@ let points_per_cycle_min = 1000
 let b = 0
 while b < 8
   let k = 0
-  while k < 5
-    let d = abs(drift[5*b+k])
+  while k < 3
+    let d = abs(drift[3*b+k])
     if d > settle_drift_max_pct
       let settle_drift_max_pct = d
     end
@@ -126,12 +125,10 @@ while b < 8
   if points[b] < points_per_cycle_min
     let points_per_cycle_min = points[b]
   end
-  let d0 = drift[5*b]
-  let d1 = drift[5*b+1]
-  let d2 = drift[5*b+2]
-  let d3 = drift[5*b+3]
-  let d4 = drift[5*b+4]
-  echo "settling band $&b: drift $&d0 $&d1 $&d2 $&d3 $&d4 % at vctrl 0.75 0.90 0.95 1.00 1.15"
+  let d0 = drift[3*b]
+  let d1 = drift[3*b+1]
+  let d2 = drift[3*b+2]
+  echo "settling band $&b: drift $&d0 $&d1 $&d2 % at vctrl 0.75 0.95 1.15"
   let b = b + 1
 end
 echo "settle_drift_max_pct = $&settle_drift_max_pct"

@@ -9,7 +9,7 @@ MEASURE = Path(__file__).resolve().parents[1] / "benches" / "ring_measure.inc"
 HOLD = 70e-9
 WINDOW = 20e-9
 GAP = 30e-9
-LEVELS = (0.75, 0.90, 0.95, 1.00, 1.15)
+LEVELS = (0.75, 0.95, 1.15)
 SLOWEST = 300e6
 
 
@@ -42,12 +42,11 @@ def run_deck(tmp_path, ratios=(1.2,) * 7, gains=(1.5,) * 8, drifts=None, f_top_b
     clock = "0.9 + 0.9 * sin(2 * pi * v(phase))" if edges else "0.2"
     deck = f"""ring measurement test with a behavioural ring
 .param vdd=1.8 band=0
-.param hold_start={HOLD} hold_large={HOLD} hold_small={HOLD}
+.param hold_start={HOLD} hold_level={HOLD}
 .param window={WINDOW} gap={GAP}
 .param f_top_band7={f_top_band7}
 .csparam hold_start={{hold_start}}
-.csparam hold_large={{hold_large}}
-.csparam hold_small={{hold_small}}
+.csparam hold_level={{hold_level}}
 .csparam window={{window}}
 .csparam gap={{gap}}
 .csparam f_top_band7={{f_top_band7}}
@@ -55,10 +54,8 @@ vsupply vdd 0 {{vdd}}
 rsupply vdd 0 1k
 vctrl_source ctrl_source 0 pwl(
 + 0 0.75 {{hold_start}} 0.75
-+ {{hold_start+1n}} 0.90 {{hold_start+hold_large}} 0.90
-+ {{hold_start+hold_large+1n}} 0.95 {{hold_start+hold_large+hold_small}} 0.95
-+ {{hold_start+hold_large+hold_small+1n}} 1.00 {{hold_start+hold_large+2*hold_small}} 1.00
-+ {{hold_start+hold_large+2*hold_small+1n}} 1.15 {{hold_start+2*hold_large+2*hold_small}} 1.15)
++ {{hold_start+1n}} 0.95 {{hold_start+hold_level}} 0.95
++ {{hold_start+hold_level+1n}} 1.15 {{hold_start+2*hold_level}} 1.15)
 rctrl ctrl_source vctrl 1k
 
 * ring as a phase integrator, one volt a cycle
@@ -123,13 +120,13 @@ def test_points_per_cycle(tmp_path):
 
 
 def test_worst_drift_in_either_order(tmp_path):
-    figures, output = run_deck(tmp_path, drifts={(2, 1): 0.5, (5, 3): -0.8})
+    figures, output = run_deck(tmp_path, drifts={(2, 1): 0.5, (5, 2): -0.8})
     assert figures["settle_drift_max_pct"] == pytest.approx(0.8, abs=0.01)
     band_2 = re.search(r"settling band 2: drift (\S+) (\S+)", output)
     assert float(band_2[2]) == pytest.approx(0.5, abs=0.01)
-    band_5 = re.search(r"settling band 5: drift (\S+) (\S+) (\S+) (\S+)", output)
-    assert float(band_5[4]) == pytest.approx(-0.8, abs=0.01)
-    figures, _ = run_deck(tmp_path, drifts={(2, 1): 0.8, (5, 3): -0.5})
+    band_5 = re.search(r"settling band 5: drift (\S+) (\S+) (\S+)", output)
+    assert float(band_5[3]) == pytest.approx(-0.8, abs=0.01)
+    figures, _ = run_deck(tmp_path, drifts={(2, 1): 0.8, (5, 2): -0.5})
     assert figures["settle_drift_max_pct"] == pytest.approx(0.8, abs=0.01)
 
 

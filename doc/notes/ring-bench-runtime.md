@@ -16,8 +16,7 @@ the window plus the gap.
 | Parameter | Value | Use |
 |---|---|---|
 | hold_start | 180 ns | vctrl 0.75 V, after the ring starts |
-| hold_large | 160 ns | 0.90 and 1.15 V, after 0.15 V steps |
-| hold_small | 150 ns | 0.95 and 1.00 V, after 0.05 V steps |
+| hold_level | 160 ns | 0.95 and 1.15 V, after 0.2 V steps |
 | window | 50 ns | frequency counted over whole cycles |
 | gap | 60 ns | distance between the two windows of the settling check |
 
@@ -34,6 +33,10 @@ about 0.02 %. We did not find the cause. A short window turns any slow movement 
 
 Note that VREG still creeps up by about 0.2 mV per 100 ns for a few hundred nanoseconds after each
 step (scratch run at ss), so the band table can read up to about 0.1 % low.
+
+The bench first held five levels (0.75, 0.90, 0.95, 1.00 and 1.15 V); the two at 0.90 and 1.00
+V gave only a gain figure, and were dropped to bring CI within its time (note `ci-time.md`). The
+table below is from the five-level bench.
 
 ## Results
 

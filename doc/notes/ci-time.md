@@ -1,0 +1,21 @@
+# CI time: what was cut and why
+
+The clean-clone run at commit 9b35e4d took 3203 s on 8 cores and 209 minutes of simulation
+(176 for the benches, 33 for the faults), against 45 minutes and 200. The loop bench at ss then
+stopped after its calibration; once calibration succeeds there, its two runs add about 19
+minutes more. The cuts below were each checked by a run against the figures before the cut.
+
+| Cut | Before | After | Check |
+|---|---|---|---|
+| Band-decoder fault aimed at a short deck, `band_steps`, which holds every band at V_MID for 80 ns (200 ns for the first) in one transient; the rows `band_step_min` and `band_step_max` moved there from the model bench | the fault reran the model bench at three corners, 31 minutes | about 1 minute a corner, plus the same in the normal run | tt: band 0 at 1119.2 MHz against 1122.0 in the model bench's table (25 ps step against 1/25 of the period), steps 20.9 to 22.6%; with the fault applied at ss, 6.7 to 69.2%, so `band_step_max` fails as before |
+| Ring bench at 0.75, 0.95 and 1.15 V, each held 160 ns after the first 180, in place of five levels (0.90 and 1.00 V gave only the gain, now taken over the whole window) | 308,401 time points, 613 s at tt | 192,755 points, 405 s at tt | tt: f_low 172.32 MHz, f_high 1450.7 MHz, the same as before; worst settling drift 0.058% after the 0.2 V steps, against 0.1% |
+| Divider-ratio step limit 20 ps in place of 5 ps | 298 s at ff | 152 s at ff | 1.6 GHz at ff: every ratio right, as before; 1.9 GHz at ff: the same three wrong ratios (M = 8, 9, 10 give 10, 12, 18) as with 5 ps |
+| Output-driver stop step limit 10 ps in place of 5 ps | about 155 s at ss | 91 s at ss | ss: reference cycles 2 and 1 as before, shortest pulse 0.9572 against 0.9575 of the half period, edges within 0.7 ps |
+
+Times are wall times of one core, read from the run folders' file times, with two to four other
+simulations running beside them (scratch runs from `build/scratch/`, schematic).
+
+Not cut: the loop bench (its lead-ins take about 490 s a corner, but the frequency they reach
+sets the transistor run's spur), the model bench's two ring tables (both temperature directions
+calibrate on a whole table), the supply bench (its 0.035% shift is read with 50 points a cycle),
+and the pump bench's ten samples a corner, which the locked row sets.
