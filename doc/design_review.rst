@@ -24,12 +24,14 @@ First review
      - A band accepted only within 10% of the target made calibration fail at ss (N = 20) and
        ff (N = 10), because the band steps were 10 to 25%.
      - Seven equal-ratio steps of about 21% from graded MIM units, thermometer decoded. The
-       nearest band wins, accepted within half the largest step plus two counts.
+       nearest band wins, and it is kept when its lock-point estimate lies within half a tap
+       step of the preset taps (first within half the largest step plus two counts, which
+       failed at ss, case C-1).
      - Ring bench prints every band's V_MID frequency. The model bench emulates calibration at
-       every N (row ``calibration_every_n``) and holds the band steps to 10 to 28% (rows
-       ``band_step_min``, ``band_step_max``, with the fault ``band_decoder_swap``). The logic
-       bench starts up at N = 10, 14 and 20 on each corner's table. At ss, N = 20 fails (see
-       ``signoff/pending``).
+       every N (row ``calibration_every_n``), and the short deck ``band_steps`` holds the band
+       steps to 10 to 28% (rows ``band_step_min``, ``band_step_max``, with the fault
+       ``band_decoder_swap``). The logic bench starts up at N = 10, 14 and 20 on each corner's
+       table.
    * - DR-2
      - serious
      - The range rows had 1.5 to 2% margin at the window ends, and the MIM corner alone lifts the
@@ -290,9 +292,12 @@ corner. Each has a note in ``doc/notes/``.
      - At ss the preset ladder, which hangs from VDD, puts the middle tap at 0.905 V, where the
        fastest band runs at about 830 MHz. The band search counts 52 of 64 for N = 20, beyond its
        9-count acceptance, so calibration fails there (``loop-ss-calibration.md``).
-     - None yet. The top band needs more speed at ss, or the taps must not follow VDD.
-     - Model bench row ``calibration_every_n``, logic case ``startup_ss_n20`` and the loop bench
-       at ss, all listed in ``signoff/pending``.
+     - The band search keeps a band when the tap estimate puts its lock point within half a tap
+       step of the taps (with GAIN = 29, counts 50 to 89), in the RTL and the emulation alike.
+       Band 0 at ss locks at 1.039 V, inside the window; it starts from tap 4, 42 mV below, so
+       the settling is slow there (``ss-top-band`` in ``signoff/pending``).
+     - Model bench row ``calibration_every_n`` (0 at ss), logic case ``startup_ss_n20``, the
+       loop bench at ss (locked, 5.97 ps, -36.9 dBc) and ``tests/test_calibration.py``.
    * - C-2
      - serious
      - The PFD runs before the pump is enabled, so at the closing edge it can hold the state of
