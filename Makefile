@@ -59,7 +59,8 @@ lock: setup netlist
 # settling run's length: 40 minutes or more of one core. Results are recorded in doc/runs.
 CORNER ?= tt
 LOOP_COMMAND := tclsh benches/pll.tcl loop
-LOOP_CELLS := "bias", "pfd", "cp", "lpf", "preset", "ldo", "ring", "lvshift", "div2", "divcnt", "outdrv"
+# every leaf cell, as the library of signoff/pll.toml lists them
+LOOP_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/pll.toml)
 lock-whole: setup netlist
 	@mkdir -p build/whole
 	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_whole"' \

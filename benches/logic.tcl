@@ -5,11 +5,15 @@ file mkdir $run_dir
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 # the block tables of every corner, made by `make cases`
 set cases [expr {[info exists env(LOGIC_CASES)] ? $env(LOGIC_CASES) : [file join $root tests cases]}]
+# the RTL in compile order, one file a line in rtl/sources.f
 set sources {}
-foreach name {pll_pkg pll_reset_sync pll_edge_counter pll_watchdog pll_lock_detect pll_sequencer
-              pll_registers pll_logic} {
-    lappend sources [file join $root rtl $name.sv]
+set handle [open [file join $root rtl sources.f]]
+foreach name [split [read $handle] \n] {
+    if {[string trim $name] ne ""} {
+        lappend sources [file join $root rtl [string trim $name]]
+    }
 }
+close $handle
 
 proc fail {message} {
     puts stderr "bench failed: $message"

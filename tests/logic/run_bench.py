@@ -10,8 +10,8 @@ from pathlib import Path
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["pll_pkg.sv", "pll_reset_sync.sv", "pll_edge_counter.sv", "pll_watchdog.sv",
-           "pll_lock_detect.sv", "pll_sequencer.sv", "pll_registers.sv", "pll_logic.sv"]
+# the RTL in compile order, one file a line
+SOURCES = (ROOT / "rtl" / "sources.f").read_text().split()
 
 
 def main():
