@@ -24,10 +24,8 @@ SciPy phase-domain model predicts bandwidth, margin, lock time and jitter from b
 Every figure below is from the schematic (xschem leaf cells and the SPICE levels above them, with
 junction areas and estimated wire loads) simulated in ngspice with the kit's models, or from the
 model fed by those simulations at the same corner. Nothing is drawn or extracted yet. The figures
-come from the clean-clone run of `make check` at commit `9b35e4d` (`signoff run
-signoff/pll.toml`), except the loop bench's at ff, which come from a rerun
-(`signoff sim signoff/pll.toml loop --corner ff`) after the settling run's start was mended there
-(`doc/runs/loop-bench.md`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+come from the clean-clone run of `.ci/run` at commit `e2c43d1` (`signoff run signoff/pll.toml`).
+Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
@@ -35,31 +33,34 @@ signoff/pll.toml`), except the loop bench's at ff, which come from a rerun
 | Lowest output frequency | 500 MHz or less | 172.3 MHz | 136.7 MHz | 230.9 MHz | ring, schematic |
 | Highest output frequency | 1000 MHz or more | 1451 MHz | 1127 MHz | 1835 MHz | ring, schematic |
 | Smallest band overlap | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
-| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.46 MHz | 2.44 MHz | model |
+| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.44 MHz | model |
 | Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.54 MHz | 2.53 MHz | model |
 | Smallest phase margin | 55 degrees or more | 65.1 | 64.3 | 64.9 | model |
-| Static phase error, loop | 50 ps or less | 0.62 ps | no figure (not calibrated) | 7.84 ps | loop, settling run |
+| Static phase error, loop | 50 ps or less | 0.62 ps | 5.97 ps | 7.84 ps | loop, settling run |
 | Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.7 ps | 21.6 ps | 14.0 ps | pump, schematic |
-| Reference spur at 1.0 GHz | -33 dBc or less | -42.9 dBc | no figure | -51.8 dBc | loop, transistor run |
+| Reference spur at 1.0 GHz | -33 dBc or less | -42.9 dBc | -36.9 dBc | -51.8 dBc | loop, transistor run |
 | Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.16 ps | 9.67 ps | 5.75 ps | model |
 | Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
-| Power at 1.0 GHz | 14 mW or less | 5.36 mW | | | loop, transistor run |
-| Lock on transistors | locked | locked | not calibrated at N = 20 | locked | loop, both runs |
-| Model against transistors after a phase step | 20% or less | 29.1% | no figure | 24.7% | loop, settling run against the model |
-| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 5, 28, 0 | | | logic, RTL in Icarus |
+| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.36 mW | 4.97 mW | 5.88 mW | loop, transistor run |
+| Lock on transistors | locked | locked | locked | locked | loop, both runs |
+| Model against transistors after a phase step | 20% or less | 29.1% | 68.8% | 24.7% | loop, settling run against the model |
+| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 28, 0 | | | logic, RTL in Icarus |
 | OpenROAD flow of the logic | | not built yet | | | |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
-the model; ngspice's transients are noiseless. At ss the emulated calibration fails at N = 20,
-because the preset ladder follows VDD and puts the middle tap at 0.905 V, where the fastest band
-runs at about 830 MHz; that miss sets the ss gaps above and the five logic failures
-(`doc/notes/loop-ss-calibration.md`). The trimmed codes run 15 to 21 at tt, 13 to 18 at ss and 18
+the model; ngspice's transients are noiseless. The model misses the settling run's response to a
+phase step by more than 20% at every corner (`doc/attempts/model_agreement.md`). At ss the preset
+ladder follows VDD and puts the middle tap at 0.905 V, where the fastest band runs at about
+830 MHz, so the band search keeps band 0 for N = 20 by its lock-point estimate, which lies two
+taps above V_MID, and the loop closes from tap 4 at 0.997 V and locks at 1.039 V
+(`doc/notes/loop-ss-calibration.md`). The trimmed codes run 15 to 21 at tt, 13 to 21 at ss and 18
 to 22 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt in the clean-clone run (`make lock` writes it). The loop
+The plot is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, whose tt loop
+figures are the same as at `e2c43d1` (`make lock` writes it). The loop
 bench measures the blocks at its corner (ring table through the regulator, regulator response,
 pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
 and code at N = 20 (band 1, code 21 at tt), then runs two simulations. The settling run keeps
@@ -89,14 +90,14 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | vctrl to vreg phase at 3.25 MHz (RV-3) | -5 degrees or better | -0.94 | -1.41 | -0.66 | ldo_ac |
 | Ring settling drift at the end of a level | 0.1% or less | 0.058% | 0.071% | 0.044% | ring |
 | Time points a ring cycle | 50 or more | 55.9 | 55.3 | 54.0 | ring |
-| Band steps at V_MID (DR-1) | 10 to 28% | 20.8 to 22.8% | 21.6 to 24.1% | 18.8 to 20.4% | model |
-| N values whose calibration fails (DR-1) | 0 | 0 | 1 (N = 20) | 0 | model |
+| Band steps at V_MID (DR-1) | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps |
+| N values whose calibration fails (DR-1) | 0 | 0 | 0 | 0 | model |
 | Lock voltage's distance inside the window | 0 mV or more | 144 | 102 | 120 | model |
 | Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.39 to 2.66 | 2.05 to 2.94 | 2.38 to 2.69 | model |
 | Phase margin, same case (R2-1) | 55 degrees or more | 64.8 | 62.2 | 64.5 | model |
 | Lock voltage inside the window, same case (R2-1) | 0 mV or more | 65 | 107 | -16.4 | model |
 | Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 61.9 | 59.7 | 62.6 | model |
-| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.17 ps | no figure | 0.02 ps | loop, settling runs |
+| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.17 ps | 0.24 ps | 0.02 ps | loop, settling runs |
 | Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
 
 The regulator and supply rejection figures behind RV-3 and RV-4 (-55, -38 and -28 dB at 1, 10
@@ -108,40 +109,38 @@ cause and fix.
 
 | Fault | Patch | Row that catches it |
 |---|---|---|
-| Pump's balancing capacitor on node a instead of node b | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (20.3 ps at ss, 20.6 ps at ff in a patched copy) |
-| Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (model bench) |
-| Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks in a patched copy) |
-| Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` |
+| Pump's balancing capacitor on node a instead of node b | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (18.1 to 20.5 ps, over 19 at ss and ff) |
+| Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (58.9 to 69.2%, band_steps deck) |
+| Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
+| Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
+
+The figures are those of the faults in the clean-clone run.
 
 ### Run time
 
-The clean-clone run of `.ci/run` (commit `9b35e4d`, empty HOME, CI=true) took 3203 s on this
-machine's 8 cores, over the 45 minutes that CI aims at: the whole-transistor run of
-`make lock-whole` and a loop bench at ff ran beside it on one or two cores. That run failed only
-the lock check, because the drawn front end's locked rows (`signoff/pfdcp.limits.toml`) were not
-yet copied into the project; they are now, with their configuration `signoff/pfdcp.toml`, whose
-two rows stand in `signoff/pending` until the cells are drawn. The wall time of each bench at each
-corner in that run, one thread a run beside up to nine others, was:
+The clean-clone run of `.ci/run` (commit `e2c43d1`, empty HOME, CI=true) took 2268 s on this
+machine's 8 cores, with one other simulation beside it for part of the time. The wall time of
+each bench at each corner in that run, one thread a run beside up to eight others, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| ring | 613 s | 464 s | 788 s | |
-| model | 717 s | 656 s | 874 s | two ring tables of 40 points each |
-| loop | 1360 s | 261 s | 1614 s | ss stops after calibration |
-| pump | 235 s | 198 s | 239 s | nominal run and 10 mismatch samples |
-| supply | 250 s | 237 s | 261 s | |
-| divider_ratio | 282 s | 267 s | 298 s | |
-| outdrv_stop | 159 s | 154 s | 152 s | |
-| ldo_sweep | 68 s | 78 s | 106 s | |
-| ldo_ac | 52 s | 49 s | 50 s | |
-| preset_settle, pump_reference | 10 s | 10 s | 12 s | |
-| logic | 51 s | | | no corners |
+| ring | 400 s | 317 s | 566 s | three control levels |
+| band_steps | 64 s | 56 s | 66 s | |
+| model | 836 s | 792 s | 981 s | two ring tables of 40 points each |
+| loop | 1454 s | 1357 s | 1751 s | blocks, two settling runs, lead-ins and ten transistor cycles |
+| pump | 295 s | 273 s | 266 s | nominal run and 10 mismatch samples |
+| supply | 231 s | 225 s | 251 s | |
+| divider_ratio | 126 s | 125 s | 136 s | |
+| outdrv_stop | 83 s | 84 s | 90 s | |
+| ldo_sweep | 69 s | 79 s | 104 s | |
+| ldo_ac | 50 s | 44 s | 47 s | |
+| preset_settle, pump_reference | 9 s | 8 s | 10 s | |
+| logic | 47 s | | | no corners |
 
-The benches took 176 minutes of simulation in all and the four planted faults 33 more (31 of them
-for the band-decoder fault, which reruns the model bench at every corner), 209 minutes against the
-200 that keep a 2-core machine inside CI's 120 minutes. These times are summed from the run
-folders' file times. Both overruns stand in `signoff/pending`
-(`ci-budget`); the model bench's two ring tables are the first thing to cut.
+The benches took 188 minutes of simulation in all and the four planted faults 6 more, 194 minutes
+against the 200 that keep a 2-core machine inside CI's 120 minutes. These times are summed from
+the run folders' file times, so they are wall times under CI's own load, which run longer than the
+processes' CPU time. `doc/notes/ci-time.md` says what was cut to get there.
 
 ## Running it
 
@@ -156,7 +155,7 @@ the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Tcl with tcll
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | about 20 minutes |
 | `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see below |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | about 10 minutes |
-| `make ring CORNER=tt` | Ring bench at one corner | 3 to 9 minutes |
+| `make ring CORNER=tt` | Ring bench at one corner | 3 to 7 minutes |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | about 1 minute |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | about 35 minutes |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 40 minutes or more |
