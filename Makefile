@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist constants unit check lock lock-whole behavioural ring model logic cases clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases clean
 
-all: netlist
+all: netlist layout
 
 # Python packages the model, measurements and plots import (np.trapezoid needs NumPy 2)
 setup:
@@ -19,6 +19,17 @@ netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< build/xschem
+
+# Drawn cells: one Magic Tcl script a cell, each writing CELL.gds in build/layout
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "layout: $< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
 # Shared constants: committed copies, rebuilt into build/generated for the sign-off comparison
 constants:
@@ -32,7 +43,7 @@ unit: setup
 
 # The test command: unit tests, then sign-off of every configuration, every row at every corner
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: setup netlist build/generated unit
+check: setup netlist layout build/generated unit
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config 2>&1 | tee build/signoff.$$name.log; \

@@ -163,19 +163,15 @@ C {devices/lab_pin.sym} 1770 -600 0 0 {name=l80 lab=VSS}
 T {copy of MSWN, always on} 1710 -540 0 0 0.2 0.2 {}
 
 T {gate bypass} 1710 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 0 0 0 {name=MCP W=40 L=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 -30 0 0 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 1730 0 0 0 {name=l82 lab=vbp}
-C {devices/lab_pin.sym} 1770 30 0 0 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 1770 0 0 0 {name=l84 lab=VDD}
-T {about 3.4 pF: holds vbp against the kick from node a} 1710 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 0 0 0 {name=CP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1750 -30 0 0 {name=l81 lab=vbp}
+C {devices/lab_pin.sym} 1750 30 0 0 {name=l82 lab=VDD}
+T {20 x 20, about 0.8 pF: holds vbp against the kick from node a; 30 x 30 nets more charge when drawn (note "Drawn pump charge")} 1710 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN W=40 L=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l86 lab=vbn}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l88 lab=VSS}
-T {about 3.4 pF: holds vbn against the kick from node b} 1960 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l85 lab=vbn}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l86 lab=VSS}
+T {20 x 20, as CP, so the kicks on vbp and vbn scale alike} 1960 60 0 0 0.2 0.2 {}
 
 T {up buffer: NAND with EN, two inverters} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MUAP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -338,38 +334,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=CB model=cap_mim_m3_1 W=1.6
 C {devices/lab_pin.sym} 1500 870 0 0 {name=l177 lab=b}
 C {devices/lab_pin.sym} 1500 930 0 0 {name=l178 lab=VSS}
 T {1.6 x 1.6, about 7 fF: node b carries less junction than a} 1460 960 0 0 0.2 0.2 {}
-
-T {wire loads} -40 1080 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1200 0 0 {name=cw_a m=1 value=2f}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l179 lab=a}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l180 lab=VSS}
-C {devices/capa.sym} 100 1200 0 0 {name=cw_b m=1 value=2f}
-C {devices/lab_pin.sym} 100 1170 0 0 {name=l181 lab=b}
-C {devices/lab_pin.sym} 100 1230 0 0 {name=l182 lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=cw_u1 m=1 value=1f}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l183 lab=u1}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l184 lab=VSS}
-C {devices/capa.sym} 300 1200 0 0 {name=cw_u2 m=1 value=1f}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l185 lab=u2}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l186 lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=cw_upd m=1 value=2f}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l187 lab=upd}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l188 lab=VSS}
-C {devices/capa.sym} 500 1200 0 0 {name=cw_d0 m=1 value=1f}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l189 lab=d0}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l190 lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=cw_d1 m=1 value=1f}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l191 lab=d1}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l192 lab=VSS}
-C {devices/capa.sym} 700 1200 0 0 {name=cw_dnd m=1 value=2f}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l193 lab=dnd}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l194 lab=VSS}
-C {devices/capa.sym} 800 1200 0 0 {name=cw_out m=1 value=5f}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l195 lab=OUT}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l196 lab=VSS}
-C {devices/capa.sym} 900 1200 0 0 {name=cw_vbp m=1 value=5f}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l197 lab=vbp}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l198 lab=VSS}
-C {devices/capa.sym} 1000 1200 0 0 {name=cw_vbn m=1 value=5f}
-C {devices/lab_pin.sym} 1000 1170 0 0 {name=l199 lab=vbn}
-C {devices/lab_pin.sym} 1000 1230 0 0 {name=l200 lab=VSS}

@@ -140,20 +140,3 @@ C {devices/lab_pin.sym} 730 300 0 0 {name=l70 lab=dnb}
 C {devices/lab_pin.sym} 770 330 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 770 300 0 0 {name=l72 lab=VSS}
 T {W 0.5: NOR pull-down} 710 360 0 0 0.2 0.2 {}
-
-T {wire loads} -40 480 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 600 0 0 {name=cw_upb m=1 value=1f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l73 lab=upb}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l74 lab=VSS}
-C {devices/capa.sym} 100 600 0 0 {name=cw_dnb m=1 value=1f}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l75 lab=dnb}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l76 lab=VSS}
-C {devices/capa.sym} 200 600 0 0 {name=cw_rst m=1 value=2f}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l77 lab=rst}
-C {devices/lab_pin.sym} 200 630 0 0 {name=l78 lab=VSS}
-C {devices/capa.sym} 300 600 0 0 {name=cw_up m=1 value=3f}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l79 lab=UP}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l80 lab=VSS}
-C {devices/capa.sym} 400 600 0 0 {name=cw_dn m=1 value=3f}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l81 lab=DN}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l82 lab=VSS}
