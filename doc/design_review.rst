@@ -313,3 +313,44 @@ corner. Each has a note in ``doc/notes/``.
      - The case now waits for the done or failed flag that the emulation predicts, and compares
        band and code only after a success.
      - Logic case ``agreement_ss``.
+
+Found while drawing the front end
+---------------------------------
+
+The PFD and the pump were drawn in Magic (``layout/pfd.tcl``, ``layout/cp.tcl``) and signed off
+on their own in ``signoff/pfdcp.toml``. Each case has a note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - L-1
+     - moderate
+     - The first PFD layout carried 29 fF of wiring, most of it on the reset loop's nodes, each
+       driven by a small device. The overlap rose by about a third over the schematic, to 217 ps
+       at ss (``pfd-layout-reset-wiring.md``).
+     - Columns 1.4 um apart, a 2.0 um channel, and the generator's metal 1 kept only on strips
+       that a wire reaches: 24.6 fF of wiring and 138 um2.
+     - Row ``pfd_reset`` on the extracted cells: 154.5, 195.9 and 128.3 ps at tt, ss and ff.
+       At ss and -40 C, outside CI, the extracted PFD gave 222 ps (pump on its schematic).
+   * - L-2
+     - moderate
+     - The extraction puts about 10 fF on each pump source node where the schematic assumed 2 fF,
+       and the bypass of vbp and vbn moves the balance: with 1.8 pF MIM bypasses the drawn pump
+       netted 0.42 fC a cycle at ff against the 0.5 fC row (``cp-layout-charge.md``).
+     - UP and DN halves mirrored about the sources, with a and b at 10.2 and 10.9 fF; the MOS
+       bypass devices became 20 x 20 um MIM capacitors over the transistors, about 0.8 pF each.
+     - Row ``cp_charge`` on the extracted cell: 0.208, 0.173 and 0.262 fC at tt, ss and ff; the
+       pump and loop benches of ``signoff/pll.toml`` now simulate the extracted pump.
+   * - L-3
+     - minor
+     - Magic's transistor generator draws a gate contact bar at both ends; on an L 0.15 gate the
+       unused bar's metal 1 is under the minimum area, 69 errors in the pump
+       (``cp-layout-gate-bars.md``).
+     - Every gate bar of a device shorter than L 0.5 gets a metal 1 pad.
+     - DRC of both cells in Magic's full rules and the kit's KLayout deck: no violation.

@@ -105,14 +105,46 @@ and 50 MHz at tt) are printed by the supply bench. `doc/design_review.rst` tells
 each review finding, and `doc/notes/` holds a note on every design failure met so far, with its
 cause and fix.
 
+### The drawn front end
+
+The PFD and the pump are drawn in Magic, one Tcl script a cell (`layout/pfd.tcl`,
+`layout/cp.tcl`, built by `make layout`), with the kit's devices from Magic's own generators and
+every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: DRC in Magic's
+full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
+the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
+netlists of pfd and cp in every bench that uses them. The figures are from `signoff run
+signoff/pfdcp.toml` at commit `f3d2b4a`, which signed off with PASS.
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| pfd | 138 um2 (14.2 x 9.75 um) | 24.6 fF | no violation | 18 devices, 6 ports match |
+| cp | 3527 um2 (45.7 x 77.3 um) | 603 fF | no violation | 45 devices, 12 ports match |
+
+| Row (specification) | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| Overlap of UP and DN, coincident REF and FB, PFD loaded by the pump | 250 ps or less | 154.5 ps | 195.9 ps | 128.3 ps | pfd_reset, extraction |
+| Net charge a cycle, UP and DN overlapping 250 ps, code 16, worst of 0.75, 0.95 and 1.15 V | 0.5 fC or less | 0.208 fC | 0.173 fC | 0.262 fC | cp_charge, extraction |
+
+The UP and DN halves of both cells are mirror images, so that the two paths carry the same wire
+loads. The pump's current sources sit in one row with dummies at both ends, and the code DAC is a
+common-centroid array. Its vbp and vbn bypasses are 20 x 20 um MIM capacitors placed over the
+transistors (`doc/notes/cp-layout-charge.md`). In `pfd_reset` the pump's bias diode is fed by a
+sink of 8.3 uA, because the bias cell is not part of that configuration; `cp_charge` includes the
+bias cell's schematic.
+
+![PFD layout](doc/plots/pfd_layout.png) ![Pump layout](doc/plots/cp_layout.png)
+
+The pictures are made by `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds PNG`.
+
 ### Planted faults
 
 | Fault | Patch | Row that catches it |
 |---|---|---|
-| Pump's balancing capacitor on node a instead of node b | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (18.1 to 20.5 ps, over 19 at ss and ff) |
+| Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (18.1 to 20.5 ps, over 19 at ss and ff) |
 | Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (58.9 to 69.2%, band_steps deck) |
 | Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
+| Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 
 The figures are those of the faults in the clean-clone run.
 
@@ -147,8 +179,8 @@ processes' CPU time. `doc/notes/ci-time.md` says what was cut to get there.
 Every command installs the Python packages it needs (NumPy 2 or later, SciPy, matplotlib, pytest
 and cocotb, all with minimum versions in the Makefile's `setup`) and builds every netlist from
 source, with the one interpreter that `PYTHON` names (default `python3`). The machine must have
-the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Tcl with tcllib, and the
-`signoff` command.
+the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with
+tcllib, and the `signoff` command.
 
 | Command | What it does | Time (one core) |
 |---|---|---|
@@ -161,7 +193,7 @@ the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Tcl with tcll
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 40 minutes or more |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | seconds |
 | `make unit` | The unit tests alone | about 1 minute |
-| `make netlist`, `make constants` | Netlists of the xschem leaf cells; the generated constants from `design/constants.tsv` | seconds |
+| `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds |
 
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -175,6 +207,7 @@ While designing, one bench at one corner is run with
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf blocks, one xschem schematic each, with the reason for each size beside the device |
+| `layout/` | The drawn PFD and pump, one Magic Tcl script each |
 | `spice/` | The levels above the leaves (`vco`, `divider`, `pll_core`) and the clock-spine stub |
 | `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model and loop benches, `blocks.tcl` measures the blocks, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
 | `rtl/` | Start-up logic in SystemVerilog, one module a file; `pll_pkg.sv` is generated |
