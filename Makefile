@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing clean
 
 all: netlist layout
 
@@ -42,12 +42,17 @@ unit: setup
 	$(PYTHON) -m pytest -q
 
 # The test command: unit tests, then sign-off of every configuration, every row at every corner
+# The loop's configuration runs in front, the others beside it; their logs follow it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := $(filter-out signoff/pll.toml,$(CONFIGS))
 check: setup netlist layout build/generated unit
-	@for config in $(CONFIGS); do \
+	@pids=""; for config in $(BESIDE); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
-	done
+	    signoff run $$config > build/signoff.$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/pll.toml 2>&1 | tee build/signoff.pll.log; \
+	for pid in $$pids; do wait $$pid; done; \
+	for config in $(BESIDE); do cat build/signoff.$$(basename $$config .toml).log; done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	@for config in $(CONFIGS); do \
@@ -97,6 +102,11 @@ logic: setup
 # Block tables of every corner from the model bench, for the logic bench
 cases: netlist
 	tclsh scripts/cases.tcl
+
+# Start-up and mode timing table from the logic bench's run
+TIMING_RESULTS := build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl
+timing: logic
+	tclsh scripts/timing.tcl $(TIMING_RESULTS) doc/timing.md
 
 clean:
 	rm -rf build

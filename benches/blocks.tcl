@@ -106,13 +106,30 @@ proc window_frequency {edges from to} {
 
 # Mean of a waveform from FROM to TO by the trapezoid rule
 proc window_average {times values from to} {
-    check_series $times $values
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length ([llength $times] and [llength $values])"
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two samples"
+    }
     if {$to <= $from} {
         error "empty averaging window $from to $to s"
     }
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
         error "averaging window $from to $to s lies outside the waveform"
     }
+
+    # only the samples from the one at or before FROM to the one at or after TO, because a ring
+    # table's waveform holds a few hundred thousand
+    set first [expr {max(0, [lsearch -bisect -real $times $from])}]
+    set last [lsearch -bisect -real $times $to]
+    if {[lindex $times $last] < $to} {
+        incr last
+    }
+    set times [lrange $times $first $last]
+    set values [lrange $values $first $last]
+    check_series $times $values
+
     set area 0.0
     set t0 [lindex $times 0]
     set v0 [lindex $values 0]

@@ -21,11 +21,12 @@ SciPy phase-domain model predicts bandwidth, margin, lock time and jitter from b
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells and the SPICE levels above them, with
-junction areas and estimated wire loads) simulated in ngspice with the kit's models, or from the
-model fed by those simulations at the same corner. Nothing is drawn or extracted yet. The figures
-come from the clean-clone run of `.ci/run` at commit `e2c43d1` (`signoff run signoff/pll.toml`).
-Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+Every figure below is from ngspice with the kit's models, or from the model fed by those
+simulations at the same corner. The PFD and the pump are simulated from their drawn layouts
+(Magic extraction, capacitance only) in every bench that holds them; every other block is its
+schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
+wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
+at commit `2c96da3` (`signoff run signoff/pll.toml`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
@@ -33,17 +34,17 @@ Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 | Lowest output frequency | 500 MHz or less | 172.3 MHz | 136.7 MHz | 230.9 MHz | ring, schematic |
 | Highest output frequency | 1000 MHz or more | 1451 MHz | 1127 MHz | 1835 MHz | ring, schematic |
 | Smallest band overlap | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
-| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.44 MHz | model |
-| Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.54 MHz | 2.53 MHz | model |
-| Smallest phase margin | 55 degrees or more | 65.1 | 64.3 | 64.9 | model |
-| Static phase error, loop | 50 ps or less | 0.62 ps | 5.97 ps | 7.84 ps | loop, settling run |
-| Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.7 ps | 21.6 ps | 14.0 ps | pump, schematic |
-| Reference spur at 1.0 GHz | -33 dBc or less | -42.9 dBc | -36.9 dBc | -51.8 dBc | loop, transistor run |
-| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.16 ps | 9.67 ps | 5.75 ps | model |
+| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.44 MHz | model, pump extracted |
+| Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.55 MHz | 2.53 MHz | model, pump extracted |
+| Smallest phase margin | 55 degrees or more | 65.1 | 64.2 | 64.9 | model, pump extracted |
+| Static phase error, loop | 50 ps or less | 3.33 ps | 12.3 ps | 6.17 ps | loop, settling run, PFD and pump extracted |
+| Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, PFD and pump extracted |
+| Reference spur at 1.0 GHz | -33 dBc or less | -43.2 dBc | -36.9 dBc | -56.5 dBc | loop, transistor run, PFD and pump extracted |
+| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.15 ps | 9.65 ps | 5.77 ps | model, pump extracted |
 | Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
-| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.36 mW | 4.97 mW | 5.88 mW | loop, transistor run |
-| Lock on transistors | locked | locked | locked | locked | loop, both runs |
-| Model against transistors after a phase step | 20% or less | 29.1% | 68.8% | 24.7% | loop, settling run against the model |
+| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.37 mW | 4.98 mW | 5.90 mW | loop, transistor run, PFD and pump extracted |
+| Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
+| Model against transistors after a phase step | 20% or less | 40.1% | 30.0% | 38.1% | loop, settling run against the model |
 | Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 28, 0 | | | logic, RTL in Icarus |
 | OpenROAD flow of the logic | | not built yet | | | |
 
@@ -59,17 +60,17 @@ to 22 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, whose tt loop
-figures are the same as at `e2c43d1` (`make lock` writes it). The loop
+The plot is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, with the PFD
+and pump on their schematics (`make lock` writes it). The loop
 bench measures the blocks at its corner (ring table through the regulator, regulator response,
 pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
 and code at N = 20 (band 1, code 21 at tt), then runs two simulations. The settling run keeps
 bias, PFD, pump, filter and preset on transistors with a behavioural oscillator and divider fitted
 to those measurements, starts on the preset tap with the feedback 1 ns late, and runs 320
-reference cycles; it locked 4.7 us after closing. The transistor run is ten reference cycles of
-the whole core and spine stub, started at the settling run's voltage after lead-ins with the pump
-off, with the reference 50 ps off the settled skew: it counted 20 output edges in every feedback
-cycle and corrected the skew from 48.6 to 25.2 ps. `doc/runs/loop-bench.md` records every loop
+reference cycles; at `2c96da3` it met the lock rule 3.76 us after closing at tt. The transistor run
+is ten reference cycles of the whole core and spine stub, started at the settling run's voltage
+after lead-ins with the pump off, with the reference 50 ps off the settled skew: at tt it counted
+20 output edges in every feedback cycle and corrected the skew from 47.9 to 12.0 ps. `doc/runs/loop-bench.md` records every loop
 run, and `doc/runs/lock-whole.md` the whole-transistor runs: at tt the whole loop on transistors,
 from the same start over the same 320 cycles, locked with a static phase error of 9.0 ps, a spur
 of -66.1 dBc and 5.36 mW (schematic, 4373 s of one core).
@@ -85,7 +86,7 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Divider ratios wrong at 1.6 GHz, M = 5 to 10 | 0 | 0 | 0 | 0 | divider_ratio |
 | I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.64% | 2.25% | 3.09% | pump_reference |
 | Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.16% | 1.11% | 1.42% | pump_reference |
-| Zero-charge skew without mismatch (RV-2) | 19 ps or less | 2.7 ps | 8.5 ps | 9.6 ps | pump |
+| Zero-charge skew without mismatch (RV-2) | 19 ps or less | 5.97 ps | 13.2 ps | 7.35 ps | pump, PFD and pump extracted |
 | Regulator margin, ring running / off / precharge (RV-3) | 45 degrees or more | 56.0 / 50.7 / 51.0 | 58.2 / 53.5 / 54.2 | 54.0 / 47.9 / 48.1 | ldo_ac |
 | vctrl to vreg phase at 3.25 MHz (RV-3) | -5 degrees or better | -0.94 | -1.41 | -0.66 | ldo_ac |
 | Ring settling drift at the end of a level | 0.1% or less | 0.058% | 0.071% | 0.044% | ring |
@@ -93,11 +94,11 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Band steps at V_MID (DR-1) | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps |
 | N values whose calibration fails (DR-1) | 0 | 0 | 0 | 0 | model |
 | Lock voltage's distance inside the window | 0 mV or more | 144 | 102 | 120 | model |
-| Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.39 to 2.66 | 2.05 to 2.94 | 2.38 to 2.69 | model |
-| Phase margin, same case (R2-1) | 55 degrees or more | 64.8 | 62.2 | 64.5 | model |
+| Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.39 to 2.66 | 2.06 to 2.94 | 2.38 to 2.68 | model |
+| Phase margin, same case (R2-1) | 55 degrees or more | 64.7 | 62.2 | 64.5 | model |
 | Lock voltage inside the window, same case (R2-1) | 0 mV or more | 65 | 107 | -16.4 | model |
-| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 61.9 | 59.7 | 62.6 | model |
-| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.17 ps | 0.24 ps | 0.02 ps | loop, settling runs |
+| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 61.9 | 59.7 | 62.5 | model |
+| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.06 ps | 0.19 ps | 0.00 ps | loop, settling runs |
 | Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
 
 The regulator and supply rejection figures behind RV-3 and RV-4 (-55, -38 and -28 dB at 1, 10
@@ -112,8 +113,8 @@ The PFD and the pump are drawn in Magic, one Tcl script a cell (`layout/pfd.tcl`
 every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: DRC in Magic's
 full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
 the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
-netlists of pfd and cp in every bench that uses them. The figures are from `signoff run
-signoff/pfdcp.toml` at commit `f3d2b4a`, which signed off with PASS.
+netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at `2c96da3`, where
+`signoff run signoff/pfdcp.toml` signed off with PASS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
@@ -140,13 +141,13 @@ The pictures are made by `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gd
 
 | Fault | Patch | Row that catches it |
 |---|---|---|
-| Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (18.1 to 20.5 ps, over 19 at ss and ff) |
+| Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (15.2 to 22.0 ps, over 19 at ff) |
 | Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (58.9 to 69.2%, band_steps deck) |
 | Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 
-The figures are those of the faults in the clean-clone run.
+The figures are those of the faults in the clean-clone run at `2c96da3`.
 
 ### Run time
 

@@ -12,3 +12,7 @@ With the band rule of lock_corners attempt 3, the loop bench at ss calibrates an
 68.8% (`signoff sim signoff/pll.toml loop --corner ss`, schematic). There the settling run starts
 from tap 4 at 0.997 V, 42 mV below the lock point, against 7 to 13 mV at tt and ff; the cause of
 the larger miss has not been analysed.
+
+With the PFD and pump extracted from their layouts, the clean-clone run at commit 2c96da3 gives
+40.1% at tt, 30.0% at ss and 38.1% at ff. Nothing in the model or the step's definition was
+changed for it, so this is not counted as an attempt.

@@ -15,6 +15,18 @@ minutes more. The cuts below were each checked by a run against the figures befo
 Times are wall times of one core, read from the run folders' file times, with two to four other
 simulations running beside them (scratch runs from `build/scratch/`, schematic).
 
+With the PFD and pump extracted (commit 2c96da3) the benches took 194 minutes, the faults 4 and the
+drawn cells' configuration 3, 201 in all. The model and loop benches then spent about 380 s,
+summed over their six runs, between a ring-table run and the next run, in the Tcl that averages
+the regulator's load and voltage over each point's window: every average walked the whole
+waveform of a few hundred thousand samples and checked each sample again. It now takes only the
+samples in its window (same results to the last digit on a 120,000-sample test waveform, 4.5 s
+against 1.1 s for five windows there, and far less for the short windows of the table).
+
+Tried and not taken: the supply bench with 25 points a cycle in place of 50. Its settled shift
+moved from 0.015, 0.035 and 0.005% to 0.013, 0.039 and 0.060% at tt, ss and ff (scratch runs), so
+at ff the figure is set by the time step, and the bench keeps 50 points.
+
 Not cut: the loop bench (its lead-ins take about 490 s a corner, but the frequency they reach
 sets the transistor run's spur), the model bench's two ring tables (both temperature directions
 calibrate on a whole table), the supply bench (its 0.035% shift is read with 50 points a cycle),

@@ -23,7 +23,7 @@ The bypass size moves the balance. The smaller the bypass, the more positive the
 
 We kept 20 x 20. A 15 x 15 bypass nets less charge still, but it is less than twice the gates and wiring it would hold (about 0.25 pF on vbp), so the balance would rest mostly on the kicks. On the schematic without wire loads, 20 x 20 gives 0.087, 0.062 and 0.138 fC.
 
-The schematic rows of the loop configuration (the pump bench, the loop) now see the MIM bypass and no wire loads. They were not rerun for this change.
+The loop configuration now simulates the extracted pump in the pump, model and loop benches. There the zero-charge skew without mismatch is 5.97, 13.20 and 7.35 ps at tt, ss and ff (row `pump_balance`, against 2.67, 8.5 and 9.60 ps on the schematic with its wire loads), and the loop locks at every corner (`doc/runs/loop-bench.md`, extracted front end).
 
 ## Runs
 

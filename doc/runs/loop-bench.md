@@ -131,3 +131,27 @@ simulation. The first reference edge now comes at 0.19 ns, ahead of the first fe
 | last lead-in | -0.025% off at 0.9542 V | transistor lead-ins |
 | skew at the first and last of the ten cycles | 59.5 and 5.1 ps | transistor |
 | ten cycles | 257.6 s, 13,976 time points | transistor |
+
+### Extracted front end
+
+`signoff sim signoff/pll.toml loop model pump -j 7 --out build/signoff/front`, with the PFD and the
+pump simulated from their drawn layouts (Magic extraction, capacitance only) and the other blocks
+on their schematics, seven runs at once.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| band, code | 1, 21 | 0, 21 | 2, 19 | calibration emulation |
+| locked | 1 | 1 | 1 | both |
+| spe_ps | 3.33 | 12.31 | 6.17 | settling |
+| lock after closing | 3.76 us | 6.00 us | 3.56 us | settling |
+| spur_dbc | -43.24 | -36.87 | -56.52 | transistor |
+| power_mw | 5.371 | 4.980 | 5.895 | transistor |
+| step_error_pct | 40.08 | 30.00 | 38.14 | settling against the model |
+| spe_side_difference_ps | 0.058 | 0.185 | 0.003 | both settling runs |
+| skew at the first and last of the ten cycles | 47.9 and 12.0 ps | 36.6 and 57.2 ps | 57.5 and 1.9 ps | transistor |
+| settling run | 283.9 s | 238.4 s | 314.2 s | settling |
+| ten cycles | 259.6 s | 258.3 s | 319.6 s | transistor |
+
+The extracted pump's wiring makes both runs slower by about a third. The pump bench without
+mismatch gave 5.97, 13.20 and 7.35 ps of zero-charge skew at tt, ss and ff (row `pump_balance`),
+and the worst of the 30 mismatch samples 24.2 ps at ss (row `spe_mismatch`).
