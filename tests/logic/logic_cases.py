@@ -1,5 +1,6 @@
 """Cases of the logic bench, run by cocotb on Icarus around the plant."""
 
+import enum
 import json
 import os
 from pathlib import Path
@@ -23,6 +24,31 @@ CORNERS = ("tt", "ss", "ff")
 LOCK_LIMIT = 8000
 
 
+class Step(enum.IntEnum):
+    """Sequencer steps, as CTRL[7:4] reads them."""
+
+    OFF = 0
+    BIAS_UP = 1
+    PRECHARGE = 2
+    BAND_SETTLE = 3
+    BAND_COUNT = 4
+    BAND_CHECK = 5
+    TAP_ESTIMATE = 6
+    GAIN_SETTLE = 7
+    GAIN_COUNT = 8
+    DIVIDE = 9
+    TRACK = 10
+    FAILED = 11
+    HANDOVER = 12
+    SHUTDOWN = 13
+
+
+CALIBRATING = {Step.PRECHARGE, Step.BAND_SETTLE, Step.BAND_COUNT, Step.BAND_CHECK, Step.TAP_ESTIMATE,
+               Step.GAIN_SETTLE, Step.GAIN_COUNT, Step.DIVIDE}
+BAND_STEPS = [Step.BAND_SETTLE, Step.BAND_COUNT, Step.BAND_CHECK]
+GAIN_STEPS = [Step.GAIN_SETTLE, Step.GAIN_COUNT, Step.GAIN_SETTLE, Step.GAIN_COUNT, Step.DIVIDE]
+
+
 def load_table(corner):
     with open(CASES / f"blocks_{corner}.json") as handle:
         return json.load(handle)
@@ -37,6 +63,11 @@ class Case:
         self.misses = []
         self.figures = {}
 
+    def figure(self, name, value):
+        """Keep a timing figure; an event that never came leaves none, and its check misses."""
+        if value is not None:
+            self.figures[name] = value
+
     def expect(self, condition, message):
         self.checks += 1
         if not condition:
@@ -50,16 +81,116 @@ class Case:
             self.misses.append(f"mode rule: {violation}")
         if len(plant.violations) > 20:
             self.misses.append(f"{len(plant.violations) - 20} more mode-rule violations")
+        self.figures.update(step_figures(plant.steps))
         with open(RESULTS, "a") as handle:
             handle.write(json.dumps({"case": self.name, "checks": self.checks,
                                      "misses": self.misses, "figures": self.figures}) + "\n")
         assert not self.misses, f"{self.name}: {len(self.misses)} misses"
 
 
+# step timing for doc/timing.md
+
+async def log_steps(dut, plant):
+    """Sequencer step, pd, lock and whether the plant runs freely, once a reference cycle."""
+    while True:
+        await FallingEdge(dut.ref_clk)
+        values = [dut.u_sequencer.state.value, dut.pd.value, dut.locked.value]
+        if all(value.is_resolvable for value in values):
+            free = plant.ref_running and not plant.stalled and plant.forced_rate is None
+            plant.steps.append((plant.tick, *(int(value) for value in values), free))
+
+
+def step_figures(log):
+    """Reference cycles of each sequencer step, from a log of (tick, step, pd, locked, free).
+
+    A step is timed only when the log shows its end. Start-up figures run from pd falling, because
+    the sequencer already sits in bias up during reset, and restart figures from the first
+    handover cycle. Lock is timed only when the plant ran freely from the close until lock (no
+    stopped reference, stalled divider or forced rate).
+    """
+    runs = []
+    for index, (tick, step, pd, locked, free) in enumerate(log):
+        if not runs or (runs[-1]["step"], runs[-1]["pd"]) != (step, pd):
+            runs.append({"step": step, "pd": pd, "first": tick, "index": index})
+    for run, following in zip(runs, runs[1:]):
+        run["cycles"] = following["first"] - run["first"]
+
+    def steps_from(position, wanted):
+        return [run["step"] for run in runs[position:position + len(wanted)]] == wanted
+
+    figures = {}
+
+    def keep(name, value):
+        figures.setdefault(name, []).append(value)
+
+    for position, run in enumerate(runs):
+        step = run["step"]
+        following = runs[position + 1]["step"] if position + 1 < len(runs) else None
+        previous = runs[position - 1]["step"] if position else None
+        if "cycles" in run:
+            if step == Step.BIAS_UP and run["pd"] == 0:
+                keep("bias_up_cycles", run["cycles"])
+            elif step == Step.PRECHARGE:
+                keep("precharge_cycles", run["cycles"])
+            elif step == Step.TAP_ESTIMATE and following in (Step.GAIN_SETTLE, Step.FAILED):
+                keep("tap_estimate_cycles", run["cycles"])
+            elif step == Step.DIVIDE and following == Step.TRACK:
+                keep("code_cycles", run["cycles"])
+            elif step == Step.HANDOVER and following == Step.BAND_SETTLE:
+                keep("handover_restart_cycles", run["cycles"])
+            elif step == Step.HANDOVER and following == Step.SHUTDOWN:
+                keep("handover_power_down_cycles", run["cycles"])
+            elif step == Step.SHUTDOWN and following == Step.OFF:
+                keep("shutdown_cycles", run["cycles"])
+
+        # each band, and the whole search up to the tap estimate
+        if steps_from(position, BAND_STEPS) and position + 3 < len(runs):
+            keep("band_cycles", runs[position + 3]["first"] - run["first"])
+        if step == Step.BAND_SETTLE and previous in (Step.PRECHARGE, Step.HANDOVER):
+            end = position
+            while steps_from(end, BAND_STEPS):
+                end += 3
+            if end < len(runs) and runs[end]["step"] == Step.TAP_ESTIMATE:
+                keep("band_search_cycles", runs[end]["first"] - run["first"])
+        if step == Step.GAIN_SETTLE and previous == Step.TAP_ESTIMATE and steps_from(position, GAIN_STEPS):
+            keep("gain_count_cycles", runs[position + 4]["first"] - run["first"])
+
+        # close and lock, back to the start-up or restart that led to them
+        if step != Step.TRACK or previous != Step.DIVIDE:
+            continue
+        origin = position - 1
+        while origin >= 0 and runs[origin]["step"] in CALIBRATING:
+            origin -= 1
+        if origin < 0:
+            continue
+        if runs[origin]["step"] == Step.BIAS_UP and runs[origin]["pd"] == 0:
+            kind = "startup"
+        elif runs[origin]["step"] == Step.HANDOVER:
+            kind = "restart"
+        else:
+            continue
+        keep(f"{kind}_close_cycles", run["first"] - runs[origin]["first"])
+        stop = runs[position + 1]["index"] if position + 1 < len(runs) else len(log)
+        for tick, _, _, locked, free in log[run["index"]:stop]:
+            if not free or locked:
+                if free and tick > run["first"]:
+                    keep("lock_cycles", tick - run["first"])
+                    keep(f"{kind}_lock_cycles", tick - runs[origin]["first"])
+                break
+    return figures
+
+
+def first_tick(plant, since, name, value):
+    """First reference cycle from since on at which control name changed to value, or None."""
+    return next((tick for tick, controls in plant.trace if tick >= since and controls[name] == value), None)
+
+
 # bench actions
 
 async def start(dut, blocks, reset_cycles=4):
     plant = Plant(dut, blocks)
+    plant.steps = []
+    cocotb.start_soon(log_steps(dut, plant))
     dut.rst_n.value = 0
     dut.fb.value = 0
     dut.reg_addr.value = 0
@@ -313,12 +444,15 @@ async def reference_lost(dut, name, relock):
     # stop the reference for 10 us
     plant.ref_running = False
     stopped = plant.fb_edges
+    stopped_tick = plant.tick
     disabled = None
     held = None
     for _ in range(500):
         await Timer(PERIOD_PS, unit="ps")
         if disabled is None and int(dut.cp_en.value) == 0:
             disabled = plant.fb_edges - stopped
+            # from the first reference edge that did not come
+            case.figure("ref_loss_detect_cycles", plant.tick - stopped_tick - 1)
         elif disabled is not None and held is None:
             held = plant.held_voltage()
     # 16 divider cycles, and three more through the watchdog's synchroniser
@@ -333,9 +467,11 @@ async def reference_lost(dut, name, relock):
     plant.ref_running = True
     cycle = await wait_status(dut, REF_LOST, 20)
     case.expect(cycle is not None, "STATUS does not flag the lost reference")
+    case.figure("ref_loss_flag_cycles", None if cycle is None else plant.tick - resumed - 1)
     since = plant.tick
     cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
     case.expect(cycle is not None, "no lock after the reference returned")
+    case.figure("ref_loss_relock_cycles", None if cycle is None else plant.tick - resumed - 1)
     restarts = [tick for tick, controls in plant.trace if tick >= resumed and controls["preset_en"]]
     case.expect(bool(restarts), "no recalibration after the reference returned")
     await check_calibration(dut, blocks, 14, case, plant, since)
@@ -367,10 +503,14 @@ async def divider_stalled(dut, name, relock):
     plant.stalled = True
     cycle = await wait_status(dut, LOST_LOCK, 2 * k.LOCK_WINDOW_CYCLES + 10)
     case.expect(cycle is not None, "no loss of lock with the divider stalled")
+    # from the first reference cycle without divider edges
+    case.figure("lock_loss_detect_cycles", None if cycle is None else plant.tick - stalled - 1)
     status = await read(dut, STATUS)
     case.expect(not status & LOCK, "lock still shown with the divider stalled")
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 0, "output still on the PLL clock after loss of lock")
+    output_moved = first_tick(plant, stalled, "sel", 0)
+    case.figure("lock_loss_output_cycles", None if output_moved is None else output_moved - stalled - 1)
     if relock:
         # every band counts zero, so the calibration fails and holds V_MID
         cycle = await wait_status(dut, FAILED, 2000)
@@ -384,9 +524,11 @@ async def divider_stalled(dut, name, relock):
         await cycles(dut, 600)
         presets = [tick for tick, controls in plant.trace if tick >= stalled and controls["preset_en"]]
         case.expect(not presets, "recalibration started with auto-relock off")
+        running = plant.tick
         plant.stalled = False
         cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
         case.expect(cycle is not None, "no lock once the divider runs again")
+        case.figure("lock_loss_recovery_cycles", None if cycle is None else plant.tick - running - 1)
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 1, "output not back on the PLL clock")
     status = await read(dut, STATUS)
@@ -548,15 +690,21 @@ async def bypass(dut):
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 1, "not on the PLL clock before bypass")
     await write(dut, CTRL, BYPASS | AUTO_RELOCK)
+    written = plant.tick
     await cycles(dut, 1)
     case.expect(int(dut.sel.value) == 0, "output not on the reference in bypass")
+    moved = first_tick(plant, written, "sel", 0)
+    case.figure("bypass_entry_cycles", None if moved is None else moved - written)
     await cycles(dut, 1000)
     case.expect(int(dut.sel.value) == 0 and int(dut.out_en.value) == 1, "bypass output not the reference")
     case.expect(int(dut.cp_en.value) == 1 and bool(await read(dut, STATUS) & LOCK),
                 "core stopped or lost lock in bypass")
     await write(dut, CTRL, RUN | AUTO_RELOCK)
+    written = plant.tick
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 1, "output not back on the PLL clock after bypass")
+    moved = first_tick(plant, written, "sel", 1)
+    case.figure("bypass_exit_cycles", None if moved is None else moved - written)
 
     # a start-up in bypass locks the core but keeps the output on the reference
     since = plant.tick
@@ -577,11 +725,13 @@ async def power_down(dut):
     await cycles(dut, 2)
     since = plant.tick
     await write(dut, CTRL, POWER_DOWN | AUTO_RELOCK)
+    written = plant.tick
     await cycles(dut, 3 * k.HANDOVER_CYCLES)
     trace = [(tick, controls) for tick, controls in plant.trace if tick >= since]
     sel_low = next((tick for tick, controls in trace if not controls["sel"]), None)
     gated = next((tick for tick, controls in trace if not controls["out_en"]), None)
     off = next((tick for tick, controls in trace if controls["pd"]), None)
+    case.figure("power_down_cycles", None if off is None else off - written)
     case.expect(None not in (sel_low, gated, off), f"power-down steps missing: {sel_low} {gated} {off}")
     if None not in (sel_low, gated, off):
         case.expect(sel_low < gated < off, f"SEL low at {sel_low}, OUT_EN low at {gated}, PD at {off}")
@@ -635,9 +785,11 @@ async def lock_rule(dut):
     await cycles(dut, 3 * window)
     case.expect(await read(dut, STATUS) & (LOCK | LOST_LOCK) == LOCK, "lock lost with windows 4 edges off")
     await write(dut, CTRL, RUN)
+    short = plant.tick
     plant.forced_rate = (window - k.UNLOCK_TOLERANCE - 1) / window
     cycle = await wait_status(dut, LOST_LOCK, 2 * window + 4)
     case.expect(cycle is not None, "lock kept with windows 5 edges short")
+    case.figure("lock_loss_detect_cycles", None if cycle is None else plant.tick - short - 1)
     case.expect(not await read(dut, STATUS) & LOCK, "lock shown after loss of lock")
     case.close(plant)
 

@@ -17,6 +17,7 @@ The model is the Python package `model/pllmodel`, written with NumPy and SciPy:
 | `noise`, `isf` | output phase noise of each source, the ring's ISF, integrated jitter |
 | `step` | the sampled loop in the time domain: step prediction and lock time |
 | `report`, `bench` | every N after calibration, the temperature cases, and the command |
+| `api` | one corner at one N: calibration, loop figures and jitter, for chip integration |
 
 The model bench runs `python3 -m pllmodel.bench blocks.json` after its measurements. The same
 command can be run by hand on any block table, for example on the synthetic one:
@@ -27,6 +28,58 @@ PYTHONPATH=model python3 -m pllmodel.bench tests/cases/blocks_synthetic.json
 
 It prints one figure a line as `name = value`, and exits with 1 (and prints no figure) when the
 table is missing, garbled or cannot give a figure.
+
+## Using the model from Python
+
+`model/` is also an installable package, so a chip integrator can ask the model about one corner
+without the benches. `python3 -m pip install ./model` installs `pllmodel` with NumPy 2.0 and SciPy
+1.13 or later, and `./model[plots]` adds matplotlib for the plots. Inside the repository
+`PYTHONPATH=model` does the same without installing.
+
+`pllmodel.api` takes a corner's block table (a dict, or the path of a `blocks.json`) and N, and
+answers one question a function. Each runs the emulated calibration first, so its figures are the
+model bench's for the same table and N.
+
+| Function | Returns |
+|---|---|
+| `calibration(blocks, N)` | band, code, and whether the calibration failed or clamped the code |
+| `bandwidth(blocks, N)` | unity-gain frequency of G, Hz |
+| `phase_margin(blocks, N)` | phase margin, degrees |
+| `lock_time(blocks, N)` | linear settling after closing, s |
+| `jitter(blocks, N)` | integrated random jitter, an estimate, with each source's rms jitter and share of the power |
+| `summary(blocks, N)` | all of the above with the lock point, as a dataclass (`as_dict()` for JSON) |
+
+An odd N or one outside 10 to 20, and a missing or garbled table, raise `BlockError` (a
+`ValueError`). A question that a failed calibration leaves without an answer raises
+`CalibrationFailed`, while `summary` returns the failed calibration with the loop fields set to
+None. For example, on the tt block table in `tests/cases/blocks_tt.json`:
+
+```python
+from pllmodel import api
+
+figures = api.summary("tests/cases/blocks_tt.json", 20)
+print(figures.calibration)
+print(f"{figures.bandwidth_hz / 1e6:.2f} MHz, {figures.phase_margin_deg:.1f} degrees, "
+      f"lock {figures.lock_time_s * 1e6:.2f} us, jitter {figures.jitter.total_s * 1e12:.2f} ps")
+for name, share in figures.jitter.shares.items():
+    print(f"  {name}: {figures.jitter.sources_s[name] * 1e12:.2f} ps, {share:.0%}")
+```
+
+```
+Calibration(ratio=20, band=1, code=21, failed=False, clamped=False)
+2.57 MHz, 65.1 degrees, lock 0.58 us, jitter 5.63 ps
+  ring: 2.16 ps, 15%
+  regulator: 3.61 ps, 41%
+  resistor: 3.05 ps, 29%
+  pump: 1.88 ps, 11%
+  reference: 0.50 ps, 1%
+  divider: 1.00 ps, 3%
+```
+
+These are the model's figures from that committed table, which `make cases` copied from the
+model bench at tt (schematic blocks) and which was last changed at commit `9b35e4d`. The lock time
+is the linear loop's settling only. The logic declares lock no sooner than four 256-cycle windows
+after closing (see "Start-up and mode timing").
 
 ## Loop equations
 
@@ -203,6 +256,11 @@ delay's phase at the crossover, a regulator pole and a resonance, the power-law 
 offset, and the phase and frequency steps of a second-order loop. The sampled loop is checked
 against a recurrence worked by hand, with and without latency, and against the continuous
 second-order loop when sampled finely. Missing or garbled tables, ISFs and step inputs must fail.
+
+`tests/test_api.py` works the synthetic table's calibration at N = 20 by hand (band 2, tap 3,
+code 20) and checks that |G| is 1 at the bandwidth that `api` gives, with G written out for that
+table. It holds every function to `report` at every N of the synthetic and tt tables, and checks
+that a wrong N, a missing or garbled table and a failed calibration raise.
 
 `tests/cases/blocks_synthetic.json` is a block table of round numbers, written by
 `tests/cases/make_blocks_synthetic.py`. Every band spans 0.6 to 1.4 times a round V_MID frequency
