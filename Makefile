@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings plots clean
 
 all: netlist layout
 
@@ -102,6 +102,25 @@ logic: setup
 # Block tables of every corner from the model bench, for the logic bench
 cases: netlist
 	tclsh scripts/cases.tcl
+
+# The short benches at the temperature crossings, outside CI; results go to doc/runs/crossings.md
+CROSSING_BENCHES := ring band_steps supply pump ldo_ac ldo_sweep preset_settle pump_reference outdrv_stop divider_ratio
+crossings: setup netlist layout
+	signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 \
+	    --out build/signoff/crossing_ss_cold 2>&1 | tee build/crossing_ss_cold.log
+	signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=1.71 \
+	    --out build/signoff/crossing_ff_hot 2>&1 | tee build/crossing_ff_hot.log
+
+# Plots of the datasheet, from the committed block tables
+MODEL_SOURCES := $(wildcard model/pllmodel/*.py)
+PLOTS := $(foreach corner,tt ss ff,doc/plots/tuning_$(corner).png) doc/plots/phase_noise_tt.png
+plots: setup $(PLOTS)
+
+doc/plots/tuning_%.png: tests/cases/blocks_%.json $(MODEL_SOURCES)
+	$(PYTHON) -m pllmodel.plot_tuning $< $@
+
+doc/plots/phase_noise_tt.png: tests/cases/blocks_tt.json $(MODEL_SOURCES)
+	$(PYTHON) -m pllmodel.plot_noise $< 20 $@
 
 # Start-up and mode timing table from the logic bench's run
 TIMING_RESULTS := build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl

@@ -1,0 +1,293 @@
+# despur-ringpll datasheet
+
+despur-ringpll is a clock multiplier for SKY130 at 1.8 V. It takes a 50 MHz reference and
+drives a 500 to 1000 MHz clock into a clock spine, with the ratio N set from 10 to 20 in even
+steps. The ring oscillator runs from a regulator driven by the loop filter, so the ring sees little
+of the chip's supply noise, and a dynamic PFD with a source-switched charge pump keeps the
+reference spur low. The IP has two parts: the analog core `pll_core` and the start-up logic
+`pll_logic` in SystemVerilog, which powers the core up, picks the ring's band and the pump code,
+and watches lock and the reference.
+
+```
+ ref ──► pfd ──UP/DN──► cp ──► lpf ── vctrl ──► ldo ── vreg ──► ring ──► lvshift ──┬──► outdrv ──► spine stub
+          ▲              ▲           ▲                            ▲ band[2:0]       │     ▲ ref
+          │           code[4:0]   preset ◄── ladder taps, ±step                     │
+          └────────────── fb ◄── divcnt (M = 5..10) ◄── div2 ◄──────────────────────┘
+ bias ──► currents for cp, ldo, preset, lvshift          logic (ref domain): sequencer, lock detect, registers
+```
+
+The ring has eight bands (0 fastest, 7 slowest) that overlap, and the loop works inside a control
+window of 0.75 to 1.15 V on vctrl. Before the loop is closed, the logic counts divider edges
+against the reference to choose the band, presets vctrl to the nearest ladder tap, and measures
+the ring's gain with a small step so that the pump code gives a loop bandwidth of about 2.5 MHz at
+every N and corner.
+
+## Pins
+
+### Analog core
+
+The core's control inputs are static levels from flops of `pll_logic` in the REF domain. The
+band, M, the preset, `RING_EN` and `PD` may change only after `SEL` has been low for 4 REF cycles,
+and `PD` may rise only after `OUT_EN` is low, because the output driver needs that long to hand
+the output over to the reference. The logic keeps this order.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| `VDD`, `VSS` | supply | | 1.8 V supply (1.71 to 1.89 V) and ground |
+| `REF` | in | REF | 50 MHz reference, full swing |
+| `PD` | in | REF | high turns bias, regulator, ring, pump and preset off and pulls vreg low |
+| `CP_EN` | in | REF, and FB | pump enable, dropped at once by the watchdog (FB domain) when REF stops |
+| `CODE4` to `CODE0` | in | REF | pump current in units of about 0.83 uA at tt, 1 to 31 |
+| `PRESET_EN` | in | REF | preset drives vctrl and C1 to the selected tap |
+| `TAP2` to `TAP0` | in | REF | ladder tap 0 to 4, 0.85 to 1.05 V in 50 mV steps at 1.8 V (the ladder follows VDD) |
+| `STEP0`, `STEP1` | in | REF | step current into the tap (`STEP0`, about +30 mV) or out of it (`STEP1`) for the gain count |
+| `LDO_PRE` | in | REF | regulator precharge |
+| `RING_EN` | in | REF | ring enable |
+| `BAND2` to `BAND0` | in | REF | ring band, 0 fastest to 7 slowest |
+| `M3` to `M0` | in | REF | counter ratio M from 5 to 10, N = 2M |
+| `SEL` | in | REF | high puts the PLL clock on `OUT`, low puts `REF` there |
+| `OUT_EN` | in | REF | low holds `OUT` low |
+| `OUT` | out | PLL clock or REF | output clock into the spine |
+| `FB` | out | FB | divider output, the output frequency over N, to the PFD and to `pll_logic` |
+
+### Logic
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| `ref_clk` | in | REF | reference clock, the same net as the core's `REF` |
+| `rst_n` | in | asynchronous | reset, active low, released into each clock domain through two flops |
+| `fb` | in | FB | the core's `FB`, clock of the edge counter and the reference watchdog |
+| `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_we` | in | REF | register write, taken on a rising REF edge |
+| `reg_rdata[7:0]` | out | REF | register at `reg_addr`, combinational |
+| `pd`, `cp_en`, `code[4:0]`, `preset_en`, `tap[2:0]`, `step[1:0]`, `ldo_pre`, `ring_en`, `band[2:0]`, `m[3:0]`, `sel`, `out_en` | out | REF (`cp_en` also FB) | to the core pins of the same names, each from a flop except `cp_en` |
+
+## Operation
+
+### Start-up
+
+After reset the output carries the reference and the core is powered down. The sequencer then
+starts the core and closes the loop, in run and bypass mode alike.
+
+| Step | What happens | REF cycles | Time at 50 MHz |
+|---|---|---|---|
+| Bias up | `PD` low | 64 | 1.28 us |
+| Regulator precharge | `LDO_PRE`, `RING_EN`, preset at the middle tap (0.95 V) | 128 | 2.56 us |
+| Band search | from band 7 down, 64 cycles to settle, a 64-cycle count and a cycle to judge each band, up to the first band that reaches the target | 129 a band, 1 to 8 bands | 2.6 to 20.6 us |
+| Tap estimate | lock point from the count and GAIN, nearest tap chosen | 12 | 0.24 us |
+| Gain count | preset at that tap, step sourced, then sunk, 64 + 256 cycles each | 640 | 12.8 us |
+| Code | round(K / D) from the count difference D | 1 to 33 | up to 0.66 us |
+| Close | preset released and pump enabled on one REF edge | 1 | 0.02 us |
+| Lock detect | four 256-cycle windows in a row with 256 FB edges, within 1 | 1024 or more | 20.5 us or more |
+
+The loop closes about 980 to 1910 cycles (20 to 38 us) after bias up starts, and lock is declared at
+least 1024 cycles later, when `SEL` moves the PLL clock onto `OUT`. The loop itself settles in a
+few microseconds (see the lock times below), so the lock detector sets the time to lock. The
+lengths of every step as the logic bench ran them, typical and worst over its cases and corners,
+are in "Start-up and mode timing".
+
+When the best band's lock point lies more than half a tap step beyond the outer taps, the
+calibration fails. STATUS shows it, the pump stays off, vctrl is held at the middle tap and the
+output stays on the reference until a restart.
+
+### Modes
+
+| Mode (CTRL[1:0]) | Output | Core |
+|---|---|---|
+| 0 run | the PLL clock once locked, otherwise the reference | calibrates and tracks |
+| 1 reference bypass | the reference | calibrates and tracks as in run |
+| 2 power-down | held low | off, vreg pulled low |
+
+Every recalibration and every power-down first lowers `SEL` and waits 8 REF cycles for the
+output to move to the reference. Power-down then lowers `OUT_EN`, waits 8 more cycles and raises
+`PD`. Leaving power-down runs the whole start-up, in run or bypass. Leaving bypass puts the PLL
+clock back only while lock holds.
+
+A restart (the handover, then the band search) follows a write of 1 to CTRL's restart bit, an
+accepted DIV write while the loop runs or after a failed calibration, a loss of lock with
+auto-relock set, and the return of a reference that the watchdog flagged as lost.
+
+While the loop runs, a 256-cycle window more than 4 edges off clears lock and sets the sticky
+loss-of-lock flag. With auto-relock the output moves to the reference and the loop recalibrates.
+Without it the output moves to the reference and lock returns after four good windows. The
+watchdog counts 16 FB cycles without a REF edge, then drops `CP_EN` so that vctrl is held on C1,
+and the logic recalibrates when the reference returns.
+
+### Registers
+
+Registers are 8 bits wide, written on a rising REF edge with `reg_we` high and read
+combinationally. A refused write leaves the register unchanged and sets the refused flag.
+
+| Address | Register | Bits | Reset | Notes |
+|---|---|---|---|---|
+| 0 | CTRL | [1:0] mode, [2] restart, [3] auto-relock, [7:4] sequencer step | mode 0, auto-relock 1 | mode 3 refused, restart reads 0, step read only |
+| 1 | DIV | [3:0] M | 10 | 5 to 10 (N = 2M), any other byte refused |
+| 2 | BAND | [7] override, [2:0] band | 0 | used from the next restart |
+| 3 | CODE | [7] override, [4:0] code | 0 | override with code 0 refused, used from the next restart |
+| 4 | GAIN | [7:0] ring gain per tap in 1/256 | 29 | 11.3% a tap |
+| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock, [5] reference lost, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1 |
+| 6 | CAL | [7:5] band, [4:0] code found | 0 | read only, code 0 after a failure |
+| 7 | | | 0 | reads 0 |
+
+DIV, BAND, CODE and GAIN are latched when a band search starts, so a write never disturbs the
+running loop. For example, writing DIV = 8 while locked at N = 20 clears lock on the same edge,
+moves the output to the reference and relocks at N = 16. The sequencer steps in CTRL[7:4] are
+0 off, 1 bias up, 2 precharge, 3 band settle, 4 band count, 5 band check, 6 tap estimate, 7 gain
+settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
+
+## Electrical characteristics
+
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `2c96da3`
+(`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
+In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
+every bench that uses them, and every other block as its schematic (xschem leaf cells with
+estimated wire loads), all in ngspice with the kit's models. The source column says which.
+
+| Source | Meaning |
+|---|---|
+| schematic | the bench holds no PFD or pump, so every block in it is a schematic |
+| extracted front end | PFD and pump extracted, every other block a schematic |
+| model | the phase-domain model, fed by the model bench's block measurements at that corner (extracted front end) |
+| extraction | the drawn cell alone, extracted |
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss | slow | 1.71 V | 125 C | high |
+| ff | fast | 1.89 V | -40 C | low |
+
+### Frequency range and loop
+
+| Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|---|
+| Lowest output frequency | band 7, vctrl 0.75 V | 500 MHz or less | 172 MHz | 137 MHz | 231 MHz | ring, schematic |
+| Highest output frequency | band 0, vctrl 1.15 V | 1000 MHz or more | 1451 MHz | 1126 MHz | 1834 MHz | ring, schematic |
+| Smallest overlap of adjacent bands | share of the narrower band's span | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
+| Band steps | adjacent bands at vctrl 0.95 V | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps, schematic |
+| Loop bandwidth | open-loop unity-gain frequency, N = 10 to 20 after trim | 1.75 to 3.25 MHz | 2.40 to 2.57 MHz | 2.39 to 2.55 MHz | 2.44 to 2.53 MHz | model |
+| Phase margin | smallest over N = 10 to 20 | 55 degrees or more | 65.1 | 64.2 | 64.9 | model |
+| Pump code after trim | N = 10 to 20 | 1 to 31 | 15 to 21 | 13 to 21 | 18 to 22 | model |
+| Lock voltage's distance inside the control window | smallest over N | 0 mV or more | 144 mV | 102 mV | 120 mV | model |
+| Lock time | from 2 ns of phase error, vctrl at the lock voltage, until the skew stays within 100 ps | reported only | 0.62 us | 0.60 us | 0.58 us | model |
+| Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 3.76 us | 6.00 us | 3.56 us | loop, extracted front end with a behavioural oscillator |
+| Lock on transistors | N = 20, settling run and ten reference cycles of the whole core | locked | locked | locked | locked | loop, extracted front end |
+
+The calibration picks band 1 and code 21 at tt, band 0 and code 21 at ss, and band 2 and code 19
+at ff for N = 20, and the loop locks at vctrl 1.006, 1.039 and 0.957 V. The settling run takes
+longer than the model's lock time because it starts up to 42 mV from the lock voltage, where the
+charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than 100 ps.
+
+### Clock quality and supply
+
+| Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|---|
+| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles | 50 ps or less | 3.33 ps | 12.3 ps | 6.17 ps | loop settling run, extracted front end with a behavioural oscillator |
+| Static phase error with mismatch | worst of 10 mismatch samples, code 18, vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, extracted front end |
+| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -43.2 dBc | -36.9 dBc | -56.5 dBc | loop transistor run, extracted front end |
+| Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.15 ps (N = 14) | 9.65 ps (N = 10) | 5.77 ps (N = 10) | model |
+| Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 5.63 ps | 6.78 ps | 5.52 ps | model |
+| Frequency shift for a 1% supply step | settled, either direction | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
+| Supply rejection, vreg over VDD | 1, 10 and 50 MHz, ring's average load in band 3 at 0.95 V | | -55, -38, -27 dB | -54, -35, -28 dB | -55, -42, -28 dB | supply, schematic |
+| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 5.37 mW | 4.98 mW | 5.90 mW | loop transistor run, extracted front end |
+
+The jitter is an estimate. ngspice's transients are noiseless, so the model takes the noise of
+the pump, the filter resistor, the regulator and a ring stage from `.noise`, turns the ring's
+noise into phase noise with its impulse sensitivity function (measured with charge kicks), and
+integrates the loop's output phase noise. Budget lines of 0.5 ps for the reference and 1.0 ps for
+the divider and PFD are added in power. The spur is fitted to the phase of both output edges over
+the last 6 of the transistor run's ten cycles.
+
+### Drawn front end
+
+The PFD and the pump are judged on their own as laid out (`signoff/pfdcp.toml`, which signed off
+with PASS in the same run). Neither cell has a violation in Magic's full rules or the kit's KLayout
+deck (antenna and density rules were not run), and netgen matches the layouts to their
+schematics (18 devices and 6 ports in the PFD, 45 devices and 12 ports in the pump). The wiring
+adds 24.6 fF in the PFD and 603 fF in the pump.
+
+| Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|---|
+| Overlap of UP and DN | coincident REF and FB, PFD loaded by the pump | 250 ps or less | 154.5 ps | 195.9 ps | 128.3 ps | pfd_reset, extraction |
+| Net charge a cycle | UP and DN overlapping 250 ps, code 16, worst of vctrl 0.75, 0.95 and 1.15 V | 0.5 fC or less | 0.208 fC | 0.173 fC | 0.262 fC | cp_charge, extraction with the bias cell's schematic |
+
+### Logic
+
+The logic bench runs the RTL in Icarus with cocotb around a plant built from the block tables of
+tt, ss and ff. It ran 28 cases with no failed check, and no output was unknown after reset. The
+RTL has not been through synthesis or timing yet (see below).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
+| PFD layout | 138 um2 (14.2 x 9.75 um) | drawn |
+| Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
+| Logic | not known | not synthesised |
+
+## Plots
+
+![Tuning curves at tt](plots/tuning_tt.png) ![Tuning curves at ss](plots/tuning_ss.png)
+![Tuning curves at ff](plots/tuning_ff.png)
+
+The tuning curves show every band's measured points and the monotone cubic through them that the
+model uses. They are drawn by `make plots` from the block tables in `tests/cases/`, which the model
+bench wrote at commit `9b35e4d` (schematic, the ring through its regulator and level shifter). The
+ring tables of the run at `2c96da3` are the same to every printed digit.
+
+![Phase noise at tt](plots/phase_noise_tt.png)
+
+The phase noise is the model's estimate at tt for N = 20 (band 1, code 21), drawn by `make plots`
+from the tt block table in `tests/cases/` (schematic front end). With the run at `2c96da3`'s table
+(extracted front end) the model gives the same 5.63 ps. Near 1 MHz the regulator and the filter
+resistor set the noise, and below 100 kHz the pump does.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The lock transient is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, before
+the front end was drawn (schematic throughout, with the behavioural oscillator in the settling
+run). `make lock` draws it again from a new run.
+
+![PFD layout](plots/pfd_layout.png) ![Pump layout](plots/cp_layout.png)
+
+## Not met and not built
+
+These rows of the specification are not met, or could not be judged, in the run at `2c96da3`.
+
+| Row | Limit | Best | Worst | State |
+|---|---|---|---|---|
+| Model against transistors after a phase step | 20% or less | 30.0% (ss) | 40.1% (tt) | not met, the model's response to a phase step misses the settling run's (loop bench, extracted front end) |
+| Lock voltage inside the window, calibrated at one temperature end and run at the other | 0 mV or more | 107 mV (ss) | -16.4 mV (ff) | not met at ff, where the lock voltage leaves the window when calibrated at -40 C and run at 125 C (model) |
+| Random jitter, stretch goal (estimate) | 9 ps or less | 5.77 ps (ff) | 9.65 ps (ss) | stretch goal missed at ss (model) |
+| Timing of the logic through the OpenROAD flow (derate, setup and hold at the slow and fast corners, route violations) | | | | not built, the logic has not been synthesised, placed or routed |
+
+Because the model misses the transistor loop by up to 40% of a phase step, the bandwidth, margin
+and jitter figures above, which are the model's, carry that uncertainty.
+
+Not built yet:
+
+| Part | State |
+|---|---|
+| Layout of every block except the PFD and the pump | the ring, regulator, level shifter, divider, bias, filter, preset and output driver exist as schematics only |
+| A top cell joining `pll_core` and `pll_logic` | not built |
+| Runs at the crossings (ss at -40 C, ff at 125 C with 1.71 V) | the ring, regulator, supply and pump benches ran there once as scratch runs, and the loop, model, preset and divider benches have not run there |
+| Reference stopped in a transistor loop run | the logic cases cover the watchdog, but a loop run on transistors with the pump disabled and vctrl held is not built |
+| Whole loop on transistors at ss and ff | run at tt only, before the front end was drawn (`make lock-whole CORNER=tt`, schematic, recorded in "Whole-transistor loop runs"), where it locked with 9.0 ps of static phase error, a spur of -66.1 dBc and 5.36 mW over 320 cycles |
+| Clearing the PFD until the closing reference edge | the PFD runs before the pump is enabled, so at closing it may hold the state of the opposite phase error |
+
+Known weak points, from the schematic runs unless they say otherwise:
+
+| Item | State |
+|---|---|
+| Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 6.00 us after closing, 0.4 us before its end |
+| Divider at the top of band 0 | band 0 reaches 1834 MHz at ff, while the divider is proven to 1.6 GHz (at 1.9 GHz 3 ratios are wrong at ff) |
+| Divider counter at ss | works with its clock at 0.9 GHz and fails at 1.2 GHz |
+| Ring gain in the whole core | in the loop bench's lead-in at tt the whole core ran 1.92% fast against the ring table, and its gain read 2237 MHz/V against the table's 1512 (extracted front end), and the cause is not found |
+| Ring gain spread | the relative gain of the bands in use spans 1.30 to 2.52 per volt over corners and crossings |
+| Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C |
+| Regulator current | about 1 mA at tt, against 0.5 mW in the power budget for regulator and bias |
+| Regulator offset | -20 mV at ff, 125 C and 1.71 V, leaving 40 dB of DC supply rejection at the window top |
+| Bias currents when cold | IB_LDO and IB_LS settle at 6.95 to 8.24 uA at -40 C, below the 9 uA their consumers were sized for |
+| Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
+| Step over pump current | 4.2% spread (one sigma) over ten mismatch samples at tt, against a 3% budget, and 2.56% drift over temperature at ff with 1.71 V, against 2% |
+| Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
+| Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
