@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_batch import run_batch
+from ngspice_batch import behavioural_ring, run_batch
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "band_steps_measure.inc"
 HOLD_START = 100e-9
@@ -41,7 +41,6 @@ def run_deck(tmp_path, steps, drift=None, edges=True):
         if drift and drift[0] == band:
             term += f" * (time < {hold_end(band) - 22e-9} ? {1 - drift[1] / 100} : 1)"
         terms.append(f"(time >= {hold_start(band)} && time < {hold_end(band)} ? {term} : 0)")
-    clock = "0.9 + 0.9 * sin(2 * pi * v(phase))" if edges else "0.2"
     deck = f"""band step measurement test with a behavioural ring
 .param hold_start={HOLD_START} hold_band={HOLD_BAND} window={WINDOW} gap={GAP} tmax=20p
 .csparam hold_start={{hold_start}}
@@ -49,14 +48,7 @@ def run_deck(tmp_path, steps, drift=None, edges=True):
 .csparam window={{window}}
 .csparam gap={{gap}}
 .csparam tmax={{tmax}}
-* ring as a phase integrator, one volt a cycle
-bphase_behavioural 0 phase I = 1e-9 * ({" + ".join(terms)})
-cphase phase 0 1n
-rphase phase 0 1e15
-.ic v(phase)=0
-bclk_behavioural clk 0 V = {clock}
-.option method=trap reltol=1e-6
-.include {MEASURE}
+{behavioural_ring(" + ".join(terms), edges)}.include {MEASURE}
 .end
 """
     return run_batch(tmp_path, "band_steps_test.sp", deck)

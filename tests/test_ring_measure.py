@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_batch import run_batch
+from ngspice_batch import behavioural_ring, run_batch
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "ring_measure.inc"
 HOLD = 70e-9
@@ -39,7 +39,6 @@ def run_deck(tmp_path, ratios=(1.2,) * 7, gains=(1.5,) * 8, drifts=None, f_top_b
                 level_end = HOLD * (level + 1)
                 term += f" * (time > {level_end - HOLD} && time < {level_end - 25e-9} ? {1 - drift / 100} : 1)"
         terms.append(f"(abs({{band}} - {band}) < 0.5 ? {term} : 0)")
-    clock = "0.9 + 0.9 * sin(2 * pi * v(phase))" if edges else "0.2"
     deck = f"""ring measurement test with a behavioural ring
 .param vdd=1.8 band=0
 .param hold_start={HOLD} hold_level={HOLD}
@@ -58,14 +57,7 @@ vctrl_source ctrl_source 0 pwl(
 + {{hold_start+hold_level+1n}} 1.15 {{hold_start+2*hold_level}} 1.15)
 rctrl ctrl_source vctrl 1k
 
-* ring as a phase integrator, one volt a cycle
-bphase_behavioural 0 phase I = 1e-9 * ({" + ".join(terms)})
-cphase phase 0 1n
-rphase phase 0 1e15
-.ic v(phase)=0
-bclk_behavioural clk 0 V = {clock}
-.option method=trap reltol=1e-6
-.include {MEASURE}
+{behavioural_ring(" + ".join(terms), edges)}.include {MEASURE}
 .end
 """
     return run_batch(tmp_path, "ring_test.sp", deck)
