@@ -1,0 +1,19 @@
+# pll_logic on sky130hd, written by flow/flow.tcl
+export DESIGN_NAME = pll_logic
+export DESIGN_NICKNAME = pll_logic
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pll_pkg.sv $(PROJECT_ROOT)/rtl/pll_reset_sync.sv $(PROJECT_ROOT)/rtl/pll_edge_counter.sv $(PROJECT_ROOT)/rtl/pll_watchdog.sv $(PROJECT_ROOT)/rtl/pll_lock_detect.sv $(PROJECT_ROOT)/rtl/pll_sequencer.sv $(PROJECT_ROOT)/rtl/pll_registers.sv $(PROJECT_ROOT)/rtl/pll_logic.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/pll_logic.sdc
+export SYNTH_ARGS = -noabc
+export ABC_CLOCK_PERIOD_IN_PS = 5000
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.40
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
+export DETAILED_ROUTE_ARGS = -or_seed 7 -min_access_points 1 -verbose 1
