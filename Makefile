@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings plots clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings plots flow clean
 
 all: netlist layout
 
@@ -110,6 +110,10 @@ crossings: setup netlist layout
 	    --out build/signoff/crossing_ss_cold 2>&1 | tee build/crossing_ss_cold.log
 	signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=1.71 \
 	    --out build/signoff/crossing_ff_hot 2>&1 | tee build/crossing_ff_hot.log
+
+# The logic through the stock OpenROAD flow in build/flow, and the flow bench's figures from it
+flow:
+	tclsh benches/flow.tcl
 
 # Plots of the datasheet, from the committed block tables
 MODEL_SOURCES := $(wildcard model/pllmodel/*.py)
