@@ -5,15 +5,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import tcl_procs
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks.tcl"
 
 
 def run_tcl(tmp_path, body):
-    script = tmp_path / "case.tcl"
-    script.write_text(f"source {{{BLOCKS}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+    return tcl_procs.run_tcl(tmp_path, BLOCKS, body)
 
 
 def tcl_value(tmp_path, expression):

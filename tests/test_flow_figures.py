@@ -1,7 +1,7 @@
-import subprocess
 from pathlib import Path
 
 import pytest
+import tcl_procs
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "flow.tcl"
@@ -12,9 +12,7 @@ DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
 
 
 def run_tcl(tmp_path, body):
-    script = tmp_path / "case.tcl"
-    script.write_text(f"source {{{BENCH}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+    return tcl_procs.run_tcl(tmp_path, BENCH, body)
 
 
 def tcl_dict(tmp_path, expression):
