@@ -156,6 +156,25 @@ over I_LSB R moves 2.55% at ff with 1.71 V. Each stands in `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
+### Logic through the OpenROAD flow
+
+`make flow` takes the logic from `rtl/` through Yosys (slang front end) and the stock OpenROAD
+flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
+bounded by one FB period (`flow/pll_logic.sdc`). A run of the flow bench by hand
+(`tclsh benches/flow.tcl`, 312 s on two threads) gave:
+
+| Figure | Value |
+|---|---|
+| Setup and hold slack, slow | 1.406 and 0.242 ns |
+| Setup and hold slack, fast | 2.465 and 0.105 ns |
+| Route violations (DRC and antenna) | 0 |
+| Cells | 2,833 placed (406 flops), 29,502 um2, 40% of a 280 x 280 um die |
+
+The bench met all six flow rows in a `signoff sim` run of a copy of the configuration that holds
+it, but it is not yet a bench of `signoff/pll.toml`, so CI does not judge it and the rows stay in
+`signoff/pending`. The routed block is in `doc/plots/logic_routed.png`.
+
 ### Planted faults
 
 | Fault | Patch | Row that catches it |
@@ -170,29 +189,33 @@ The figures are those of the faults in the clean-clone run at `2c96da3`.
 
 ### Run time
 
-The clean-clone run of `.ci/run` (commit `e2c43d1`, empty HOME, CI=true) took 2268 s on this
-machine's 8 cores, with one other simulation beside it for part of the time. The wall time of
-each bench at each corner in that run, one thread a run beside up to eight others, was:
+The clean-clone run of `.ci/run` (commit `3a67503`, empty HOME, CI=true) took 2342 s on this
+machine's 8 cores, with the flow bench run by hand beside it for its first minutes. The loop's
+configuration runs with the drawn cells' configuration beside it, and its benches start longest
+first. The wall time of each bench at each corner, one thread a run beside up to eight others, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| ring | 400 s | 317 s | 566 s | three control levels |
-| band_steps | 64 s | 56 s | 66 s | |
-| model | 836 s | 792 s | 981 s | two ring tables of 40 points each |
-| loop | 1454 s | 1357 s | 1751 s | blocks, two settling runs, lead-ins and ten transistor cycles |
-| pump | 295 s | 273 s | 266 s | nominal run and 10 mismatch samples |
-| supply | 231 s | 225 s | 251 s | |
-| divider_ratio | 126 s | 125 s | 136 s | |
-| outdrv_stop | 83 s | 84 s | 90 s | |
-| ldo_sweep | 69 s | 79 s | 104 s | |
-| ldo_ac | 50 s | 44 s | 47 s | |
-| preset_settle, pump_reference | 9 s | 8 s | 10 s | |
-| logic | 47 s | | | no corners |
+| loop | 1659 s | 1534 s | 1858 s | blocks, two settling runs, lead-ins and ten transistor cycles, PFD and pump extracted |
+| model | 717 s | 665 s | 806 s | two ring tables of 40 points each |
+| ring | 409 s | 318 s | 507 s | three control levels |
+| pump | 339 s | 335 s | 358 s | nominal run and 10 mismatch samples, PFD and pump extracted |
+| supply | 218 s | 219 s | 228 s | |
+| divider_ratio | 143 s | 132 s | 146 s | |
+| outdrv_stop | 76 s | 78 s | 80 s | |
+| ldo_sweep | 68 s | 82 s | 116 s | |
+| band_steps | 61 s | 57 s | 71 s | |
+| ldo_ac | 56 s | 66 s | 59 s | |
+| preset_settle, pump_reference | 8 s | 7 s | 10 s | |
+| logic | 43 s | | | no corners |
 
-The benches took 188 minutes of simulation in all and the four planted faults 6 more, 194 minutes
-against the 200 that keep a 2-core machine inside CI's 120 minutes. These times are summed from
-the run folders' file times, so they are wall times under CI's own load, which run longer than the
-processes' CPU time. `doc/notes/ci-time.md` says what was cut to get there.
+Summed from the run folders' file times, the benches took 192 minutes, the four planted faults 4
+and the drawn cells' configuration 4: 200 minutes, at the 200 that keep a 2-core machine inside
+CI's 120 minutes. These are wall times under CI's own load. The CPU time of the whole run, every
+process of `.ci/run` with the unit tests, netlisting and layout included, was 11,875 s (197.9
+minutes, from `/usr/bin/time`). So the budget holds with under 1% to spare, and the next bench
+added must come with a cut (`ci-budget-margin` in `signoff/pending`). `doc/notes/ci-time.md` says
+what was cut to get here.
 
 ## Running it
 
