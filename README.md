@@ -26,7 +26,8 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `2c96da3` (`signoff run signoff/pll.toml`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+at commit `2c96da3` (`signoff run signoff/pll.toml`); the run at `3a67503` gave the same values to
+the last digit. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
