@@ -33,7 +33,12 @@ with three cores each; the logs are `build/crossing_ss_cold.log` and `build/cros
   a ratio of 1: the feedback output toggles once for each input cycle. Scratch runs of the same
   deck with a 1.41 GHz, 1.2 GHz and 1.0 GHz input gave the same result, so the divider does not
   divide there at any frequency that the loop uses (band 0 reaches 1413 MHz at the window top
-  there). The cause has not been found; it stands in `signoff/pending` as `divider-ss-cold`.
+  there). A probe of the same deck with M = 5 (scratch, 1.6 GHz) shows where: div2 still halves
+  the clock (84 output edges for 168 input edges), but the counter's output FB never rises above
+  0.18 V, so divcnt is stuck. The ratio of 1 is what the deck's arithmetic gives when FB has no
+  edge at all; it still counts as a wrong ratio, but the deck should say that FB has no edges
+  instead of printing a ratio. Both stand in `signoff/pending` (`divider-ss-cold`,
+  `divider-ratio-no-edges`).
 - **Band steps at ss and -40 C.** The largest step at V_MID is 32.2%, against the 28% that the
   band search was planned for (already listed as `ring-band-steps`).
 - **Step ratio at ff with 1.71 V.** The preset step over I_LSB R moves 2.55% over temperature,
