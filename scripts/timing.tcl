@@ -3,6 +3,7 @@
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches common.tcl]
 set run_folder build/signoff/pll.sim.logic/spec/logic/tt
 set results [expr {$argc > 0 ? [lindex $argv 0] : [file join $root $run_folder cocotb logic_results.jsonl]}]
 set output [expr {$argc > 1 ? [lindex $argv 1] : [file join $root doc timing.md]}]
@@ -47,15 +48,8 @@ set sections {
 }
 
 # reference period from the shared constants
-set f_ref ""
-set handle [open [file join $root design constants.tsv]]
-foreach line [split [read $handle] \n] {
-    lassign [split $line \t] name value
-    if {$name eq "f_ref"} {
-        set f_ref $value
-    }
-}
-close $handle
+set constants [read_constants [file join $root design constants.tsv]]
+set f_ref [expr {[dict exists $constants f_ref] ? [dict get $constants f_ref] : ""}]
 if {![string is double -strict $f_ref] || $f_ref <= 0} {
     fail "design/constants.tsv has no reference frequency f_ref"
 }
