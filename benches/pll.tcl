@@ -2,6 +2,7 @@
 set root [pwd]
 source [file join $root benches common.tcl]
 source [file join $root benches blocks.tcl]
+source [file join $root benches shared_blocks.tcl]
 package require json
 package require json::write
 
@@ -135,34 +136,56 @@ proc nearest_points {results} {
     return [list [lindex $mid 1] [lindex $any 1]]
 }
 
+# Blocks measured once for each corner, shared by the loop and model benches
+proc blocks_key {} {
+    global env root header netlist
+    set values {}
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {
+        lappend values [expr {[info exists env($name)] ? $env($name) : ""}]
+    }
+    set paths [list $header]
+    foreach name {benches/pll.tcl benches/blocks.tcl benches/common.tcl benches/shared_blocks.tcl design/constants.tsv} {
+        lappend paths [file join $root $name]
+    }
+    # the netlist's title line names the bench
+    return [inputs_key $values $paths [list $netlist]]
+}
+
+proc measure_shared_blocks {} {
+    global levels ring_groups ring_holds ring_window ring_steps pump_codes pump_levels run_dir
+    set ring [measure_ring ring $ring_groups $levels $ring_holds $ring_window $ring_steps ""]
+    lassign [nearest_points $ring] mid_point
+    note "regulator load taken at band [dict get $mid_point band], [dict get $mid_point vctrl] V"
+
+    set waves [file join $run_dir regulator.txt]
+    run_block regulator [regulator_deck $mid_point $waves] {vreg_dc}
+    lassign [read_waves $waves 2] frequencies gain phase
+    set regulator [json_dict [list freq_hz [json_numbers $frequencies] gain [json_numbers $gain] \
+        phase_deg [json_numbers $phase] band [dict get $mid_point band] vctrl_v [number_text [dict get $mid_point vctrl]]]]
+
+    set pump [measure_pump pump $pump_codes $pump_levels ""]
+    set filter [measure_filter filter $mid_point ""]
+    note "filter: R [dict get $filter r_ohm] ohm, C1 [dict get $filter c1_f] F, C2 [dict get $filter c2_f] F"
+    set preset [measure_preset preset ""]
+    set latency [measure_latency latency]
+    note "latency: divider [dict get $latency divider_s] s, pump [dict get $latency pump_s] s"
+    return [dict create ring $ring regulator_json $regulator pump $pump filter $filter preset $preset latency $latency]
+}
+
 if {[catch {
     set start [clock milliseconds]
     note "$mode bench at $corner: $vdd V, $temp C; other temperature $other_temp C"
     set sections [list corner [json::write string $corner] temp_c [number_text $temp] vdd_v [number_text $vdd]]
 
-    # Ring and the loads it puts on the regulator
-    set ring [measure_ring ring $ring_groups $levels $ring_holds $ring_window $ring_steps ""]
-    lappend sections ring [ring_json $ring]
+    # Ring, regulator, pump, filter, preset and latency, shared with the other bench of the corner
+    set shared [shared_blocks [file join $root build blocks] [blocks_key] measure_shared_blocks]
+    foreach name {ring pump filter preset latency} {
+        set $name [dict get $shared $name]
+    }
     lassign [nearest_points $ring] mid_point isf_point
-    note "regulator load taken at band [dict get $mid_point band], [dict get $mid_point vctrl] V"
-
-    # Regulator response
-    set waves [file join $run_dir regulator.txt]
-    run_block regulator [regulator_deck $mid_point $waves] {vreg_dc}
-    lassign [read_waves $waves 2] frequencies gain phase
-    lappend sections regulator [json_dict [list freq_hz [json_numbers $frequencies] gain [json_numbers $gain] \
-        phase_deg [json_numbers $phase] band [dict get $mid_point band] vctrl_v [number_text [dict get $mid_point vctrl]]]]
-
-    set pump [measure_pump pump $pump_codes $pump_levels ""]
-    lappend sections pump [pump_json $pump]
-    set filter [measure_filter filter $mid_point ""]
-    note "filter: R [dict get $filter r_ohm] ohm, C1 [dict get $filter c1_f] F, C2 [dict get $filter c2_f] F"
-    lappend sections filter [filter_json $filter]
-    set preset [measure_preset preset ""]
-    lappend sections preset [preset_json $preset]
-    set latency [measure_latency latency]
-    note "latency: divider [dict get $latency divider_s] s, pump [dict get $latency pump_s] s"
-    lappend sections latency_s [number_text [dict get $latency latency_s]] \
+    lappend sections ring [ring_json $ring] regulator [dict get $shared regulator_json] pump [pump_json $pump] \
+        filter [filter_json $filter] preset [preset_json $preset] \
+        latency_s [number_text [dict get $latency latency_s]] \
         latency_divider_s [number_text [dict get $latency divider_s]] \
         latency_pump_s [number_text [dict get $latency pump_s]]
 
@@ -198,7 +221,7 @@ if {[catch {
     set handle [open $blocks w]
     puts $handle [json_dict $sections]
     close $handle
-    note "blocks measured in [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    note "blocks ready in [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 
     set mid_row {}
     for {set band 0} {$band <= $band_max} {incr band} {

@@ -31,3 +31,20 @@ Not cut: the loop bench (its lead-ins take about 490 s a corner, but the frequen
 sets the transistor run's spur), the model bench's two ring tables (both temperature directions
 calibrate on a whole table), the supply bench (its 0.035% shift is read with 50 points a cycle),
 and the pump bench's ten samples a corner, which the locked row sets.
+
+## The flow bench, and the blocks measured once
+
+The clean-clone run at 3a67503 took 197.9 CPU-minutes in all, so the flow bench (about 500 s of
+one core, 312 s on two threads) needed a cut before it could join. The loop and model benches of
+a corner measured the same blocks with the same decks (the ring table at five levels, the
+regulator, the pump, the filter, the preset and the latency), about 340 to 410 s of each bench
+under CI's load. They now measure them once (`benches/shared_blocks.tcl`): the first bench of a
+corner takes a lock and writes the figures to `build/blocks`, under a hash of the corner's
+settings, the model header, the cells' netlist (less its title line, which names the bench), the
+bench scripts and `design/constants.tsv`, and the other bench waits and reads them. A lock whose
+owner has stopped is taken over, and a measurement that fails gives the lock back, so the waiting
+bench then measures for itself. The waiting bench holds its job slot idle for those minutes.
+
+In a run of both benches at tt started two seconds apart (`signoff sim` with their own output
+folders), the model bench measured and the loop bench read the table 341 s after its start, chose
+band 1 and code 21 with the lock voltage at 1.0060 V, as the clean-clone run had.
