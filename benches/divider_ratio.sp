@@ -31,42 +31,10 @@ clogic fb 0 5f
 
 .save v(ck) v(fb)
 .option method=trap
-* A 20 ps step limit (1/31 of the input period) gives the same ratios as 5 ps at 1.6 GHz and the
-* same three wrong ones at 1.9 GHz at ff, in half the time (note ci-time).
+* A 20 ps step limit (1/31 of the input period) gives the same ratios as 5 ps at 1.6 GHz, at ss
+* and -40 C too, and at 1.9 GHz at ff, in a half to a third of the time (note ci-time).
 .tran 20p {45n + 160/fin} uic
 
-* Edge times come from the samples rather than from meas, which would print its own
-* "name = value" lines. Edges before 40 ns are skipped, the worst counter start-up.
-.control
-set num_threads=1
-set errors = 0
-foreach m 5 6 7 8 9 10
-  alterparam mcode = $m
-  reset
-  run
-  let last = length(time) - 1
-  let t = time[1,$&last]
+.include divider_ratio_measure.inc
 
-  let high = v(fb)[1,$&last] gt 0.9
-  let before = v(fb)[0,$&last - 1] gt 0.9
-  let edge = high * (1 - before) * (t gt 40n)
-  let edges = mean(edge) * length(edge)
-  let first = vecmin(t * edge + (1 - edge))
-  let final = vecmax(t * edge)
-
-  let high = v(ck)[1,$&last] gt 0.9
-  let before = v(ck)[0,$&last - 1] gt 0.9
-  let cedge = high * (1 - before) * (t ge first) * (t le final)
-  let cedges = mean(cedge) * length(cedge)
-  let cfirst = vecmin(t * cedge + (1 - cedge))
-  let cfinal = vecmax(t * cedge)
-
-  let ratio = ((final - first) / (edges - 1)) / ((cfinal - cfirst) / (cedges - 1))
-  let count = $errors + (abs(ratio - 2 * $m) gt 0.01)
-  set errors = "$&count"
-  echo "n_m$m = $&ratio"
-  destroy all
-end
-echo "ratio_errors = $errors"
-.endc
 .end

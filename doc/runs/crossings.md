@@ -20,7 +20,7 @@ with three cores each; the logs are `build/crossing_ss_cold.log` and `build/cros
 | regulator_monotonic | 1 mV or less | 0 | 0 |
 | regulator margins, ring on / off / precharge | 45 degrees or more | 57.2 / 51.1 / 50.7 | 57.5 / 53.3 / 55.3 |
 | regulator_phase_3m25 | -5 degrees or better | -1.17 | -1.21 |
-| divider_every_ratio | 0 | **6, missed** | 0 |
+| divider_every_ratio | 0 | **6, missed** (0 after the counter's mend) | 0 |
 | band_step_min | 10% or more | 22.7% | 15.4% |
 | band_step_max | 28% or less | **32.2%, missed** | 19.0% |
 | pump_balance | 19 ps or less | 11.1 ps | 5.5 ps |
@@ -29,16 +29,19 @@ with three cores each; the logs are `build/crossing_ss_cold.log` and `build/cros
 
 ## Misses
 
-- **Divider at ss and -40 C.** With div2 and divcnt at ss and -40 C, every M from 5 to 10 gives
-  a ratio of 1: the feedback output toggles once for each input cycle. Scratch runs of the same
-  deck with a 1.41 GHz, 1.2 GHz and 1.0 GHz input gave the same result, so the divider does not
-  divide there at any frequency that the loop uses (band 0 reaches 1413 MHz at the window top
-  there). A probe of the same deck with M = 5 (scratch, 1.6 GHz) shows where: div2 still halves
-  the clock (84 output edges for 168 input edges), but the counter's output FB never rises above
-  0.18 V, so divcnt is stuck. The ratio of 1 is what the deck's arithmetic gives when FB has no
-  edge at all; it still counts as a wrong ratio, but the deck should say that FB has no edges
-  instead of printing a ratio. Both stand in `signoff/pending` (`divider-ss-cold`,
-  `divider-ratio-no-edges`).
+- **Divider at ss and -40 C (mended).** With div2 and divcnt at ss and -40 C, every M from 5 to
+  10 gave a ratio of 1. Scratch runs with a 1.41, 1.2 and 1.0 GHz input gave the same. A probe
+  with M = 5 at 1.6 GHz showed div2 still halving the clock (84 output edges for 168 input edges)
+  while the counter's output FB never rose above 0.18 V. The counter's low-side keepers won
+  against the flops' pull-ups when cold. Their drains now go below the stage-3 NMOS, so they let
+  go while an output is pulled up (note "divcnt: stuck at ss and -40 C", attempts record
+  "divider_every_ratio at ss and -40 C"). The deck printed a ratio of 1 when FB had no edge at all.
+  It now prints the FB edges of every M and counts an M without two edges as wrong, with no ratio.
+  After the mend the divider_ratio bench alone was rerun at both crossings (`signoff sim
+  signoff/pll.toml divider_ratio --corner ss --at temp=-40`, and `--corner ff --at temp=125 --at
+  vdd=1.71`, schematic): no wrong ratio at either, every ratio exactly 2M. The case is now the row
+  `divider_every_ratio_cold` of `signoff/pll.toml`, judged in CI at ss and -40 C. The other benches
+  were not rerun with the new counter.
 - **Band steps at ss and -40 C.** The largest step at V_MID is 32.2%, against the 28% that the
   band search was planned for (already listed as `ring-band-steps`).
 - **Step ratio at ff with 1.71 V.** The preset step over I_LSB R moves 2.55% over temperature,
