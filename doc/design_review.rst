@@ -2,10 +2,19 @@ Design review
 =============
 
 The plan was reviewed before any circuit work by reviewers who had no part in it. They worked
-concrete cases through the plan by hand from the kit's model cards and simulated nothing. The first
-table holds the faults of that review (DR-1 to DR-14). The second holds the cases of a second
-reading of the plan (R2-1 to R2-4). "Not built yet" means that the part that would carry the fix
-or the test does not exist, and the case stands in ``signoff/pending``.
+concrete cases through the plan by hand from the kit's model cards and simulated nothing, so the
+figures in the first table's failing cases are hand estimates. The first table holds the faults of
+that review (DR-1 to DR-14). The second holds the cases of a second reading of the plan (R2-1 to
+R2-4).
+
+The last column names the bench, row, fault, logic case or record that covers each case, and every
+figure in it names its run and says whether it comes from the schematic, an extracted layout or
+the model. Most figures come from the clean-clone run of ``.ci/run`` at commit 2c96da3, which the
+run at 3a67503 repeated to the last digit, and from the short benches at the two temperature
+crossings (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) run at commit a4132b3 and recorded in
+"Crossings". Notes, records and attempts are cited by their titles. "Not built yet" means that the
+part that would carry the fix or the test does not exist. A case that is not met or not built is
+open and names its key in ``signoff/pending``.
 
 First review
 ------------
@@ -27,97 +36,151 @@ First review
        nearest band wins, and it is kept when its lock-point estimate lies within half a tap
        step of the preset taps (first within half the largest step plus two counts, which
        failed at ss, case C-1).
-     - Ring bench prints every band's V_MID frequency. The model bench emulates calibration at
-       every N (row ``calibration_every_n``), and the short deck ``band_steps`` holds the band
-       steps to 10 to 28% (rows ``band_step_min``, ``band_step_max``, with the fault
-       ``band_decoder_swap``). The logic bench starts up at N = 10, 14 and 20 on each corner's
-       table.
+     - Ring bench prints every band's V_MID frequency. The short deck ``band_steps`` holds the
+       band steps to 10 to 28% (rows ``band_step_min`` and ``band_step_max``, with the fault
+       ``band_decoder_swap``). It gave 20.9 to 22.6%, 21.6 to 23.8% and 18.7 to 20.4% at tt,
+       ss and ff (clean-clone run at 2c96da3, schematic). The model bench emulates calibration
+       at every N, and row ``calibration_every_n`` found no failure at any corner (same run,
+       model). The logic bench starts up at N = 10, 14 and 20 on each corner's table. At ss and
+       -40 C the largest step is 32.2% and misses the row (crossing runs at a4132b3,
+       schematic), which is open as ``ring-band-steps``. The model and logic benches have not
+       run at the crossings (``crossings``, open).
    * - DR-2
      - serious
      - The range rows had 1.5 to 2% margin at the window ends, and the MIM corner alone lifts the
        slowest band by about 7.6% at ff.
      - Range budget carries the MIM corner, with 10% margin at the window ends.
-     - Ring bench at tt, ss and ff (rows ``range_low``, ``range_high``), each frequency taken
-       after the regulator has settled. Crossings not run yet on this bench.
+     - Ring bench rows ``range_low`` and ``range_high``, each frequency taken after the
+       regulator has settled (row ``ring_settled``). The range was 172.3 to 1451 MHz at tt,
+       136.7 to 1127 MHz at ss and 230.9 to 1835 MHz at ff (clean-clone run at 2c96da3,
+       schematic), so the narrowest margin is 12.7% at the top of the range at ss. The ring
+       bench ran at both crossings and gave 96.6 to 1412.8 MHz at ss and -40 C and 258.5 to
+       1399.9 MHz at ff, 125 C and 1.71 V (crossing runs at a4132b3, schematic).
    * - DR-3
      - serious
      - A standard-Vt ring PMOS runs near threshold at the window bottom, so the gain is 2 to 3.5
        times the plan's.
      - Ring PMOS is ``pfet_01v8_lvt``. The pump LSB is set from the measured gain.
-     - Ring bench prints the gain at V_MID per band. Supply bench (row ``supply_step``) at tt, ss
-       and ff, and once at the crossings.
+     - Ring bench prints the gain of every band at V_MID. Row ``supply_step`` of the supply bench
+       gave 0.015, 0.035 and 0.005% at tt, ss and ff (clean-clone run at 2c96da3, schematic)
+       and 0.009 and 0.021% at the two crossings (crossing runs at a4132b3, schematic). Over
+       the corners and crossings the relative gain of the bands in use spans 1.30 to 2.52 per
+       volt (note "Ring gain too high for the pump code range", ring bench, schematic), which
+       is open as ``ring-gain-spread``.
    * - DR-4
      - serious
      - The planned gain contradicted the band span, putting the ff code past the 5-bit DAC, and the
        plan said both clamp and fail.
      - Gain from the ring bench. One rule: clamp to 1..31 and flag.
-     - Model bench prints the code for every N and corner, and the logic bench has a case whose
-       code clamps.
+     - Model bench prints the band and code for every N. The trimmed codes were 15 to 21 at tt,
+       13 to 21 at ss and 18 to 22 at ff (clean-clone run at 2c96da3, model). The logic case
+       ``code_clamps`` runs a flat ring table whose code clamps at 31 with the flag set, as the
+       emulation does.
    * - DR-5
      - serious
      - The preset charged C1 through the filter resistor, so the gain count started 2 to 9% short.
      - Preset switches on both vctrl and C1's top plate, ladder Thevenin 1 kohm or less, 64
        settling cycles.
-     - ``preset_settle`` bench prints the vctrl error at the start of each count.
+     - Row ``preset_settled`` of the ``preset_settle`` bench holds the vctrl error at the start
+       of each count to 1 mV. It gave 0.002, 0.089 and 0.003 mV at tt, ss and ff (clean-clone
+       run at 2c96da3, schematic) and 0.33 and 0.001 mV at the two crossings (crossing runs at
+       a4132b3, schematic).
    * - DR-6
      - serious
      - Latch-based output gates hang with the PLL clock stopped, and calibration let the ring's
        clock out.
      - Output on the reference until lock, the PLL-side enable clears at once when the ring is
        disabled, and the level shifter output is low in power-down.
-     - ``outdrv_stop`` bench with the PLL clock stopped high and stopped low. Logic cases for
-       power-down, bypass and power-down during the hand-over.
+     - ``outdrv_stop`` bench with the PLL clock stopped high and stopped low (rows
+       ``outdrv_stop_high``, ``outdrv_stop_low`` and ``outdrv_no_runt``). OUT carried REF after
+       2 reference cycles with the clock stopped high and 1 with it stopped low at every corner,
+       and its shortest pulse was 0.98, 0.96 and 1.00 of a half period at tt, ss and ff
+       (clean-clone run at 2c96da3, schematic). The crossings gave the same cycles and 0.98 and
+       0.97 (crossing runs at a4132b3, schematic). Logic cases ``power_down``, ``bypass`` and
+       ``power_down_in_handover``. Each side of the output select retimes the other side's
+       enable through one flop, and metastability there is not covered
+       (``outdrv-synchroniser``, open).
    * - DR-7
      - serious
      - A starved error amplifier pulls the pass gate low, so vreg rises as vctrl falls.
      - ``nfet_01v8_lvt`` input pair and a weak pull-up on the pass gate. The reference watchdog
        belongs to the logic.
-     - ``ldo_sweep`` bench (vctrl 0 to 1.5 V). Logic cases with the reference lost, with and
-       without auto-relock (row ``logic_watchdog``, fault ``watchdog_wrong_clock``). The
-       transistor run with the reference gated off is not built yet.
+     - ``ldo_sweep`` bench (vctrl 0 to 1.5 V, row ``regulator_monotonic``). vreg never fell at
+       tt, ss or ff (clean-clone run at 2c96da3, schematic) or at the crossings (crossing runs
+       at a4132b3, schematic). Logic cases with the reference lost, with and without
+       auto-relock (row ``logic_watchdog``, 0 failed checks in the clean-clone run at 2c96da3,
+       RTL), and the fault ``watchdog_wrong_clock``, which gave 10 failed checks in the same
+       run. The transistor run with the reference gated off is not built yet.
    * - DR-8
      - serious
      - With RC 35% high at ss, C1/C2 = 40 left 52.5 degrees of phase margin.
      - C1/C2 = 60 with the vctrl node capacitance counted in C2.
-     - Model bench measures the vctrl node's capacitance into C2 and prints the margin of a loop
-       crossing at 3.25 MHz (row ``phase_margin_at_limit``).
+     - Model bench takes C2 from the admittance of the vctrl node with everything that loads it,
+       and row ``phase_margin_at_limit`` gives the margin of a loop crossing at 3.25 MHz. It
+       was 61.9, 59.7 and 62.5 degrees at tt, ss and ff (clean-clone run at 2c96da3, model,
+       pump extracted).
    * - DR-9
      - moderate
      - A standard-Vt error-amplifier pair leaves its tail in triode at the window bottom when
        cold.
      - ``nfet_01v8_lvt`` input pair.
-     - ``ldo_sweep`` prints the gain at V_MID. The cold ss sweep is not run yet.
+     - ``ldo_sweep`` prints the gain at V_MID at every corner. The cold ss sweep ran with the
+       crossings at ss, -40 C and 1.71 V (crossing runs at a4132b3, schematic). vreg never fell
+       there, and the gain at V_MID was 1.202, read from that run's log because the record
+       lists rows only. No row holds the gain, and the tail's headroom (Vds over Vdsat) is not
+       printed.
    * - DR-10
      - moderate
      - The trim budget left out count quantisation and the gain curvature away from V_MID.
      - Gain count centred on the tap nearest the estimated lock point.
-     - Model bench prints the bandwidth at each N's lock point. Logic cases with a small GAIN put
-       the estimate at the outer taps, and their band and code agree with the emulation.
+     - Model bench prints the bandwidth at each N's lock point. Rows ``bandwidth_low`` and
+       ``bandwidth_high`` gave 2.40 to 2.57, 2.39 to 2.55 and 2.44 to 2.53 MHz at tt, ss and
+       ff (clean-clone run at 2c96da3, model, pump extracted). The logic cases
+       ``agreement_tt``, ``_ss`` and ``_ff`` run GAIN 3 and 6, which put the estimate at the
+       outer taps, and ``gain_curvature`` runs a ring whose gain varies by more than 15% across
+       the window. In each, band and code agree with the emulation. Gain-count differences of
+       22 to 29 counts move the code by 3.5 to 4.5% a count, against 2% in the budget
+       (``gain-count-resolution``, open).
    * - DR-11
      - moderate
      - A loop run started at V_MID carries the slow settling tail into the static phase error.
      - The settling run starts from the preset tap nearest the predicted lock voltage with a 1 ns
        phase error and runs 320 reference cycles after closing. Lock needs the last two 50-cycle
        means within 2 ps.
-     - Loop bench prints both means and prints the phase error, spur and power only when locked
-       (``doc/runs/loop-bench.md``).
+     - Loop bench prints both means. It prints the phase error only when the settling run is
+       locked, and the spur and power only when the transistor run is locked as well (record
+       "Loop bench runs"). The settling run met the lock rule 3.76, 6.00 and 3.56 us after
+       closing at tt, ss and ff (same record, section "Extracted front end", PFD and pump
+       extracted). At ss it starts 42 mV below the lock point and meets the rule 0.4 us before
+       its end (``ss-top-band``, open). The whole loop on transistors over the same 320 cycles
+       locked at tt with 9.0 ps (record "Whole-transistor loop runs", schematic), and it has not
+       run at ss or ff with the present blocks (``lock-whole-corners``, open).
    * - DR-12
      - moderate
      - The loop command repeated every block run in series, 24 to 39 minutes a corner.
      - The loop bench measures only what the settling run needs (no noise, ISF or other
        temperature), then runs the settling run and ten transistor cycles.
-     - Loop bench prints each simulation's wall time and time points; the README gives each
-       bench's time at each corner.
+     - Loop bench prints each simulation's wall time and time points. The README gives each
+       bench's wall time at each corner under CI's own load, and the loop bench took 1659, 1534
+       and 1858 s at tt, ss and ff (clean-clone run at 3a67503, PFD and pump extracted). The
+       loop and model benches of a corner have since shared one measurement of the blocks (note
+       "CI time: what was cut and why", section "The flow bench, and the blocks measured
+       once"), and no clean-clone run has timed them that way.
    * - DR-13
      - moderate
      - The power budget booked the ring at vreg and left out the pass device's drop.
      - Ring booked at VDD.
-     - Loop bench measures the power drawn from its one supply source.
+     - Loop bench measures the power drawn from its one supply source in the transistor run.
+       Row ``power`` gave 5.37 mW at tt, and the bench 4.98 and 5.90 mW at ss and ff
+       (clean-clone run at 2c96da3, PFD and pump extracted). The regulator draws about 1 mA of
+       its own at tt, over the budget's 0.5 mW line for regulator and bias (``ldo-quiescent``,
+       open).
    * - DR-14
      - moderate
      - The supply step was taken only at V_MID, where the pass device has the most headroom.
      - Step also at the window top in the fastest band.
-     - Supply bench steps VDD at both points and prints the worst settled shift.
+     - Supply bench steps VDD in band 3 at V_MID and in band 0 at 1.15 V and prints the worst
+       settled shift as row ``supply_step`` (figures under DR-3).
 
 Second reading
 --------------
@@ -135,37 +198,55 @@ Second reading
      - serious
      - Calibrated cold and run hot, the bias current rises 1.7 times while the code stays, so the
        bandwidth reaches about 3.8 MHz and the lock point can leave the window.
-     - The model will calibrate at each temperature end and run at the other, with the same
-       bandwidth, margin and window limits (described in the model's notes).
+     - The pump and preset currents track the ring's gain over temperature (RV-1). The model
+       bench calibrates at each temperature end and runs at the other, with the same bandwidth,
+       margin and window limits ("Phase-domain model", section "Temperature cases").
      - Model bench rows ``bandwidth_low_drift``, ``bandwidth_high_drift``,
-       ``phase_margin_drift`` and ``lock_window_drift``, calibrating at one temperature and
-       running at the other, both ways (RV-1).
+       ``phase_margin_drift`` and ``lock_window_drift``, both ways. The bandwidth stayed within
+       2.39 to 2.66, 2.06 to 2.94 and 2.38 to 2.68 MHz and the margin at 64.7, 62.2 and 64.5
+       degrees or more at tt, ss and ff (clean-clone run at 2c96da3, model, pump extracted). At ff,
+       calibrated at -40 C and run at 125 C, the lock voltage leaves the window by 16.4 mV, so
+       ``lock_window_drift`` is open (attempts record "lock_window_drift").
    * - R2-2
      - serious
      - No bench ran the transistor divider at any ratio but 10, so a decode slip would pass every
        row.
      - A transistor bench of the divide-by-two and counter at every M from 5 to 10 at the top
        ring frequency.
-     - ``divider_ratio`` bench.
+     - ``divider_ratio`` bench at 1.6 GHz, row ``divider_every_ratio`` at tt, ss and ff and row
+       ``divider_every_ratio_cold`` at ss and -40 C. The deck counts an M whose FB has fewer
+       than two edges as wrong. At ss and -40 C the counter first gave no FB edge at all
+       (crossing runs at a4132b3, schematic). With its keepers moved, every ratio was exactly
+       2M at tt, ss, ff and both crossings (note "divcnt: stuck at ss and -40 C" and attempts
+       record "divider_every_ratio at ss and -40 C", ``signoff sim`` runs, schematic). The cold
+       row has not yet run in a clean-clone run. Band 0 reaches 1835 MHz at ff, above the
+       bench's 1.6 GHz, and only a scratch run at 1.9 GHz covers that (``ring-divider-top``,
+       open).
    * - R2-3
      - moderate
      - A write to DIV, BAND or CODE while locked had no defined effect.
      - Such writes take effect only at a restart, after the output has moved to the reference,
-       and clear lock (register rules in the logic's notes).
-     - Logic cases ``div_written_locked``, ``div_written_calibrating`` and ``overrides``.
+       and clear lock ("Start-up logic and registers", sections "Modes and restarts" and
+       "Registers").
+     - Logic cases ``div_written_locked``, ``div_written_calibrating`` and ``overrides``. The
+       logic bench ran 28 cases with no failed check (clean-clone run at 2c96da3, RTL).
    * - R2-4
      - moderate
      - The bandwidth rows assumed the intended preset step, because no bench measured it.
-     - The model bench will feed the measured tap and step voltages to the emulated calibration.
-     - ``preset_settle`` prints the measured step and taps, and the model bench feeds the measured
-       taps and steps of its corner to the emulated calibration.
+     - The model bench feeds the measured tap and step voltages of its corner to the emulated
+       calibration.
+     - ``preset_settle`` prints the measured step and taps. The model and loop benches measure
+       the taps and steps of their corner and feed them to the emulated calibration. Ten
+       mismatch samples at tt spread the step over I_LSB R by 4.2% (one sigma), above the 3%
+       matching budget (``step-ratio-mismatch``, open).
 
 Review of the first loop
 ------------------------
 
 The first loop, every block as first-cut transistors and locked at tt, was reviewed by reading its
-netlists and benches and by short single-block runs at the corners and crossings. Every figure
-below is from the schematic unless it says model.
+netlists and benches and by short single-block runs at the corners and crossings. The figures in
+the failing cases come from those runs on the schematic. Figures in the other columns name their
+run and source.
 
 .. list-table::
    :header-rows: 1
@@ -183,43 +264,67 @@ below is from the schematic unless it says model.
      - The pump and preset-step currents come from one reference in the bias cell, a blend of a
        beta-multiplier copy (0.9) and VDD/6 across five copies of the filter resistor (0.1). Its
        I_cp R rises with temperature by the inverse of the ring gain's fall (about 0.3% per
-       kelvin), so I_cp R K_vco stays flat, and the step keeps its ratio to I_LSB R.
+       kelvin), so I_cp R K_vco stays flat, and the step keeps its ratio to I_LSB R (note
+       "Flat pump current times resistor left the loop gain falling with temperature").
      - ``pump_reference`` bench, rows ``pump_reference_track`` (5% or less) and
-       ``pump_reference_step_ratio`` (2% or less), with the fault ``bias_reference_no_ptat``.
-       Model bench rows ``bandwidth_low_drift``, ``bandwidth_high_drift``,
-       ``phase_margin_drift`` and ``lock_window_drift`` (calibrated at one temperature, run at
-       the other).
+       ``pump_reference_step_ratio`` (2% or less). They gave 0.64, 2.25 and 3.09% and 1.16,
+       1.11 and 1.42% at tt, ss and ff (clean-clone run at 2c96da3, schematic), and the fault
+       ``bias_reference_no_ptat`` gave 25.7 to 26.7% in the same run. At the crossings the
+       tracking was 2.21 and 2.65%, and the step ratio moved 1.15% at ss and -40 C and 2.55% at
+       ff, 125 C and 1.71 V, which misses (crossing runs at a4132b3, schematic,
+       ``step-ratio-ff-low-supply``, open). Model bench rows of R2-1 (calibrated at one
+       temperature, run at the other).
    * - RV-2
      - serious
      - The UP path reached node a through two inversions and DN reached node b through three, so
        b switched 24 to 46 ps late and the balance drifted with corner.
      - Three stages on each path (a NAND with the enable and two inverters on the up side, a
        transmission gate, the NAND and an inverter on the down side), then the balancing
-       capacitor trimmed to 1.6 x 1.6 um.
-     - ``pump`` bench prints the a-to-b crossing difference (3.1, 7.3 and -4.1 ps at tt, ss and
-       ff) and the zero-charge skew; row ``pump_balance`` (19 ps), with the balancing-capacitor
-       fault.
+       capacitor trimmed to 1.6 x 1.6 um (note "Pump source-node edges").
+     - ``pump`` bench prints the a-to-b crossing difference and the zero-charge skew. The
+       difference at turn-on was 3.1, 7.3 and -4.1 ps at tt, ss and ff (note "Pump source-node
+       edges", schematic). Row ``pump_balance`` (19 ps) gave 5.97, 13.2 and 7.35 ps (clean-clone
+       run at 2c96da3, PFD and pump extracted) and 11.1 and 5.5 ps at the crossings (crossing
+       runs at a4132b3, PFD and pump extracted). The balancing-capacitor fault gave 15.2 to
+       22.0 ps in the clean-clone run, so it fails the row only narrowly
+       (``pump-fault-margin``, open). The drawn pump's ``cp_charge`` row is under L-2.
    * - RV-3
      - serious
      - The regulator's lag zero at 2 MHz lay inside the 2.5 MHz loop, and with the ring off the
        regulator had 20 degrees of margin at ff -40 C.
      - Lag zero moved to about 25 MHz (RZ 1.9 kohm, CZ 3.2 pF) with a larger first-stage current
-       and a fixed minimum load, so the regulator's bandwidth is 73 to 137 MHz.
+       and a fixed minimum load, so the regulator's bandwidth is 73 to 137 MHz (note "ldo: lag
+       zero inside the PLL loop", ``ldo_ac``, schematic).
      - ``ldo_ac`` bench, rows ``regulator_margin_ring_on``, ``_ring_off``, ``_precharge`` (45
-       degrees or more) and ``regulator_phase_3m25`` (-5 degrees or better). The model uses the
-       measured response.
+       degrees or more) and ``regulator_phase_3m25`` (-5 degrees or better). The lowest margin
+       was 47.9 degrees (ff, ring off), and the phase was -0.94, -1.41 and -0.66 degrees at tt,
+       ss and ff (clean-clone run at 2c96da3, schematic). At the crossings every margin was
+       50.7 degrees or more and the phase -1.17 and -1.21 degrees (crossing runs at a4132b3,
+       schematic). The model uses the measured response.
    * - RV-4
      - serious
      - Supply rejection fell to 18 to 35 dB from 1 to 50 MHz.
-     - The recompensated regulator gives about -55, -38 and -28 dB at 1, 10 and 50 MHz at tt.
-     - ``supply`` bench prints the rejection beside the settled step (row ``supply_step``).
+     - The recompensated regulator gives about -55, -38 and -28 dB at 1, 10 and 50 MHz at tt
+       (supply bench, clean-clone run at 2c96da3, schematic).
+     - ``supply`` bench prints the rejection at 1, 10 and 50 MHz beside the settled step (row
+       ``supply_step``). At ss and -40 C it gave -57.6, -36.2 and -27.9 dB (crossing runs at
+       a4132b3, schematic, read from the run's log). No row holds the rejection. At ff, 125 C
+       and 1.71 V the first stage's offset leaves 40 dB of DC rejection at the window top
+       (``ldo-offset-hot``, open).
    * - RV-5
      - serious
      - The ring gain was 2.27 GHz/V at tt, and the trimmed code 11 at tt and about 6 at ff hot.
      - A poly resistor in each stage's output lowers the gain by about a fifth (1.59 GHz/V at
-       919 MHz at tt), and the pump LSB is 0.83 uA. The ring PMOS stays at L 0.4 um because
-       twice minimum misses ``range_high`` at ss (``doc/notes/ring-gain.md``).
-     - Ring bench prints the gain per band; model bench prints the code for every N.
+       919 MHz at tt, ring bench, schematic). The ring PMOS stays at L 0.4 um because twice
+       minimum misses ``range_high`` at ss (note "Ring gain too high for the pump code range").
+       The pump LSB is 0.83 uA (``pump_reference`` at tt, schematic, note "Flat pump current
+       times resistor left the loop gain falling with temperature").
+     - Ring bench prints the gain per band, and the model bench the code for every N. The codes
+       were 15 to 21 at tt, 13 to 21 at ss and 18 to 22 at ff (clean-clone run at 2c96da3,
+       model), inside 12 to 26. The pump bench still runs code 18 at every corner
+       (``pump-codes``, open), the relative gain spans 1.30 to 2.52 per volt over corners and
+       crossings (``ring-gain-spread``, open), and the ring PMOS length stands as
+       ``ring-flicker-length`` (open).
    * - RV-6
      - serious
      - The loop bench took about 40 minutes at tt and did not finish at ff, the ring bench 9
@@ -227,21 +332,34 @@ below is from the schematic unless it says model.
      - The loop bench is two runs, a settling run with a behavioural oscillator and dividers and
        ten reference cycles of the whole transistor loop. The ring bench holds were cut after the
        regulator repair.
-     - Each bench's CPU time in the README, from the clean-clone run. The whole-transistor runs
-       are the make target ``lock-whole``, recorded in ``doc/runs/``.
+     - The README gives each bench's wall time at each corner. The clean-clone run at 3a67503
+       took 2342 s on 8 cores and 197.9 CPU-minutes in all, against 45 minutes and 200. With
+       under 1% to spare the budget is open as ``ci-budget-margin``, and the model bench's 15
+       to 18 minutes a corner as ``model-bench-time``. The flow bench has since joined
+       ``signoff/pll.toml``, with the blocks of a corner measured once for the loop and model
+       benches as its cut (note "CI time: what was cut and why"), and no clean-clone run has
+       timed CI with both. The whole-transistor runs are the make target ``lock-whole``,
+       recorded in "Whole-transistor loop runs" (tt only, ``lock-whole-corners``, open).
    * - RV-7
      - moderate
      - The pump's mismatch was centred at code 16 only, and its lvt source leaked 55 nA in
        reverse when held off at ff 125 C 1.71 V.
      - Regular-Vt sources, with the up source 2% wider. The mismatch stays within -5.2% to +2.5%
-       over codes 6 to 31 and the window, and the reverse leak is 0.36 nA (0.09 mV over 10 us).
-     - Scratch runs over codes at five corners. The transistor watchdog run is not built yet.
+       over codes 6 to 31 and the window, and the reverse leak is 0.36 nA (0.09 mV over 10 us)
+       (note "Pump output leakage and current match over the codes", scratch runs, schematic).
+     - Scratch runs over codes at five corners (note "Pump output leakage and current match
+       over the codes", schematic). The pump bench itself runs code 18 only (``pump-codes``,
+       open). The transistor watchdog run is not built yet.
    * - RV-8
      - moderate
      - The PFD's reset overlap reached 249 ps at ss -40 C.
      - Wider NOR pull-ups, reset discharge and clear devices: 214 ps at ss -40 C, 135 ps at ff -40
-       C.
-     - Scratch runs at the crossings. The drawn PFD's ``pfd_reset`` row is not built yet.
+       C (note "PFD reset overlap at the slow cold crossing", schematic).
+     - Row ``pfd_reset`` of ``signoff/pfdcp.toml`` on the extracted PFD and pump gave 154.5,
+       195.9 and 128.3 ps at tt, ss and ff (clean-clone run at 2c96da3, extraction). The
+       crossing runs do not include ``pfd_reset``. At ss and -40 C the only figure is 222 ps
+       for the extracted PFD with the pump on its schematic (note "PFD reset overlap after
+       extraction"), and no row holds that point.
    * - RV-9
      - moderate
      - The spur came from rising edges only, the phase error's threshold followed the run's
@@ -249,28 +367,35 @@ below is from the schematic unless it says model.
      - Spur from both edges of the output, thresholds at half of each signal's supply.
      - Unit tests that fail on each listed mutation (``tests/test_measure.py``,
        ``tests/test_loop_figures.py``), except falling output edges taken for the period, which
-       give the same period by construction.
+       give the same period by construction (note "Loop measurements read from the wrong edges
+       and levels").
    * - RV-10
      - moderate
      - Near lock the skew sat at -26 ps and then jumped 14 ps.
      - The pump's charge against skew was swept in 2 ps steps through zero: it is monotonic and
        straight within 1 ps at tt, ss and ff with ``reltol=1e-5``, while the default tolerance
-       gives steps of 0.1 to 0.4 fC. The step was the simulator's.
-     - ``pump`` bench runs at ``reltol=1e-5``. The loop bench's settling run approaches lock from
-       both sides (row ``spe_sides``).
+       gives steps of 0.1 to 0.4 fC. The step was the simulator's (note "Steps in the charge
+       against skew", schematic).
+     - ``pump`` bench runs at ``reltol=1e-5``. The loop bench's settling runs approach lock from
+       both sides (row ``spe_sides``), and their settled skews differed by 0.06, 0.19 and
+       0.00 ps at tt, ss and ff (clean-clone run at 2c96da3, PFD and pump extracted).
    * - RV-11
      - moderate
      - Tried as a new user would, ``make lock`` died at 60 minutes and the README named two
        targets.
      - ``make lock`` runs the split loop bench at tt with progress, the README names every target,
        the packages have minimum versions, and one interpreter is used throughout.
-     - The README's commands in the clean-clone run.
+     - The clean-clone runs at 2c96da3 and 3a67503 ran the README's test command (``make
+       check`` through ``.ci/run``) with an empty HOME. The README's lock plot is from the loop
+       bench at tt in the clean-clone run at 9b35e4d. No record shows the README's other
+       targets run in a clean clone.
    * - RV-12
      - moderate
      - The pump needed 150 to 180 ns after enable, with the up current 70 ns ahead.
      - The pump's bias runs whenever the bias cell does, and the enable gates only the switches:
        both currents reach 95% within 0.07 to 0.23 ns.
-     - Scratch enable runs at tt, ss and ff (``doc/notes/cp-enable.md``).
+     - Scratch enable runs at tt, ss and ff (note "Slow pump enable", schematic). No bench or row
+       repeats them.
 
 Found while closing the corners
 -------------------------------
@@ -291,28 +416,35 @@ corner. Each has a note in ``doc/notes/``.
      - serious
      - At ss the preset ladder, which hangs from VDD, puts the middle tap at 0.905 V, where the
        fastest band runs at about 830 MHz. The band search counts 52 of 64 for N = 20, beyond its
-       9-count acceptance, so calibration fails there (``loop-ss-calibration.md``).
+       9-count acceptance, so calibration fails there (note "No calibration at ss for N = 20").
      - The band search keeps a band when the tap estimate puts its lock point within half a tap
        step of the taps (with GAIN = 29, counts 50 to 89), in the RTL and the emulation alike.
-       Band 0 at ss locks at 1.039 V, inside the window; it starts from tap 4, 42 mV below, so
-       the settling is slow there (``ss-top-band`` in ``signoff/pending``).
-     - Model bench row ``calibration_every_n`` (0 at ss), logic case ``startup_ss_n20``, the
-       loop bench at ss (locked, 5.97 ps, -36.9 dBc) and ``tests/test_calibration.py``.
+       Band 0 at ss locks at 1.039 V, inside the window. It starts from tap 4, 42 mV below, so
+       the settling is slow there (``ss-top-band``, open).
+     - Model bench row ``calibration_every_n`` (0 at ss), logic case ``startup_ss_n20`` and
+       ``tests/test_calibration.py``. The loop bench at ss locked with 12.3 ps and -36.9 dBc
+       and met the lock rule 6.00 us after closing (clean-clone run at 2c96da3, PFD and pump
+       extracted).
    * - C-2
      - serious
      - The PFD runs before the pump is enabled, so at the closing edge it can hold the state of
        the opposite phase error. In the settling run at tt it read a 1 ns lag as a 19 ns lead, and
-       the loop slipped a cycle after closing (``loop-pfd-start-state.md``).
-     - The bench now places the first reference edge ahead of the first feedback edge. Clearing
-       the PFD until the closing edge is not built yet.
-     - Loop bench settling runs from both sides (row ``spe_sides``) and ``model_agreement``.
+       the loop slipped a cycle after closing (note "PFD started in the wrong state in the
+       settling run").
+     - The settling run places the first reference edge ahead of the first feedback edge.
+       Clearing the PFD until the closing edge is not built yet (``pfd-state-at-close``, open).
+     - Loop bench settling runs from both sides (row ``spe_sides``, figures under RV-10). Row
+       ``model_agreement`` stays open at 40.1, 30.0 and 38.1% against 20% at tt, ss and ff
+       (clean-clone run at 2c96da3, PFD and pump extracted, attempts record
+       "model_agreement").
    * - C-3
      - moderate
      - The logic bench's agreement case waited for calibration to finish, so a calibration that
        the emulation also fails read as a disagreement.
      - The case now waits for the done or failed flag that the emulation predicts, and compares
        band and code only after a success.
-     - Logic case ``agreement_ss``.
+     - Logic cases ``agreement_tt``, ``agreement_ss`` and ``agreement_ff``, with no failed check
+       in the clean-clone run at 2c96da3 (RTL).
 
 Found while drawing the front end
 ---------------------------------
@@ -333,24 +465,28 @@ on their own in ``signoff/pfdcp.toml``. Each case has a note in ``doc/notes/``.
      - moderate
      - The first PFD layout carried 29 fF of wiring, most of it on the reset loop's nodes, each
        driven by a small device. The overlap rose by about a third over the schematic, to 217 ps
-       at ss (``pfd-layout-reset-wiring.md``).
+       at ss (note "PFD reset overlap after extraction").
      - Columns 1.4 um apart, a 2.0 um channel, and the generator's metal 1 kept only on strips
        that a wire reaches: 24.6 fF of wiring and 138 um2.
-     - Row ``pfd_reset`` on the extracted cells: 154.5, 195.9 and 128.3 ps at tt, ss and ff.
-       At ss and -40 C, outside CI, the extracted PFD gave 222 ps (pump on its schematic).
+     - Row ``pfd_reset`` on the extracted cells gave 154.5, 195.9 and 128.3 ps at tt, ss and ff
+       (clean-clone run at 2c96da3, extraction). At ss and -40 C, outside CI, the extracted PFD
+       gave 222 ps with the pump on its schematic (same note).
    * - L-2
      - moderate
      - The extraction puts about 10 fF on each pump source node where the schematic assumed 2 fF,
        and the bypass of vbp and vbn moves the balance: with 1.8 pF MIM bypasses the drawn pump
-       netted 0.42 fC a cycle at ff against the 0.5 fC row (``cp-layout-charge.md``).
-     - UP and DN halves mirrored about the sources, with a and b at 10.2 and 10.9 fF; the MOS
+       netted 0.42 fC a cycle at ff against the 0.5 fC row (note "Drawn pump charge").
+     - UP and DN halves mirrored about the sources, with a and b at 10.2 and 10.9 fF. The MOS
        bypass devices became 20 x 20 um MIM capacitors over the transistors, about 0.8 pF each.
-     - Row ``cp_charge`` on the extracted cell: 0.208, 0.173 and 0.262 fC at tt, ss and ff; the
-       pump and loop benches of ``signoff/pll.toml`` now simulate the extracted pump.
+     - Row ``cp_charge`` on the extracted cell gave 0.208, 0.173 and 0.262 fC at tt, ss and ff
+       (clean-clone run at 2c96da3, extraction). The pump, model and loop benches of
+       ``signoff/pll.toml`` simulate the extracted pump.
    * - L-3
      - minor
-     - Magic's transistor generator draws a gate contact bar at both ends; on an L 0.15 gate the
-       unused bar's metal 1 is under the minimum area, 69 errors in the pump
-       (``cp-layout-gate-bars.md``).
+     - Magic's transistor generator draws a gate contact bar at both ends. On an L 0.15 gate the
+       unused bar's metal 1 is under the minimum area, 69 errors in the pump (note "Unused gate
+       contacts on short gates").
      - Every gate bar of a device shorter than L 0.5 gets a metal 1 pad.
-     - DRC of both cells in Magic's full rules and the kit's KLayout deck: no violation.
+     - DRC of both cells in Magic's full rules and the kit's KLayout deck found no violation,
+       and netgen matched both cells (clean-clone run at 2c96da3). The fault
+       ``cp_layout_output_drain`` failed the LVS of cp in the same run.
