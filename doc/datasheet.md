@@ -212,8 +212,20 @@ adds 24.6 fF in the PFD and 603 fF in the pump.
 ### Logic
 
 The logic bench runs the RTL in Icarus with cocotb around a plant built from the block tables of
-tt, ss and ff. It ran 28 cases with no failed check, and no output was unknown after reset. The
-RTL has not been through synthesis or timing yet (see below).
+tt, ss and ff. It ran 28 cases with no failed check, and no output was unknown after reset.
+
+The flow bench takes the RTL through Yosys and the stock OpenROAD flow for sky130_fd_sc_hd and
+times the routed block with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty and a 5% derate. REF is timed at 20 ns and FB at 5 ns (200 MHz, band 0 at the window top
+at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one FB period.
+
+| Parameter | Conditions | Limit | Value | Bench, source |
+|---|---|---|---|---|
+| Setup slack | slow corner, 5% derate | 0 ns or more | 1.406 ns | flow, routed logic |
+| Hold slack | slow corner, 5% derate | 0 ns or more | 0.242 ns | flow, routed logic |
+| Setup slack | fast corner, 5% derate | 0 ns or more | 2.465 ns | flow, routed logic |
+| Hold slack | fast corner, 5% derate | 0 ns or more | 0.105 ns | flow, routed logic |
+| Route violations | DRC and antenna after detailed routing | 0 | 0 | flow, routed logic |
 
 ## Area
 
@@ -222,7 +234,7 @@ RTL has not been through synthesis or timing yet (see below).
 | Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
 | PFD layout | 138 um2 (14.2 x 9.75 um) | drawn |
 | Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
-| Logic | not known | not synthesised |
+| Logic | 29 502 um2 of cells (2 833 cells, 406 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
 
 ## Plots
 
@@ -248,6 +260,11 @@ the front end was drawn (schematic throughout, with the behavioural oscillator i
 run). `make lock` draws it again from a new run.
 
 ![PFD layout](plots/pfd_layout.png) ![Pump layout](plots/cp_layout.png)
+
+![Routed logic](plots/logic_routed.png)
+
+The layouts are drawn from the GDS of `make layout` by `scripts/layout_png.py`, and the routed
+logic from the flow's final database by `tclsh flow/picture.tcl` after `make flow`.
 
 ## Not met and not built
 

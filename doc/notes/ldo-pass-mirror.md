@@ -13,4 +13,4 @@ MP and M7 now use L = 0.25 um (MP W = 480 um), where the same VDS difference mov
 ## Later change
 
 The lag zero of this fix (RZ 6.1 kohm) sat at 2 MHz, inside the PLL's loop, and was moved to about
-25 MHz. The new values are in `ldo-lag-zero.md`.
+25 MHz. The new values are in the note "ldo: lag zero inside the PLL loop".

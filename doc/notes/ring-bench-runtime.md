@@ -35,7 +35,7 @@ Note that VREG still creeps up by about 0.2 mV per 100 ns for a few hundred nano
 step (scratch run at ss), so the band table can read up to about 0.1 % low.
 
 The bench first held five levels (0.75, 0.90, 0.95, 1.00 and 1.15 V); the two at 0.90 and 1.00
-V gave only a gain figure, and were dropped to bring CI within its time (note `ci-time.md`). The
+V gave only a gain figure, and were dropped to bring CI within its time (note "CI time: what was cut and why"). The
 table below is from the five-level bench.
 
 ## Results

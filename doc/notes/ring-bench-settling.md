@@ -4,7 +4,7 @@ The ring bench used to start the ring (EN rising at 1 ns) in each of its 40 runs
 
 ## Bench now
 
-The bench now runs one transient per band. EN rises at 1 ns with VCTRL at 0.75 V, and VCTRL then steps to 0.95 and 1.15 V (a PWL source behind the 1 kohm, 1 ns ramps; the levels at 0.90 and 1.00 V of the first version were dropped for CI time, note `ci-time.md`). Each frequency is taken over the last 50 ns of its level.
+The bench now runs one transient per band. EN rises at 1 ns with VCTRL at 0.75 V, and VCTRL then steps to 0.95 and 1.15 V (a PWL source behind the 1 kohm, 1 ns ramps; the levels at 0.90 and 1.00 V of the first version were dropped for CI time, note "CI time: what was cut and why"). Each frequency is taken over the last 50 ns of its level.
 
 | Level (V) | Hold (ns) | Reason |
 |---|---|---|
