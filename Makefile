@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings plots flow clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings crossings-passives plots flow clean
 
 all: netlist layout
 
@@ -103,13 +103,28 @@ logic: setup
 cases: netlist
 	tclsh scripts/cases.tcl
 
-# The short benches at the temperature crossings, outside CI; results go to doc/runs/crossings.md
+# The short benches at the crossings, outside CI; results go to doc/runs/crossings.md. Slow and
+# cold, fast and hot at low supply, then the passives against the transistors: slow transistors
+# with low resistors and capacitors, fast ones with high, at their corners' supply and temperature.
 CROSSING_BENCHES := ring band_steps supply pump ldo_ac ldo_sweep preset_settle pump_reference outdrv_stop divider_ratio
+CROSSING_CONFIG := build/crossings/pll_passives.toml
 crossings: setup netlist layout
 	signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 \
 	    --out build/signoff/crossing_ss_cold 2>&1 | tee build/crossing_ss_cold.log
 	signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=1.71 \
 	    --out build/signoff/crossing_ff_hot 2>&1 | tee build/crossing_ff_hot.log
+	$(MAKE) crossings-passives
+
+crossings-passives: setup netlist layout
+	@mkdir -p build/crossings
+	@printf '%s\n' 'include = "signoff/pll.toml"' \
+	    '[[corner]]' 'name = "ss_passives_low"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
+	    '[[corner]]' 'name = "ff_passives_high"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
+	    > $(CROSSING_CONFIG)
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ss_passives_low \
+	    --out build/signoff/crossing_ss_passives_low 2>&1 | tee build/crossing_ss_passives_low.log
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_passives_high \
+	    --out build/signoff/crossing_ff_passives_high 2>&1 | tee build/crossing_ff_passives_high.log
 
 # The logic through the stock OpenROAD flow in build/flow, and the flow bench's figures from it
 flow:
