@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole behavioural ring model logic cases timing crossings crossings-passives plots flow clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim behavioural ring model logic cases timing crossings crossings-passives plots flow clean
 
 all: netlist layout
 
@@ -82,6 +82,15 @@ lock-whole: setup netlist
 	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_whole"' \
 	    'command = "$(LOOP_COMMAND)"' 'cell = [$(LOOP_CELLS)]' 'minutes = 360' > build/whole/pll_whole.toml
 	LOOP_RUN=whole signoff sim build/whole/pll_whole.toml loop_whole --corner $(CORNER)
+
+# The RTL edge counter and lock detector in Icarus through d_cosim, watching a settling run at
+# N = 20 to the end of its fifth lock window (CORNER=tt, ss or ff): about 25 minutes of one core.
+# Results are recorded in doc/runs.
+lock-cosim: setup netlist layout
+	@mkdir -p build/cosim
+	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "lock_cosim"' \
+	    'command = "tclsh benches/lock_cosim.tcl"' 'cell = [$(LOOP_CELLS)]' 'minutes = 120' > build/cosim/lock.toml
+	signoff sim build/cosim/lock.toml lock_cosim --corner $(CORNER)
 
 # Behavioural loop at N = 20 (ideal pump), used to settle the loop values
 behavioural:

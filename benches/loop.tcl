@@ -74,8 +74,8 @@ proc loop_bits {value count} {
 # the first reference edge must come before the first feedback edge, or the PFD takes the
 # feedback as 19 ns early, holds DN for most of every cycle, and the loop slips a cycle after
 # closing.
-proc loop_settling {name oscillator code v_start phase0 preset} {
-    global loop_root run_dir env loop_settle_cycles
+proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
+    global loop_root env
     set vdd $env(SIGNOFF_VDD)
     set f_ref [dict get $::loop_constants f_ref]
     set ratio $::loop_ratio
@@ -88,11 +88,10 @@ proc loop_settling {name oscillator code v_start phase0 preset} {
     }
     set ref_delay [expr {$ref_cross - 50e-12}]
     set t_close [expr {$ref_delay + 15 * $period + 0.3e-9}]
-    set t_stop [expr {$t_close + ($loop_settle_cycles + 0.5) * $period}]
+    set t_stop [expr {$t_close + ($cycles + 0.5) * $period}]
 
     set control [dict get $oscillator control_v]
     set freq [dict get $oscillator freq_hz]
-    set waves [file join $run_dir $name.txt]
     set values [list \
         @RATIO@ $ratio @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
         @REF_DELAY@ $ref_delay @REF_HIGH@ [expr {$period / 2 - 100e-12}] @REF_PERIOD@ $period \
@@ -108,8 +107,19 @@ proc loop_settling {name oscillator code v_start phase0 preset} {
     set text [string map $values [read $handle]]
     close $handle
     if {[regexp {@[A-Z_]+@} $text missing]} {
-        fail "$name: template value $missing not filled"
+        fail "settling deck: template value $missing not filled"
     }
+    return [dict create text $text t_close $t_close ref_cross $ref_cross values $values]
+}
+
+proc loop_settling {name oscillator code v_start phase0 preset} {
+    global run_dir env loop_settle_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set ratio $::loop_ratio
+    set waves [file join $run_dir $name.txt]
+    set deck [loop_settling_deck $oscillator $code $v_start $phase0 $preset $loop_settle_cycles $waves]
+    set text [dict get $deck text]
+    set t_close [dict get $deck t_close]
 
     set run [loop_simulate $name $text {}]
     set figures [loop_figures_dict [loop_python settling $waves $ratio $vdd $t_close \
