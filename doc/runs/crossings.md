@@ -48,3 +48,43 @@ with three cores each; the logs are `build/crossing_ss_cold.log` and `build/cros
   against 2% (already listed as `step-ratio-ff-low-supply`).
 
 The loop, model and logic benches were not run at the crossings.
+
+## Passives against transistors
+
+`make crossings-passives` runs the same benches at two more corners, each with the passives at the
+other end from the transistors: ss transistors with low resistors and capacitors (1.71 V, 125 C)
+and ff transistors with high ones (1.89 V, -40 C). Run on 2026-12-21 at commit `4c3aaaf` (the
+counter after its keeper mend), two `signoff sim` runs one after the other with two cores each;
+the logs are `build/crossing_ss_passives_low.log` and `build/crossing_ff_passives_high.log`. The
+PFD and pump are their extracted layouts, every other block its schematic. `signoff sim` also ran
+the row `divider_every_ratio_cold` there, at -40 C.
+
+| Row | Limit | ss transistors, low passives | ff transistors, high passives |
+|---|---|---|---|
+| range_low | 500 MHz or less | 181.3 MHz | 170.7 MHz |
+| range_high | 1000 MHz or more | 1219.6 MHz | 1665.3 MHz |
+| band_overlap | 10% or more | 80.7% | 71.1% |
+| spe_mismatch, worst of 10 samples | 80 ps or less | 22.5 ps | 13.0 ps |
+| supply_step | 0.1% or less | 0.019% | 0.008% |
+| preset_settled | 1 mV or less | 0.009 mV | 0.003 mV |
+| pump_reference_track | 5% or less | 2.54% | 3.57% |
+| pump_reference_step_ratio | 2% or less | **4.56%, missed** | 0.04% |
+| outdrv_stop_high / _low | 4 or less | 2 / 1 | 2 / 1 |
+| outdrv_no_runt | 0.5 or more | 0.96 | 1.00 |
+| regulator_monotonic | 1 mV or less | 0 | 0 |
+| regulator margins, ring on / off / precharge | 45 degrees or more | 52.8 / 49.5 / 50.4 | 60.1 / 52.5 / 52.7 |
+| regulator_phase_3m25 | -5 degrees or better | -0.72 | -1.30 |
+| divider_every_ratio | 0 | 0 | 0 |
+| divider_every_ratio_cold (at -40 C) | 0 | 0 | 0 |
+| band_step_min | 10% or more | 16.8% | 22.1% |
+| band_step_max | 28% or less | 19.8% | 27.9% |
+| pump_balance | 19 ps or less | 11.5 ps | 5.8 ps |
+| ring_settled | 0.1% or less | 0.074% | 0.052% |
+| ring_time_step | 50 or more | 56.5 | 54.3 |
+
+One row misses. With ss transistors and low passives the preset step over I_LSB R falls from
+2.879 at 27 C to 2.748 at 125 C (2.932 at -40 C), a drift of 4.56% against 2%: the step grows
+from 33.0 to 40.3 mV while I_LSB R grows from 0.1834 to 0.2343 V. With high passives and ff
+transistors the ratio holds within 0.05%. The cause has not been looked into, and the case stands
+in `signoff/pending` (`step-ratio-passives-low`). The largest band step with ff transistors and
+high passives, 27.9%, is within 0.2% of its limit.
