@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim behavioural ring model logic cases timing crossings crossings-passives plots flow clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim watchdog-cosim behavioural ring model logic cases timing crossings crossings-passives plots flow clean
 
 all: netlist layout
 
@@ -91,6 +91,14 @@ lock-cosim: setup netlist layout
 	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "lock_cosim"' \
 	    'command = "tclsh benches/lock_cosim.tcl"' 'cell = [$(LOOP_CELLS)]' 'minutes = 120' > build/cosim/lock.toml
 	signoff sim build/cosim/lock.toml lock_cosim --corner $(CORNER)
+
+# The RTL watchdog in Icarus, through ngspice's d_cosim, gates the pump of the transistor core while
+# the reference is stopped, at ff, 125 C and 1.71 V. Results are recorded in doc/runs.
+watchdog-cosim: setup netlist layout
+	@mkdir -p build/cosim
+	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "watchdog_cosim"' \
+	    'command = "tclsh benches/watchdog_cosim.tcl"' 'cell = [$(LOOP_CELLS)]' 'minutes = 180' > build/cosim/watchdog.toml
+	signoff sim build/cosim/watchdog.toml watchdog_cosim --corner ff --at temp=125 --at vdd=1.71
 
 # Behavioural loop at N = 20 (ideal pump), used to settle the loop values
 behavioural:

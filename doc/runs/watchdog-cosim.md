@@ -1,0 +1,136 @@
+# Watchdog run on transistors
+
+When the reference stops, the PFD raises DN at the next feedback edge and keeps it, because no
+reference edge comes to reset it. The reference watchdog is meant to stop the pump before that DN
+drags vctrl down (DR-7): `pll_watchdog` runs on FB, raises `lost_fb` after 16 feedback cycles with
+no reference edge, and `pll_logic` gates the pump with `cp_en = cp_en_sequencer && !lost_fb`. The
+logic bench checks this in RTL alone. This run puts the same RTL on the transistor core at the
+corner where the held vctrl droops fastest (RV-7 gives 1.4 mV/us at ff, 125 C, 1.71 V, code 16), so
+that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the core's own FB.
+
+## What runs
+
+| Part | How it is simulated |
+|---|---|
+| Watchdog | `pll_watchdog` and two `pll_reset_sync`, unchanged, wired as in `pll_logic` by the wrapper `benches/cosim/watchdog_top.sv`, compiled by Icarus (`iverilog -g2012`) and run inside ngspice by `d_cosim` (`simulation="ivlng"`) |
+| Pump gate | `cp_en = cp_en_sequencer && !lost_fb` in the wrapper, a copy of the last line of `pll_logic` |
+| Sequencer enable | a source in the deck that rises 0.3 ns after the first reference edge of the restart, standing in for the sequencer, because `pll_logic` itself would calibrate for thousands of reference cycles first |
+| Analog | `pll_core` and the spine stub on transistors, from the core deck of the loop bench (`loop_core_deck` in `benches/loop.tcl`), the PFD and the pump from their extracted layouts (capacitance only) and every other block from its schematic |
+| Bridges | `adc_bridge` at VDD/2 on REF, FB, the reset and the sequencer enable; `dac_bridge` from 0 to VDD with 100 ps edges from `cp_en` to the core's CP_EN; the `d_cosim` output delay is its default of 1 ns |
+
+Icarus starts every flop at X and every input port at 0, so the deck holds the reset input high,
+pulses it low from 0.3 to 0.7 ns and releases it before the first feedback edge. The watchdog's
+synchronisers then leave reset on their second clock edge, as on the chip.
+
+The run has three steps, all at N = 20:
+
+1. Band and code come from `python3 -m pllmodel.calibration` on the committed ff block table
+   (`tests/cases/blocks_ff.json`, measured at 1.89 V and -40 C), which gives band 2 and code 19.
+   The start voltage is where band 2 of the same table's 125 C ring section gives 1 GHz, 1.0884 V.
+   This is the case of R2-1, calibrated at the cold end and run at the hot one, and it puts vctrl
+   near the top of the window, where RV-7's reverse conduction is largest. Calibrated on the
+   table's 125 C sections, the logic would choose band 1 and code 17 at 0.965 V.
+2. A 14.6-cycle lead-in with the pump off starts the core at that voltage (`loop_lead`). When its
+   output is 0.5% or more off 1 GHz, a second lead-in of 8 cycles moves C1 by the table's gain.
+3. A restart from the last lead-in's node voltages: one reference edge clears the PFD, four
+   reference edges follow with the loop closed from the first of them, and after the fourth the
+   reference stays low (case `low`) or high (case `high`). The run goes on for 1.5 us after the
+   last reference edge. A third case, `unguarded`, keeps the pump enabled and only probes the
+   RTL's output, to show what the watchdog prevents. It is left out when the guarded case never
+   disabled the pump, because it would then repeat that run.
+
+The watchdog needs 19 feedback edges after the last reference edge before the pump turns off: 16
+quiet cycles, and three for the Gray count to pass the synchroniser and be seen as unchanged.
+
+## Command
+
+```
+make watchdog-cosim
+```
+
+which writes `build/cosim/watchdog.toml` (the loop's configuration and one command bench, `tclsh
+benches/watchdog_cosim.tcl`, with every leaf cell) and runs
+
+```
+signoff sim build/cosim/watchdog.toml watchdog_cosim --corner ff --at temp=125 --at vdd=1.71
+```
+
+`WATCHDOG_CASES` picks the cases (default `low unguarded high`). The bench exits non-zero when a
+guarded case never disables the pump, when the hold after the pump is disabled is shorter than 300
+ns, or when a waveform is missing or cannot be read.
+
+## Runs
+
+### ff, 125 C, 1.71 V, started 11:38 UTC
+
+The cells, core decks and RTL were those of commit `4c3aaaf`. One core, beside other jobs on this
+machine (load about 7 on 8 cores). Extracted PFD and pump, every other block schematic.
+
+The lead-in came out 0.714% fast at 1.0917 V, and the second lead-in 0.024% slow at 1.0848 V. The
+restart started there.
+
+| Figure | low | high |
+|---|---|---|
+| pump disabled by the RTL | no | no |
+| feedback edges in the 1.5 us after the last reference edge | 16 | 18 |
+| last feedback edge after the last reference edge | 1402 ns | 1464 ns |
+| last feedback period | 542 ns | 137 ns |
+| vctrl at the last reference edge | 1.0848 V | 1.0848 V |
+| vctrl at the end | 0.1420 V | 0.4418 V |
+| vctrl change from the stop to the end (`vctrl_change_mv`) | -943 mV | -643 mV |
+| lowest vctrl | 0.1407 V | 0.1852 V |
+| droop over the hold (`vctrl_droop_mv_per_us`) | none, no hold | none, no hold |
+| wall time, time points | 1444 s, 95,363 | 1612 s, 97,557 |
+
+The feedback period before the stop was 20.0 ns in both cases. The unguarded case was left out,
+because the guarded one never disabled the pump. The `low` run is therefore also the run without
+the watchdog, since the pump saw the same enable in both. The lead-ins took 200 s (15,164 points)
+and 135 s (8,601 points), and the whole bench 57 minutes. It exited with 1, as it must when the
+pump is never disabled.
+
+In the `low` case the DN current (25 uA at code 19 in the table's 125 C pump section) first drops
+vctrl by about 0.26 V across the filter resistor and then discharges C1 at about 0.64 mV/ns. The
+ring slows at once, and every feedback period is longer than the one before it (24.8 ns, 29.9 ns,
+31.0 ns and so on). The 14th edge comes 95 ns after the 13th, at vctrl 0.46 V, the 15th 261 ns
+later and the 16th 542 ns after that, at 1.49 us. The watchdog saw 16 of the 19 edges it needs, so
+`lost_fb` never rose and the pump stayed on. vctrl sat on C1's voltage (0.372 V) from about 1.26 to
+1.49 us, so the pump's DN was off for that stretch and came back with the next feedback edge. The
+run does not show why, because the PFD's inner nodes were not saved.
+
+With the reference held high, the run follows the `low` case to within a millivolt up to 1.2 us,
+with the same 15 feedback edges up to 943 ns. DN lets go at 1.20 us, 50 ns earlier than in the
+`low` case, and from then on every feedback edge gives an UP pulse (vctrl steps above C1 at 1.27,
+1.41 and 1.55 us). C1 climbs back from 0.40 to 0.44 V, the feedback period shortens to 137 ns, and
+18 edges come in the 1.5 us, still one short of the 19 that the watchdog needs.
+
+### Scratch run at ff, -40 C, 1.89 V
+
+Before the hot run the same restart was run by hand (the procedures of `benches/watchdog_cosim.tcl`
+from a short Tcl driver, not through `signoff sim`) at the loop bench's own ff corner, from the
+last lead-in of the clean-clone CI run at commit `3a67503` (band 2, code 19, 0.9543 V, -0.018%
+off), with that run's header and cell netlist. It gave the same picture: 14 feedback edges after
+the last reference edge, periods growing from 20 ns to 203 ns, the last edge at 773 ns after the
+stop with vctrl at 0.46 V, then no feedback edge at all, no `lost_fb`, and vctrl falling from
+0.9542 V to 0.1668 V (-787 mV) by the end of the 1.5 us. It took 1530 s of one core for 101,838
+time points.
+
+## Against RV-7 and DR-7
+
+DR-7 asks that the pump be disabled while the reference is gone, so that vctrl is held. At ff, 125
+C and 1.71 V it is not, with the reference stopped low or high: the held DN slows the ring faster
+than the watchdog counts, the feedback clock all but stops after 15 edges, and vctrl falls by 0.94
+V in 1.5 us (0.64 V with the reference high, where UP pulses lift it again after 1.2 us). The same
+happens at ff, -40 C and 1.89 V. RV-7's hold droop of 1.4 mV/us could not be compared, because the
+pump was never disabled and there was no hold to measure. By this run's C1 slope of 0.64 mV/ns,
+even a watchdog that acted after the nominal 19 edges of 20 ns would come too late for a held
+vctrl, because the DN current alone would take about 0.24 V off C1 in those 380 ns.
+
+## What the run does not show
+
+- The hold droop after the pump turns off, because it never did. A separate unguarded run was
+  not made, for the reason given above.
+- The reference coming back: the relock, the lock detector's loss of lock and any restart.
+- `pll_logic` as a whole. Only the watchdog and the pump gate run in Icarus, and the sequencer's
+  enable is a source in the deck, so `lost_ref` and the restart that it starts are not exercised.
+- Other corners, bands, codes and ratios than those named above.
+- The PFD's inner nodes, so the reason why DN let go at 1.20 and 1.26 us is open.
