@@ -47,7 +47,7 @@ the last digit. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
 | Model against transistors after a phase step | 20% or less | 40.1% | 30.0% | 38.1% | loop, settling run against the model |
 | Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 28, 0 | | | logic, RTL in Icarus |
-| OpenROAD flow of the logic | | not built yet | | | |
+| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 1.41 / 0.24 ns slow, 2.47 / 0.10 ns fast; 0 | | | flow, routed logic |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
@@ -150,10 +150,23 @@ with each source's share (`doc/model.md`). The block tables of tt, ss and ff are
 `tests/cases/` (`make cases`, last made at commit `9b35e4d` with the PFD and pump on their
 schematics).
 
-The short benches also ran at the two temperature crossings, ss at -40 C and ff at 125 C with
-1.71 V (`make crossings`, `doc/runs/crossings.md`). Three rows miss there: the divider gives a
-ratio of 1 for every M at ss and -40 C, the largest band step is 32.2% there, and the preset step
-over I_LSB R moves 2.55% at ff with 1.71 V. Each stands in `signoff/pending`.
+The short benches also ran at the crossings (`make crossings`, `doc/runs/crossings.md`): ss at
+-40 C, ff at 125 C with 1.71 V, and the passives against the transistors (ss with low resistors
+and capacitors, ff with high ones). At ss and -40 C the divider's counter gave no feedback edge at
+all. Its low-side keepers fought the flops' pull-ups when cold, and they now pull through the
+stage-3 NMOS (note "divcnt: stuck at ss and -40 C"), so every ratio is right there and the case is
+the row `divider_every_ratio_cold` of CI. Three cases still miss and stand in `signoff/pending`:
+the largest band step is 32.2% at ss and -40 C, and the preset step over I_LSB R drifts 2.55% over
+temperature at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2%.
+
+Two runs put the RTL into the loop through ngspice's `d_cosim` (Icarus), as make targets outside
+CI. In `make lock-cosim` the product's edge counter and lock detector watch a settling run of 1300
+reference cycles, and raised lock after its four windows, 20.48 us after closing, at tt and at ss
+(`doc/runs/lock-cosim.md`). In `make watchdog-cosim` the product's watchdog gates the pump of the
+whole transistor core at ff, 125 C and 1.71 V while the reference is stopped. It failed: the held
+DN slows the ring so fast that FB gives only 16 to 18 edges in 1.5 us, fewer than the 19 that the
+watchdog needs, so the pump was never disabled and vctrl fell by 0.6 to 0.9 V
+(`doc/runs/watchdog-cosim.md`, `watchdog-latency` in `signoff/pending`).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -162,8 +175,9 @@ over I_LSB R moves 2.55% at ff with 1.71 V. Each stands in `signoff/pending`.
 `make flow` takes the logic from `rtl/` through Yosys (slang front end) and the stock OpenROAD
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
-bounded by one FB period (`flow/pll_logic.sdc`). A run of the flow bench by hand
-(`tclsh benches/flow.tcl`, 312 s on two threads) gave:
+bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
+reads the figures from the flow's own reports. In a `signoff sim` run of the bench (commit
+`e18b111`, 353 s on two threads beside other jobs) it gave:
 
 | Figure | Value |
 |---|---|
@@ -172,9 +186,7 @@ bounded by one FB period (`flow/pll_logic.sdc`). A run of the flow bench by hand
 | Route violations (DRC and antenna) | 0 |
 | Cells | 2,833 placed (406 flops), 29,502 um2, 40% of a 280 x 280 um die |
 
-The bench met all six flow rows in a `signoff sim` run of a copy of the configuration that holds
-it, but it is not yet a bench of `signoff/pll.toml`, so CI does not judge it and the rows stay in
-`signoff/pending`. The routed block is in `doc/plots/logic_routed.png`.
+The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
 
@@ -234,9 +246,12 @@ tcllib, and the `signoff` command.
 | `make ring CORNER=tt` | Ring bench at one corner | 3 to 7 minutes |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | about 1 minute |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | about 35 minutes |
-| `make crossings` | The short benches at ss -40 C and ff 125 C 1.71 V, recorded in `doc/runs/crossings.md` | about 15 minutes on six cores |
+| `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | about 15 minutes a crossing on six cores |
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | about 1 minute |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 40 minutes or more |
+| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | about 25 minutes |
+| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | about 60 minutes |
+| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | about 6 minutes on two threads |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | seconds |
 | `make unit` | The unit tests alone | about 1 minute |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds |
