@@ -110,7 +110,11 @@ First review
        at a4132b3, schematic). Logic cases with the reference lost, with and without
        auto-relock (row ``logic_watchdog``, 0 failed checks in the clean-clone run at 2c96da3,
        RTL), and the fault ``watchdog_wrong_clock``, which gave 10 failed checks in the same
-       run. The transistor run with the reference gated off is not built yet.
+       run. The transistor run with the reference gated off (``make watchdog-cosim``, the RTL
+       watchdog through ``d_cosim`` on the whole core, ff 125 C 1.71 V, record "Watchdog run on
+       transistors") failed: the held DN slowed FB to a 542 ns period within four edges, the
+       watchdog never saw its 19 FB edges, and vctrl fell 0.6 to 0.9 V (``watchdog-latency``,
+       open).
    * - DR-8
      - serious
      - With RC 35% high at ss, C1/C2 = 40 left 52.5 degrees of phase margin.
@@ -349,7 +353,8 @@ run and source.
        (note "Pump output leakage and current match over the codes", scratch runs, schematic).
      - Scratch runs over codes at five corners (note "Pump output leakage and current match
        over the codes", schematic). The pump bench itself runs code 18 only (``pump-codes``,
-       open). The transistor watchdog run is not built yet.
+       open). The transistor watchdog run never disabled the pump, so the hold droop was not
+       measured (``watchdog-latency``, open).
    * - RV-8
      - moderate
      - The PFD's reset overlap reached 249 ps at ss -40 C.
