@@ -239,19 +239,25 @@ proc loop_restart_ic {nodes skip} {
 # From the end of a lead-in with the pump off, every node as it left them: the feedback edges go
 # on at the lead-in's own period, the first reference edge clears whatever the PFD held, and the
 # second is placed skew ahead of the second feedback edge, where the pump is enabled.
-proc loop_restart {name lead band code skew cycles waves} {
-    global env
-    set vdd $env(SIGNOFF_VDD)
-    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+proc loop_restart_start {lead vdd} {
     set fb_period [expr {[dict get $lead fb_b] - [dict get $lead fb_a]}]
     set fb_first [expr {[dict get $lead fb_b] - [dict get $lead t_lead]}]
     while {$fb_first < 1e-9} {
         set fb_first [expr {$fb_first + $fb_period}]
     }
     set clear [expr {$fb_first + 3e-9}]
-    set ref_first [expr {$fb_first + $fb_period - $skew}]
     set points [list 0 0 $clear 0 [expr {$clear + 100e-12}] $vdd [expr {$clear + 5e-9}] $vdd \
         [expr {$clear + 5.1e-9}] 0]
+    return [dict create fb_first $fb_first fb_period $fb_period points $points]
+}
+
+proc loop_restart {name lead band code skew cycles waves} {
+    global env
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set start [loop_restart_start $lead $vdd]
+    set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period] - $skew}]
+    set points [dict get $start points]
     for {set index 0} {$index <= $cycles + 1} {incr index} {
         set edge [expr {$ref_first + $index * $period - 50e-12}]
         lappend points $edge 0 [expr {$edge + 100e-12}] $vdd [expr {$edge + $period / 2}] $vdd \

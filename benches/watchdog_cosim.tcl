@@ -352,15 +352,9 @@ proc watchdog_restart {name lead band code case vvp waves} {
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
-    set fb_period [expr {[dict get $lead fb_b] - [dict get $lead fb_a]}]
-    set fb_first [expr {[dict get $lead fb_b] - [dict get $lead t_lead]}]
-    while {$fb_first < 1e-9} {
-        set fb_first [expr {$fb_first + $fb_period}]
-    }
-    set clear [expr {$fb_first + 3e-9}]
-    set ref_first [expr {$fb_first + $fb_period}]
-    set points [list 0 0 $clear 0 [expr {$clear + 100e-12}] $vdd [expr {$clear + 5e-9}] $vdd \
-        [expr {$clear + 5.1e-9}] 0]
+    set start [loop_restart_start $lead $vdd]
+    set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period]}]
+    set points [dict get $start points]
     for {set index 0} {$index < $watchdog_closed_cycles} {incr index} {
         set edge [expr {$ref_first + $index * $period - 50e-12}]
         lappend points $edge 0 [expr {$edge + 100e-12}] $vdd
