@@ -59,9 +59,9 @@ The bench exits non-zero when `cosim_locked` is 0, and when a waveform is missin
 
 ## Runs
 
-The four runs below were made with the counter as it stood before its keeper mend (note "divcnt:
-stuck at ss and -40 C"), which leaves the settling run's behavioural divider fitted to a latency
-about 130 ps longer at tt. Every run is of N = 20 from the preset tap that calibration chose, with the feedback 1 ns late, on
+The 1300-cycle runs below were made with the counter after its keeper mend (note "divcnt: stuck
+at ss and -40 C"), as their netlists show. The netlists of the 1150-cycle runs were not kept, so
+which counter they had is not known. Every run is of N = 20 from the preset tap that calibration chose, with the feedback 1 ns late, on
 the schematics with the PFD and pump extracted. Wall times are of one core, beside one other run
 of this bench and other jobs on the machine.
 
@@ -71,6 +71,7 @@ of this bench and other jobs on the machine.
 | same | ss | 0, 21 | locked | raised 20.482 us after closing, after 4 windows; 4 windows of 256 FB edges; no fall, no `lost` | 12.397 ps (signed -12.397), lock rule met 5.94 us after closing | 275 s blocks, 991 s settling, 1281 s in all | 190,771 |
 | 1300 cycles after closing (this bench) | tt | 1, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 3.361 ps (signed -3.361), lock rule met 3.82 us after closing | 357 s blocks, 1131 s settling, 1506 s in all | 230,300 |
 | same | ss | 0, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 12.427 ps (signed -12.427), lock rule met 5.94 us after closing | 284 s blocks, 1042 s settling, 1341 s in all | 215,730 |
+| 1300 cycles, `make lock-cosim CORNER=tt` at commit `73296f0`, blocks read from the model bench of the same corner | tt | 1, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 3.361 ps (signed -3.361), lock rule met 3.82 us after closing | 329 s waiting for the blocks, 1213 s settling | 230,300 |
 
 The runs of 1150 cycles end 126 cycles after lock, before the detector checks any window while
 locked, so in them `locked` could not have fallen. The bench now runs 1300 cycles, to 20 cycles
