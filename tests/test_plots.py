@@ -118,3 +118,14 @@ def test_noise_spectra_fail_when_calibration_fails():
 
     with pytest.raises(BlockError, match="calibration fails"):
         plot_noise.spectra(blocks, 20, emulate=failing)
+
+
+def test_lock_plot_names_the_extracted_cells(tmp_path):
+    from pllmodel.plot_lock import netlist_source
+    assert netlist_source(tmp_path) == "netlist not kept"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench loop\n* pfd, extracted by Magic\n.subckt pfd a b\n.ends\n"
+                     "* cp, extracted by Magic\n.subckt cp a b\n.ends\n* ring\n.subckt ring a\n.ends\n")
+    assert netlist_source(tmp_path) == "pfd and cp extracted, other blocks schematic"
+    cells.write_text("* The cells of bench loop\n* pfd\n.subckt pfd a b\n.ends\n")
+    assert netlist_source(tmp_path) == "schematic"

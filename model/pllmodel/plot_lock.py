@@ -86,6 +86,18 @@ def transistor_panel(folder, facts, axis):
     axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="upper right")
 
 
+def netlist_source(folder):
+    """Which cells of the run's netlist are extracted layouts, from signoff's section titles."""
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        return "netlist not kept"
+    extracted = [line[2:].split(",")[0] for line in cells.read_text().splitlines()
+                 if line.startswith("* ") and line.endswith(", extracted by Magic")]
+    if not extracted:
+        return "schematic"
+    return f"{' and '.join(extracted)} extracted, other blocks schematic"
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: plot_lock RUN_FOLDER OUTPUT.png", file=sys.stderr)
@@ -101,8 +113,8 @@ def main(argv):
         return 1
     for axis in axes.flat:
         axis.grid(True, linewidth=0.4)
-    figure.suptitle(f"Loop at N = {facts['ratio']}, {facts['corner']} corner, schematic: settling run with "
-                    "behavioural oscillator and divider, then the whole loop on transistors")
+    figure.suptitle(f"Loop at N = {facts['ratio']}, {facts['corner']} corner, {netlist_source(folder)}:\n"
+                    "settling run with behavioural oscillator and divider, then the whole loop on transistors")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -61,8 +61,9 @@ to 22 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, with the PFD
-and pump on their schematics (`make lock` writes it). The loop
+The plot is from the loop bench at tt in a `signoff sim` run at commit `73296f0`, with the PFD
+and pump extracted and the counter after its keeper mend (`make lock` writes it; this run gave
+3.35 ps, -43.4 dBc and 5.33 mW). The loop
 bench measures the blocks at its corner (ring table through the regulator, regulator response,
 pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
 and code at N = 20 (band 1, code 21 at tt), then runs two simulations. The settling run keeps

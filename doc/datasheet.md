@@ -255,9 +255,9 @@ resistor set the noise, and below 100 kHz the pump does.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The lock transient is from the loop bench at tt in the clean-clone run at commit `9b35e4d`, before
-the front end was drawn (schematic throughout, with the behavioural oscillator in the settling
-run). `make lock` draws it again from a new run.
+The lock transient is from the loop bench at tt in a `signoff sim` run at commit `73296f0` (PFD
+and pump extracted, every other block schematic, with the behavioural oscillator and divider in
+the settling run). `make lock` draws it again from a new run.
 
 ![PFD layout](plots/pfd_layout.png) ![Pump layout](plots/cp_layout.png)
 
