@@ -243,14 +243,15 @@ at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one
 
 The tuning curves show every band's measured points and the monotone cubic through them that the
 model uses. They are drawn by `make plots` from the block tables in `tests/cases/`, which the model
-bench wrote at commit `9b35e4d` (schematic, the ring through its regulator and level shifter). The
-ring tables of the run at `2c96da3` are the same to every printed digit.
+bench wrote at commit `967aaa3` (the ring through its regulator and level shifter, schematic; the
+PFD and pump extracted). The ring tables of the run at `2c96da3` are the same to every printed
+digit.
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
 The phase noise is the model's estimate at tt for N = 20 (band 1, code 21), drawn by `make plots`
-from the tt block table in `tests/cases/` (schematic front end). With the run at `2c96da3`'s table
-(extracted front end) the model gives the same 5.63 ps. Near 1 MHz the regulator and the filter
+from the tt block table in `tests/cases/` (commit `967aaa3`, extracted front end), where the model
+gives 5.62 ps. Near 1 MHz the regulator and the filter
 resistor set the noise, and below 100 kHz the pump does.
 
 ![Lock transient at tt](plots/lock_tt.png)
