@@ -230,6 +230,21 @@ proc watchdog_figures {waves vdd guarded settle fit_min} {
     dict set figures vctrl_stop_v $start_v
     dict set figures vctrl_end_v $end_v
     dict set figures vctrl_lowest_v [watchdog_lowest $times $vctrl $stop $end]
+
+    # watchdog flag, which the slow check raises after its 16 quiet cycles
+    foreach rise [watchdog_crossings $times [dict get $waves lostfb] $half rise] {
+        if {$rise > $stop} {
+            set cycles 0
+            foreach edge $after {
+                if {$edge <= $rise} {
+                    incr cycles
+                }
+            }
+            dict set figures lost_fb_ns [expr {($rise - $stop) * 1e9}]
+            dict set figures fb_cycles_to_lost $cycles
+            break
+        }
+    }
     if {$disable eq ""} {
         return $figures
     }
@@ -264,6 +279,9 @@ proc watchdog_verdict {figures guarded fit_min} {
     } elseif {$guarded && ![dict exists $figures vctrl_droop_mv_per_us]} {
         lappend reasons [format "only %.0f ns of hold after the pump was disabled, %.0f ns needed" \
             [dict get $figures hold_ns] [expr {$fit_min * 1e9}]]
+    }
+    if {$guarded && ![dict exists $figures lost_fb_ns]} {
+        lappend reasons "the watchdog never raised lost_fb after the reference stopped"
     }
     return $reasons
 }

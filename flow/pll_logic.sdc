@@ -50,7 +50,13 @@ set ref_to_fb [get_pins {u_watchdog.gray_meta*/D u_watchdog.ack_sync[0]*/D}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_fb $fb_period
 set_false_path -hold -from [get_clocks ref] -to $ref_to_fb
 
-# The watchdog flag gates cp_en straight from the FB domain, so that the pump stops with the
-# reference gone. Its path to the port gets the same bound.
+# Reference count (Gray) into the fast pump gate, REF to FB. It is caught on the falling edge of
+# FB by a single flop, whose output is only used on the next rising edge. The same bound applies.
+set ref_to_gate [get_pins {u_watchdog.gray_fall*/D}]
+set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_gate $fb_period
+set_false_path -hold -from [get_clocks ref] -to $ref_to_gate
+
+# The watchdog flag and the fast gate drive cp_en straight from the FB domain, so that the pump
+# stops with the reference gone. Their paths to the port get the same bound.
 set_max_delay -ignore_clock_latency -from [get_clocks fb] -to [get_ports cp_en] $fb_period
 set_false_path -hold -from [get_clocks fb] -to [get_ports cp_en]

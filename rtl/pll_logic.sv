@@ -32,6 +32,7 @@ module pll_logic
   logic             ref_rst_n;
   logic             fb_rst_n;
   logic [Width-1:0] edges;
+  logic             ref_missed;
   logic             lost_fb;
   logic             lost_ref;
   logic             lock_enable;
@@ -82,12 +83,13 @@ module pll_logic
   );
 
   pll_watchdog u_watchdog (
-      .ref_clk  (ref_clk),
-      .ref_rst_n(ref_rst_n),
-      .fb       (fb),
-      .fb_rst_n (fb_rst_n),
-      .lost_fb  (lost_fb),
-      .lost_ref (lost_ref)
+      .ref_clk   (ref_clk),
+      .ref_rst_n (ref_rst_n),
+      .fb        (fb),
+      .fb_rst_n  (fb_rst_n),
+      .ref_missed(ref_missed),
+      .lost_fb   (lost_fb),
+      .lost_ref  (lost_ref)
   );
 
   // reference clock side
@@ -170,7 +172,8 @@ module pll_logic
   );
 
   // The watchdog gates the pump straight from the divider domain, because with the reference
-  // stopped nothing in the reference domain can act.
-  assign cp_en = cp_en_sequencer && !lost_fb;
+  // stopped nothing in the reference domain can act. The sequencer's enable is low from the band
+  // search to the close, so ref_missed reaches the pump only while the loop is closed.
+  assign cp_en = cp_en_sequencer && !lost_fb && !ref_missed;
 
 endmodule

@@ -1,7 +1,8 @@
 // Reference watchdog. It runs on the divider clock, so that it keeps counting when the reference
-// stops: after WATCHDOG_CYCLES divider cycles with no reference edge it raises lost_fb, which
-// gates the pump at once. The flag is passed to the reference domain and held until that domain
-// has seen it, so a short loss is never missed.
+// stops. After a single divider period with no reference edge it raises ref_missed, which gates
+// the pump before the held DN can slow the ring. After WATCHDOG_CYCLES such cycles it raises
+// lost_fb, which is passed to the reference domain and held until that domain has seen it, so a
+// short loss is never missed.
 module pll_watchdog
   import pll_pkg::*;
 (
@@ -9,6 +10,7 @@ module pll_watchdog
     input  logic ref_rst_n,
     input  logic fb,
     input  logic fb_rst_n,
+    output logic ref_missed,
     output logic lost_fb,
     output logic lost_ref
 );
@@ -24,6 +26,9 @@ module pll_watchdog
   logic [3:0]            gray_meta;
   logic [3:0]            gray_sync;
   logic [3:0]            gray_seen;
+  logic [3:0]            gray_fall;
+  logic [3:0]            gray_rise;
+  logic                  armed;
   logic [1:0]            ack_sync;
   logic [QuietWidth-1:0] quiet;
   logic                  ref_edge;
@@ -63,6 +68,28 @@ module pll_watchdog
       else if (quiet != QuietWidth'(WATCHDOG_CYCLES)) quiet <= quiet + 1'b1;
       if (quiet == QuietWidth'(WATCHDOG_CYCLES - 1) && !ref_edge) lost_fb <= 1'b1;
       else if (ack_sync[1] && ref_edge) lost_fb <= 1'b0;
+    end
+  end
+
+  // Fast check. The count is sampled on the falling edge of FB, which in lock lies half a period
+  // away from every reference edge, and compared on the next rising edge, so a sample taken as a
+  // bit changes has half a period to resolve. Equal samples one FB period apart mean that no
+  // reference edge came in between. The check arms on the first change after reset, so that it
+  // never acts before the reference domain has started counting.
+  always_ff @(negedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) gray_fall <= '0;
+    else gray_fall <= ref_gray;
+  end
+
+  always_ff @(posedge fb or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gray_rise  <= '0;
+      armed      <= 1'b0;
+      ref_missed <= 1'b0;
+    end else begin
+      gray_rise  <= gray_fall;
+      if (gray_fall != gray_rise) armed <= 1'b1;
+      ref_missed <= armed && gray_fall == gray_rise;
     end
   end
 

@@ -39,6 +39,7 @@ set sections {
     }
     "Recovery" {
         ref_loss_detect_cycles "Reference lost, first missing edge to `cp_en` low"
+        ref_loss_watchdog_cycles "Reference lost, first missing edge to the watchdog's `lost_fb`"
         ref_loss_flag_cycles "Reference back, first edge to the reference-lost flag"
         ref_loss_relock_cycles "Reference back, first edge to lock"
         lock_loss_detect_cycles "Divider stalled or 5 edges short a window, to loss of lock"
@@ -184,9 +185,9 @@ measurement and is not in these tables. Lock is timed only while the plant runs 
 lock rule case, which forces the divider's rate, is left out of the lock rows.
 
 While the reference is stopped, a cycle is a [format %g [expr {$period_us * 1e3}]] ns period of the missing reference.
-The watchdog counts divider cycles, and in the plant the pump sinks its whole current once the
-reference has gone, so the ring slows down and the 16 to 20 divider cycles that the case allows
-take longer than 16 to 20 reference periods.
+The fast gate drops `cp_en` one divider period after the first missing edge, and the plant,
+which samples the controls once a cycle, sees the pump off on the next cycle. The ring then holds
+its frequency, so the watchdog's 16 to 20 divider cycles take about as many reference periods.
 
 A restart is any of the events listed in \"Start-up logic and registers\" (section Modes and
 restarts): a DIV write while locked, a CTRL restart, loss of lock with auto-relock, or the

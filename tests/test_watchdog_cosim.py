@@ -30,10 +30,11 @@ def step(time, at, high_before):
 
 
 def waves(tmp_path, disable=400 * NS, core_follows=True, droop=1.4e-3 / 1e-6, end=1500 * NS,
-          ref_rises=(10 * NS, 30 * NS, 50 * NS, 70 * NS)):
+          ref_rises=(10 * NS, 30 * NS, 50 * NS, 70 * NS), lost="disable"):
     """Four reference edges, the last at 70 ns, feedback edges every 20 ns from 9.5 ns, the pump
     enabled at 10.5 ns and disabled at `disable` (None: never), vctrl falling 0.1 V under DN
-    until then and drooping at `droop` V/s from 0.95 V after."""
+    until then and drooping at `droop` V/s from 0.95 V after. lost_fb rises at `lost` (None:
+    never), by default with the disable."""
     time = np.arange(0, end + 0.01 * NS, 0.05 * NS)
     ref = square(time, ref_rises, 10 * NS)
     fb = square(time, np.arange(9.5 * NS, end, 20 * NS), 10 * NS)
@@ -47,9 +48,11 @@ def waves(tmp_path, disable=400 * NS, core_follows=True, droop=1.4e-3 / 1e-6, en
                          np.where(time < disable, 1.0 - 0.1 * (time - 70 * NS) / (disable - 70 * NS),
                                   0.95 - droop * (time - disable)))
     cpen = rtl if core_follows else enable
-    lost = VDD - rtl
+    if lost == "disable":
+        lost = disable
+    flag = np.zeros_like(time) if lost is None else step(time, lost, False)
     path = tmp_path / "waves.txt"
-    data = np.column_stack([time, ref, fb, cpen, rtl, lost, vctrl, vctrl + 0.001])
+    data = np.column_stack([time, ref, fb, cpen, rtl, flag, vctrl, vctrl + 0.001])
     np.savetxt(path, data, fmt="%.9e", header=HEADER, comments="")
     return path
 
@@ -100,6 +103,36 @@ def test_guarded_run(tmp_path):
     assert result["hold_ns"] == pytest.approx(1000, abs=0.1)
     assert result["fb_period_ns"] == pytest.approx(20, abs=0.01)
     assert verdict(tmp_path, path) == ""
+
+
+def test_flag_after_fast_disable(tmp_path):
+    path = waves(tmp_path, disable=100 * NS, lost=500 * NS)
+    result = figures(tmp_path, path)
+    assert result["pump_disabled_ns"] == pytest.approx(30, abs=0.05)
+    assert result["lost_fb_ns"] == pytest.approx(430, abs=0.05)
+    assert result["fb_cycles_to_lost"] == 21
+    assert result["fb_cycles_to_disable"] < result["fb_cycles_to_lost"]
+    assert verdict(tmp_path, path) == ""
+
+
+def test_flag_with_disable_counts_same_cycles(tmp_path):
+    result = figures(tmp_path, waves(tmp_path))
+    assert result["lost_fb_ns"] == pytest.approx(result["pump_disabled_ns"], abs=0.05)
+    assert result["fb_cycles_to_lost"] == result["fb_cycles_to_disable"]
+
+
+def test_flag_never_raised_fails(tmp_path):
+    path = waves(tmp_path, disable=100 * NS, lost=None)
+    result = figures(tmp_path, path)
+    assert "lost_fb_ns" not in result and "fb_cycles_to_lost" not in result
+    assert verdict(tmp_path, path) == "the watchdog never raised lost_fb after the reference stopped"
+    unguarded = waves(tmp_path, disable=100 * NS, lost=None, core_follows=False)
+    assert verdict(tmp_path, unguarded, guarded=0) == ""
+
+
+def test_flag_before_stop_is_not_counted(tmp_path):
+    path = waves(tmp_path, disable=100 * NS, lost=40 * NS)
+    assert "lost_fb_ns" not in figures(tmp_path, path)
 
 
 def test_droop_sign_follows_vctrl(tmp_path):

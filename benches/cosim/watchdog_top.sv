@@ -12,6 +12,7 @@ module watchdog_top (
 
   logic ref_rst_n;
   logic fb_rst_n;
+  logic ref_missed;
   logic lost_ref;  // read by the sequencer in pll_logic, which is not in this run
 
   pll_reset_sync u_ref_reset (
@@ -27,16 +28,17 @@ module watchdog_top (
   );
 
   pll_watchdog u_watchdog (
-      .ref_clk  (ref_clk),
-      .ref_rst_n(ref_rst_n),
-      .fb       (fb),
-      .fb_rst_n (fb_rst_n),
-      .lost_fb  (lost_fb),
-      .lost_ref (lost_ref)
+      .ref_clk   (ref_clk),
+      .ref_rst_n (ref_rst_n),
+      .fb        (fb),
+      .fb_rst_n  (fb_rst_n),
+      .ref_missed(ref_missed),
+      .lost_fb   (lost_fb),
+      .lost_ref  (lost_ref)
   );
 
   // Same gate as the last line of pll_logic. The sequencer's enable comes from the deck, because
   // pll_logic itself would calibrate for thousands of reference cycles before closing the loop.
-  assign cp_en = cp_en_sequencer && !lost_fb;
+  assign cp_en = cp_en_sequencer && !lost_fb && !ref_missed;
 
 endmodule

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from pllmodel import calibration
 from pllmodel import constants as k
@@ -22,6 +23,10 @@ CASES = Path(os.environ.get("LOGIC_CASES", "tests/cases"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 CORNERS = ("tt", "ss", "ff")
 LOCK_LIMIT = 8000
+# the fast pump gate: the longest allowed delay from a missing reference edge, in reference
+# periods, and the reference cycles of a loss that it alone must cover
+GATE_PERIODS = 1.5
+SHORT_LOSS_CYCLES = 6
 
 
 class Step(enum.IntEnum):
@@ -187,10 +192,20 @@ def first_tick(plant, since, name, value):
 
 # bench actions
 
+async def log_gates(dut, plant):
+    """Reference cycles at which the fast gate took the pump from the sequencer."""
+    while True:
+        await RisingEdge(dut.ref_missed)
+        if int(dut.cp_en_sequencer.value):
+            plant.gates.append(plant.tick)
+
+
 async def start(dut, blocks, reset_cycles=4):
     plant = Plant(dut, blocks)
     plant.steps = []
+    plant.gates = []
     cocotb.start_soon(log_steps(dut, plant))
+    cocotb.start_soon(log_gates(dut, plant))
     dut.rst_n.value = 0
     dut.fb.value = 0
     dut.reg_addr.value = 0
@@ -313,6 +328,7 @@ async def startup(dut, corner, ratio):
     plant = await lock_at(dut, blocks, ratio, case)
     case.figures["lock_cycle"] = plant.tick
     case.figures["close_cycle"] = next((tick for tick, controls in plant.trace if controls["cp_en"]), None)
+    case.figures["pump_gates_to_lock"] = len(plant.gates)
     await check_calibration(dut, blocks, ratio, case, plant)
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 1, "output not on the PLL clock after lock")
@@ -433,6 +449,37 @@ async def code_clamps(dut):
 
 # reference lost and back (the watchdog on the divider clock)
 
+async def watch_pump(dut, record):
+    """Time in ps of every fall of cp_en while the sequencer enables the pump, and of the rise after it."""
+    while True:
+        await FallingEdge(dut.cp_en)
+        if int(dut.cp_en_sequencer.value):
+            record.append(("fall", get_sim_time(unit="ps")))
+            await RisingEdge(dut.cp_en)
+            record.append(("rise", get_sim_time(unit="ps")))
+
+
+async def stop_reference(dut, plant):
+    """Stop the reference from the next rising edge on; return that missing edge's time in ps."""
+    await FallingEdge(dut.ref_clk)
+    plant.ref_running = False
+    return get_sim_time(unit="ps") + PERIOD_PS - PERIOD_PS // 2
+
+
+def pump_gated_in_time(case, pump, missing, label):
+    """Check that the pump enable fell within GATE_PERIODS reference periods of a missing edge.
+
+    In lock FB runs at the reference rate, so a reference period is one FB period. The plant sinks
+    the whole DN current over the period after the missing edge, which slows the ring, so the FB
+    edge that ends that period comes a few nanoseconds late.
+    """
+    falls = [time for kind, time in pump if kind == "fall" and time >= missing]
+    latency = falls[0] - missing if falls else None
+    case.expect(latency is not None and 0.5 * PERIOD_PS <= latency <= GATE_PERIODS * PERIOD_PS,
+                f"{label}: pump disabled {latency} ps after the missing reference edge")
+    return latency
+
+
 async def reference_lost(dut, name, relock):
     case = Case(name)
     blocks = load_table("tt")
@@ -440,12 +487,15 @@ async def reference_lost(dut, name, relock):
     if not relock:
         await write(dut, CTRL, RUN)
     await cycles(dut, 10)
+    pump = []
+    cocotb.start_soon(watch_pump(dut, pump))
 
     # stop the reference for 10 us
-    plant.ref_running = False
+    missing = await stop_reference(dut, plant)
     stopped = plant.fb_edges
     stopped_tick = plant.tick
     disabled = None
+    flagged = None
     held = None
     for _ in range(500):
         await Timer(PERIOD_PS, unit="ps")
@@ -455,9 +505,14 @@ async def reference_lost(dut, name, relock):
             case.figure("ref_loss_detect_cycles", plant.tick - stopped_tick - 1)
         elif disabled is not None and held is None:
             held = plant.held_voltage()
+        if flagged is None and int(dut.lost_fb.value):
+            flagged = plant.fb_edges - stopped
+            case.figure("ref_loss_watchdog_cycles", plant.tick - stopped_tick - 1)
+    pump_gated_in_time(case, pump, missing, "reference stopped")
+    case.expect(len(pump) == 1, f"pump enable toggled while the reference was stopped: {pump}")
     # 16 divider cycles, and three more through the watchdog's synchroniser
-    case.expect(disabled is not None and k.WATCHDOG_CYCLES <= disabled <= k.WATCHDOG_CYCLES + 4,
-                f"pump disabled {disabled} divider cycles after the reference stopped")
+    case.expect(flagged is not None and k.WATCHDOG_CYCLES <= flagged <= k.WATCHDOG_CYCLES + 4,
+                f"lost_fb raised {flagged} divider cycles after the reference stopped")
     if held is not None:
         case.expect(abs(plant.held_voltage() - held) < 1e-9, "vctrl moved while the pump was held off")
     case.expect(int(dut.sel.value) == 1, "output left the PLL clock with the reference stopped")
@@ -489,6 +544,45 @@ async def reference_lost_relock(dut):
 @cocotb.test()
 async def reference_lost_no_relock(dut):
     await reference_lost(dut, "reference_lost_no_relock", False)
+
+
+# a short loss: the fast gate alone, and the pump back with the reference
+
+@cocotb.test()
+async def reference_lost_short(dut):
+    case = Case("reference_lost_short")
+    blocks = load_table("tt")
+    plant = await lock_at(dut, blocks, 14, case)
+    pump = []
+    cocotb.start_soon(watch_pump(dut, pump))
+    await cycles(dut, 300)
+    case.expect(not pump, f"pump gated while locked: {pump}")
+
+    missing = await stop_reference(dut, plant)
+    await Timer((SHORT_LOSS_CYCLES - 1) * PERIOD_PS, unit="ps")
+    gated = plant.held_voltage()
+    case.expect(int(dut.cp_en.value) == 0, "pump enabled with the reference stopped")
+    await Timer(PERIOD_PS, unit="ps")
+    case.expect(abs(plant.held_voltage() - gated) < 1e-9, "vctrl moved while the pump was gated")
+    returned = get_sim_time(unit="ps") + PERIOD_PS - PERIOD_PS // 2
+    plant.ref_running = True
+    await Timer(3 * PERIOD_PS, unit="ps")
+
+    latency = pump_gated_in_time(case, pump, missing, "short loss")
+    rises = [time for kind, time in pump if kind == "rise"]
+    back = rises[0] - returned if rises else None
+    # the first returning edge is seen at the next falling FB edge and compared on the rising one
+    case.expect(back is not None and 0 < back <= 2 * PERIOD_PS,
+                f"pump enabled {back} ps after the reference returned")
+    case.expect(len(pump) == 2, f"pump enable toggled {len(pump)} times for one short loss: {pump}")
+    status = await read(dut, STATUS)
+    case.expect(int(dut.lost_fb.value) == 0 and not status & REF_LOST,
+                "a loss shorter than the watchdog's count was flagged")
+    case.figure("ref_gate_ps", latency)
+    case.figure("ref_gate_release_ps", back)
+    cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
+    case.expect(cycle is not None, "no lock after a short loss")
+    case.close(plant)
 
 
 # divider stalled
@@ -529,6 +623,8 @@ async def divider_stalled(dut, name, relock):
         cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
         case.expect(cycle is not None, "no lock once the divider runs again")
         case.figure("lock_loss_recovery_cycles", None if cycle is None else plant.tick - running - 1)
+        # the ring comes back fast, from the vctrl that the stall pumped up
+        case.figure("pump_gates_to_relock", len([tick for tick in plant.gates if tick >= running]))
     await cycles(dut, 2)
     case.expect(int(dut.sel.value) == 1, "output not back on the PLL clock")
     status = await read(dut, STATUS)

@@ -40,7 +40,8 @@ class Plant:
     opens, so that each window holds floor(cycles * f / (N f_ref)) edges, the count that
     calibration.emulate takes. Outside those instants the phase runs on freely. After CP_EN the
     loop is a per-cycle phase-domain step: pump charge from the code and the phase error into R,
-    C1 and C2, and the frequency from the table.
+    C1 and C2, and the frequency from the table. The detector keeps its phase error while the pump
+    is gated and the core is powered, because the core's CP_EN reaches the pump alone, not the PFD.
     """
 
     def __init__(self, dut, blocks):
@@ -170,7 +171,7 @@ class Plant:
                     error += 1
                 currents = self.pump_up if error > 0 else self.pump_down
                 charge = self.pump_current(currents, code, self.vctrl) * error * PERIOD
-        else:
+        elif not powered:
             self.pfd_offset = None
 
         # filter: the charge lands on C2, then the two capacitors share it through R

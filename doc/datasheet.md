@@ -36,7 +36,7 @@ the output over to the reference. The logic keeps this order.
 | `VDD`, `VSS` | supply | | 1.8 V supply (1.71 to 1.89 V) and ground |
 | `REF` | in | REF | 50 MHz reference, full swing |
 | `PD` | in | REF | high turns bias, regulator, ring, pump and preset off and pulls vreg low |
-| `CP_EN` | in | REF, and FB | pump enable, dropped at once by the watchdog (FB domain) when REF stops |
+| `CP_EN` | in | REF, and FB | pump enable, dropped by the watchdog (FB domain) one FB period after a missing REF edge |
 | `CODE4` to `CODE0` | in | REF | pump current in units of about 0.83 uA at tt, 1 to 31 |
 | `PRESET_EN` | in | REF | preset drives vctrl and C1 to the selected tap |
 | `TAP2` to `TAP0` | in | REF | ladder tap 0 to 4, 0.85 to 1.05 V in 50 mV steps at 1.8 V (the ladder follows VDD) |
@@ -109,8 +109,9 @@ auto-relock set, and the return of a reference that the watchdog flagged as lost
 While the loop runs, a 256-cycle window more than 4 edges off clears lock and sets the sticky
 loss-of-lock flag. With auto-relock the output moves to the reference and the loop recalibrates.
 Without it the output moves to the reference and lock returns after four good windows. The
-watchdog counts 16 FB cycles without a REF edge, then drops `CP_EN` so that vctrl is held on C1,
-and the logic recalibrates when the reference returns.
+watchdog drops `CP_EN` after one FB period without a REF edge, so that vctrl is held on C1. After
+16 such cycles it flags the reference as lost, and the logic recalibrates when the reference
+returns.
 
 ### Registers
 
@@ -212,19 +213,21 @@ adds 24.6 fF in the PFD and 603 fF in the pump.
 ### Logic
 
 The logic bench runs the RTL in Icarus with cocotb around a plant built from the block tables of
-tt, ss and ff. It ran 28 cases with no failed check, and no output was unknown after reset.
+tt, ss and ff. It ran 29 cases with no failed check, and no output was unknown after reset.
 
 The flow bench takes the RTL through Yosys and the stock OpenROAD flow for sky130_fd_sc_hd and
 times the routed block with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty and a 5% derate. REF is timed at 20 ns and FB at 5 ns (200 MHz, band 0 at the window top
-at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one FB period.
+at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one FB period. The
+slow corner's worst setup path is the fast pump gate's half-cycle path on FB, which has more than
+2.5 ns in hand at the 100 MHz or less of FB while the loop tracks.
 
 | Parameter | Conditions | Limit | Value | Bench, source |
 |---|---|---|---|---|
-| Setup slack | slow corner, 5% derate | 0 ns or more | 1.406 ns | flow, routed logic |
-| Hold slack | slow corner, 5% derate | 0 ns or more | 0.242 ns | flow, routed logic |
-| Setup slack | fast corner, 5% derate | 0 ns or more | 2.465 ns | flow, routed logic |
-| Hold slack | fast corner, 5% derate | 0 ns or more | 0.105 ns | flow, routed logic |
+| Setup slack | slow corner, 5% derate | 0 ns or more | 0.080 ns | flow, routed logic |
+| Hold slack | slow corner, 5% derate | 0 ns or more | 0.284 ns | flow, routed logic |
+| Setup slack | fast corner, 5% derate | 0 ns or more | 1.587 ns | flow, routed logic |
+| Hold slack | fast corner, 5% derate | 0 ns or more | 0.103 ns | flow, routed logic |
 | Route violations | DRC and antenna after detailed routing | 0 | 0 | flow, routed logic |
 
 ## Area
@@ -234,7 +237,7 @@ at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one
 | Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
 | PFD layout | 138 um2 (14.2 x 9.75 um) | drawn |
 | Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
-| Logic | 29 502 um2 of cells (2 833 cells, 406 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
+| Logic | 29 592 um2 of cells (2 779 cells, 416 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
 
 ## Plots
 
@@ -288,7 +291,7 @@ Not built yet:
 | Layout of every block except the PFD and the pump | the ring, regulator, level shifter, divider, bias, filter, preset and output driver exist as schematics only |
 | A top cell joining `pll_core` and `pll_logic` | not built |
 | Runs at the crossings (ss at -40 C, ff at 125 C with 1.71 V) | the ring, regulator, supply and pump benches ran there once as scratch runs, and the loop, model, preset and divider benches have not run there |
-| Reference stopped in a transistor loop run | the logic cases cover the watchdog, but a loop run on transistors with the pump disabled and vctrl held is not built |
+| Reference stopped in a transistor loop run | run once with the reference stopped low at ff, 125 C, 1.71 V (`make watchdog-cosim`, "Watchdog run on transistors"): pump off 26.9 ns after the first missing edge, vctrl 17.3 mV lower by the end; the reference stopped high, its return and other corners are not run |
 | Whole loop on transistors at ss and ff | run at tt only, before the front end was drawn (`make lock-whole CORNER=tt`, schematic, recorded in "Whole-transistor loop runs"), where it locked with 9.0 ps of static phase error, a spur of -66.1 dBc and 5.36 mW over 320 cycles |
 | Clearing the PFD until the closing reference edge | the PFD runs before the pump is enabled, so at closing it may hold the state of the opposite phase error |
 

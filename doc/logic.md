@@ -14,7 +14,7 @@ taps, band and code limits, K) comes from `design/constants.tsv` through the gen
 | `pll_sequencer` | start-up, band search, tap estimate, gain count, close, modes and restarts |
 | `pll_edge_counter` | 12-bit Gray counter on FB, read through two flops in the REF domain |
 | `pll_lock_detect` | lock and loss-of-lock detector on 256-cycle windows |
-| `pll_watchdog` | reference watchdog in the FB domain |
+| `pll_watchdog` | reference watchdog and fast pump gate in the FB domain |
 | `pll_registers` | register block |
 | `pll_reset_sync` | reset synchroniser |
 
@@ -125,15 +125,66 @@ after four good windows.
 
 ## Reference watchdog
 
-The watchdog runs on FB, so it keeps counting when the reference stops. The REF domain keeps a
-4-bit Gray count of its own edges, and the FB domain reads it through two flops. When 16 FB
-cycles pass with no change, `lost_fb` is raised and `cp_en` drops at once, leaving vctrl on C1.
-The flag is passed to the REF domain, which sets the sticky reference-lost flag and restarts
-calibration when the reference returns. `lost_fb` clears only after the REF domain has
-acknowledged it, so a short loss is never missed. The restart presets vctrl again, so the droop of
-the held vctrl while the reference is away does not matter. A Gray count is used rather than a
-toggle because a toggle sampled by a divider near half the reference rate can look still for
-many cycles (see the note on watchdog aliasing).
+When the reference stops, the PFD raises DN at the next FB edge and holds it, because no REF edge
+comes to reset it. The DN current slows the ring at once, so the watchdog must stop the pump
+within about one FB period, before FB itself slows down. It runs on FB, so it keeps working when
+the reference is gone, and it has two checks on the same count: a fast one that gates the pump,
+and a slow one that flags the loss and restarts calibration.
+
+The REF domain keeps a 4-bit Gray count of its own edges. The fast check samples that count on
+the falling edge of FB and compares it on the next rising edge with the sample taken one FB period
+before. When the two are equal, no REF edge came in that period, and `ref_missed` is raised on the
+same rising edge. It drops again on the first rising edge after a REF edge has been seen. In lock
+the REF and FB rising edges coincide, so the falling edge is half a period away from every REF
+edge and the sample is clean. Out of lock a sample may catch the one bit that is changing, and it
+then reads either the old or the new count, with half a period to resolve before it is used.
+For example, with REF edges at 0 and 20 ns and none at 40 ns, the samples at 30 and 50 ns are
+equal and `ref_missed` rises with the FB edge at 60 ns, one FB period after the missing edge. The
+check arms on the first change of the count after reset, so that it never acts before the REF
+domain has started to count.
+
+The slow check passes the count through two flops on FB. When 16 FB cycles pass with no change,
+`lost_fb` is raised. The flag is passed to the REF domain, which sets the sticky reference-lost
+flag and restarts calibration when the reference returns. `lost_fb` clears only after the REF
+domain has acknowledged it, so a short loss is never missed. The restart presets vctrl again, so
+the droop of the held vctrl while the reference is away does not matter. A Gray count is used
+rather than a toggle because a toggle sampled by a divider near half the reference rate can look
+still for many cycles (see the note on watchdog aliasing).
+
+The pump enable is
+
+    cp_en = cp_en_sequencer && !lost_fb && !ref_missed
+
+The gate is applied at the output rather than by bringing the sequencer's enable into the FB
+domain. The sequencer's enable is low from the band search to the close, so `ref_missed` can only
+reach the pump while the loop is closed. During the band search and the gain count FB can run up
+to three times faster than REF (band 0 at N = 10), and `ref_missed` then toggles with nothing to
+act on. A synchronised enable would add a third REF to FB crossing and would keep the gate off
+for two FB cycles after every close, without changing what the pump sees at any other time.
+
+A loss shorter than 16 FB cycles is covered by `ref_missed` alone. The pump comes back within two
+FB periods of the first returning REF edge, nothing is flagged, and the loop pulls in again from
+the held vctrl. Lock is lost if the window in progress ends more than 4 edges off. Note that
+`ref_missed` needs FB edges to change. With the pump held the ring keeps its frequency, so FB
+keeps running, but if FB had stopped first, only the lock detector would act. After a longer loss
+`lost_fb` keeps the pump off once `ref_missed` has dropped, until the acknowledge from the REF
+domain clears it a few cycles into the restart's handover. The pump then runs for the rest of the
+handover, and the band search's preset takes over vctrl.
+
+### The fast gate during acquisition
+
+The window between two falling FB edges is empty of REF edges only when the lead of FB over REF
+grows past half a period. A ring that is too slow makes windows with two REF edges, so the gate
+never takes UP current away. A ring that is too fast trips the gate once for each whole period of
+lead that it gains, that is once per cycle slip, and removes one FB period of DN from each slip
+cycle. The pull-in of a fast ring is slowed by about its relative frequency error (a few percent
+from the preset tap), and acquisition still ends in lock. The settling run closes with FB 1 ns
+late, pulls in without a slip and never comes near half a period of lead, so there the gate does
+not act (see "Lock detector co-simulation runs"). In the logic bench's start-up cases the gate
+acted once between the close and lock at ss with N = 20 and at ff with N = 10, and never in the
+other seven, and every case locked 1024 cycles after the close, as before the gate. When the
+divider runs again after a stall with auto-relock off, the ring starts far too fast, and the gate
+acted 120 times before lock, which came after 1444 cycles, again as before the gate.
 
 ## Modes and restarts
 
@@ -213,7 +264,8 @@ until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
 | agreement, each table | band, tap and code equal `emulate` at N = 12, 16 and 18, and with GAIN 3 and 6, which reach the outer taps |
 | calibration_fails_slow, _fast | target above band 0 (N = 20) and below band 7 (N = 10): failed in STATUS, pump off, vctrl at V_MID, output on the reference |
 | code_clamps | a flat ring: code 31 and the clamped flag, as `emulate` |
-| reference_lost_relock, _no_relock | reference stopped for 10 us: pump off within 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
+| reference_lost_relock, _no_relock | reference stopped for 10 us: pump off within 1.5 reference periods of the first missing edge and never back while it is away, `lost_fb` after 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
+| reference_lost_short | no pump gating in 300 locked cycles, then the reference stopped for 6 cycles: pump off within 1.5 reference periods, vctrl held, pump back within two periods of the return, nothing flagged, lock again |
 | divider_stalled_relock, _no_relock | loss of lock within two windows, output to the reference; with auto-relock a failed recalibration, then lock after a restart; without, lock again once the divider runs |
 | div_written_locked | lock cleared and output moved on the edge of the write, relock at the new N; illegal M refused, old value kept, no restart |
 | div_written_calibrating | a DIV write during the gain count: no lock seen at the old M |
@@ -228,4 +280,5 @@ until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
 The bench prints `failures` (checks that missed, each also listed with its reason on the error
 output), `cases` and `reset_unknown`, the number of outputs that are X or Z after a reset with
 every input driven in a plain Icarus testbench. The planted fault `watchdog-wrong-clock.patch`
-clocks the watchdog from the reference, and the reference-lost cases catch it.
+clocks the watchdog's slow check from the reference. The fast gate still stops the pump, and the
+reference-lost cases catch the flag that never comes.

@@ -2,9 +2,11 @@
 
 When the reference stops, the PFD raises DN at the next feedback edge and keeps it, because no
 reference edge comes to reset it. The reference watchdog is meant to stop the pump before that DN
-drags vctrl down (DR-7): `pll_watchdog` runs on FB, raises `lost_fb` after 16 feedback cycles with
-no reference edge, and `pll_logic` gates the pump with `cp_en = cp_en_sequencer && !lost_fb`. The
-logic bench checks this in RTL alone. This run puts the same RTL on the transistor core at the
+drags vctrl down (DR-7). `pll_watchdog` runs on FB. It raises `ref_missed` after one feedback
+period with no reference edge and `lost_fb` after 16, and `pll_logic` gates the pump with
+`cp_en = cp_en_sequencer && !lost_fb && !ref_missed` ("Start-up logic and registers", section
+Reference watchdog). The first run below was made before `ref_missed` existed, when the gate was
+`cp_en_sequencer && !lost_fb`. The logic bench checks the watchdog in RTL alone. This run puts the same RTL on the transistor core at the
 corner where the held vctrl droops fastest (RV-7 gives 1.4 mV/us at ff, 125 C, 1.71 V, code 16), so
 that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the core's own FB.
 
@@ -13,14 +15,17 @@ that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the c
 | Part | How it is simulated |
 |---|---|
 | Watchdog | `pll_watchdog` and two `pll_reset_sync`, unchanged, wired as in `pll_logic` by the wrapper `benches/cosim/watchdog_top.sv`, compiled by Icarus (`iverilog -g2012`) and run inside ngspice by `d_cosim` (`simulation="ivlng"`) |
-| Pump gate | `cp_en = cp_en_sequencer && !lost_fb` in the wrapper, a copy of the last line of `pll_logic` |
+| Pump gate | `cp_en = cp_en_sequencer && !lost_fb && !ref_missed` in the wrapper, a copy of the last line of `pll_logic` |
 | Sequencer enable | a source in the deck that rises 0.3 ns after the first reference edge of the restart, standing in for the sequencer, because `pll_logic` itself would calibrate for thousands of reference cycles first |
 | Analog | `pll_core` and the spine stub on transistors, from the core deck of the loop bench (`loop_core_deck` in `benches/loop.tcl`), the PFD and the pump from their extracted layouts (capacitance only) and every other block from its schematic |
 | Bridges | `adc_bridge` at VDD/2 on REF, FB, the reset and the sequencer enable; `dac_bridge` from 0 to VDD with 100 ps edges from `cp_en` to the core's CP_EN; the `d_cosim` output delay is its default of 1 ns |
 
 Icarus starts every flop at X and every input port at 0, so the deck holds the reset input high,
 pulses it low from 0.3 to 0.7 ns and releases it before the first feedback edge. The watchdog's
-synchronisers then leave reset on their second clock edge, as on the chip.
+synchronisers then leave reset on their second clock edge, as on the chip. The reference count only
+starts with the second closed reference edge, so in this run the fast check would find the count
+still in the first feedback periods. It arms on the first change of the count after reset, and
+the closed cycles before the stop are therefore not gated.
 
 The run has three steps, all at N = 20:
 
@@ -39,8 +44,10 @@ The run has three steps, all at N = 20:
    RTL's output, to show what the watchdog prevents. It is left out when the guarded case never
    disabled the pump, because it would then repeat that run.
 
-The watchdog needs 19 feedback edges after the last reference edge before the pump turns off: 16
-quiet cycles, and three for the Gray count to pass the synchroniser and be seen as unchanged.
+Without the fast gate the watchdog needs 19 feedback edges after the last reference edge before
+the pump turns off: 16 quiet cycles, and three for the Gray count to pass the synchroniser and be
+seen as unchanged. With it, the pump turns off on the second feedback edge after the last
+reference edge, and `lost_fb` still rises after 19.
 
 ## Command
 
@@ -57,7 +64,9 @@ signoff sim build/cosim/watchdog.toml watchdog_cosim --corner ff --at temp=125 -
 
 `WATCHDOG_CASES` picks the cases (default `low unguarded high`). The bench exits non-zero when a
 guarded case never disables the pump, when the hold after the pump is disabled is shorter than 300
-ns, or when a waveform is missing or cannot be read.
+ns, when `lost_fb` never rises after the reference stops in a guarded case, or when a waveform is
+missing or cannot be read. The last of these conditions, and the figures `lost_fb_ns` and
+`fb_cycles_to_lost`, came with the fast gate.
 
 ## Runs
 
@@ -103,6 +112,47 @@ with the same 15 feedback edges up to 943 ns. DN lets go at 1.20 us, 50 ns earli
 1.41 and 1.55 us). C1 climbs back from 0.40 to 0.44 V, the feedback period shortens to 137 ns, and
 18 edges come in the 1.5 us, still one short of the 19 that the watchdog needs.
 
+### ff, 125 C, 1.71 V, with the fast gate, started 12:46 UTC
+
+The cells and core decks were those of commit `d863747`, with the fast gate in `pll_watchdog` and
+the wrapper's gate line as above. Case `low` only (`WATCHDOG_CASES=low make watchdog-cosim`). One
+core, beside other jobs on this machine. Extracted PFD and pump, every other block schematic.
+
+The lead-ins came out as in the run above (0.714% fast at 1.0917 V, then 0.024% slow at 1.0848 V),
+and the restart started there. The bench exited with 0.
+
+| Figure | low |
+|---|---|
+| pump disabled by the RTL | yes |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 46.85 ns |
+| feedback edges up to the disable (`fb_cycles_to_disable`) | 2 |
+| `lost_fb` raised after the last reference edge (`lost_fb_ns`) | 396.2 ns |
+| feedback edges up to `lost_fb` (`fb_cycles_to_lost`) | 19 |
+| feedback edges in the 1.5 us after the last reference edge | 73 |
+| feedback period before the stop, and at the end | 19.995 ns, 20.375 ns |
+| vctrl at the last reference edge | 1.0848 V |
+| vctrl at the end | 1.0674 V |
+| vctrl change from the stop to the end (`vctrl_change_mv`) | -17.3 mV |
+| lowest vctrl (the DN current across the filter resistor) | 0.8077 V |
+| hold after the disable, less 100 ns of settling | 1353 ns |
+| droop over the hold (`vctrl_droop_mv_per_us`, `vc1_droop_mv_per_us`) | 0.030 mV/us, 0.030 mV/us |
+| wall time, time points | 2259 s, 143,165 |
+
+The lead-ins took 367 s in all. The bench printed every figure above except `lost_fb_ns` and
+`fb_cycles_to_lost`, which the bench gained while this run was going. They were taken afterwards
+from the run's saved waveform (`watchdog_low.txt`) with the bench's own `watchdog_figures`, which
+gave every other figure of the table again unchanged.
+
+The feedback edges after the last reference edge came at 19.98 ns, 44.79 ns and 68.22 ns. The
+first of them met no reference edge, so DN rose there. The ring slowed at once and the next period
+was 24.8 ns. On the edge at 44.79 ns the RTL found no change in the reference count and `cp_en`
+fell 2.06 ns later (the bridges and the d_cosim output delay), so DN drove the pump for 26.9 ns.
+C1 fell from 1.0848 to 1.0715 V in that time, about 0.5 mV/ns, and vctrl, which was 0.26 V below
+C1 while DN flowed, then shared its charge with C1 and settled at 1.0675 V within 100 ns. From
+then on the ring ran with a period 1.9% longer than before the stop, so the watchdog kept its
+clock, and `lost_fb` rose on the 19th feedback edge, as in the logic bench. No unguarded or `high`
+case was run.
+
 ### Scratch run at ff, -40 C, 1.89 V
 
 Before the hot run the same restart was run by hand (the procedures of `benches/watchdog_cosim.tcl`
@@ -116,19 +166,23 @@ time points.
 
 ## Against RV-7 and DR-7
 
-DR-7 asks that the pump be disabled while the reference is gone, so that vctrl is held. At ff, 125
-C and 1.71 V it is not, with the reference stopped low or high: the held DN slows the ring faster
-than the watchdog counts, the feedback clock all but stops after 15 edges, and vctrl falls by 0.94
-V in 1.5 us (0.64 V with the reference high, where UP pulses lift it again after 1.2 us). The same
-happens at ff, -40 C and 1.89 V. RV-7's hold droop of 1.4 mV/us could not be compared, because the
-pump was never disabled and there was no hold to measure. By this run's C1 slope of 0.64 mV/ns,
-even a watchdog that acted after the nominal 19 edges of 20 ns would come too late for a held
-vctrl, because the DN current alone would take about 0.24 V off C1 in those 380 ns.
+DR-7 asks that the pump be disabled while the reference is gone, so that vctrl is held. Without
+the fast gate it was not, at ff, 125 C and 1.71 V with the reference stopped low or high: the held
+DN slowed the ring faster than the watchdog counts, the feedback clock all but stopped after 15
+edges, and vctrl fell by 0.94 V in 1.5 us (0.64 V with the reference high, where UP pulses lifted
+it again after 1.2 us). The same happened at ff, -40 C and 1.89 V. By that run's C1 slope of
+0.64 mV/ns, even a watchdog that acted after the nominal 19 edges of 20 ns would have come too
+late, because the DN current alone would take about 0.24 V off C1 in those 380 ns.
+
+With the fast gate the pump is off 26.9 ns after the first missing reference edge, vctrl ends
+17.3 mV below its value at the stop, and the ring keeps 98% of its frequency. Over the hold vctrl
+droops by 0.030 mV/us, well under RV-7's 1.4 mV/us, which was computed for code 16 at the window
+top (1.15 V), where the pump's reverse conduction is largest. Here vctrl sits at 1.067 V with code
+19, so the two figures are not of the same point.
 
 ## What the run does not show
 
-- The hold droop after the pump turns off, because it never did. A separate unguarded run was
-  not made, for the reason given above.
+- The reference stopped high, and the unguarded case, with the fast gate. Only `low` was run.
 - The reference coming back: the relock, the lock detector's loss of lock and any restart.
 - `pll_logic` as a whole. Only the watchdog and the pump gate run in Icarus, and the sequencer's
   enable is a source in the deck, so `lost_ref` and the restart that it starts are not exercised.
