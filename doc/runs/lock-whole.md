@@ -21,6 +21,7 @@ machine.
 | same | ff | not finished within the bench's 60 minutes | none | over 3600 s | |
 | lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC; stopped before it ended, with the session of its caller | none | | |
 | same, started 03:24 UTC with `make lock-whole CORNER=tt` | tt | locked; the bench itself failed after the run, because its figure step read 5 of the 7 columns that the deck writes (mended since); figures computed from the run's waveforms with `python3 -m pllmodel.loop_figures whole whole.txt 20 1.8` | 8.98 ps (signed -8.98, the 50 cycles before -8.79), -66.1 dBc from both edges, 5.357 mW | 4373 s for the whole run, 148 s for the lead-in | 351,380 |
+| same, `make lock-whole CORNER=ss` in a clone at commit `e18b111` with the counter of `4c3aaaf` (after its keeper mend), PFD and pump extracted | ss | locked (last two 50-cycle means -34.85 and -35.64 ps) | 35.6 ps (signed -35.6), -76.2 dBc from both edges, 4.95 mW; band 0, code 21, from tap 4 at 0.9989 V | 5673 s for the whole run, 179 s for the lead-in, beside five to seven other jobs | 344,206 |
 
 The whole-transistor run at tt settles 8.4 ps from the settling run's static phase error (-0.62
 ps, clean-clone run), which holds the oscillator and divider behavioural. Its spur, -66.1 dBc over
