@@ -1,5 +1,6 @@
 // Start-up sequencer. It brings up the bias and regulator, searches the bands from the slowest
-// upward by counting divider edges at V_MID, presets the tap nearest the estimated lock point and
+// upward by counting divider edges at V_MID and stops at the first band whose count reaches the
+// target (or at the fastest band), presets the tap nearest the estimated lock point and
 // counts there with the step sourced and sunk, sets the pump code from the count difference and
 // closes the loop. Every recalibration and power-down first moves the output to the reference.
 module pll_sequencer
@@ -102,13 +103,7 @@ module pll_sequencer
 
   // band search
   logic [2:0]              band_current;
-  logic [2:0]              best_band;
-  logic [WIDTH-1:0]        best_count;
-  logic [WIDTH-1:0]        best_error;
-  logic                    best_valid;
   logic [WIDTH-1:0]        window_count;
-  logic [WIDTH-1:0]        window_error;
-  logic                    window_better;
 
   // tap estimate
   logic [7:0]              estimate_count;
@@ -136,7 +131,6 @@ module pll_sequencer
   logic                    code_clamped;
 
   assign count = edges - start;
-  assign window_better = !best_valid || window_error < best_error;
   assign ref_lost_event = ref_lost && !ref_lost_seen;
 
   // Candidate taps are tried from the middle outward, 2 1 3 0 4 for five taps, so a tie goes to
@@ -247,12 +241,7 @@ module pll_sequencer
       code_forced_active   <= '0;
       gain_active          <= 8'(GAIN_NOMINAL);
       band_current         <= 3'(BAND_MAX);
-      best_band            <= 3'(BAND_MAX);
-      best_count           <= '0;
-      best_error           <= '0;
-      best_valid           <= 1'b0;
       window_count         <= '0;
-      window_error         <= '0;
       estimate_count       <= '0;
       estimate_step        <= '0;
       numerator            <= '0;
@@ -311,32 +300,23 @@ module pll_sequencer
         code_forced_active   <= code_forced;
         gain_active          <= gain;
         band_current         <= band_override ? band_forced : 3'(BAND_MAX);
-        best_valid           <= 1'b0;
         sinking              <= 1'b0;
       end
 
-      // The count and its error are registered when a band count ends and judged on the next
-      // cycle, which keeps the Gray decode, the subtraction and the comparison on separate edges.
-      if (state == BandCount && timer == '0) begin
-        window_count <= count;
-        window_error <= (count >= WIDTH'(BAND_COUNT_CYCLES)) ? count - WIDTH'(BAND_COUNT_CYCLES)
-                                                             : WIDTH'(BAND_COUNT_CYCLES) - count;
-      end
+      // The count is registered when a band count ends and judged on the next cycle, which keeps
+      // the Gray decode and the comparison on separate edges.
+      if (state == BandCount && timer == '0) window_count <= count;
 
+      // The search keeps the band where it stops, even when an earlier band counted nearer the
+      // target. Unless it ran out at band 0, that band's lock point lies at or below V_MID, which
+      // leaves the upper half of the window for the drift from a cold calibration to a hot run.
       if (state == BandCheck) begin
-        if (window_better) begin
-          best_band  <= band_current;
-          best_count <= window_count;
-          best_error <= window_error;
-          best_valid <= 1'b1;
-        end
         if (state_next == BandSettle) band_current <= band_current - 1'b1;
         // the estimate saturates the count, where every gain already points below V_MID
         if (state_next == TapEstimate) begin
-          band_current   <= window_better ? band_current : best_band;
           estimate_step  <= '0;
-          estimate_count <= (window_better ? window_count : best_count) > WIDTH'(ESTIMATE_COUNT_MAX)
-                            ? 8'(ESTIMATE_COUNT_MAX) : 8'(window_better ? window_count : best_count);
+          estimate_count <= window_count > WIDTH'(ESTIMATE_COUNT_MAX) ? 8'(ESTIMATE_COUNT_MAX)
+                                                                      : 8'(window_count);
         end
       end
 

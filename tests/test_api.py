@@ -28,27 +28,28 @@ def open_loop(f, icp, kvco, ratio):
 
 
 def test_calibration_at_n20_by_hand():
-    # Band 2 runs 950 MHz at V_MID, so its 64-cycle count at N = 20 is floor(64 * 0.95) = 60 and
-    # band 1 (1150 MHz) counts 73, which ends the search; 60 is nearer 64. The estimate
-    # (64 - 60) * 256 / (60 * 29) = 0.59 taps picks tap 3 (1.00 V). With the step at 1.025 and
-    # 0.975 V the band runs 1092.5 and 997.5 MHz, so the gain counts are 279 and 255, D = 24 and
-    # the code is round(475 / 24) = 20.
+    # Band 2 runs 950 MHz at V_MID, so its 64-cycle count at N = 20 is floor(64 * 0.95) = 60, and
+    # band 1 (1150 MHz) counts floor(64 * 1.15) = 73, which ends the search. Band 1 is kept although
+    # 60 is nearer 64. The estimate (64 - 73) * 256 / (73 * 29) = -1.09 taps picks tap 1 (0.90 V).
+    # With the step at 0.925 and 0.875 V the band runs 1092.5 and 977.5 MHz, so the gain counts are
+    # floor(279.68) = 279 and floor(250.24) = 250, D = 29 and the code is round(475 / 29) = 16.
     found = api.calibration(SYNTHETIC, 20)
-    assert found == api.Calibration(ratio=20, band=2, code=20, failed=False, clamped=False)
+    assert found == api.Calibration(ratio=20, band=1, code=16, failed=False, clamped=False)
 
 
 def test_loop_figures_at_n20_by_hand():
     figures = api.summary(SYNTHETIC, 20)
     assert figures.output_hz == 1e9
-    # f = 950 MHz (1 + 2 (v - 0.95)) = 1 GHz at 0.97632 V, where the slope is 1.9 GHz/V
-    assert figures.vlock_v == pytest.approx(0.95 + 1 / 38, abs=1e-9)
-    assert figures.kvco_hz_per_v == pytest.approx(1.9e9, rel=1e-6)
+    # band 1: f = 1150 MHz (1 + 2 (v - 0.95)) = 1 GHz at 0.95 - 3 / 46 = 0.88478 V, where the
+    # slope is 2.3 GHz/V; the lock point is 0.13478 V above the window's lower edge
+    assert figures.vlock_v == pytest.approx(0.95 - 3 / 46, abs=1e-9)
+    assert figures.kvco_hz_per_v == pytest.approx(2.3e9, rel=1e-6)
     # up and down are 2% apart in opposite directions, so their mean is the code times 1 uA
-    assert figures.icp_a == pytest.approx(20e-6, rel=1e-9)
-    assert figures.window_margin_v == pytest.approx(1.15 - 0.95 - 1 / 38, abs=1e-9)
+    assert figures.icp_a == pytest.approx(16e-6, rel=1e-9)
+    assert figures.window_margin_v == pytest.approx(0.95 - 3 / 46 - 0.75, abs=1e-9)
 
     # |G| = 1 at the bandwidth, and the margin is 180 degrees plus the phase of G there
-    gain = open_loop(figures.bandwidth_hz, 20e-6, 1.9e9, 20)
+    gain = open_loop(figures.bandwidth_hz, 16e-6, 2.3e9, 20)
     assert abs(gain) == pytest.approx(1, rel=2e-3)
     assert figures.phase_margin_deg == pytest.approx(180 + math.degrees(np.angle(gain)), abs=0.1)
     assert 2e6 < figures.bandwidth_hz < 4e6
@@ -96,9 +97,10 @@ def test_agrees_with_the_report(path):
 
 
 def test_tt_table_at_n20():
-    # band 1 and code 21 at tt, as the loop bench's calibration found
+    # band 0 and code 16 at tt: band 1 counts 58, short of 64, and band 0 counts 71, where the
+    # search stops although 58 is nearer the target
     figures = api.summary(TT, 20).as_dict()
-    assert figures["calibration"] == {"ratio": 20, "band": 1, "code": 21, "failed": False, "clamped": False}
+    assert figures["calibration"] == {"ratio": 20, "band": 0, "code": 16, "failed": False, "clamped": False}
     assert set(figures["jitter"]) == {"total_s", "sources_s", "shares"}
     json.dumps(figures)
 
@@ -138,7 +140,7 @@ def test_wrong_ratio_raises(ratio):
 
 
 def test_numpy_ratio_is_taken():
-    assert api.calibration(SYNTHETIC, np.int64(20)).code == 20
+    assert api.calibration(SYNTHETIC, np.int64(20)).code == 16
 
 
 def test_missing_or_garbled_table_raises(tmp_path):

@@ -19,17 +19,42 @@ def table(scale=1.0, slope=2.0):
 
 def test_known_answer_at_n10():
     # Target 500 MHz, 64-cycle counts floor(f / 7.8125 MHz): band 7 38, band 6 48, band 5 60,
-    # band 4 75 (past the target, so the search stops). Band 5 is nearest (4 counts off).
-    # Tap: (64 - 60) * 256 / (60 * 29) = 0.59 taps above V_MID, so tap 3 (1.00 V).
-    # Gain counts at 1.03 V and 0.97 V: floor(256 * 543.75 / 500) = 278 and
-    # floor(256 * 487.5 / 500) = 249, so D = 29 and code = round(475 / 29) = 16.
+    # band 4 75 (past the target, so the search stops). Band 4 is kept although band 5 is nearer
+    # (4 counts off against 11). Band 4 runs 585.94 MHz at V_MID.
+    # Tap: (64 - 75) * 256 / (75 * 29) = -1.29 taps, so tap 1 (0.90 V).
+    # Gain counts at 0.93 V and 0.87 V (562.5 and 492.19 MHz): floor(256 * 562.5 / 500) = 288 and
+    # floor(256 * 492.19 / 500) = 252, so D = 36 and code = round(475 / 36) = 13.
     result = calibration.emulate(table(), 10)
     assert result["band_counts"] == [38, 48, 60, 75]
-    assert result["band"] == 5
-    assert result["tap"] == 3
-    assert result["gain_counts"] == [249, 278]
-    assert result["code"] == 16
+    assert result["band"] == 4
+    assert result["tap"] == 1
+    assert result["gain_counts"] == [252, 288]
+    assert result["code"] == 13
     assert not result["failed"] and not result["clamped"]
+
+
+def test_stopping_band_nearest_the_target():
+    # Every band 0.9 times as fast: band 7 34, band 6 43, band 5 54, band 4 67. Here the band where
+    # the search stops is also the nearest (3 counts off against 10), so band 4 again.
+    # Tap: (64 - 67) * 256 / (67 * 29) = -0.40 taps, so the middle tap (0.95 V).
+    # Gain counts at 0.98 V and 0.92 V (558.98 and 495.70 MHz): floor(286.2) = 286 and
+    # floor(253.8) = 253, so D = 33 and code = round(475 / 33) = 14.
+    result = calibration.emulate(table(scale=0.9), 10)
+    assert result["band_counts"] == [34, 43, 54, 67]
+    assert result["band"] == 4
+    assert result["tap"] == 2
+    assert result["gain_counts"] == [253, 286]
+    assert result["code"] == 14
+    assert not result["failed"] and not result["clamped"]
+
+
+def test_count_on_the_target_stops_the_search():
+    # Every band 0.86 times as fast: band 5 (403.1 MHz) counts 51 and band 4 (503.9 MHz) counts
+    # floor(64.5) = 64, exactly the target, so the search stops there with the middle tap.
+    result = calibration.emulate(table(scale=0.86), 10)
+    assert result["band_counts"][-1] == 64 and result["band"] == 4
+    assert len(result["band_counts"]) == 4
+    assert result["tap"] == 2
 
 
 def test_lock_point_estimate_both_directions():
@@ -132,7 +157,7 @@ def test_command_line(tmp_path, capsys):
     path = tmp_path / "blocks.json"
     path.write_text(json.dumps(table()))
     assert calibration.main([str(path), "10"]) == 0
-    assert json.loads(capsys.readouterr().out)["code"] == 16
+    assert json.loads(capsys.readouterr().out)["code"] == 13
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{\"ring\": [")
     assert calibration.main([str(garbled), "10"]) == 1

@@ -198,9 +198,9 @@ def synthetic_blocks():
 
 def test_oscillator_follows_the_table():
     blocks = synthetic_blocks()
-    fitted = loop_figures.oscillator(blocks, 20, 2)
+    fitted = loop_figures.oscillator(blocks, 20, 1)
     assert fitted["latency_s"] == 0.9e-9
-    vlock, kvco = table.lock_point(blocks, 20, 2)
+    vlock, kvco = table.lock_point(blocks, 20, 1)
     control = np.array(fitted["control_v"])
     freq = np.array(fitted["freq_hz"])
     assert fitted["vlock_v"] == pytest.approx(vlock)
@@ -214,13 +214,15 @@ def test_oscillator_follows_the_table():
 
 def test_oscillator_refuses_another_band_or_a_garbled_table():
     blocks = synthetic_blocks()
-    with pytest.raises(loop_figures.FigureError):
-        loop_figures.oscillator(blocks, 20, 3)
+    # band 2 counts nearest the target at N = 20, but the search stops at band 1
+    for band in (2, 0):
+        with pytest.raises(loop_figures.FigureError):
+            loop_figures.oscillator(blocks, 20, band)
     for key in ("regulator", "latency_divider_s"):
         garbled = synthetic_blocks()
         del garbled[key]
         with pytest.raises(loop_figures.FigureError):
-            loop_figures.oscillator(garbled, 20, 2)
+            loop_figures.oscillator(garbled, 20, 1)
 
 
 def test_lead_known_answer(tmp_path, capsys):

@@ -130,10 +130,11 @@ def test_bench_prints_every_figure(capsys):
         assert name in figures
     for ratio in range(10, 22, 2):
         assert f"code_n{ratio}" in figures and f"band_n{ratio}" in figures
-    # the synthetic band 2 runs 950 MHz (1 + 2 (vctrl - 0.95)), so N = 20 locks at 0.97632 V
-    assert figures["band_n20"] == 2
-    assert figures["vlock_n20_v"] == pytest.approx(0.976316, abs=2e-6)
-    assert figures["kvco_n20_mhz_per_v"] == pytest.approx(1900, rel=1e-5)
+    # the search stops at the synthetic band 1, which runs 1150 MHz (1 + 2 (vctrl - 0.95)), so
+    # N = 20 locks at 0.95 - 3 / 46 = 0.884783 V with a slope of 2300 MHz/V
+    assert figures["band_n20"] == 1
+    assert figures["vlock_n20_v"] == pytest.approx(0.884783, abs=2e-6)
+    assert figures["kvco_n20_mhz_per_v"] == pytest.approx(2300, rel=1e-5)
     assert figures["icp_n20_ua"] == pytest.approx(figures["code_n20"], rel=1e-5)
     assert figures["area_um2"] == 25000
     assert figures["jitter_reference_ps"] == 0.5

@@ -106,6 +106,8 @@ def gain_code(difference):
 def emulate(blocks, ratio, gain_nominal=None):
     """Run the logic's calibration on a block table at feedback ratio N.
 
+    The band search counts at the middle tap from the slowest band upward and keeps the band
+    where it stops: the first whose count reaches the target, or the fastest band when none does.
     Returns band, code, tap, failed and clamped as the logic leaves them, with the band counts in
     the order counted (band 7 first) and the gain counts [low, high]. A failed calibration leaves
     code 0 (pump off) and the middle tap.
@@ -121,26 +123,22 @@ def emulate(blocks, ratio, gain_nominal=None):
 
     # band search, slowest band first
     band_counts = []
-    best_band, best_count, best_error = None, None, None
     for band in range(k.BAND_MAX, k.BAND_MIN - 1, -1):
         count = edge_count(table, band, table["tap"][middle], ratio, k.BAND_COUNT_CYCLES)
         band_counts.append(count)
-        error = abs(count - target)
-        if best_error is None or error < best_error:
-            best_band, best_count, best_error = band, count, error
         if count >= target:
             break
 
     # lock point: a band whose estimate falls beyond the taps fails the calibration
-    result = {"band": best_band, "band_counts": band_counts, "ratio": int(ratio), "gain": gain}
-    tap, inside = tap_estimate(best_count, gain)
+    result = {"band": band, "band_counts": band_counts, "ratio": int(ratio), "gain": gain}
+    tap, inside = tap_estimate(count, gain)
     if not inside:
         result.update(code=0, tap=middle, failed=True, clamped=False, gain_counts=[0, 0])
         return result
 
     # gain count
-    high = edge_count(table, best_band, table["source"][tap], ratio, k.GAIN_COUNT_CYCLES)
-    low = edge_count(table, best_band, table["sink"][tap], ratio, k.GAIN_COUNT_CYCLES)
+    high = edge_count(table, band, table["source"][tap], ratio, k.GAIN_COUNT_CYCLES)
+    low = edge_count(table, band, table["sink"][tap], ratio, k.GAIN_COUNT_CYCLES)
     code, clamped = gain_code(high - low)
     result.update(code=code, tap=tap, failed=False, clamped=clamped, gain_counts=[low, high])
     return result

@@ -61,10 +61,20 @@ so it covers the W cycles that end three cycles before the second reading.
 ### Band search
 
 For each band the count at V_MID is compared with the target of 64. The search stops at the
-first band whose count reaches 64, or at band 0, and the band whose count is nearest the target
-wins (on a tie the slower band, counted first). Whether it is kept is decided by the tap
-estimate below: the band is kept when its lock point lies within the taps or half a step beyond
-the outer ones, and otherwise calibration fails. A band forced through BAND is always kept.
+first band whose count reaches 64, or at band 0, and the band where it stops is the one that is
+used, even when the band before it counted nearer the target. Whether it is kept is decided by
+the tap estimate below: the band is kept when its lock point lies within the taps or half a step
+beyond the outer ones, and otherwise calibration fails. A band forced through BAND is always
+kept.
+
+Because the band that is used runs at or above the target at V_MID, its lock point lies at or
+below V_MID (only band 0 can lock above it). A ring calibrated cold slows down when it warms, and
+its lock voltage rises, so the lock point needs the room in the upper half of the control window.
+At N = 20 at tt, for example, band 1 counts 58 and band 0 counts 71 (the emulation on the tt
+block table of commit `bca318b`, extracted front end). Band 1 is nearer the target, but band 0 is
+used and locks below V_MID. The search first used the visited band nearest the target, and at ff
+and N = 16 that rule chose band 4 at -40 C, whose lock point at 125 C reached 1.166 V (model
+bench on the block tables of commit `967aaa3`).
 
 The search first accepted a band within 9 counts of the target (half the largest band step plus
 two counts, about 14%). At ss with 1.71 V the middle tap, which follows VDD, sits at 0.905 V,
@@ -74,7 +84,7 @@ within reach of the preset, and with GAIN = 29 it keeps counts from 50 to 89.
 
 ### Tap estimate
 
-The winning count c at V_MID and the GAIN register give the lock point in taps above V_MID:
+The band's count c at V_MID and the GAIN register give the lock point in taps above V_MID:
 
     offset = (64 - c) * 256 / (c * GAIN)
 
@@ -109,7 +119,7 @@ gives code 14, and D = 15 gives 31.7, which is clamped to 31.
 
 ### Failed calibration
 
-When the estimate for the best band lies more than half a tap step beyond the outer taps
+When the estimate for the band lies more than half a tap step beyond the outer taps
 (2 x error > c x GAIN at the nearest tap), calibration fails: STATUS shows it,
 the pump stays off, the preset holds vctrl at V_MID, and the output stays on the reference. The
 sequencer waits there for a restart, a DIV write or a mode change.

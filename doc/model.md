@@ -66,20 +66,20 @@ for name, share in figures.jitter.shares.items():
 ```
 
 ```
-Calibration(ratio=20, band=1, code=21, failed=False, clamped=False)
-2.57 MHz, 65.1 degrees, lock 0.58 us, jitter 5.63 ps
-  ring: 2.16 ps, 15%
-  regulator: 3.61 ps, 41%
-  resistor: 3.05 ps, 29%
-  pump: 1.88 ps, 11%
+Calibration(ratio=20, band=0, code=16, failed=False, clamped=False)
+2.51 MHz, 65.5 degrees, lock 0.60 us, jitter 6.88 ps
+  ring: 2.17 ps, 10%
+  regulator: 4.64 ps, 45%
+  resistor: 3.93 ps, 33%
+  pump: 2.10 ps, 9%
   reference: 0.50 ps, 1%
-  divider: 1.00 ps, 3%
+  divider: 1.00 ps, 2%
 ```
 
 These are the model's figures from that committed table, which `make cases` copied from the
-model bench at tt (schematic blocks) and which was last changed at commit `9b35e4d`. The lock time
-is the linear loop's settling only. The logic declares lock no sooner than four 256-cycle windows
-after closing (see "Start-up and mode timing").
+model bench at tt with the extracted front end and which was last changed at commit `bca318b`.
+The lock time is the linear loop's settling only. The logic declares lock no sooner than four
+256-cycle windows after closing (see "Start-up and mode timing").
 
 ## Loop equations
 
@@ -257,15 +257,16 @@ offset, and the phase and frequency steps of a second-order loop. The sampled lo
 against a recurrence worked by hand, with and without latency, and against the continuous
 second-order loop when sampled finely. Missing or garbled tables, ISFs and step inputs must fail.
 
-`tests/test_api.py` works the synthetic table's calibration at N = 20 by hand (band 2, tap 3,
-code 20) and checks that |G| is 1 at the bandwidth that `api` gives, with G written out for that
+`tests/test_api.py` works the synthetic table's calibration at N = 20 by hand (band 1, tap 1,
+code 16) and checks that |G| is 1 at the bandwidth that `api` gives, with G written out for that
 table. It holds every function to `report` at every N of the synthetic and tt tables, and checks
 that a wrong N, a missing or garbled table and a failed calibration raise.
 
 `tests/cases/blocks_synthetic.json` is a block table of round numbers, written by
 `tests/cases/make_blocks_synthetic.py`. Every band spans 0.6 to 1.4 times a round V_MID frequency
-across the window (1400, 1150, 950, 800, 650, 550, 450 and 370 MHz), so band 2 locks N = 20 at
-0.97632 V with a Kvco of exactly 1.9 GHz/V. The pump's up and down currents are code times 1 uA,
+across the window (1400, 1150, 950, 800, 650, 550, 450 and 370 MHz). At N = 20 the search stops
+at band 1, which locks at 0.88478 V with a Kvco of exactly 2.3 GHz/V, although band 2 counts
+nearer the target. The pump's up and down currents are code times 1 uA,
 2% apart either way, and the regulator is a gain of 1.2 with one pole at 60 MHz. The other
 temperature has a ring 0.92 times slower, a pump 0.7 times weaker and R of 11.8 kohm.
 
