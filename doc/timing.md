@@ -7,7 +7,7 @@ takes a fixed number of cycles once the number of bands searched and the code ar
 tables give each step in REF cycles and in microseconds at the 50 MHz reference.
 The figures were counted in the logic bench's run, which simulates the RTL in Icarus around the
 behavioural plant, over its 29 cases with the block tables of tt, ss and ff
-(`signoff sim signoff/pll.toml logic` at commit `c12a54e`).
+(`signoff sim signoff/pll.toml logic` at commit `6683781`).
 Typical is the median over every time a step ran in those cases, and worst is the longest, with
 the first case that took it. The Figure column names the record in the bench's results
 (`build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl`).
@@ -27,18 +27,18 @@ sequence, and Modes and restarts).
 | Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 56 | `band_search_cycles` |
 | Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 56 | `tap_estimate_cycles` |
 | Gain count, sourced and sunk | 640 | 12.80 | 640 | 12.80 | startup_tt_n10 | 45 | `gain_count_cycles` |
-| Code | 17 | 0.34 | 33 | 0.66 | code_clamps | 45 | `code_cycles` |
-| Close, from `pd` low | 1634 | 32.68 | 1898 | 37.96 | startup_tt_n20 | 27 | `startup_close_cycles` |
+| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 45 | `code_cycles` |
+| Close, from `pd` low | 1634 | 32.68 | 1898 | 37.96 | startup_ss_n20 | 27 | `startup_close_cycles` |
 | Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 29 | `lock_cycles` |
-| Lock declared, from `pd` low | 2658 | 53.16 | 2922 | 58.44 | startup_tt_n20 | 21 | `startup_lock_cycles` |
+| Lock declared, from `pd` low | 2658 | 53.16 | 2922 | 58.44 | startup_ss_n20 | 21 | `startup_lock_cycles` |
 
 ## Restarts and mode changes
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
 | Handover to the reference before a recalibration | 8 | 0.16 | 8 | 0.16 | agreement_tt | 27 | `handover_restart_cycles` |
-| Close, from the start of the handover | 1452 | 29.04 | 1715 | 34.30 | agreement_tt | 18 | `restart_close_cycles` |
-| Lock declared, from the start of the handover | 2474 | 49.48 | 2733 | 54.66 | div_written_calibrating | 8 | `restart_lock_cycles` |
+| Close, from the start of the handover | 1451 | 29.02 | 1711 | 34.22 | agreement_ss | 18 | `restart_close_cycles` |
+| Lock declared, from the start of the handover | 2474 | 49.48 | 2730 | 54.60 | div_written_calibrating | 8 | `restart_lock_cycles` |
 | Bypass written, to `sel` low | 1 | 0.02 | 1 | 0.02 | bypass | 1 | `bypass_entry_cycles` |
 | Run written in bypass, to `sel` high | 1 | 0.02 | 1 | 0.02 | bypass | 1 | `bypass_exit_cycles` |
 | Handover to the reference before power-down | 8 | 0.16 | 8 | 0.16 | power_down | 2 | `handover_power_down_cycles` |
