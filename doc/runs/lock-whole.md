@@ -22,9 +22,19 @@ machine.
 | lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC; stopped before it ended, with the session of its caller | none | | |
 | same, started 03:24 UTC with `make lock-whole CORNER=tt` | tt | locked; the bench itself failed after the run, because its figure step read 5 of the 7 columns that the deck writes (mended since); figures computed from the run's waveforms with `python3 -m pllmodel.loop_figures whole whole.txt 20 1.8` | 8.98 ps (signed -8.98, the 50 cycles before -8.79), -66.1 dBc from both edges, 5.357 mW | 4373 s for the whole run, 148 s for the lead-in | 351,380 |
 | same, `make lock-whole CORNER=ss` in a clone at commit `e18b111` with the counter of `4c3aaaf` (after its keeper mend), PFD and pump extracted | ss | locked (last two 50-cycle means -34.85 and -35.64 ps) | 35.6 ps (signed -35.6), -76.2 dBc from both edges, 4.95 mW; band 0, code 21, from tap 4 at 0.9989 V | 5673 s for the whole run, 179 s for the lead-in, beside five to seven other jobs | 344,206 |
+| same, `make lock-whole CORNER=ff` in a second clone, as the ss run | ff | locked (last two 50-cycle means 2.46 and 2.45 ps) | 2.45 ps (signed +2.45), -64.8 dBc from both edges, 5.81 mW; band 2, code 19, from tap 1 at 0.9418 V | 9420 s for the whole run, 244 s for the lead-in, beside five to nine other jobs | 377,851 |
 
 The whole-transistor run at tt settles 8.4 ps from the settling run's static phase error (-0.62
 ps, clean-clone run), which holds the oscillator and divider behavioural. Its spur, -66.1 dBc over
 the last 50 cycles of a settled loop, is 23 dB lower than the ten-cycle transistor run's -42.9 dBc,
-whose pump is still correcting a 50 ps error. The model's step prediction has not been compared
-with this run yet, and ss and ff have not been run with today's blocks.
+whose pump is still correcting a 50 ps error.
+
+With the front end extracted and the counter mended, the whole loop locked at ss and ff too. At ff
+it settles 2.45 ps late, against the settling run's 6.17 ps early (clean-clone run at `2c96da3`),
+and its spur and power (-64.8 dBc, 5.81 mW) agree with the ten-cycle run's power (5.90 mW). At ss
+it settles 35.6 ps early, against the settling run's 12.3 ps, so at ss the split runs that CI
+judges read the static phase error 23 ps low. It is still inside the 50 ps of the specification.
+The cause of the difference has not been found (`lock-whole-corners` in `signoff/pending`). These
+runs used the band search as it stood before it kept its stopping band, which leaves the N = 20
+band and code of ss and ff unchanged. The model's step prediction has not been compared with
+these runs.
