@@ -73,9 +73,11 @@ reference cycles; at `2c96da3` it met the lock rule 3.76 us after closing at tt.
 is ten reference cycles of the whole core and spine stub, started at the settling run's voltage
 after lead-ins with the pump off, with the reference 50 ps off the settled skew: at tt it counted
 20 output edges in every feedback cycle and corrected the skew from 47.9 to 12.0 ps. `doc/runs/loop-bench.md` records every loop
-run, and `doc/runs/lock-whole.md` the whole-transistor runs: at tt the whole loop on transistors,
-from the same start over the same 320 cycles, locked with a static phase error of 9.0 ps, a spur
-of -66.1 dBc and 5.36 mW (schematic, 4373 s of one core).
+run, and `doc/runs/lock-whole.md` the whole-transistor runs. From the same start over the same
+320 cycles the whole loop on transistors locked at every corner: at tt with 9.0 ps, -66.1 dBc and
+5.36 mW (schematic, 4373 s of one core), at ss with 35.6 ps, -76.2 dBc and 4.95 mW, and at ff with
+2.45 ps, -64.8 dBc and 5.81 mW (PFD and pump extracted, 5673 and 9420 s). At ss that phase error
+is 23 ps above the settling run's, and the cause is not found yet (`lock-whole-corners`).
 
 The project's own rows hold the review findings (every corner, schematic unless it says model):
 
