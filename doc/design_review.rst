@@ -112,9 +112,12 @@ First review
        RTL), and the fault ``watchdog_wrong_clock``, which gave 10 failed checks in the same
        run. The transistor run with the reference gated off (``make watchdog-cosim``, the RTL
        watchdog through ``d_cosim`` on the whole core, ff 125 C 1.71 V, record "Watchdog run on
-       transistors") failed: the held DN slowed FB to a 542 ns period within four edges, the
-       watchdog never saw its 19 FB edges, and vctrl fell 0.6 to 0.9 V (``watchdog-latency``,
-       open).
+       transistors") first failed: the held DN slowed FB to a 542 ns period within four edges,
+       the watchdog never saw its 19 FB edges, and vctrl fell 0.6 to 0.9 V. The watchdog now
+       also gates the pump one FB period after a missing reference edge (note "Watchdog too slow
+       to hold vctrl"), and in the same run the pump was off 26.9 ns after the first missing
+       edge and vctrl ended 17.3 mV low. Only the reference-low case at that corner has run
+       (``watchdog-cases``, open).
    * - DR-8
      - serious
      - With RC 35% high at ss, C1/C2 = 40 left 52.5 degrees of phase margin.
@@ -157,8 +160,10 @@ First review
        closing at tt, ss and ff (same record, section "Extracted front end", PFD and pump
        extracted). At ss it starts 42 mV below the lock point and meets the rule 0.4 us before
        its end (``ss-top-band``, open). The whole loop on transistors over the same 320 cycles
-       locked at tt with 9.0 ps (record "Whole-transistor loop runs", schematic), and it has not
-       run at ss or ff with the present blocks (``lock-whole-corners``, open).
+       locked at tt with 9.0 ps (record "Whole-transistor loop runs", schematic), at ss with
+       35.6 ps and at ff with 2.45 ps (same record, PFD and pump extracted). At ss that is 23 ps
+       above the settling run's figure, and the cause is not found (``lock-whole-corners``,
+       open).
    * - DR-12
      - moderate
      - The loop command repeated every block run in series, 24 to 39 minutes a corner.
@@ -209,8 +214,10 @@ Second reading
        ``phase_margin_drift`` and ``lock_window_drift``, both ways. The bandwidth stayed within
        2.39 to 2.66, 2.06 to 2.94 and 2.38 to 2.68 MHz and the margin at 64.7, 62.2 and 64.5
        degrees or more at tt, ss and ff (clean-clone run at 2c96da3, model, pump extracted). At ff,
-       calibrated at -40 C and run at 125 C, the lock voltage leaves the window by 16.4 mV, so
-       ``lock_window_drift`` is open (attempts record "lock_window_drift").
+       calibrated at -40 C and run at 125 C, the lock voltage then left the window by 16.4 mV
+       at N = 16. The band search now keeps the band where it stops, so every lock point that a
+       band reaching the target gives sits at or below V_MID, and the model meets
+       ``lock_window_drift`` at every corner (attempts record "lock_window_drift", attempt 3).
    * - R2-2
      - serious
      - No bench ran the transistor divider at any ratio but 10, so a decode slip would pass every
@@ -343,7 +350,7 @@ run and source.
        ``signoff/pll.toml``, with the blocks of a corner measured once for the loop and model
        benches as its cut (note "CI time: what was cut and why"), and no clean-clone run has
        timed CI with both. The whole-transistor runs are the make target ``lock-whole``,
-       recorded in "Whole-transistor loop runs" (tt only, ``lock-whole-corners``, open).
+       recorded in "Whole-transistor loop runs" (tt, ss and ff).
    * - RV-7
      - moderate
      - The pump's mismatch was centred at code 16 only, and its lvt source leaked 55 nA in
@@ -353,8 +360,8 @@ run and source.
        (note "Pump output leakage and current match over the codes", scratch runs, schematic).
      - Scratch runs over codes at five corners (note "Pump output leakage and current match
        over the codes", schematic). The pump bench itself runs code 18 only (``pump-codes``,
-       open). The transistor watchdog run never disabled the pump, so the hold droop was not
-       measured (``watchdog-latency``, open).
+       open). In the transistor watchdog run at ff 125 C 1.71 V, vctrl held within 0.03 mV/us
+       over 1.35 us after the pump was disabled (record "Watchdog run on transistors").
    * - RV-8
      - moderate
      - The PFD's reset overlap reached 249 ps at ss -40 C.
