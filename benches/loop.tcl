@@ -83,8 +83,18 @@ proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
     set latency [dict get $oscillator latency_s]
     set fb_first [expr {0.5 / ($ratio * $f_ref) + 1e-12 + $latency + 50e-12}]
     set ref_cross [expr {$fb_first - $phase0}]
+    set ref_first "0 0"
+    set moved 0
     while {$ref_cross < 0.1e-9} {
         set ref_cross [expr {$ref_cross + $period}]
+        set moved 1
+    }
+    # A reference that had to move a period now comes after the first feedback edge, and the PFD
+    # would pair every feedback edge with the reference edge after it, reading a late feedback
+    # as nearly a period early. One extra reference pulse before the first feedback edge keeps
+    # the pairing.
+    if {$moved} {
+        set ref_first "0 0 50p 0 150p $vdd [expr {$period / 2}] $vdd [expr {$period / 2 + 100e-12}] 0"
     }
     set ref_delay [expr {$ref_cross - 50e-12}]
     set t_close [expr {$ref_delay + 15 * $period + 0.3e-9}]
@@ -95,7 +105,7 @@ proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
     set values [list \
         @RATIO@ $ratio @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
         @REF_DELAY@ $ref_delay @REF_HIGH@ [expr {$period / 2 - 100e-12}] @REF_PERIOD@ $period \
-        @PRESET@ [expr {$preset ? $vdd : 0}] @T_CLOSE@ $t_close @T_CLOSE_END@ [expr {$t_close + 100e-12}] @T_STOP@ $t_stop \
+        @REF_FIRST@ $ref_first @PRESET@ [expr {$preset ? $vdd : 0}] @T_CLOSE@ $t_close @T_CLOSE_END@ [expr {$t_close + 100e-12}] @T_STOP@ $t_stop \
         @CODE_BITS@ [loop_bits $code 5] @TAP_BITS@ [loop_bits [dict get $oscillator tap] 3] \
         @V_START@ $v_start @V_START_NEG@ [expr {-$v_start}] @V_LOCK@ [dict get $oscillator vlock_v] \
         @REG_NUM@ [join [dict get $oscillator regulator_numerator]] \

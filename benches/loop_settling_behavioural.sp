@@ -5,7 +5,8 @@
 * supply and reference
 rsup vsrc vdd 0.5
 vsup vsrc 0 @VDD@
-vref refsrc 0 pulse(0 @VDD@ @REF_DELAY@ 100p 100p @REF_HIGH@ @REF_PERIOD@)
+vref refsrc refextra pulse(0 @VDD@ @REF_DELAY@ 100p 100p @REF_HIGH@ @REF_PERIOD@)
+vref_first refextra 0 pwl(@REF_FIRST@)
 rref refsrc ref 50
 
 * sequencer outputs: bias released, preset on its tap until the loop closes at a reference edge

@@ -17,9 +17,10 @@ early. The skew of the feedback edges after closing ran 1.0, 7.0, -8.3, -4.8, -2
 oscillator until it slipped a cycle, and only then did the loop settle. The deck's own comment
 names this hazard. The loop bench's transistor runs start from a cleared PFD and are not affected.
 
-## Fix, not built yet
+## Fix
 
-When the reference must move a period, a single extra reference pulse is to be placed before the
-first feedback edge (for example at 50 ps), so that the PFD pairs each reference edge with the
-feedback edge after it, as intended. Until then the ff settling run and its step comparison hold
-the slip (`settling-start-ff` in `signoff/pending`).
+When the reference must move a period, the deck now adds one reference pulse at 50 ps, before the
+first feedback edge, so that the PFD pairs each reference edge with the feedback edge after it, as
+intended. The pulse source sits in series with the periodic one and is zero when nothing moved. In
+a copy of that run's deck with the extra pulse (ff, stopped 880 ns after closing) the feedback
+edges after closing ran 1.02, 1.25, 1.52, 1.69, 1.72 ns late and then fell steadily, with no slip.
