@@ -343,13 +343,11 @@ run and source.
      - The loop bench is two runs, a settling run with a behavioural oscillator and dividers and
        ten reference cycles of the whole transistor loop. The ring bench holds were cut after the
        regulator repair.
-     - The README gives each bench's wall time at each corner. The clean-clone run at 3a67503
-       took 2342 s on 8 cores and 197.9 CPU-minutes in all, against 45 minutes and 200. With
-       under 1% to spare the budget is open as ``ci-budget-margin``, and the model bench's 15
-       to 18 minutes a corner as ``model-bench-time``. The flow bench has since joined
-       ``signoff/pll.toml``, with the blocks of a corner measured once for the loop and model
-       benches as its cut (note "CI time: what was cut and why"), and no clean-clone run has
-       timed CI with both. The whole-transistor runs are the make target ``lock-whole``,
+     - The README gives each bench's wall time at each corner. The clean-clone run at 802a235,
+       with the flow bench and the blocks of a corner measured once for the loop and model
+       benches (note "CI time: what was cut and why"), took 2463 s on 8 cores and 217.8
+       CPU-minutes in all, against 45 minutes and 200, so the CPU budget is missed
+       (``ci-budget-margin``, open; ``model-bench-time``, open). The whole-transistor runs are the make target ``lock-whole``,
        recorded in "Whole-transistor loop runs" (tt, ss and ff).
    * - RV-7
      - moderate

@@ -27,7 +27,7 @@ module pll_watchdog
   logic [3:0]            gray_sync;
   logic [3:0]            gray_seen;
   logic [3:0]            gray_fall;
-  logic [3:0]            gray_rise;
+  logic                  ref_unchanged;
   logic                  armed;
   logic [1:0]            ack_sync;
   logic [QuietWidth-1:0] quiet;
@@ -72,24 +72,29 @@ module pll_watchdog
   end
 
   // Fast check. The count is sampled on the falling edge of FB, which in lock lies half a period
-  // away from every reference edge, and compared on the next rising edge, so a sample taken as a
-  // bit changes has half a period to resolve. Equal samples one FB period apart mean that no
-  // reference edge came in between. The check arms on the first change after reset, so that it
-  // never acts before the reference domain has started counting.
+  // away from every reference edge, and the same edge registers whether the new sample equals
+  // the last one. The result is only used on the next rising edge, so a sample taken as a bit
+  // changes has half a period to resolve, and the half-period path carries no logic. Equal
+  // samples one FB period apart mean that no reference edge came in between. The check arms on
+  // the first change after reset, so that it never acts before the reference domain has started
+  // counting.
   always_ff @(negedge fb or negedge fb_rst_n) begin
-    if (!fb_rst_n) gray_fall <= '0;
-    else gray_fall <= ref_gray;
+    if (!fb_rst_n) begin
+      gray_fall     <= '0;
+      ref_unchanged <= 1'b1;
+    end else begin
+      gray_fall     <= ref_gray;
+      ref_unchanged <= ref_gray == gray_fall;
+    end
   end
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      gray_rise  <= '0;
       armed      <= 1'b0;
       ref_missed <= 1'b0;
     end else begin
-      gray_rise  <= gray_fall;
-      if (gray_fall != gray_rise) armed <= 1'b1;
-      ref_missed <= armed && gray_fall == gray_rise;
+      if (!ref_unchanged) armed <= 1'b1;
+      ref_missed <= armed && ref_unchanged;
     end
   end
 

@@ -26,28 +26,28 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `2c96da3` (`signoff run signoff/pll.toml`); the run at `3a67503` gave the same values to
-the last digit. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+at commit `802a235` (`signoff run signoff/pll.toml`), except the flow's, which come from a run of
+the flow bench after the watchdog's last change (see below). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
 -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | Lowest output frequency | 500 MHz or less | 172.3 MHz | 136.7 MHz | 230.9 MHz | ring, schematic |
-| Highest output frequency | 1000 MHz or more | 1451 MHz | 1127 MHz | 1835 MHz | ring, schematic |
+| Highest output frequency | 1000 MHz or more | 1451 MHz | 1126 MHz | 1834 MHz | ring, schematic |
 | Smallest band overlap | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
-| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.44 MHz | model, pump extracted |
-| Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.55 MHz | 2.53 MHz | model, pump extracted |
-| Smallest phase margin | 55 degrees or more | 65.1 | 64.2 | 64.9 | model, pump extracted |
-| Static phase error, loop | 50 ps or less | 3.33 ps | 12.3 ps | 6.17 ps | loop, settling run, PFD and pump extracted |
+| Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.43 MHz | model, pump extracted |
+| Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.64 MHz | 2.54 MHz | model, pump extracted |
+| Smallest phase margin | 55 degrees or more | 65.2 | 63.7 | 65.0 | model, pump extracted |
+| Static phase error, loop | 50 ps or less | 6.13 ps | 12.4 ps | 6.08 ps | loop, settling run, PFD and pump extracted |
 | Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, PFD and pump extracted |
-| Reference spur at 1.0 GHz | -33 dBc or less | -43.2 dBc | -36.9 dBc | -56.5 dBc | loop, transistor run, PFD and pump extracted |
-| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.15 ps | 9.65 ps | 5.77 ps | model, pump extracted |
+| Reference spur at 1.0 GHz | -33 dBc or less | -41.7 dBc | -37.0 dBc | -54.4 dBc | loop, transistor run, PFD and pump extracted |
+| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.29 ps | 9.83 ps | 6.10 ps | model, pump extracted |
 | Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
-| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.37 mW | 4.98 mW | 5.90 mW | loop, transistor run, PFD and pump extracted |
+| Power at 1.0 GHz (row at tt) | 14 mW or less | 4.99 mW | 4.95 mW | 5.81 mW | loop, transistor run, PFD and pump extracted |
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
-| Model against transistors after a phase step | 20% or less | 40.1% | 30.0% | 38.1% | loop, settling run against the model |
-| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 28, 0 | | | logic, RTL in Icarus |
-| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 1.41 / 0.24 ns slow, 2.47 / 0.10 ns fast; 0 | | | flow, routed logic |
+| Model against transistors after a phase step | 20% or less | 48.7% | 30.3% | 35.6% | loop, settling run against the model |
+| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 29, 0 | | | logic, RTL in Icarus |
+| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.64 / 0.31 ns slow, 1.81 / 0.13 ns fast; 0 | | | flow, routed logic |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
@@ -56,23 +56,23 @@ phase step by more than 20% at every corner (`doc/attempts/model_agreement.md`).
 ladder follows VDD and puts the middle tap at 0.905 V, where the fastest band runs at about
 830 MHz, so the band search keeps band 0 for N = 20 by its lock-point estimate, which lies two
 taps above V_MID, and the loop closes from tap 4 at 0.997 V and locks at 1.039 V
-(`doc/notes/loop-ss-calibration.md`). The trimmed codes run 15 to 21 at tt, 13 to 21 at ss and 18
-to 22 at ff over N = 10 to 20 (model bench).
+(`doc/notes/loop-ss-calibration.md`). The trimmed codes run 15 to 18 at tt, 13 to 21 at ss and 17
+to 19 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt in a `signoff sim` run at commit `73296f0`, with the PFD
-and pump extracted and the counter after its keeper mend (`make lock` writes it; this run gave
-3.35 ps, -43.4 dBc and 5.33 mW). The loop
+The plot is from the loop bench at tt in the clean-clone run at commit `802a235`, with the PFD
+and pump extracted (`make lock` writes it). The loop
 bench measures the blocks at its corner (ring table through the regulator, regulator response,
 pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
-and code at N = 20 (band 1, code 21 at tt), then runs two simulations. The settling run keeps
+and code at N = 20 (band 0, code 16 at tt, where the band search stops), then runs two
+simulations. The settling run keeps
 bias, PFD, pump, filter and preset on transistors with a behavioural oscillator and divider fitted
 to those measurements, starts on the preset tap with the feedback 1 ns late, and runs 320
-reference cycles; at `2c96da3` it met the lock rule 3.76 us after closing at tt. The transistor run
+reference cycles; at `802a235` it met the lock rule 4.36 us after closing at tt. The transistor run
 is ten reference cycles of the whole core and spine stub, started at the settling run's voltage
 after lead-ins with the pump off, with the reference 50 ps off the settled skew: at tt it counted
-20 output edges in every feedback cycle and corrected the skew from 47.9 to 12.0 ps. `doc/runs/loop-bench.md` records every loop
+20 output edges in every feedback cycle and corrected the skew from 44.0 to 17.7 ps. `doc/runs/loop-bench.md` records every loop
 run, and `doc/runs/lock-whole.md` the whole-transistor runs. From the same start over the same
 320 cycles the whole loop on transistors locked at every corner: at tt with 9.0 ps, -66.1 dBc and
 5.36 mW (schematic, 4373 s of one core), at ss with 35.6 ps, -76.2 dBc and 4.95 mW, and at ff with
@@ -88,8 +88,9 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Shortest pulse at OUT, share of a half period (DR-6) | 0.5 or more | 0.98 | 0.96 | 1.00 | outdrv_stop |
 | Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | 0 | 0 | 0 | ldo_sweep |
 | Divider ratios wrong at 1.6 GHz, M = 5 to 10 | 0 | 0 | 0 | 0 | divider_ratio |
-| I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.64% | 2.25% | 3.09% | pump_reference |
-| Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.16% | 1.11% | 1.42% | pump_reference |
+| The same at ss and -40 C | 0 | | 0 | | divider_ratio |
+| I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.65% | 2.21% | 3.06% | pump_reference |
+| Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.17% | 1.15% | 1.41% | pump_reference |
 | Zero-charge skew without mismatch (RV-2) | 19 ps or less | 5.97 ps | 13.2 ps | 7.35 ps | pump, PFD and pump extracted |
 | Regulator margin, ring running / off / precharge (RV-3) | 45 degrees or more | 56.0 / 50.7 / 51.0 | 58.2 / 53.5 / 54.2 | 54.0 / 47.9 / 48.1 | ldo_ac |
 | vctrl to vreg phase at 3.25 MHz (RV-3) | -5 degrees or better | -0.94 | -1.41 | -0.66 | ldo_ac |
@@ -97,12 +98,12 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Time points a ring cycle | 50 or more | 55.9 | 55.3 | 54.0 | ring |
 | Band steps at V_MID (DR-1) | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps |
 | N values whose calibration fails (DR-1) | 0 | 0 | 0 | 0 | model |
-| Lock voltage's distance inside the window | 0 mV or more | 144 | 102 | 120 | model |
-| Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.39 to 2.66 | 2.06 to 2.94 | 2.38 to 2.68 | model |
-| Phase margin, same case (R2-1) | 55 degrees or more | 64.7 | 62.2 | 64.5 | model |
-| Lock voltage inside the window, same case (R2-1) | 0 mV or more | 65 | 107 | -16.4 | model |
-| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 61.9 | 59.7 | 62.5 | model |
-| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.06 ps | 0.19 ps | 0.00 ps | loop, settling runs |
+| Lock voltage's distance inside the window | 0 mV or more | 130 | 64 | 152 | model |
+| Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.32 to 2.74 | 2.06 to 2.95 | 2.33 to 2.68 | model |
+| Phase margin, same case (R2-1) | 55 degrees or more | 64.5 | 62.2 | 64.6 | model |
+| Lock voltage inside the window, same case (R2-1) | 0 mV or more | 84 | 64 | 62 | model |
+| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 62.0 | 59.8 | 62.8 | model |
+| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.04 ps | 0.06 ps | 0.07 ps | loop, settling runs |
 | Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
 
 The regulator and supply rejection figures behind RV-3 and RV-4 (-55, -38 and -28 dB at 1, 10
@@ -178,16 +179,19 @@ watchdog needs, so the pump was never disabled and vctrl fell by 0.6 to 0.9 V
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
 bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
-reads the figures from the flow's own reports. In a `signoff sim` run of the bench (commit
-`e18b111`, 353 s on two threads beside other jobs) it gave:
+reads the figures from the flow's own reports. A `signoff sim` run of the bench after the
+watchdog's fast check moved its comparison to the falling edge of FB (207 s on eight threads on a
+quiet machine; in the clean-clone run at `802a235` the bench took 387 s on two threads) gave:
 
 | Figure | Value |
 |---|---|
-| Setup and hold slack, slow | 1.406 and 0.242 ns |
-| Setup and hold slack, fast | 2.465 and 0.105 ns |
+| Setup and hold slack, slow | 0.639 and 0.314 ns |
+| Setup and hold slack, fast | 1.814 and 0.132 ns |
 | Route violations (DRC and antenna) | 0 |
-| Cells | 2,833 placed (406 flops), 29,502 um2, 40% of a 280 x 280 um die |
+| Cells | 2,530 placed, 26,786 um2, 41% of a 280 x 280 um die |
 
+In the clean-clone run at `802a235`, before that change, the slow corner's setup slack was -0.03
+ns on the half-period path of the fast check, so that run failed `flow_setup_slow`.
 The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
@@ -200,37 +204,39 @@ The routed block is in `doc/plots/logic_routed.png`.
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 
-The figures are those of the faults in the clean-clone run at `2c96da3`.
+The figures are those of the faults in the clean-clone run at `802a235`.
 
 ### Run time
 
-The clean-clone run of `.ci/run` (commit `3a67503`, empty HOME, CI=true) took 2342 s on this
-machine's 8 cores, with the flow bench run by hand beside it for its first minutes. The loop's
-configuration runs with the drawn cells' configuration beside it, and its benches start longest
-first. The wall time of each bench at each corner, one thread a run beside up to eight others, was:
+The clean-clone run of `.ci/run` at commit `802a235` (empty HOME, CI=true, nothing else running)
+took 2463 s on this machine's 8 cores. The loop's configuration runs with the drawn cells'
+configuration beside it, and its benches start longest first. The loop and model benches of a
+corner share one block measurement, so the model bench waits for the loop bench's for about six
+minutes. The wall time of each bench at each corner, one thread a run beside up to eight others,
+was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1659 s | 1534 s | 1858 s | blocks, two settling runs, lead-ins and ten transistor cycles, PFD and pump extracted |
-| model | 717 s | 665 s | 806 s | two ring tables of 40 points each |
-| ring | 409 s | 318 s | 507 s | three control levels |
-| pump | 339 s | 335 s | 358 s | nominal run and 10 mismatch samples, PFD and pump extracted |
-| supply | 218 s | 219 s | 228 s | |
-| divider_ratio | 143 s | 132 s | 146 s | |
-| outdrv_stop | 76 s | 78 s | 80 s | |
-| ldo_sweep | 68 s | 82 s | 116 s | |
-| band_steps | 61 s | 57 s | 71 s | |
-| ldo_ac | 56 s | 66 s | 59 s | |
-| preset_settle, pump_reference | 8 s | 7 s | 10 s | |
-| logic | 43 s | | | no corners |
+| loop | 1987 s | 1825 s | 1934 s | blocks, two settling runs, lead-ins and ten transistor cycles, PFD and pump extracted |
+| model | 748 s | 694 s | 876 s | about six minutes of it waiting for the loop bench's blocks |
+| ring | 387 s | 293 s | 520 s | three control levels |
+| pump | 374 s | 356 s | 443 s | nominal run and 10 mismatch samples, PFD and pump extracted |
+| flow | 387 s | | | no corners, two threads |
+| supply | 274 s | 265 s | 290 s | |
+| divider_ratio | 149 s | 291 s | 156 s | at ss with the run at -40 C |
+| outdrv_stop | 102 s | 80 s | 96 s | |
+| ldo_sweep | 81 s | 91 s | 130 s | |
+| band_steps | 68 s | 68 s | 76 s | |
+| ldo_ac | 64 s | 66 s | 66 s | |
+| preset_settle, pump_reference | 12 s | 11 s | 13 s | |
+| logic | 55 s | | | no corners |
 
-Summed from the run folders' file times, the benches took 192 minutes, the four planted faults 4
-and the drawn cells' configuration 4: 200 minutes, at the 200 that keep a 2-core machine inside
-CI's 120 minutes. These are wall times under CI's own load. The CPU time of the whole run, every
-process of `.ci/run` with the unit tests, netlisting and layout included, was 11,875 s (197.9
-minutes, from `/usr/bin/time`). So the budget holds with under 1% to spare, and the next bench
-added must come with a cut (`ci-budget-margin` in `signoff/pending`). `doc/notes/ci-time.md` says
-what was cut to get here.
+The CPU time of the whole run, every process of `.ci/run` with the unit tests, netlisting, layout
+and the flow included, was 13,066 s (217.8 minutes, from `/usr/bin/time`), against the 200
+minutes that keep a 2-core machine inside CI's 120. The shared block measurement saved about 17
+minutes, but the flow bench, the divider row at ss and -40 C and the tt loop in band 0 added more,
+so the budget is missed by about 18 minutes (`ci-budget-margin` in `signoff/pending`).
+`doc/notes/ci-time.md` says what was cut so far.
 
 ## Running it
 

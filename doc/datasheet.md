@@ -85,7 +85,7 @@ few microseconds (see the lock times below), so the lock detector sets the time 
 lengths of every step as the logic bench ran them, typical and worst over its cases and corners,
 are in "Start-up and mode timing".
 
-When the best band's lock point lies more than half a tap step beyond the outer taps, the
+When the band's lock point lies more than half a tap step beyond the outer taps, the
 calibration fails. STATUS shows it, the pump stays off, vctrl is held at the middle tap and the
 output stays on the reference until a restart.
 
@@ -137,7 +137,7 @@ settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the clean-clone run of `.ci/run` at commit `2c96da3`
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `802a235`
 (`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
 In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
 every bench that uses them, and every other block as its schematic (xschem leaf cells with
@@ -164,16 +164,16 @@ estimated wire loads), all in ngspice with the kit's models. The source column s
 | Highest output frequency | band 0, vctrl 1.15 V | 1000 MHz or more | 1451 MHz | 1126 MHz | 1834 MHz | ring, schematic |
 | Smallest overlap of adjacent bands | share of the narrower band's span | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
 | Band steps | adjacent bands at vctrl 0.95 V | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps, schematic |
-| Loop bandwidth | open-loop unity-gain frequency, N = 10 to 20 after trim | 1.75 to 3.25 MHz | 2.40 to 2.57 MHz | 2.39 to 2.55 MHz | 2.44 to 2.53 MHz | model |
-| Phase margin | smallest over N = 10 to 20 | 55 degrees or more | 65.1 | 64.2 | 64.9 | model |
-| Pump code after trim | N = 10 to 20 | 1 to 31 | 15 to 21 | 13 to 21 | 18 to 22 | model |
-| Lock voltage's distance inside the control window | smallest over N | 0 mV or more | 144 mV | 102 mV | 120 mV | model |
-| Lock time | from 2 ns of phase error, vctrl at the lock voltage, until the skew stays within 100 ps | reported only | 0.62 us | 0.60 us | 0.58 us | model |
-| Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 3.76 us | 6.00 us | 3.56 us | loop, extracted front end with a behavioural oscillator |
+| Loop bandwidth | open-loop unity-gain frequency, N = 10 to 20 after trim | 1.75 to 3.25 MHz | 2.40 to 2.57 MHz | 2.39 to 2.64 MHz | 2.43 to 2.54 MHz | model |
+| Phase margin | smallest over N = 10 to 20 | 55 degrees or more | 65.2 | 63.7 | 65.0 | model |
+| Pump code after trim | N = 10 to 20 | 1 to 31 | 15 to 18 | 13 to 21 | 17 to 19 | model |
+| Lock voltage's distance inside the control window | smallest over N | 0 mV or more | 130 mV | 64 mV | 152 mV | model |
+| Lock time | from 2 ns of phase error, vctrl at the lock voltage, until the skew stays within 100 ps | reported only | 0.62 us | 0.60 us | 0.60 us | model |
+| Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 4.36 us | 5.96 us | 3.54 us | loop, extracted front end with a behavioural oscillator |
 | Lock on transistors | N = 20, settling run and ten reference cycles of the whole core | locked | locked | locked | locked | loop, extracted front end |
 
-The calibration picks band 1 and code 21 at tt, band 0 and code 21 at ss, and band 2 and code 19
-at ff for N = 20, and the loop locks at vctrl 1.006, 1.039 and 0.957 V. The settling run takes
+The calibration picks band 0 and code 16 at tt, band 0 and code 21 at ss, and band 2 and code 19
+at ff for N = 20, and the loop locks at vctrl 0.885, 1.039 and 0.957 V. The settling run takes
 longer than the model's lock time because it starts up to 42 mV from the lock voltage, where the
 charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than 100 ps.
 
@@ -181,14 +181,14 @@ charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than
 
 | Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|---|
-| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles | 50 ps or less | 3.33 ps | 12.3 ps | 6.17 ps | loop settling run, extracted front end with a behavioural oscillator |
+| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles | 50 ps or less | 6.13 ps | 12.4 ps | 6.08 ps | loop settling run, extracted front end with a behavioural oscillator |
 | Static phase error with mismatch | worst of 10 mismatch samples, code 18, vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, extracted front end |
-| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -43.2 dBc | -36.9 dBc | -56.5 dBc | loop transistor run, extracted front end |
-| Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.15 ps (N = 14) | 9.65 ps (N = 10) | 5.77 ps (N = 10) | model |
-| Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 5.63 ps | 6.78 ps | 5.52 ps | model |
+| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -41.7 dBc | -37.0 dBc | -54.4 dBc | loop transistor run, extracted front end |
+| Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.29 ps (N = 16) | 9.83 ps (N = 14) | 6.10 ps (N = 18) | model |
+| Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 6.88 ps | 6.77 ps | 5.53 ps | model |
 | Frequency shift for a 1% supply step | settled, either direction | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
 | Supply rejection, vreg over VDD | 1, 10 and 50 MHz, ring's average load in band 3 at 0.95 V | | -55, -38, -27 dB | -54, -35, -28 dB | -55, -42, -28 dB | supply, schematic |
-| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 5.37 mW | 4.98 mW | 5.90 mW | loop transistor run, extracted front end |
+| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 4.99 mW | 4.95 mW | 5.81 mW | loop transistor run, extracted front end |
 
 The jitter is an estimate. ngspice's transients are noiseless, so the model takes the noise of
 the pump, the filter resistor, the regulator and a ring stage from `.noise`, turns the ring's
@@ -252,9 +252,9 @@ digit.
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
-The phase noise is the model's estimate at tt for N = 20 (band 1, code 21), drawn by `make plots`
-from the tt block table in `tests/cases/` (commit `967aaa3`, extracted front end), where the model
-gives 5.62 ps. Near 1 MHz the regulator and the filter
+The phase noise is the model's estimate at tt for N = 20 (band 0, code 16), drawn by `make plots`
+from the tt block table in `tests/cases/` (commit `967aaa3`, extracted front end) with the band
+search that keeps its stopping band, where the model gives 6.88 ps. Near 1 MHz the regulator and the filter
 resistor set the noise, and below 100 kHz the pump does.
 
 ![Lock transient at tt](plots/lock_tt.png)
@@ -270,45 +270,44 @@ the settling run). `make lock` draws it again from a new run.
 The layouts are drawn from the GDS of `make layout` by `scripts/layout_png.py`, and the routed
 logic from the flow's final database by `tclsh flow/picture.tcl` after `make flow`.
 
-## Not met and not built
+## Not met and open
 
-These rows of the specification are not met, or could not be judged, in the run at `2c96da3`.
+These rows are not met in the run at `802a235` (`signoff/pending` holds each with its reason).
 
 | Row | Limit | Best | Worst | State |
 |---|---|---|---|---|
-| Model against transistors after a phase step | 20% or less | 30.0% (ss) | 40.1% (tt) | not met, the model's response to a phase step misses the settling run's (loop bench, extracted front end) |
-| Lock voltage inside the window, calibrated at one temperature end and run at the other | 0 mV or more | 107 mV (ss) | -16.4 mV (ff) | not met at ff, where the lock voltage leaves the window when calibrated at -40 C and run at 125 C (model) |
-| Random jitter, stretch goal (estimate) | 9 ps or less | 5.77 ps (ff) | 9.65 ps (ss) | stretch goal missed at ss (model) |
-| Timing of the logic through the OpenROAD flow (derate, setup and hold at the slow and fast corners, route violations) | | | | not built, the logic has not been synthesised, placed or routed |
+| Model against transistors after a phase step | 20% or less | 30.3% (ss) | 48.7% (tt) | not met, the model's response to a phase step misses the settling run's (loop bench, extracted front end; three attempts recorded) |
+| Random jitter, stretch goal (estimate) | 9 ps or less | 6.10 ps (ff) | 9.83 ps (ss) | stretch goal missed at ss (model) |
 
-Because the model misses the transistor loop by up to 40% of a phase step, the bandwidth, margin
+Because the model misses the transistor loop by up to 49% of a phase step, the bandwidth, margin
 and jitter figures above, which are the model's, carry that uncertainty.
 
-Not built yet:
+Runs outside CI with open cases:
 
-| Part | State |
+| Run | State |
 |---|---|
-| Layout of every block except the PFD and the pump | the ring, regulator, level shifter, divider, bias, filter, preset and output driver exist as schematics only |
-| A top cell joining `pll_core` and `pll_logic` | not built |
-| Runs at the crossings (ss at -40 C, ff at 125 C with 1.71 V) | the ring, regulator, supply and pump benches ran there once as scratch runs, and the loop, model, preset and divider benches have not run there |
-| Reference stopped in a transistor loop run | run once with the reference stopped low at ff, 125 C, 1.71 V (`make watchdog-cosim`, "Watchdog run on transistors"): pump off 26.9 ns after the first missing edge, vctrl 17.3 mV lower by the end; the reference stopped high, its return and other corners are not run |
-| Whole loop on transistors at ss and ff | run at tt only, before the front end was drawn (`make lock-whole CORNER=tt`, schematic, recorded in "Whole-transistor loop runs"), where it locked with 9.0 ps of static phase error, a spur of -66.1 dBc and 5.36 mW over 320 cycles |
-| Clearing the PFD until the closing reference edge | the PFD runs before the pump is enabled, so at closing it may hold the state of the opposite phase error |
+| Reference stopped in a transistor loop run (`make watchdog-cosim`) | run once with the reference stopped low at ff, 125 C, 1.71 V: pump off 26.9 ns after the first missing edge, vctrl 17.3 mV lower by the end and held within 0.03 mV/us; the reference stopped high, its return and other corners are not run |
+| Whole loop on transistors (`make lock-whole`) | locked at tt (9.0 ps, -66.1 dBc, 5.36 mW, before the front end was drawn) and at ss (35.6 ps, -76.2 dBc, 4.95 mW, PFD and pump extracted). At ss that phase error is 23 ps above the settling run's, so the split runs read ss low; the cause is not found. At ff it locked with 2.45 ps, -64.8 dBc and 5.81 mW |
+| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt and ss; ff is not run |
+
+Not part of the IP yet: the layout of every block except the PFD and the pump, a top cell joining
+`pll_core` and `pll_logic`, and clearing the PFD until the closing reference edge (the PFD runs
+before the pump is enabled, so at closing it may hold the state of the opposite phase error).
 
 Known weak points, from the schematic runs unless they say otherwise:
 
 | Item | State |
 |---|---|
 | Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 6.00 us after closing, 0.4 us before its end |
-| Divider at the top of band 0 | band 0 reaches 1834 MHz at ff, while the divider is proven to 1.6 GHz (at 1.9 GHz 3 ratios are wrong at ff) |
-| Divider counter at ss | works with its clock at 0.9 GHz and fails at 1.2 GHz |
+| Divider at the top of band 0 | band 0 reaches 1834 MHz at ff, while the divider_ratio bench proves the divider at 1.6 GHz; a scratch copy of that bench at 1.9 GHz at ff gave every ratio right after the counter's keeper mend |
 | Ring gain in the whole core | in the loop bench's lead-in at tt the whole core ran 1.92% fast against the ring table, and its gain read 2237 MHz/V against the table's 1512 (extracted front end), and the cause is not found |
 | Ring gain spread | the relative gain of the bands in use spans 1.30 to 2.52 per volt over corners and crossings |
-| Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C |
+| Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C, and 27.9% with ff transistors and high passives |
+| Step over pump current | 4.2% spread (one sigma) over ten mismatch samples at tt, against a 3% budget; over temperature it drifts 2.55% at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2% |
 | Regulator current | about 1 mA at tt, against 0.5 mW in the power budget for regulator and bias |
 | Regulator offset | -20 mV at ff, 125 C and 1.71 V, leaving 40 dB of DC supply rejection at the window top |
 | Bias currents when cold | IB_LDO and IB_LS settle at 6.95 to 8.24 uA at -40 C, below the 9 uA their consumers were sized for |
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
-| Step over pump current | 4.2% spread (one sigma) over ten mismatch samples at tt, against a 3% budget, and 2.56% drift over temperature at ff with 1.71 V, against 2% |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
 | Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
+| Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.08 ns of setup slack at the slow corner there, and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |

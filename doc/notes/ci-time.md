@@ -48,3 +48,11 @@ bench then measures for itself. The waiting bench holds its job slot idle for th
 In a run of both benches at tt started two seconds apart (`signoff sim` with their own output
 folders), the model bench measured and the loop bench read the table 341 s after its start, chose
 band 1 and code 21 with the lock voltage at 1.0060 V, as the clean-clone run had.
+
+The clean-clone run at `802a235` ran both, with the flow bench, the divider row at ss and -40 C
+and the tt loop in band 0 (the band search that keeps its stopping band). It took 2463 s on 8
+cores and 217.8 CPU-minutes in all (`/usr/bin/time`), so the budget is still missed by about 18
+minutes. The model benches spent about six minutes each waiting, and the loop benches about 95
+minutes summed, 11 more than before, most of it at tt, where band 0's faster ring gives more time
+points in every lead-in. The flow bench took 387 s on two threads. Further cuts are open
+(`ci-budget-margin`).

@@ -39,3 +39,9 @@ is the slow corner's worst setup path. It meets the 5 ns FB clock with 0.080 ns 
 the change the worst was 1.406 ns). That clock is timed for band 0 at the window top during the
 band search. While the loop tracks, FB runs at 100 MHz or less and the path has more than 2.5 ns
 in hand.
+
+The first form compared the falling-edge sample with its predecessor on the rising edge, a
+half-period path through a 4-bit comparison. With a later change of the sequencer the flow's slow
+corner gave it -0.03 ns of setup slack (clean-clone run at 802a235). The comparison now happens on
+the falling edge itself and the rising edge only reads its flop, with the same cycle timing: 0.64
+ns of slack in a flow bench run after the change.

@@ -188,3 +188,9 @@ top (1.15 V), where the pump's reverse conduction is largest. Here vctrl sits at
   enable is a source in the deck, so `lost_ref` and the restart that it starts are not exercised.
 - Other corners, bands, codes and ratios than those named above.
 - The PFD's inner nodes, so the reason why DN let go at 1.20 and 1.26 us is open.
+
+After this run the fast check was restructured for timing: the comparison of the new sample with
+the last one moved to the falling edge of FB, so the half-period path to the rising edge carries
+no logic (the slow corner's setup slack on it went from -0.03 to 0.64 ns in the flow bench). The
+comparison, its inputs and the cycle on which `ref_missed` rises are the same, and the logic bench
+gave the same results, but the transistor run has not been repeated with it.
