@@ -155,6 +155,17 @@ proc watchdog_lowest {times values start stop} {
     return $lowest
 }
 
+# Edges at or before a time
+proc watchdog_edges_until {edges time} {
+    set count 0
+    foreach edge $edges {
+        if {$edge <= $time} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Figures of one run after the reference stops. In a guarded run the core's pump enable is the
 # RTL's cp_en. Otherwise it is held high, and the RTL's output only shows when it would have acted.
 # A pump that is never disabled gives pump_disabled 0 and the feedback edges that were left.
@@ -234,14 +245,8 @@ proc watchdog_figures {waves vdd guarded settle fit_min} {
     # watchdog flag, which the slow check raises after its 16 quiet cycles
     foreach rise [watchdog_crossings $times [dict get $waves lostfb] $half rise] {
         if {$rise > $stop} {
-            set cycles 0
-            foreach edge $after {
-                if {$edge <= $rise} {
-                    incr cycles
-                }
-            }
             dict set figures lost_fb_ns [expr {($rise - $stop) * 1e9}]
-            dict set figures fb_cycles_to_lost $cycles
+            dict set figures fb_cycles_to_lost [watchdog_edges_until $after $rise]
             break
         }
     }
@@ -249,14 +254,8 @@ proc watchdog_figures {waves vdd guarded settle fit_min} {
         return $figures
     }
 
-    set cycles 0
-    foreach edge $after {
-        if {$edge <= $disable} {
-            incr cycles
-        }
-    }
     dict set figures pump_disabled_ns [expr {($disable - $stop) * 1e9}]
-    dict set figures fb_cycles_to_disable $cycles
+    dict set figures fb_cycles_to_disable [watchdog_edges_until $after $disable]
     dict set figures vctrl_disable_v [watchdog_mean $times $vctrl [expr {$disable - 3e-9}] [expr {$disable - 1e-9}]]
 
     # slope over the hold, once vctrl and C1 have shared the charge
