@@ -64,7 +64,7 @@ check: setup netlist layout build/generated unit
 # The main job: the loop bench at the typical corner, printing each simulation's start and end
 # while it runs, then its figures and the lock plot
 LOCK_DIR := build/signoff/pll.sim.loop/spec/loop/tt
-lock: setup netlist
+lock: setup netlist layout
 	@mkdir -p build && rm -f $(LOCK_DIR)/bench.log
 	@signoff sim signoff/pll.toml loop --corner tt > build/lock.log 2>&1 & sim=$$!; \
 	    tail -F -n +1 --pid=$$sim $(LOCK_DIR)/bench.log 2>/dev/null; \
@@ -77,7 +77,7 @@ CORNER ?= tt
 LOOP_COMMAND := tclsh benches/pll.tcl loop
 # every leaf cell, as the library of signoff/pll.toml lists them
 LOOP_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/pll.toml)
-lock-whole: setup netlist
+lock-whole: setup netlist layout
 	@mkdir -p build/whole
 	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_whole"' \
 	    'command = "$(LOOP_COMMAND)"' 'cell = [$(LOOP_CELLS)]' 'minutes = 360' > build/whole/pll_whole.toml
@@ -109,7 +109,7 @@ ring: netlist
 	signoff sim signoff/pll.toml ring --corner $(CORNER)
 
 # Block measurements and the phase-domain model at one corner
-model: setup netlist
+model: setup netlist layout
 	signoff sim signoff/pll.toml model --corner $(CORNER)
 
 # Logic bench: reset test and the cocotb cases around the block tables in tests/cases
@@ -117,7 +117,7 @@ logic: setup
 	signoff sim signoff/pll.toml logic
 
 # Block tables of every corner from the model bench, for the logic bench
-cases: netlist
+cases: setup netlist layout
 	tclsh scripts/cases.tcl
 
 # The short benches at the crossings, outside CI; results go to doc/runs/crossings.md. Slow and

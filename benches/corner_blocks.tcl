@@ -1,8 +1,7 @@
 # Block measurements of a corner for the command benches: settings, JSON sections and the
-# measurement that the loop and model benches share
+# measurement that the loop and model benches both make
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
-source [file join [file dirname [info script]] shared_blocks.tcl]
 package require json
 package require json::write
 
@@ -139,22 +138,8 @@ proc nearest_points {results} {
     return [list [lindex $mid 1] [lindex $any 1]]
 }
 
-# Blocks measured once for each corner, shared by the loop and model benches
-proc blocks_key {} {
-    global env root header netlist
-    set values {}
-    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {
-        lappend values [expr {[info exists env($name)] ? $env($name) : ""}]
-    }
-    set paths [list $header]
-    foreach name {benches/corner_blocks.tcl benches/blocks.tcl benches/common.tcl benches/shared_blocks.tcl design/constants.tsv} {
-        lappend paths [file join $root $name]
-    }
-    # the netlist's title line names the bench
-    return [inputs_key $values $paths [list $netlist]]
-}
-
-proc measure_shared_blocks {} {
+# Ring table, regulator, pump, filter, preset and latency, measured in the bench's own run folder
+proc measure_corner_blocks {} {
     global levels ring_groups ring_holds ring_window ring_steps pump_codes pump_levels run_dir
     set ring [measure_ring ring $ring_groups $levels $ring_holds $ring_window $ring_steps ""]
     lassign [nearest_points $ring] mid_point
@@ -175,7 +160,7 @@ proc measure_shared_blocks {} {
     return [dict create ring $ring regulator_json $regulator pump $pump filter $filter preset $preset latency $latency]
 }
 
-# Sections of blocks.json that the loop needs, from the shared measurement
+# Sections of blocks.json that the loop needs
 proc loop_sections {shared} {
     global corner temp vdd
     set latency [dict get $shared latency]
@@ -186,10 +171,4 @@ proc loop_sections {shared} {
         latency_s [number_text [dict get $latency latency_s]] \
         latency_divider_s [number_text [dict get $latency divider_s]] \
         latency_pump_s [number_text [dict get $latency pump_s]]]
-}
-
-# The shared measurement, made here or read from build/blocks
-proc corner_blocks {} {
-    global root
-    return [shared_blocks [file join $root build blocks] [blocks_key] measure_shared_blocks]
 }

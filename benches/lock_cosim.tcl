@@ -135,11 +135,11 @@ proc main {} {
     set lock_window_cycles [dict get $constants lock_window_cycles]
     set start [clock milliseconds]
 
-    # Block table: the loop bench's measurement at this corner, made here or read from build/blocks
+    # Block table: the loop bench's measurement at this corner, made in this run
     if {[catch {
         set blocks [file join $run_dir blocks.json]
         set handle [open $blocks w]
-        puts $handle [json_dict [loop_sections [corner_blocks]]]
+        puts $handle [json_dict [loop_sections [measure_corner_blocks]]]
         close $handle
     } message]} {
         note $::errorInfo

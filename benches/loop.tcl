@@ -1,16 +1,26 @@
-# Loop bench: a settling run with a behavioural oscillator, then ten reference cycles on transistors
+# Loop bench: settling runs with a behavioural oscillator, then the core on transistors in lock and
+# through a reference phase step
 package require json
 
 set loop_root [pwd]
 
-# Reference cycles of each stretch
+# Reference cycles of each run
 set loop_settle_cycles 320
 set loop_lead_cycles 14
-set loop_transistor_cycles 10
+set loop_level_cycles 6
+set loop_ready_cycles 6
+set loop_transistor_lead 2
+set loop_stretch_cycles 6
+set loop_step_cycles 12
 
-# Phase error at closing (positive: feedback late) and the placed error of the transistor run
+# Phase error at closing (positive: feedback late), the held run's step of vctrl, and the
+# reference phase step of the transistor run (its edges delayed)
 set loop_phase0 1e-9
-set loop_transistor_offset 50e-12
+set loop_hold_step 15e-3
+set loop_step_s 300e-12
+
+# The bridge's half ramp and the delay of the copy of divcnt's output stage, about
+set loop_fb_stage_delay 300e-12
 
 proc loop_python {args} {
     global env loop_root
@@ -81,7 +91,7 @@ proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
     set ratio $::loop_ratio
     set period [expr {1.0 / $f_ref}]
     set latency [dict get $oscillator latency_s]
-    set fb_first [expr {0.5 / ($ratio * $f_ref) + 1e-12 + $latency + 50e-12}]
+    set fb_first [expr {0.5 / ($ratio * $f_ref) + 1e-12 + $latency + $::loop_fb_stage_delay}]
     set ref_cross [expr {$fb_first - $phase0}]
     set ref_first "0 0"
     set moved 0
@@ -112,7 +122,7 @@ proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
         @REG_DEN@ [join [dict get $oscillator regulator_denominator]] \
         @REG_SCALE@ [dict get $oscillator regulator_scale_rad_s] \
         @CONTROL_ARRAY@ [join $control] @FREQ_ARRAY@ [join $freq] \
-        @LATENCY@ [expr {max($latency, 1e-12)}] @HIGH_CYCLES@ [expr {$ratio / 2}] @WAVES@ $waves]
+        @LATENCY@ [expr {max($latency, 1e-12)}] @HIGH_CYCLES@ 2 @WAVES@ $waves @ROOT@ $loop_root]
     set handle [open [file join $loop_root benches loop_settling_behavioural.sp]]
     set text [string map $values [read $handle]]
     close $handle
@@ -144,7 +154,7 @@ proc loop_settling {name oscillator code v_start phase0 preset} {
 # A first run starts from power-down with only vctrl, C1 and the PFD's precharge nodes set (uic),
 # because a DC operating point fails at ff and ngspice's fallback then drops the preset voltages.
 # A restart takes every node from the run before it, with the core already up.
-proc loop_core_deck {title band code ref_source pump_enable ic saves tran {restart 0}} {
+proc loop_core_deck {title band code ref_source pump_enable ic saves tran {restart 0} {extra ""}} {
     global env
     set vdd $env(SIGNOFF_VDD)
     if {$restart} {
@@ -173,6 +183,9 @@ xcore vdd 0 ref pd cpen [loop_bits $code 5]
 + 0 0 0 0 0 0 0 ringen [loop_bits $band 3]
 + 0 vdd 0 vdd vdd vdd out fb pll_core
 xstub out 0 vdd spine_stub
+* the logic's FB clock input: a clkbuf_4 pin of 2.1 fF and about 80 um of route
+cw_fblogic fb 0 10f
+$extra
 $ic
 .save $saves
 .tran 1p $tran 0 20p uic
@@ -182,55 +195,90 @@ run
 "
 }
 
-# Lead-in with the pump off: the core starts, the regulator and ring settle on the held vctrl, and
-# the run ends with every node voltage written for the next run. The reference runs so that the
-# output select sees its clocks, and it is low at the end. With a run before it, the lead-in
-# continues from that run's end for eight cycles with vctrl and C1 moved to v_start, which leaves
-# the regulator six cycles to settle before the frequency is taken.
-proc loop_lead {name band code v_start {before ""}} {
-    global run_dir env loop_lead_cycles
-    set vdd $env(SIGNOFF_VDD)
-    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
-    set nodes [file join $run_dir $name.ic]
-    set waves [file join $run_dir $name.txt]
-    if {$before eq ""} {
-        set t_lead [expr {($loop_lead_cycles + 0.6) * $period}]
-        set delay 0
-        set restart 0
-        set ic ".ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start
-* the dynamic PFD's precharge nodes start high, as after a reset
-.ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd"
-    } else {
-        set t_lead [expr {8 * $period}]
-        set delay [expr {0.4 * $period}]
-        set restart 1
-        set ic [loop_restart_ic [dict get $before nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
-        append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
+# vctrl held through 100 ohm, for runs that measure the core at a set control voltage
+proc loop_hold_source {source} {
+    return "vhold holdsrc 0 $source\nrhold holdsrc xcore.vctrl 100"
+}
+
+proc loop_run_end {nodes waves vectors} {
+    set text ""
+    if {$nodes ne ""} {
+        append text "wrnodev $nodes\n"
     }
-    set text [loop_core_deck "loop lead-in, pump off" $band $code \
-        "pulse(0 $vdd $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)" 0 $ic \
-        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_lead $restart]
-    append text "wrnodev $nodes
-wrdata $waves v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)
+    append text "wrdata $waves $vectors
 rusage time totiter traniter
 print length(time)
 .endc
 .end
 "
+    return $text
+}
+
+# Held run with the pump off: vctrl is held at each level in turn, and the output frequency is
+# taken over the last two reference cycles of each. A first run starts the core from power-down,
+# and the ring only runs after about 13 cycles, so its first level is held loop_lead_cycles
+# longer; a run after another starts from its nodes with the ring running. The reference runs
+# so that the output select sees its clocks, and it is low at the end. Every node voltage is
+# written for the next run.
+proc loop_held {name band code levels {before ""}} {
+    global run_dir env loop_lead_cycles loop_level_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set nodes [file join $run_dir $name.ic]
+    set waves [file join $run_dir $name.txt]
+    set first [lindex $levels 0]
+    if {$before eq ""} {
+        set t_level [expr {($loop_lead_cycles + 0.6 + $loop_level_cycles) * $period}]
+        set delay 0
+        set restart 0
+        set ic ".ic v(xcore.vctrl)=$first v(xcore.vc1)=$first
+* the dynamic PFD's precharge nodes start high, as after a reset
+.ic v(xcore.xpfd.upb)=$vdd v(xcore.xpfd.dnb)=$vdd"
+    } else {
+        set t_level [expr {$loop_level_cycles * $period}]
+        set delay [expr {0.4 * $period}]
+        set restart 1
+        set ic [loop_restart_ic [dict get $before nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
+        append ic "\n.ic v(xcore.vctrl)=$first v(xcore.vc1)=$first"
+    }
+    set points [list 0 $first]
+    set ends {}
+    set t_end $t_level
+    foreach level $levels {
+        if {[llength $ends]} {
+            lappend points [expr {$t_end + 1e-9}] $level
+            set t_end [expr {$t_end + $loop_level_cycles * $period}]
+        }
+        lappend points $t_end $level
+        lappend ends $t_end
+    }
+    set text [loop_core_deck "loop held run, pump off" $band $code \
+        "pulse(0 $vdd $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)" 0 $ic \
+        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end $restart [loop_hold_source "pwl($points)"]]
+    append text [loop_run_end $nodes $waves "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)"]
     set run [loop_simulate $name $text {}]
-    set run [dict merge $run [loop_figures_dict [loop_python lead $waves $::loop_ratio $vdd]]]
-    foreach key {f_out fb_a fb_b vctrl_end vc1_end vc1_mid} {
+    set run [dict merge $run [loop_figures_dict [loop_python held $waves $::loop_ratio $vdd {*}$ends]]]
+    foreach key {fb_a fb_b vctrl_end vc1_end} {
         if {![dict exists $run $key]} {
             fail "$name: no $key"
         }
     }
-    dict set run t_lead $t_lead
+    set frequencies {}
+    for {set index 1} {$index <= [llength $levels]} {incr index} {
+        if {![dict exists $run f_out_$index]} {
+            fail "$name: no frequency at level $index"
+        }
+        lappend frequencies [dict get $run f_out_$index]
+    }
+    dict set run frequencies $frequencies
+    dict set run f_out [lindex $frequencies end]
+    dict set run t_end $t_end
     dict set run nodes $nodes
     return $run
 }
 
-# Node voltages of the lead-in as initial conditions, less the nodes that sources drive and the
-# nodes that the next run sets itself
+# Node voltages of a run as initial conditions, less the nodes that sources drive and the nodes
+# that the next run sets itself
 proc loop_restart_ic {nodes skip} {
     set handle [open $nodes]
     set lines {}
@@ -241,17 +289,17 @@ proc loop_restart_ic {nodes skip} {
     }
     close $handle
     if {[llength $lines] < 100} {
-        fail "[file tail $nodes]: only [llength $lines] node voltages written by the lead-in"
+        fail "[file tail $nodes]: only [llength $lines] node voltages written by the run before"
     }
     return [join $lines \n]
 }
 
-# From the end of a lead-in with the pump off, every node as it left them: the feedback edges go
-# on at the lead-in's own period, the first reference edge clears whatever the PFD held, and the
-# second is placed skew ahead of the second feedback edge, where the pump is enabled.
+# From the end of a held run, every node as it left them: the feedback edges go on at the run's
+# own period, the first reference edge clears whatever the PFD held, and the second is placed
+# skew ahead of the second feedback edge, where the pump is enabled.
 proc loop_restart_start {lead vdd} {
     set fb_period [expr {[dict get $lead fb_b] - [dict get $lead fb_a]}]
-    set fb_first [expr {[dict get $lead fb_b] - [dict get $lead t_lead]}]
+    set fb_first [expr {[dict get $lead fb_b] - [dict get $lead t_end]}]
     while {$fb_first < 1e-9} {
         set fb_first [expr {$fb_first + $fb_period}]
     }
@@ -261,44 +309,103 @@ proc loop_restart_start {lead vdd} {
     return [dict create fb_first $fb_first fb_period $fb_period points $points]
 }
 
-proc loop_restart {name lead band code skew cycles waves} {
-    global env
-    set vdd $env(SIGNOFF_VDD)
+# Reference pulses from first on, one a period, each edge delayed by delay_s from index step_at on
+proc loop_reference_points {points first count vdd {step_at -1} {delay_s 0}} {
     set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
-    set start [loop_restart_start $lead $vdd]
-    set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period] - $skew}]
-    set points [dict get $start points]
-    for {set index 0} {$index <= $cycles + 1} {incr index} {
-        set edge [expr {$ref_first + $index * $period - 50e-12}]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [expr {$first + $index * $period - 50e-12}]
+        if {$step_at >= 0 && $index >= $step_at} {
+            set edge [expr {$edge + $delay_s}]
+        }
         lappend points $edge 0 [expr {$edge + 100e-12}] $vdd [expr {$edge + $period / 2}] $vdd \
             [expr {$edge + $period / 2 + 100e-12}] 0
     }
+    return $points
+}
+
+# Ready run: vctrl held at the lock voltage with the pump running, so that the regulator settles
+# and the pump's enable transient is over before the loop runs free. The reference edges come
+# skew ahead of the feedback edges expected at N f_ref; the pump's charge goes into the hold.
+proc loop_ready {name held band code v_start skew} {
+    global run_dir env loop_ready_cycles
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set nodes [file join $run_dir $name.ic]
+    set waves [file join $run_dir $name.txt]
+    set start [loop_restart_start $held $vdd]
+    set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period] - $skew}]
+    set points [loop_reference_points [dict get $start points] $ref_first $loop_ready_cycles $vdd]
     set t_enable [expr {$ref_first + 0.3e-9}]
-    set t_stop [expr {$ref_first + ($cycles + 0.5) * $period}]
-    set ic [loop_restart_ic [dict get $lead nodes] {vsrc refsrc cpen pd ringen}]
-    set text [loop_core_deck $name $band $code "pwl($points)" \
+    set t_end [expr {$ref_first + ($loop_ready_cycles - 1) * $period + 0.6 * $period}]
+    set ic [loop_restart_ic [dict get $held nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
+    append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
+    set text [loop_core_deck "loop ready run, vctrl held, pump on" $band $code "pwl($points)" \
         "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)" $ic \
-        "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)" $t_stop 1]
-    append text "wrdata $waves v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)
-rusage time totiter traniter
-print length(time)
-.endc
-.end
-"
+        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end 1 [loop_hold_source "dc $v_start"]]
+    append text [loop_run_end $nodes $waves "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)"]
     set run [loop_simulate $name $text {}]
-    dict set run ref_first $ref_first
-    dict set run t_enable $t_enable
+    set run [dict merge $run [loop_figures_dict [loop_python held $waves $::loop_ratio $vdd $t_end]]]
+    foreach key {f_out_1 fb_a fb_b} {
+        if {![dict exists $run $key]} {
+            fail "$name: no $key"
+        }
+    }
+    dict set run f_out [dict get $run f_out_1]
+    dict set run t_end $t_end
+    dict set run nodes $nodes
     return $run
 }
 
-# Whole loop on transistors from the preset tap, for the make targets: the lead-in holds C1 on the
-# tap, and the loop closes at its end with the feedback phase0 late
+# Transistor run: from the ready run's end with vctrl and C1 free at v_start and the pump running,
+# the reference edges skew ahead of the feedback edges. After the lead cycles comes the locked
+# stretch, then a reference phase step (the edges delayed by loop_step_s) and the cycles after it.
+proc loop_transistor {name ready band code v_start skew waves} {
+    global env loop_transistor_lead loop_stretch_cycles loop_step_cycles loop_step_s
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set fb_period [expr {[dict get $ready fb_b] - [dict get $ready fb_a]}]
+    set fb_first [expr {[dict get $ready fb_b] - [dict get $ready t_end]}]
+    while {$fb_first - $skew < 1e-9} {
+        set fb_first [expr {$fb_first + $fb_period}]
+    }
+    set ref_first [expr {$fb_first - $skew}]
+    set step_at [expr {$loop_transistor_lead + $loop_stretch_cycles + 1}]
+    set count [expr {$step_at + $loop_step_cycles + 1}]
+    set points [loop_reference_points {0 0} $ref_first $count $vdd $step_at $loop_step_s]
+    set stretch_start [expr {$ref_first + $loop_transistor_lead * $period}]
+    set step_time [expr {$ref_first + $step_at * $period + $loop_step_s}]
+    set t_stop [expr {$ref_first + ($count - 1) * $period + $loop_step_s + 0.5 * $period}]
+    set ic [loop_restart_ic [dict get $ready nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
+    append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
+    set vectors "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
+    set text [loop_core_deck $name $band $code "pwl($points)" $vdd $ic $vectors $t_stop 1]
+    append text [loop_run_end "" $waves $vectors]
+    set run [loop_simulate $name $text {}]
+    dict set run ref_first $ref_first
+    dict set run stretch_start $stretch_start
+    dict set run step_time $step_time
+    return $run
+}
+
+# Whole loop on transistors from the preset tap, for the make targets: a held run at the tap, and
+# the loop closes at its end with the feedback phase0 late
 proc loop_whole {band code tap_v phase0} {
     global run_dir env loop_settle_cycles
     set vdd $env(SIGNOFF_VDD)
-    set lead [loop_lead lead_in $band $code $tap_v]
+    set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
+    set lead [loop_held lead_in $band $code [list $tap_v]]
     set waves [file join $run_dir whole.txt]
-    set run [loop_restart whole $lead $band $code $phase0 $loop_settle_cycles $waves]
+    set start [loop_restart_start $lead $vdd]
+    set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period] - $phase0}]
+    set points [loop_reference_points [dict get $start points] $ref_first [expr {$loop_settle_cycles + 2}] $vdd]
+    set t_enable [expr {$ref_first + 0.3e-9}]
+    set t_stop [expr {$ref_first + ($loop_settle_cycles + 0.5) * $period}]
+    set ic [loop_restart_ic [dict get $lead nodes] {vsrc refsrc cpen pd ringen}]
+    set vectors "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
+    set text [loop_core_deck whole $band $code "pwl($points)" \
+        "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)" $ic $vectors $t_stop 1]
+    append text [loop_run_end "" $waves $vectors]
+    set run [loop_simulate whole $text {}]
     set figures [loop_python whole $waves $::loop_ratio $vdd]
     puts $figures
     puts "band = $band"
@@ -310,10 +417,50 @@ proc loop_whole {band code tap_v phase0} {
     puts "whole_time_points = [dict get $run points]"
 }
 
-# Entry: both runs at N = 20 for the band and code that calibration chose
+# The core on transistors from the settling run's voltage and skew: held, ready and transistor runs
+proc loop_core_runs {oscillator band code v_settled zero_skew} {
+    global run_dir loop_hold_step loop_step_s loop_ratio
+    set vdd $::env(SIGNOFF_VDD)
+    set f_ref [dict get $::loop_constants f_ref]
+    set kvco_table [dict get $oscillator kvco_hz_per_v]
+    # The core held on both sides of the settled voltage gives its own frequency and gain there,
+    # and so the voltage at N f_ref
+    set f_target [expr {$loop_ratio * $f_ref}]
+    set levels [list [expr {$v_settled - $loop_hold_step / 2}] [expr {$v_settled + $loop_hold_step / 2}]]
+    set held [loop_held held $band $code $levels]
+    lassign [dict get $held frequencies] f_low f_high
+    set kvco_core [expr {($f_high - $f_low) / $loop_hold_step}]
+    if {$kvco_core <= 0} {
+        fail "held run: the core's frequency does not rise with vctrl ($f_low, $f_high Hz)"
+    }
+    set f_core [expr {($f_low + $f_high) / 2}]
+    set v_lock_core [expr {$v_settled + ($f_target - $f_core) / $kvco_core}]
+    loop_progress [format "held core at %.4f V: %.2f MHz, %.1f MHz/V (table %.2f MHz, %.1f MHz/V); N f_ref at %.4f V" \
+        $v_settled [expr {$f_core / 1e6}] [expr {$kvco_core / 1e6}] \
+        [expr {[loop_table_frequency $oscillator $v_settled] / 1e6}] [expr {$kvco_table / 1e6}] $v_lock_core]
+
+    # Ready run at that voltage, then the transistor run, nudged by the ready run's own miss
+    set ready [loop_ready ready $held $band $code $v_lock_core $zero_skew]
+    set ready_miss [expr {[dict get $ready f_out] / $f_target - 1}]
+    set v_start [expr {$v_lock_core - ([dict get $ready f_out] - $f_target) / $kvco_core}]
+    loop_progress [format "ready run: %.4f%% off at %.4f V, transistor run from %.4f V" \
+        [expr {$ready_miss * 100}] $v_lock_core $v_start]
+    set waves [file join $run_dir transistor.txt]
+    set run [loop_transistor transistor $ready $band $code $v_start $zero_skew $waves]
+    set ten [loop_figures_dict [loop_python transistor $waves $loop_ratio $vdd [dict get $run stretch_start] \
+        [dict get $run step_time] $loop_step_s $::loop_blocks $band $code]]
+    if {![dict exists $ten transistor_good]} {
+        fail "transistor run: no verdict"
+    }
+
+    return [dict create held $held ready $ready run $run ten $ten f_core $f_core kvco_core $kvco_core \
+        v_lock_core $v_lock_core ready_miss $ready_miss v_start $v_start f_target $f_target]
+}
+
+# Entry: the runs at N = 20 for the band and code that calibration chose
 proc loop_runs {blocks_json band code} {
-    global env run_dir loop_root loop_phase0 loop_transistor_offset loop_transistor_cycles
-    global loop_constants loop_ratio loop_settle_cycles
+    global env run_dir loop_root loop_phase0 loop_hold_step loop_step_s
+    global loop_constants loop_ratio
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)] || $env($name) eq ""} {
             fail "$name is not set"
@@ -340,10 +487,10 @@ proc loop_runs {blocks_json band code} {
     set ::loop_blocks $blocks_json
     set ::loop_band $band
     set vlock [dict get $oscillator vlock_v]
+    set kvco_table [dict get $oscillator kvco_hz_per_v]
     set tap_v [dict get $oscillator tap_v]
     loop_progress [format "band %d, code %d, lock voltage %.4f V, %.1f MHz/V, tap %d at %.4f V" \
-        $band $code $vlock [expr {[dict get $oscillator kvco_hz_per_v] / 1e6}] \
-        [dict get $oscillator tap] $tap_v]
+        $band $code $vlock [expr {$kvco_table / 1e6}] [dict get $oscillator tap] $tap_v]
 
     if {[info exists env(LOOP_RUN)] && $env(LOOP_RUN) eq "whole"} {
         loop_whole $band $code $tap_v $loop_phase0
@@ -358,57 +505,17 @@ proc loop_runs {blocks_json band code} {
     }
     set other [loop_settling settling_other $oscillator $code [expr {2 * $vlock - $tap_v}] \
         [expr {-$loop_phase0}] 0]
-
-    # Transistor run: lead-in at the settled voltage, a short second lead-in at the voltage that
-    # the table's gain puts at N f_ref, then ten cycles from there at the voltage that the two
-    # lead-ins put at N f_ref
     set locked [dict get $settling settling_locked]
-    set v_final [expr {$locked ? [dict get $settling vc1_final_v] : [dict get $settling vc1_final_unlocked_v]}]
-    set f_target [expr {$loop_ratio * $f_ref}]
-    set kvco [dict get $oscillator kvco_hz_per_v]
-    set lead [loop_lead lead_in $band $code $v_final]
-    set v_trim [expr {[dict get $lead vc1_end] - ([dict get $lead f_out] - $f_target) / $kvco}]
-    loop_progress [format "lead-in: %.3f%% off at %.4f V, C1 moved %.2f mV in its second half, next at %.4f V" \
-        [expr {([dict get $lead f_out] / $f_target - 1) * 100}] [dict get $lead vc1_end] \
-        [expr {([dict get $lead vc1_end] - [dict get $lead vc1_mid]) * 1e3}] $v_trim]
-    set trim [loop_lead lead_trim $band $code $v_trim $lead]
-    set moved [expr {[dict get $trim vc1_end] - [dict get $lead vc1_end]}]
-    if {abs($moved) > 1e-3} {
-        set kvco [expr {([dict get $trim f_out] - [dict get $lead f_out]) / $moved}]
-    }
-    set miss [expr {[dict get $trim f_out] / $f_target - 1}]
-    set v_start [expr {[dict get $trim vc1_end] - ([dict get $trim f_out] - $f_target) / $kvco}]
-    loop_progress [format "second lead-in: %.3f%% off at %.4f V, gain %.1f MHz/V, next at %.4f V" \
-        [expr {$miss * 100}] [dict get $trim vc1_end] [expr {$kvco / 1e6}] $v_start]
+    set v_settled [expr {$locked ? [dict get $settling vc1_final_v] : [dict get $settling vc1_final_unlocked_v]}]
+    set zero_skew [expr {1e-12 * [dict get $settling [expr {$locked ? "spe_signed_ps" : "spe_signed_unlocked_ps"}]]}]
 
-    # Last lead-ins at v_start take up the restart's own disturbance, so that the ten cycles
-    # start without a step and their feedback edges come at a measured period. A second one
-    # follows when the first is still 0.05% or more off, because a frequency error that large
-    # widens every pump pulse and shows as reference spur in the ten cycles.
-    set ready [loop_lead lead_ready $band $code $v_start $trim]
-    set ready_miss [expr {[dict get $ready f_out] / $f_target - 1}]
-    loop_progress [format "last lead-in: %.3f%% off at %.4f V" [expr {$ready_miss * 100}] [dict get $ready vc1_end]]
-    if {abs($ready_miss) >= 0.5e-3} {
-        set v_again [expr {[dict get $ready vc1_end] - ([dict get $ready f_out] - $f_target) / $kvco}]
-        set ready [loop_lead lead_again $band $code $v_again $ready]
-        set ready_miss [expr {[dict get $ready f_out] / $f_target - 1}]
-        loop_progress [format "repeated last lead-in: %.3f%% off at %.4f V" [expr {$ready_miss * 100}] \
-            [dict get $ready vc1_end]]
-    }
-    set zero_skew [dict get $settling [expr {$locked ? "spe_signed_ps" : "spe_signed_unlocked_ps"}]]
-    set skew [expr {$zero_skew * 1e-12 + $loop_transistor_offset}]
-    set waves [file join $run_dir transistor.txt]
-    set run [loop_restart transistor $ready $band $code $skew $loop_transistor_cycles $waves]
-    set ten [loop_figures_dict [loop_python transistor $waves $loop_ratio $vdd [expr {$zero_skew * 1e-12}] \
-        [dict get $run t_enable]]]
-    if {![dict exists $ten transistor_good]} {
-        fail "transistor run: no verdict"
-    }
+    set core [loop_core_runs $oscillator $band $code $v_settled $zero_skew]
+    dict with core {}
 
     set handle [open [file join $run_dir loop_runs.json] w]
-    puts $handle [format {{"corner": "%s", "vdd_v": %s, "ratio": %d, "close_s": %s, "transistor_enable_s": %s, "zero_skew_s": %s}} \
-        $env(SIGNOFF_CORNER) $vdd $loop_ratio [dict get $settling t_close] [dict get $run t_enable] \
-        [expr {$zero_skew * 1e-12}]]
+    puts $handle [format {{"corner": "%s", "vdd_v": %s, "ratio": %d, "close_s": %s, "stretch_start_s": %s, "step_time_s": %s, "step_s": %s, "zero_skew_s": %s}} \
+        $env(SIGNOFF_CORNER) $vdd $loop_ratio [dict get $settling t_close] [dict get $run stretch_start] \
+        [dict get $run step_time] $loop_step_s $zero_skew]
     close $handle
 
     # Figures, each named by its run
@@ -420,10 +527,10 @@ proc loop_runs {blocks_json band code} {
     }
     if {$both} {
         puts "spur_dbc = [dict get $ten spur_edges_dbc]"
-        puts "power_mw = [dict get $ten power_run_mw]"
+        puts "power_mw = [dict get $ten power_stretch_mw]"
     }
-    if {[dict exists $settling step_error_pct]} {
-        puts "step_error_pct = [dict get $settling step_error_pct]"
+    if {[dict exists $ten step_error_pct]} {
+        puts "step_error_pct = [dict get $ten step_error_pct]"
     }
     if {[dict exists $other settling_locked] && [dict get $other settling_locked] && $locked} {
         puts "spe_other_side_ps = [dict get $other spe_ps]"
@@ -434,7 +541,7 @@ proc loop_runs {blocks_json band code} {
     puts "band = $band"
     puts "code = $code"
     puts "vlock_v = [format %.4f $vlock]"
-    puts "kv_mhz_per_v = [format %.1f [expr {[dict get $oscillator kvco_hz_per_v] / 1e6}]]"
+    puts "kv_mhz_per_v = [format %.1f [expr {$kvco_table / 1e6}]]"
     puts "tap_v = [format %.4f $tap_v]"
     foreach {prefix figures} [list settling $settling settling_other $other] {
         dict for {key value} $figures {
@@ -445,16 +552,22 @@ proc loop_runs {blocks_json band code} {
         puts "${prefix}_wall_s = [format %.1f [dict get $figures wall_s]]"
         puts "${prefix}_time_points = [dict get $figures points]"
     }
-    puts "lead_f_error_pct = [format %.4f [expr {([dict get $lead f_out] / $f_target - 1) * 100}]]"
-    puts "lead_trim_f_error_pct = [format %.4f [expr {$miss * 100}]]"
-    puts "lead_trim_kv_mhz_per_v = [format %.1f [expr {$kvco / 1e6}]]"
-    puts "lead_ready_f_error_pct = [format %.4f [expr {$ready_miss * 100}]]"
-    foreach {prefix figures} [list lead $lead lead_trim $trim lead_ready $ready] {
+    puts "held_v = [format %.5f $v_settled]"
+    puts "held_core_mhz = [format %.3f [expr {$f_core / 1e6}]]"
+    puts "held_table_mhz = [format %.3f [expr {[loop_table_frequency $oscillator $v_settled] / 1e6}]]"
+    puts "held_core_kv_mhz_per_v = [format %.1f [expr {$kvco_core / 1e6}]]"
+    puts "held_table_kv_mhz_per_v = [format %.1f [expr {$kvco_table / 1e6}]]"
+    puts "held_lock_v = [format %.5f $v_lock_core]"
+    puts "ready_f_error_pct = [format %.4f [expr {$ready_miss * 100}]]"
+    foreach {prefix figures} [list held $held ready $ready] {
         puts "${prefix}_wall_s = [format %.1f [dict get $figures wall_s]]"
         puts "${prefix}_time_points = [dict get $figures points]"
     }
     puts "transistor_start_v = [format %.5f $v_start]"
+    puts "transistor_start_skew_ps = [format %.3f [expr {$zero_skew * 1e12}]]"
+    puts "transistor_step_ps = [format %.1f [expr {$loop_step_s * 1e12}]]"
     dict for {key value} $ten {
+        if {$key eq "step_error_pct"} continue
         if {[string match transistor_* $key]} {
             puts "$key = $value"
         } else {
@@ -463,4 +576,19 @@ proc loop_runs {blocks_json band code} {
     }
     puts "transistor_wall_s = [format %.1f [dict get $run wall_s]]"
     puts "transistor_time_points = [dict get $run points]"
+}
+
+# The behavioural oscillator's frequency at a control voltage: the block table's curve
+proc loop_table_frequency {oscillator vctrl} {
+    set control [dict get $oscillator control_v]
+    set freq [dict get $oscillator freq_hz]
+    for {set index 1} {$index < [llength $control]} {incr index} {
+        set high [lindex $control $index]
+        if {$vctrl <= $high} {
+            set low [lindex $control [expr {$index - 1}]]
+            set share [expr {($vctrl - $low) / ($high - $low)}]
+            return [expr {[lindex $freq [expr {$index - 1}]] + $share * ([lindex $freq $index] - [lindex $freq [expr {$index - 1}]])}]
+        }
+    }
+    error "vctrl $vctrl V lies beyond the oscillator's curve"
 }

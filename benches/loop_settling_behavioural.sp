@@ -1,8 +1,10 @@
 * Loop settling run, N = @RATIO@: transistor bias, PFD, pump, filter and preset, behavioural oscillator and divider
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/benches/fb_stage.inc
 
-* supply and reference
+* supply and reference: REF with 100 ps ramps (80 ps from 10 to 90%) behind 50 ohm, as in the
+* transistor deck
 rsup vsrc vdd 0.5
 vsup vsrc 0 @VDD@
 vref refsrc refextra pulse(0 @VDD@ @REF_DELAY@ 100p 100p @REF_HIGH@ @REF_PERIOD@)
@@ -24,7 +26,6 @@ xcp vdd 0 up dn cpen @CODE_BITS@ ib_cp vctrl cp
 xlpf vctrl vc1 0 lpf
 xpreset vdd 0 ib_pre @TAP_BITS@ 0 0 preset_en vctrl vc1 preset
 cw_vctrl vctrl 0 5f
-cw_fb fb 0 4f
 cw_ref ref 0 6f
 
 * bias loads: the input diodes of the regulator and the level shifter, which run behaviourally
@@ -48,13 +49,16 @@ abehavioural_ring control ring_clock ring_behavioural
 + freq_array=[@FREQ_ARRAY@]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 
-* behavioural divider with the measured latency, its edges reaching the PFD through 50 ohm
+* Behavioural divider with the measured latency, high for one counter clock as divcnt is. Its
+* edges drive a copy of divcnt's output stage, which gives FB the divider's own edge and load and
+* adds its delay (about 0.25 ns at tt) to the latency.
 abehavioural_divider ring_clock fb_digital divider_behavioural
 .model divider_behavioural d_fdiv(div_factor=@RATIO@ high_cycles=@HIGH_CYCLES@ i_count=0
 + rise_delay=@LATENCY@ fall_delay=@LATENCY@)
 abehavioural_bridge [fb_digital] [fbsrc] bridge_behavioural
 .model bridge_behavioural dac_bridge(out_low=0 out_high=@VDD@ t_rise=100p t_fall=100p)
-rbehavioural_fb fbsrc fb 50
+rbehavioural_fb fbsrc tc 50
+xfb vdd 0 tc fb fb_stage
 
 .ic v(vctrl)=@V_START@ v(vc1)=@V_START@
 * the dynamic PFD's precharge nodes start high, as after a reset

@@ -12,8 +12,8 @@ if {[catch {
     set start [clock milliseconds]
     note "$mode bench at $corner: $vdd V, $temp C; other temperature $other_temp C"
 
-    # Ring, regulator, pump, filter, preset and latency, shared with the other bench of the corner
-    set shared [corner_blocks]
+    # Ring, regulator, pump, filter, preset and latency
+    set shared [measure_corner_blocks]
     foreach name {ring pump filter preset latency} {
         set $name [dict get $shared $name]
     }

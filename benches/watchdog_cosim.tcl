@@ -359,7 +359,7 @@ proc watchdog_build_rtl {vvp} {
 
 # Restart with the RTL
 
-# From the end of a lead-in, as loop_restart does. The first reference edge clears the PFD, the
+# From the end of a lead-in, as the loop bench's restarts start. The first reference edge clears the PFD, the
 # next one comes a feedback period after the first feedback edge, and the pump is requested just
 # after it. After closed_cycles edges the reference stays low, or high in the case "high".
 # The RTL's reset is pulsed before the first feedback edge, because Icarus starts every flop at X
@@ -479,14 +479,14 @@ proc watchdog_main {argv} {
         $band $code $v_start [dict get $section temp_c] [expr {$kvco / 1e6}]]
 
     # lead-ins with the pump off, a second one only when the first misses N f_ref by 0.5% or more
-    set lead [loop_lead lead_in $band $code $v_start]
+    set lead [loop_held lead_in $band $code [list $v_start]]
     set ready $lead
     set lead_wall [dict get $lead wall_s]
     set miss [expr {[dict get $lead f_out] / $f_target - 1}]
     loop_progress [format "lead-in: %.3f%% off at %.4f V" [expr {$miss * 100}] [dict get $lead vc1_end]]
     if {abs($miss) >= $watchdog_trim_limit} {
         set v_trim [expr {[dict get $lead vc1_end] - ([dict get $lead f_out] - $f_target) / $kvco}]
-        set ready [loop_lead lead_trim $band $code $v_trim $lead]
+        set ready [loop_held lead_trim $band $code [list $v_trim] $lead]
         set lead_wall [expr {$lead_wall + [dict get $ready wall_s]}]
         set miss [expr {[dict get $ready f_out] / $f_target - 1}]
         loop_progress [format "second lead-in: %.3f%% off at %.4f V" [expr {$miss * 100}] [dict get $ready vc1_end]]

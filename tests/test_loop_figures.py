@@ -90,69 +90,119 @@ def test_settling_unlocked_hides_row_figures(tmp_path, capsys):
     assert "spe_ps" not in printed and "spe_unlocked_ps" in printed
 
 
-def transistor_waves(path, cycles=12, late=60e-12, zero_skew=10e-12, rise_tone=2e-12, fall_tone=3e-12,
-                     second_tone=5e-12, inside_ma=4.0, outside_ma=2.0, vc1_rise=True):
-    time = np.arange(0, (cycles + 1.5) * T_REF, 5e-12)
-    ref = 19e-9 + np.arange(cycles + 1) * T_REF
-    skew = zero_skew + (late - zero_skew) * 0.7 ** np.arange(cycles + 1)
+STEP = 300e-12
+LEAD, STRETCH, AFTER = 2, 6, 12
+
+
+def step_response(cycles):
+    """Skew after the step, relative to the settled skew: the model's answer on the synthetic table."""
+    blocks = synthetic_blocks()
+    times = np.arange(cycles + 1) * T_REF
+    return loop_figures.step_prediction(blocks, 20, 1, 16, times, -STEP, 0.0)
+
+
+def transistor_waves(path, settled=10e-12, drift=0.0, response=None, rise_tone=2e-12, fall_tone=3e-12,
+                     second_tone=5e-12, inside_ma=4.0, outside_ma=2.0, vc1_sign=-1, count_slip=False):
+    """A run of LEAD cycles, a locked STRETCH and AFTER cycles after the reference is delayed by STEP.
+    The skew is settled, less drift spread over the lead and the stretch, and after the step it
+    follows response (the model's by default). Returns the run's stretch start and step time."""
+    step_at = LEAD + STRETCH + 1
+    edges = step_at + AFTER + 1
+    ref = 3e-9 + np.arange(edges) * T_REF
+    ref[step_at:] += STEP
+    before = settled + drift * (1 - np.arange(step_at) / (step_at - 1))
+    after = settled + (step_response(AFTER) if response is None else response)
+    skew = np.concatenate([before, after])
     fb = ref + skew
+    time = np.arange(0, ref[-1] + 0.5 * T_REF, 5e-12)
     # the output edges follow the feedback, with one every 20th a little ahead of each FB edge
     ideal = divided_edges(np.append(fb, fb[-1] + T_REF), 20) - 0.2e-9
+    if count_slip:
+        ideal = np.delete(ideal, 20 * (step_at + 3) + 7)
     tone = 2 * np.pi * 50e6
     rising = ideal + rise_tone * np.sin(tone * ideal) + second_tone * np.sin(2 * tone * ideal)
     falling = (ideal + T_REF / 40 + fall_tone * np.sin(tone * ideal)
                + second_tone * np.sin(2 * tone * ideal))
     out = edge_wave(time, rising, falling)
-    window = ref[-1] - 6 * T_REF
-    current = np.where(time >= window, inside_ma, outside_ma) * -1e-3
-    change = np.cumsum(np.where(np.isin(np.arange(time.size), np.searchsorted(time, ref)), 1.0, 0.0))
-    vc1 = 0.947 + (1 if vc1_rise else -1) * 10e-6 * change
-    # a reference edge that only clears the PFD comes 17 ns ahead of the first real one
-    clear = np.concatenate([[ref[0] - 17e-9], ref])
-    write(path, time, [edge_wave(time, clear, clear + 5e-9), edge_wave(time, fb, fb + 0.3 * T_REF), out,
+    stretch_start, step_time = ref[LEAD], ref[step_at]
+    current = np.where((time >= stretch_start) & (time <= ref[step_at - 1]), inside_ma, outside_ma) * -1e-3
+    vc1 = 0.947 + vc1_sign * 10e-6 * np.clip((time - step_time) / (AFTER * T_REF), 0, 1)
+    write(path, time, [edge_wave(time, ref, ref + T_REF / 2), edge_wave(time, fb, fb + 2e-9), out,
                        np.full_like(time, VDD), current, vc1, vc1])
-    return zero_skew, ref[0] + 0.3e-9
+    return stretch_start, step_time
+
+
+def run_transistor(path, capsys, stretch_start, step_time, model=True, step=STEP):
+    arguments = ["transistor", str(path), "20", str(VDD), repr(float(stretch_start)), repr(float(step_time)), repr(float(step))]
+    if model:
+        arguments += [str(BLOCKS), "1", "16"]
+    status = loop_figures.main(arguments)
+    return status, figures(capsys.readouterr().out) if status == 0 else {}
 
 
 def test_transistor_known_answer(tmp_path, capsys):
     path = tmp_path / "transistor.txt"
-    zero, enable = transistor_waves(path)
-    assert loop_figures.main(["transistor", str(path), "20", str(VDD), str(zero), str(enable)]) == 0
-    printed = figures(capsys.readouterr().out)
-    assert printed["transistor_good"] == 1
+    status, printed = run_transistor(path, capsys, *transistor_waves(path))
+    assert status == 0
+    assert printed["transistor_good"] == 1 and printed["stretch_refused"] == 0
+    assert printed["stretch_cycles"] == STRETCH
+    assert printed["stretch_skew_ps"] == pytest.approx(10, abs=0.01)
     assert printed["count_min"] == 20 and printed["count_max"] == 20
     assert printed["correction_right"] == 1
-    assert printed["skew_first_ps"] == pytest.approx(60, abs=0.05)
+    assert printed["step_first_ps"] == pytest.approx(-300, abs=0.05)
+    # the model's own response, so the only difference is the waveform's resolution
+    assert printed["step_error_pct"] < 0.2
     # the 50 MHz tone of the fundamental's phase is the mean of the edges' (2.5 ps), not the
-    # 100 MHz one; power is the window's (4 mA), not the run's
+    # 100 MHz one; power is the stretch's (4 mA), not the run's
     expected = 20 * np.log10(np.pi * 1e9 * 2.5e-12)
     assert printed["spur_edges_dbc"] == pytest.approx(expected, abs=0.2)
     assert printed["spur_spectrum_dbc"] == pytest.approx(expected, abs=0.5)
-    assert printed["power_run_mw"] == pytest.approx(7.2, abs=0.01)
+    assert printed["power_stretch_mw"] == pytest.approx(7.2, abs=0.01)
 
 
-def test_transistor_wrong_correction_fails(tmp_path, capsys):
+def test_transistor_step_error_scales_with_the_miss(tmp_path, capsys):
+    # a response that recovers half as far as the model's misses it by half its recovery
     path = tmp_path / "transistor.txt"
-    zero, enable = transistor_waves(path, vc1_rise=False)
-    assert loop_figures.main(["transistor", str(path), "20", str(VDD), str(zero), str(enable)]) == 0
-    printed = figures(capsys.readouterr().out)
-    assert printed["correction_right"] == 0
-    assert printed["transistor_good"] == 0
+    model = step_response(AFTER)
+    slow = -STEP + 0.5 * (model + STEP)
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, response=slow))
+    assert status == 0
+    expected = 100 * np.max(np.abs(slow - model)) / STEP
+    assert printed["step_error_pct"] == pytest.approx(expected, rel=0.01)
+    assert expected > 20
 
 
-def test_transistor_early_feedback_needs_falling_c1(tmp_path, capsys):
+def test_transistor_unsettled_stretch_is_refused(tmp_path, capsys):
+    # the skew still falls 3 ps over the lead and the stretch: no spur and no power
     path = tmp_path / "transistor.txt"
-    zero, enable = transistor_waves(path, late=-40e-12, zero_skew=5e-12, vc1_rise=False)
-    assert loop_figures.main(["transistor", str(path), "20", str(VDD), str(zero), str(enable)]) == 0
-    printed = figures(capsys.readouterr().out)
-    assert printed["correction_right"] == 1
-    assert printed["skew_first_ps"] == pytest.approx(-40, abs=0.05)
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=3e-12))
+    assert status == 0
+    assert printed["stretch_refused"] == 1 and printed["transistor_good"] == 0
+    assert "spur_edges_dbc" not in printed and "power_stretch_mw" not in printed
+    # 1.5 ps over the stretch alone is settled
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=1.5e-12 * (STRETCH + LEAD - 1) / STRETCH))
+    assert printed["stretch_refused"] == 0
 
 
-def test_transistor_in_lock_without_error_cannot_judge(tmp_path, capsys):
+def test_transistor_wrong_correction_or_count_fails(tmp_path, capsys):
+    # feedback early after the step must lower C1
     path = tmp_path / "transistor.txt"
-    zero, enable = transistor_waves(path, late=10e-12)
-    assert loop_figures.main(["transistor", str(path), "20", str(VDD), str(zero), str(enable)]) == 1
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, vc1_sign=1))
+    assert status == 0
+    assert printed["correction_right"] == 0 and printed["transistor_good"] == 0
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, count_slip=True))
+    assert status == 0
+    assert printed["count_min"] == 19 and printed["transistor_good"] == 0
+
+
+def test_transistor_step_on_the_wrong_edge_fails(tmp_path, capsys):
+    path = tmp_path / "transistor.txt"
+    stretch_start, step_time = transistor_waves(path)
+    # a step time a cycle early finds no delayed edge there; a step that is an advance is refused
+    status, _ = run_transistor(path, capsys, stretch_start, step_time - 0.3 * T_REF)
+    assert status == 1
+    status, _ = run_transistor(path, capsys, stretch_start, step_time, step=-STEP)
+    assert status == 1
 
 
 def whole_waves(path, cycles=110, late=30e-12, inside_ma=3.0, outside_ma=1.0):
@@ -180,7 +230,7 @@ def test_whole_known_answer(tmp_path, capsys):
 
 def test_missing_short_or_garbled_runs_fail(tmp_path):
     assert loop_figures.main(["settling", str(tmp_path / "missing.txt"), "20", "1.8", "0"]) == 1
-    assert loop_figures.main(["transistor", str(tmp_path / "missing.txt"), "20", "1.8", "0", "0"]) == 1
+    assert loop_figures.main(["transistor", str(tmp_path / "missing.txt"), "20", "1.8", "0", "1e-7", "3e-10"]) == 1
     path = tmp_path / "short.txt"
     close = settling_waves(path, cycles=60)
     assert loop_figures.main(["settling", str(path), "20", str(VDD), str(close)]) == 1
@@ -225,21 +275,27 @@ def test_oscillator_refuses_another_band_or_a_garbled_table():
             loop_figures.oscillator(garbled, 20, 1)
 
 
-def test_lead_known_answer(tmp_path, capsys):
-    path = tmp_path / "lead.txt"
-    time = np.arange(0, 14.6 * T_REF, 10e-12)
-    # output 0.3% fast, but only over the last two reference cycles
-    late = time[-1] - 2 * T_REF
-    out_rising = np.concatenate([np.arange(0.5e-9, late, 1.1e-9), late + np.arange(0, 45) / 1.003e9])
-    fb = np.arange(14) * T_REF + 3e-9
+def test_held_known_answer(tmp_path, capsys):
+    path = tmp_path / "held.txt"
+    time = np.arange(0, 22.6 * T_REF, 10e-12)
+    first_end, second_end = 14.6 * T_REF, float(time[-1])
+    # FB 0.3% slow up to the end of the first level, then 0.4% fast; the output carries the
+    # reference (50 MHz) until 10 cycles before the end, which must not count
+    fb = np.concatenate([3e-9 + np.arange(15) / (1e9 / 20 * 0.997),
+                         first_end + 1e-9 + np.arange(8) / (1e9 / 20 * 1.004)])
+    out_rising = np.concatenate([np.arange(12) * T_REF + 1e-9, second_end - 10 * T_REF + np.arange(195) * 1e-9])
     vc1 = np.linspace(0.950, 0.949, time.size)
-    write(path, time, [edge_wave(time, fb, fb + T_REF / 2), edge_wave(time, out_rising, out_rising + 0.4e-9),
+    write(path, time, [edge_wave(time, fb, fb + 2e-9), edge_wave(time, out_rising, out_rising + 0.4e-9),
                        vc1 + 1e-4, vc1])
-    assert loop_figures.main(["lead", str(path), "20", str(VDD)]) == 0
+    assert loop_figures.main(["held", str(path), "20", str(VDD), repr(first_end), repr(float(second_end))]) == 0
     printed = figures(capsys.readouterr().out)
-    assert printed["f_out"] == pytest.approx(1.003e9, rel=1e-5)
+    assert printed["f_out_1"] == pytest.approx(0.997e9, rel=1e-5)
+    assert printed["f_out_2"] == pytest.approx(1.004e9, rel=1e-5)
     assert printed["fb_b"] == pytest.approx(fb[-1], abs=1e-13)
-    assert printed["fb_b"] - printed["fb_a"] == pytest.approx(T_REF, abs=1e-13)
+    assert printed["fb_b"] - printed["fb_a"] == pytest.approx(T_REF / 1.004, abs=1e-13)
     assert printed["vc1_end"] == pytest.approx(0.949, abs=1e-6)
     assert printed["vctrl_end"] == pytest.approx(0.9491, abs=1e-6)
-    assert loop_figures.main(["lead", str(tmp_path / "none.txt"), "20", str(VDD)]) == 1
+    # levels out of order, past the run, or no file
+    assert loop_figures.main(["held", str(path), "20", str(VDD), repr(float(second_end)), repr(first_end)]) == 1
+    assert loop_figures.main(["held", str(path), "20", str(VDD), repr(float(second_end + T_REF))]) == 1
+    assert loop_figures.main(["held", str(tmp_path / "none.txt"), "20", str(VDD), "1e-7"]) == 1

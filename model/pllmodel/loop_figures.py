@@ -2,8 +2,8 @@
 
 usage: python3 -m pllmodel.loop_figures oscillator BLOCKS RATIO BAND
        python3 -m pllmodel.loop_figures settling WAVES RATIO VDD CLOSE [BLOCKS BAND CODE VLOCK]
-       python3 -m pllmodel.loop_figures lead WAVES RATIO VDD
-       python3 -m pllmodel.loop_figures transistor WAVES RATIO VDD ZERO_SKEW ENABLE
+       python3 -m pllmodel.loop_figures held WAVES RATIO VDD LEVEL_END [LEVEL_END ...]
+       python3 -m pllmodel.loop_figures transistor WAVES RATIO VDD STRETCH_START STEP_TIME STEP [BLOCKS BAND CODE]
        python3 -m pllmodel.loop_figures whole WAVES RATIO VDD
        python3 -m pllmodel.loop_figures behavioural WAVES RATIO
 """
@@ -14,19 +14,22 @@ import sys
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from . import step
 from .constants import F_REF
 from .measure import (MeasureError, correction, crossings, cycle_counts, divided_edges, load_columns,
                       lock_figures, lock_time, mean_period, mean_power, pair_skew, spectrum_spur_dbc,
                       spur_dbc)
 
 SETTLING_WAVES = ["ref", "fb", "vctrl", "vc1"]
-LEAD_WAVES = ["fb", "out", "vctrl", "vc1"]
+HELD_WAVES = ["fb", "out", "vctrl", "vc1"]
 TRANSISTOR_WAVES = ["ref", "fb", "out", "vdd", "isupply", "vctrl", "vc1"]
 OSCILLATOR_STEP_V = 2.5e-3
 REGULATOR_BAND_HZ = 50e6
 REGULATOR_ORDERS = ((0, 1), (1, 1), (1, 2), (2, 2))
 MODEL_SPAN_S = 2e-6
-SPUR_CYCLES = 6
+STRETCH_CYCLES = 6
+STRETCH_SPAN_S = 2e-12
+STEP_CYCLES = 10
 
 
 class FigureError(ValueError):
@@ -121,6 +124,7 @@ def settling(path, ratio, vdd, close, model=None):
         "vc1_close": float(np.interp(close, time, wave["vc1"])),
         "times": after - close,
         "skew": skew,
+        "vc1_edges": np.interp(after, time, wave["vc1"]),
     }
     if model is not None:
         figures["step_error"] = step_error(figures, ratio, *model)
@@ -128,76 +132,124 @@ def settling(path, ratio, vdd, close, model=None):
 
 
 def step_error(figures, ratio, blocks, band, code, vlock):
-    """Largest difference of the model's phase error from the settling run's, as a share of the
-    start's phase error, over the first MODEL_SPAN_S after closing."""
-    from . import step
-
-    inside = figures["times"] <= MODEL_SPAN_S
-    times = figures["times"][inside]
-    predicted = step.predict_phase_error(blocks, ratio, band, code, times, figures["phase0"],
-                                         figures["vc1_close"] - vlock)
+    """Largest difference of the model's phase error from the settling run's over the first
+    MODEL_SPAN_S after closing, as a share of the start's phase error. The pump is enabled inside
+    the closing cycle, whose charge the sampled model has no edge for, so the comparison starts
+    at the next reference edge from the skew and C1 voltage measured there."""
+    times = figures["times"]
+    inside = np.nonzero(times <= MODEL_SPAN_S)[0][1:]
+    if inside.size < 2:
+        raise MeasureError("fewer than two reference edges to compare with the model")
+    first = inside[0]
+    predicted = step.predict_phase_error(blocks, ratio, band, code, times[inside] - times[first],
+                                         figures["skew"][first], figures["vc1_edges"][first] - vlock, 0.0)
     return step.step_error_pct(predicted, figures["skew"][inside], figures["phase0"])
 
 
-def lead(path, ratio, vdd, cycles=2):
-    """Output frequency over the lead-in's last cycles, its last feedback edges and C1 voltages."""
-    time, wave = load_columns(path, LEAD_WAVES)
+def held(path, ratio, vdd, level_ends, cycles=2):
+    """Output frequency over the last cycles of each held level (N over the feedback period), the
+    run's last feedback edges and its closing vctrl and C1 voltages."""
+    time, wave = load_columns(path, HELD_WAVES)
     fb = crossings(time, wave["fb"], vdd / 2)
-    out = crossings(time, wave["out"], vdd / 2)
     if fb.size < 2:
-        raise MeasureError("fewer than two feedback edges in the lead-in")
-    period = mean_period(out, time[-1] - cycles / F_REF, time[-1])
-    return {
-        "f_out": 1 / period,
+        raise MeasureError("fewer than two feedback edges in the held run")
+    ends = [float(end) for end in level_ends]
+    if not ends or any(b <= a for a, b in zip(ends, ends[1:])) or ends[-1] > time[-1] * (1 + 1e-9):
+        raise MeasureError("level ends must rise and lie inside the run")
+    # the output carries the reference until the output select has switched, so the frequency is
+    # taken from the feedback edges
+    figures = {f"f_out_{index + 1}": ratio / mean_period(fb, end - cycles / F_REF, end)
+               for index, end in enumerate(ends)}
+    figures.update({
         "fb_a": float(fb[-2]),
         "fb_b": float(fb[-1]),
         "vctrl_end": float(wave["vctrl"][-1]),
         "vc1_end": float(wave["vc1"][-1]),
-        "vc1_mid": float(np.interp(time[-1] / 2, time, wave["vc1"])),
-    }
+    })
+    return figures
 
 
-def transistor(path, ratio, vdd, zero_skew, enable):
-    """Count, correction, spur and power of the ten-cycle transistor run, whose pump is enabled
-    just after the reference edge at `enable`; earlier reference edges only clear the PFD."""
+def step_prediction(blocks, ratio, band, code, times, phase0, frequency_error):
+    """The model's skew after a reference phase step, from the measured state at the step: the
+    skew phase0 (s) at the step's edge and the output's relative frequency error, which sets C1
+    and vctrl off the lock voltage by frequency_error N f_ref / Kvco."""
+    from . import table
+
+    _, kvco = table.lock_point(blocks, ratio, band)
+    offset = frequency_error * ratio * F_REF / kvco
+    return step.predict_phase_error(blocks, ratio, band, code, times, phase0, offset, 0.0)
+
+
+def transistor(path, ratio, vdd, stretch_start, step_time, step_s, model=None):
+    """Figures of the transistor run: a locked stretch from stretch_start to the reference phase
+    step, whose first delayed reference edge comes at step_time, then the response to the step.
+
+    The stretch gives the spur and the power, and is refused when its skew spans more than
+    STRETCH_SPAN_S. The count and the correction's sign are judged on the step, and with
+    model = (blocks, band, code) the skew after the step is compared with the model's prediction
+    from the measured skew and frequency at the step.
+    """
+    if not step_s > 0:
+        raise MeasureError(f"the reference step must be a positive delay, not {step_s!r}")
     time, wave = load_columns(path, TRANSISTOR_WAVES)
     ref = crossings(time, wave["ref"], vdd / 2)
-    ref = ref[ref >= enable - 1e-9]
     fb = crossings(time, wave["fb"], vdd / 2)
     rising = crossings(time, wave["out"], vdd / 2)
     falling = crossings(time, wave["out"], vdd / 2, rising=False)
-    if ref.size < SPUR_CYCLES + 2:
-        raise MeasureError(f"{ref.size} reference edges, need {SPUR_CYCLES + 2}")
+    stretch = ref[(ref >= stretch_start - 1e-12) & (ref < step_time - 0.5 / F_REF)]
+    after = ref[ref >= step_time - 0.5 / F_REF]
+    if stretch.size < STRETCH_CYCLES + 1:
+        raise MeasureError(f"{stretch.size} reference edges in the stretch, need {STRETCH_CYCLES + 1}")
+    if after.size < STEP_CYCLES + 1:
+        raise MeasureError(f"{after.size} reference edges from the step on, need {STEP_CYCLES + 1}")
+    if abs(after[0] - step_time) > 0.25 / F_REF:
+        raise MeasureError(f"no reference edge at the step ({step_time:.4g} s)")
+
+    # stretch
+    skew = pair_skew(stretch, fb)
+    settled = float(skew.mean())
+    span = float(skew.max() - skew.min())
+    start, stop = float(stretch[0]), float(stretch[-1])
+    fb_stretch = fb[(fb >= start - 0.5 / F_REF) & (fb <= stop + 0.5 / F_REF)]
+    frequency_error = 1 / (mean_period(fb_stretch, start - 0.5 / F_REF, stop + 0.5 / F_REF) * F_REF) - 1
+    refused = span > STRETCH_SPAN_S
+    figures = {
+        "stretch_refused": int(refused),
+        "stretch_cycles": int(stretch.size - 1),
+        "stretch_skew": settled,
+        "stretch_span": span,
+        "stretch_frequency_error": float(frequency_error),
+    }
+    if not refused:
+        figures["spur"] = spur_dbc([rising, falling], F_REF, start, stop)
+        figures["spur_spectrum"] = spectrum_spur_dbc(time, wave["out"], ratio * F_REF, F_REF, start, stop)
+        figures["power"] = mean_power(time, wave["vdd"], -wave["isupply"], start, stop)
+
+    # step: every feedback cycle counts N output edges, and C1 moves the way the phase error asks
     counts = cycle_counts(fb[(fb >= ref[0] - 0.5 / F_REF) & (fb <= ref[-1] + 0.5 / F_REF)], rising)
     if counts.size == 0:
         raise MeasureError("no whole feedback cycle in the run")
-    period = mean_period(rising, ref[0], ref[-1])
-    skew = pair_skew(ref, fb)
-    vc1 = np.interp(ref, time, wave["vc1"])
-    verdict = correction(skew, vc1, zero_skew)
-
-    start = ref[-1] - SPUR_CYCLES / F_REF
-    stop = ref[-1]
-    spur = spur_dbc([rising, falling], F_REF, start, stop)
-    spectrum = spectrum_spur_dbc(time, wave["out"], ratio * F_REF, F_REF, start, stop)
-    power = mean_power(time, wave["vdd"], -wave["isupply"], start, stop)
-    period_error = abs(period * ratio * F_REF - 1)
-    good = bool(np.all(counts == ratio) and period_error <= 1e-3 and verdict["right_sign"])
-    return {
-        "good": int(good),
-        "cycles": int(ref.size - 1),
+    step_skew = pair_skew(after, fb)
+    vc1 = np.interp(after, time, wave["vc1"])
+    verdict = correction(step_skew, vc1, settled)
+    error = step_skew - settled
+    figures.update({
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
-        "period_error": period_error,
         "right_sign": verdict["right_sign"],
         "phase_sum": verdict["phase_sum"],
         "vc1_change": verdict["vc1_change"],
-        "skew_first": float(skew[0]),
-        "skew_last": float(skew[-1]),
-        "spur": spur,
-        "spur_spectrum": spectrum,
-        "power": power,
-    }
+        "step": float(error[0]),
+        "step_last": float(error[-1]),
+        "step_cycles": int(after.size - 1),
+    })
+    figures["good"] = int(figures["count_min"] == ratio and figures["count_max"] == ratio
+                          and verdict["right_sign"] == 1 and not refused)
+    if model is not None:
+        blocks, band, code = model
+        predicted = step_prediction(blocks, ratio, band, code, after - after[0], error[0], frequency_error)
+        figures["step_error"] = step.step_error_pct(predicted, error, step_s)
+    return figures
 
 
 def whole(path, ratio, vdd):
@@ -229,7 +281,7 @@ def _print_locked(lock, names):
 
 
 def main(argv):
-    if not argv or argv[0] not in ("oscillator", "settling", "lead", "transistor", "whole", "behavioural"):
+    if not argv or argv[0] not in ("oscillator", "settling", "held", "transistor", "whole", "behavioural"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     command, arguments = argv[0], argv[1:]
@@ -242,15 +294,9 @@ def main(argv):
             path, ratio, vdd, close = arguments[0], int(arguments[1]), float(arguments[2]), float(arguments[3])
             model = None
             if len(arguments) == 8:
-                try:
-                    from . import step  # noqa: F401
-                except ImportError as error:
-                    print(f"loop_figures: no model step response ({error}), so no step_error_pct",
-                          file=sys.stderr)
-                else:
-                    with open(arguments[4]) as handle:
-                        blocks = json.load(handle)
-                    model = (blocks, int(arguments[5]), int(arguments[6]), float(arguments[7]))
+                with open(arguments[4]) as handle:
+                    blocks = json.load(handle)
+                model = (blocks, int(arguments[5]), int(arguments[6]), float(arguments[7]))
             lock = settling(path, ratio, vdd, close, model)
             _print_locked(lock, [("settling_locked", "locked", 1, "d"), ("spe{}_ps", "spe", 1e12, ".3f"),
                                  ("spe_signed{}_ps", "spe_signed", 1e12, ".3f"),
@@ -264,22 +310,31 @@ def main(argv):
             if lock["lock_after"] is not None:
                 print(f"lock_after_us = {lock['lock_after'] * 1e6:.3f}")
             if "step_error" in lock:
-                print(f"step_error_pct = {lock['step_error']:.2f}")
-        elif command == "lead" and len(arguments) == 3:
-            for name, value in lead(arguments[0], int(arguments[1]), float(arguments[2])).items():
+                print(f"settling_step_error_pct = {lock['step_error']:.2f}")
+        elif command == "held" and len(arguments) >= 4:
+            ends = [float(value) for value in arguments[3:]]
+            for name, value in held(arguments[0], int(arguments[1]), float(arguments[2]), ends).items():
                 print(f"{name} = {value!r}")
-        elif command == "transistor" and len(arguments) == 5:
+        elif command == "transistor" and len(arguments) in (6, 9):
+            model = None
+            if len(arguments) == 9:
+                with open(arguments[6]) as handle:
+                    model = (json.load(handle), int(arguments[7]), int(arguments[8]))
             run = transistor(arguments[0], int(arguments[1]), float(arguments[2]), float(arguments[3]),
-                             float(arguments[4]))
-            for name, key, scale, form in [
-                    ("transistor_good", "good", 1, "d"), ("transistor_cycles", "cycles", 1, "d"),
+                             float(arguments[4]), float(arguments[5]), model)
+            rows = [("transistor_good", "good", 1, "d"), ("stretch_refused", "stretch_refused", 1, "d"),
+                    ("stretch_cycles", "stretch_cycles", 1, "d"), ("stretch_skew_ps", "stretch_skew", 1e12, ".3f"),
+                    ("stretch_span_ps", "stretch_span", 1e12, ".3f"),
+                    ("stretch_frequency_error_ppm", "stretch_frequency_error", 1e6, ".2f"),
                     ("count_min", "count_min", 1, "d"), ("count_max", "count_max", 1, "d"),
-                    ("transistor_period_error_ppm", "period_error", 1e6, ".1f"),
                     ("correction_right", "right_sign", 1, "d"), ("phase_sum_ps", "phase_sum", 1e12, ".1f"),
-                    ("vc1_change_uv", "vc1_change", 1e6, ".2f"), ("skew_first_ps", "skew_first", 1e12, ".1f"),
-                    ("skew_last_ps", "skew_last", 1e12, ".1f"), ("spur_edges_dbc", "spur", 1, ".2f"),
-                    ("spur_spectrum_dbc", "spur_spectrum", 1, ".2f"), ("power_run_mw", "power", 1e3, ".3f")]:
-                print(f"{name} = {run[key] * scale:{form}}")
+                    ("vc1_change_uv", "vc1_change", 1e6, ".2f"), ("step_first_ps", "step", 1e12, ".1f"),
+                    ("step_last_ps", "step_last", 1e12, ".1f"), ("step_cycles", "step_cycles", 1, "d"),
+                    ("spur_edges_dbc", "spur", 1, ".2f"), ("spur_spectrum_dbc", "spur_spectrum", 1, ".2f"),
+                    ("power_stretch_mw", "power", 1e3, ".3f"), ("step_error_pct", "step_error", 1, ".2f")]
+            for name, key, scale, form in rows:
+                if key in run:
+                    print(f"{name} = {run[key] * scale:{form}}")
         elif command == "whole" and len(arguments) == 3:
             lock = whole(arguments[0], int(arguments[1]), float(arguments[2]))
             print(f"locked = {lock['locked']}")

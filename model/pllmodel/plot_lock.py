@@ -63,27 +63,28 @@ def settling_panels(folder, facts, acquisition, settled, control):
 
 
 def transistor_panel(folder, facts, axis):
-    vdd, enable = facts["vdd_v"], facts["transistor_enable_s"]
+    vdd, start, step = facts["vdd_v"], facts["stretch_start_s"], facts["step_time_s"]
     time, wave = load_columns(folder / "transistor.txt", TRANSISTOR_WAVES)
     ref = crossings(time, wave["ref"], vdd / 2)
     fb = crossings(time, wave["fb"], vdd / 2)
-    ref = ref[ref >= enable - 1e-9]
     skew = pair_skew(ref, fb)
     starts, vctrl = cycle_average(time, wave["vctrl"], ref)
-    axis.plot((ref - enable) * 1e9, skew * 1e12, "o-", markersize=3, label="FB - REF skew (ps)")
+    axis.plot((ref - step) * 1e9, skew * 1e12, "o-", markersize=3, label="FB - REF skew (ps)")
     axis.axhline(facts["zero_skew_s"] * 1e12, color="gray", linewidth=0.8, linestyle="--",
                  label="settled skew of the settling run")
-    axis.axvline(0, color="tab:red", linewidth=0.8)
-    axis.set_xlabel("time after pump enable (ns)")
+    axis.axvspan((start - step) * 1e9, (ref[ref < step - 0.5 / F_REF][-1] - step) * 1e9, color="tab:green",
+                 alpha=0.15, label="locked stretch: spur and power")
+    axis.axvline(0, color="tab:red", linewidth=0.8, label=f"reference delayed {facts['step_s'] * 1e12:.0f} ps")
+    axis.set_xlabel("time after the phase step (ns)")
     axis.set_ylabel("skew (ps)")
     right = axis.twinx()
-    right.plot((starts - enable) * 1e9, (vctrl - vctrl[0]) * 1e6, "s-", color="tab:brown", markersize=3,
+    right.plot((starts - step) * 1e9, (vctrl - vctrl[0]) * 1e6, "s-", color="tab:brown", markersize=3,
                label="vctrl, cycle mean, from the first (uV)")
     right.set_ylabel("uV")
-    axis.set_title("Ten reference cycles (transistor run)")
+    axis.set_title("Lock and a phase step (transistor run)")
     lines = axis.get_legend_handles_labels()
     more = right.get_legend_handles_labels()
-    axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="upper right")
+    axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="lower right")
 
 
 def netlist_source(folder):
