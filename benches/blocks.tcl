@@ -431,6 +431,17 @@ proc band_steps {frequencies} {
 # One simulation, its wall time noted in the run folder's bench.log. The log must show every
 # analysis at the deck's temperature: the corner's, or the one a deck sets after the header.
 proc run_block {name text {required {}}} {
+    set figures [run_plain $name $text $required]
+    if {[regexp -line {^xbias } $text]} {
+        check_bias $name $text $figures
+    }
+    return $figures
+}
+
+# run_block without the check of the bias point, for the bias's own start-up runs. The sign-off's
+# start-up file sets ngspice's HSPICE compatibility, which every figure here was taken with: the
+# same deck without it reads the ring 2.5% fast, so a run that names another mode fails.
+proc run_plain {name text required} {
     global run_dir temp
     set figures [run_deck $name $text $required]
     note "$name: [format %.1f [dict get $figures wall_s]] s wall time"
@@ -442,9 +453,13 @@ proc run_block {name text {required {}}} {
     set expected $temp
     regexp -line {^\.temp\s+(\S+)\s*$} $text -> expected
     set handle [open [file join $run_dir $name.log]]
-    # ngspice's stderr can cut into these lines, so only whole ones count
-    set found [regexp -all -inline {Doing analysis at TEMP = (\S+) and TNOM} [read $handle]]
+    set log [read $handle]
     close $handle
+    if {![regexp -line {Compatibility modes selected:.*\mhs\M.*\ma\M} $log]} {
+        error "$name: ngspice ran without the sign-off's HSPICE compatibility (ngbehavior=hsa)"
+    }
+    # ngspice's stderr can cut into these lines, so only whole ones count
+    set found [regexp -all -inline {Doing analysis at TEMP = (\S+) and TNOM} $log]
     if {[llength $found] == 0} {
         error "$name: the log names no analysis temperature"
     }
@@ -469,8 +484,9 @@ proc deck_start {title temp {solver ""}} {
     return $text
 }
 
-# Supply, power-down and bias, with the unused bias outputs loaded as by their consumers
-proc supply_and_bias {loaded} {
+# Supply, power-down and bias, with the unused bias outputs loaded as by their consumers, and the
+# bias started at its own operating point (bias_start) at the deck's temperature
+proc supply_and_bias {loaded {temp ""}} {
     global vdd
     set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 0\nrpd pd_source pd 50\n"
     append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
@@ -479,7 +495,152 @@ proc supply_and_bias {loaded} {
             append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
         }
     }
+    append text [bias_nodeset [bias_start $temp]]
     return $text
+}
+
+# Bias start
+# A beta multiplier also balances at zero current, and on the chip its start-up circuit picks the
+# working state, not a DC search. The bias cell alone is therefore started once for each
+# temperature as the core starts it (PD high, then released, uic), its DC point is solved from a
+# nodeset at the end of that run, and every deck sets its bias nodes to that point. Each deck
+# prints its own bias point after an op, and run_block fails it unless every node lies within
+# 1 mV of the start. Nodes that hang from VDD are compared as their drop from VDD, because a
+# deck's load lowers VDD behind the supply's 0.5 ohm by up to a millivolt.
+set bias_nodes {nb pb ns x xm ng od tl sr pr nc nr xr}
+set bias_high_side {pb xm pr}
+set bias_tolerance 1e-3
+set bias_points [dict create]
+set bias_supplies [dict create]
+
+proc bias_key {temp} {
+    if {$temp eq ""} {
+        set temp $::temp
+    }
+    return [format %g $temp]
+}
+
+# Node voltages of the bias at TEMP (the corner's when empty), measured on first use
+proc bias_start {temp} {
+    global bias_points bias_supplies bias_nodes
+    set key [bias_key $temp]
+    if {[dict exists $bias_points $key]} {
+        return [dict get $bias_points $key]
+    }
+    set tag "bias_[string map {- m} $key]"
+    set started [run_plain ${tag}_startup [bias_startup_deck $temp] $bias_nodes]
+    set point [dict create]
+    foreach node $bias_nodes {
+        dict set point $node [dict get $started $node]
+    }
+    set settled [run_plain $tag [bias_point_deck $temp $point] [concat $bias_nodes vdd]]
+    set point [dict create]
+    foreach node $bias_nodes {
+        dict set point $node [dict get $settled $node]
+    }
+
+    # the start-up device's drain stays high in the dead state
+    if {[dict get $point x] > 0.1} {
+        error "$tag: the bias did not start (x at [dict get $point x] V)"
+    }
+    dict set bias_points $key $point
+    dict set bias_supplies $key [dict get $settled vdd]
+    note "bias at $key C: [join [lmap node $bias_nodes {format "%s %.4f" $node [dict get $point $node]}] {, }] V"
+    return $point
+}
+
+# The bias alone, every output loaded, power-down from PD_SOURCE
+proc bias_cell_lines {pd_source} {
+    global vdd
+    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 $pd_source\nrpd pd_source pd 50\n"
+    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
+    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
+        append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
+    }
+    return $text
+}
+
+# 100 ns in power-down, then 1 us running; the nodes at the end
+proc bias_startup_deck {temp} {
+    global bias_nodes vdd
+    set text [deck_start "bias start-up from power-down" $temp]
+    append text [bias_cell_lines "pwl(0 $vdd 100n $vdd 101n 0)"]
+    append text "[control_start]tran 1n 1.1u 0 1n uic\n"
+    foreach node $bias_nodes {
+        append text "let end_$node = v(xbias.$node)\[length(time)-1\]\necho \"$node = \$&end_$node\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# DC point from the nodes at the end of the start-up
+proc bias_point_deck {temp point} {
+    global bias_nodes
+    set text [deck_start "bias operating point from its start-up" $temp]
+    append text [bias_cell_lines 0] [bias_nodeset $point]
+    append text "[control_start]op\n"
+    foreach node $bias_nodes {
+        append text "let settled_$node = v(xbias.$node)\necho \"$node = \$&settled_$node\"\n"
+    }
+    append text "echo \"vdd = \$&v(vdd)\"\n.endc\n.end\n"
+    return $text
+}
+
+proc bias_nodeset {point} {
+    set words {}
+    dict for {node value} $point {
+        lappend words "v(xbias.$node)=[format %.6g $value]"
+    }
+    return ".nodeset [join $words]\n"
+}
+
+# Vectors a deck that limits its .save keeps for the bias check
+proc bias_saves {} {
+    global bias_nodes
+    return [join [concat v(vdd) [lmap node $bias_nodes {format v(xbias.%s) $node}]]]
+}
+
+# First lines of every .control block: one thread, and the bias point of a deck with the bias
+proc control_start {{bias 0}} {
+    global bias_nodes
+    set text ".control\nset num_threads=1\n"
+    if {$bias} {
+        append text "op\n"
+        foreach node $bias_nodes {
+            append text "let bias_$node = v(xbias.$node)\necho \"bias_$node = \$&bias_$node\"\n"
+        }
+        append text "echo \"bias_vdd = \$&v(vdd)\"\n"
+    }
+    return $text
+}
+
+proc check_bias {name text figures} {
+    global bias_nodes bias_high_side bias_tolerance bias_points bias_supplies
+    if {![regexp -line {^\.nodeset .*v\(xbias\.} $text]} {
+        error "$name: the deck holds the bias but no start for it"
+    }
+    set temp ""
+    regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp
+    set key [bias_key $temp]
+    if {![dict exists $bias_points $key]} {
+        error "$name: no bias start at $key C"
+    }
+    foreach node [concat $bias_nodes vdd] {
+        if {![dict exists $figures bias_$node] || ![is_number [dict get $figures bias_$node]]} {
+            error "$name: no bias point for node $node"
+        }
+    }
+    foreach node $bias_nodes {
+        set start [dict get $bias_points $key $node]
+        set found [dict get $figures bias_$node]
+        if {$node in $bias_high_side} {
+            set start [expr {[dict get $bias_supplies $key] - $start}]
+            set found [expr {[dict get $figures bias_vdd] - $found}]
+        }
+        if {abs($found - $start) > $bias_tolerance} {
+            error "$name: bias node $node [format %.2f [expr {1e3 * ($found - $start)}]] mV from its start at $key C"
+        }
+    }
 }
 
 # A logic input behind 50 ohm
@@ -551,7 +712,7 @@ proc ring_deck {title points tmax temp waves} {
     }
     set stop [lindex $points end 3]
     set text [deck_start $title $temp klu]
-    append text [supply_and_bias {ib_ldo ib_ls}]
+    append text [supply_and_bias {ib_ldo ib_ls} $temp]
     append text "
 * control voltage as the loop filter would hold it
 vctrl ctrl_source 0 pwl($wave(vc))
@@ -573,9 +734,8 @@ xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
 xdiv2 vdd 0 ck half div2
 cw_ckpll ck 0 8f
 .probe i(xring,1) i(xlvshift,2)
-.save v(ck) v(vreg)
-.control
-set wr_singlescale
+.save v(ck) v(vreg) [bias_saves]
+[control_start 1]set wr_singlescale
 tran $tmax $stop 0 $tmax
 wrdata $waves v(ck) v(vreg) i(xring:vreg) i(xlvshift:vreg)
 .endc
@@ -669,6 +829,38 @@ proc ring_table {results levels} {
     return $table
 }
 
+# Largest relative difference in frequency between two runs of the same ring points
+proc ring_difference {first second} {
+    foreach results [list $first $second] {
+        if {[llength $results] == 0} {
+            error "a ring run gave no table"
+        }
+    }
+    if {[llength $first] != [llength $second]} {
+        error "the ring runs hold [llength $first] and [llength $second] points"
+    }
+    set largest 0.0
+    foreach one $first {
+        set band [dict get $one band]
+        set level [dict get $one vctrl]
+        set other ""
+        foreach candidate $second {
+            if {[dict get $candidate band] == $band && abs([dict get $candidate vctrl] - $level) < 1e-9} {
+                set other [dict get $candidate freq]
+            }
+        }
+        if {$other eq ""} {
+            error "the second ring run has no point for band $band at $level V"
+        }
+        set reference [dict get $one freq]
+        if {![is_number $reference] || ![is_number $other] || $reference <= 0 || $other <= 0} {
+            error "ring frequency '$reference' or '$other' at band $band, $level V is not a positive number"
+        }
+        set largest [expr {max($largest, abs($other - $reference) / $reference)}]
+    }
+    return $largest
+}
+
 # Regulator response
 # The running ring is represented at vreg by its average: a resistor of vreg over the mean load
 # current (ring and the level shifter's vreg side) and a capacitor of half the charge that the
@@ -694,9 +886,7 @@ rctrl ctrl_source vctrl 1k
 [logic_input pre 0]
 xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
 [ring_equivalent_lines $point]
-.control
-set wr_singlescale
-op
+[control_start 1]set wr_singlescale
 echo \"vreg_dc = \$&v(vreg)\"
 ac dec 10 100k 500meg
 let gain = mag(v(vreg) / v(vctrl))
@@ -714,15 +904,14 @@ wrdata $waves gain phase
 proc pump_deck {codes levels temp} {
     global vdd
     set text [deck_start "pump currents, every code, output held" $temp]
-    append text [supply_and_bias {ib_cp}]
+    append text [supply_and_bias {ib_cp} $temp]
     foreach node {up dn code0 code1 code2 code3 code4} {
         append text [logic_input $node 0]
     }
     append text [logic_input en $vdd]
     append text "vhold out 0 [lindex $levels 0]
 xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-.control
-"
+[control_start 1]"
     set from [lindex $levels 0]
     set to [lindex $levels end]
     set step [expr {([lindex $levels end] - [lindex $levels 0]) / ([llength $levels] - 1)}]
@@ -778,7 +967,7 @@ proc measure_pump {tag codes levels temp} {
 proc filter_deck {point temp f_mid f_high} {
     global vdd v_mid
     set text [deck_start "filter admittance at vctrl" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre}]
+    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
     foreach node {up dn code0 code1 code2 code3 tap0 tap1 tap2 step0 step1 pre preset_en} {
         append text [logic_input $node 0]
     }
@@ -792,9 +981,7 @@ xlpf vctrl vc1 0 lpf
 xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
 xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
 [ring_equivalent_lines $point]
-.control
-op
-echo \"vctrl_dc = \$&v(vctrl)\"
+[control_start 1]echo \"vctrl_dc = \$&v(vctrl)\"
 ac lin 1 $f_mid $f_mid
 let y = 1 / v(vctrl)
 let g_mid = real(y)
@@ -828,7 +1015,7 @@ proc measure_filter {tag point temp} {
 proc preset_deck {temp} {
     global vdd
     set text [deck_start "preset taps and steps into the filter" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre}]
+    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
     foreach node {up dn code0 code1 code2 code3 code4 cp_en tap0 tap1 tap2 step0 step1 pre} {
         append text [logic_input $node 0]
     }
@@ -837,8 +1024,7 @@ proc preset_deck {temp} {
 xlpf vctrl vc1 0 lpf
 xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
 xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-.control
-"
+[control_start 1]"
     for {set tap 0} {$tap < 5} {incr tap} {
         foreach bit [bits $tap 3] index {0 1 2} {
             append text "alter vtap$index dc = [expr {$bit * $vdd}]\n"
@@ -875,7 +1061,10 @@ proc measure_preset {tag temp} {
 # The divider (div2, then divcnt at M = 10) runs from a 1 GHz clock with ring-like edges and
 # drives a PFD input as its load. A second PFD with the pump gets REF and FB from sources: the
 # first pair aligned, for the reset overlap, then FB 2 ns ahead of REF, so that the down current
-# settles before the reset and its half-height crossing is clear.
+# settles before the reset and its half-height crossing is clear. The counter starts in whatever
+# state the DC point leaves it, which moves with the search (a first FB edge at 19.6 or 31.6 ns
+# at tt), and from a count below 2 it takes 17 counts of 2 ns to reach its loop. The run
+# therefore lasts 50 ns, and the delay is taken at the last FB edge.
 proc latency_deck {waves} {
     global vdd v_mid
     set text [deck_start "latency of divider, PFD and pump; reset overlap" "" klu]
@@ -894,9 +1083,8 @@ rfb fb_source fb 50
 xpfd vdd 0 ref fb up dn pfd
 xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
 vhold out 0 $v_mid
-.control
-set wr_singlescale
-tran 5p 30n 0 5p
+[control_start 1]set wr_singlescale
+tran 5p 50n 0 5p
 wrdata $waves v(ck) v(half) v(fb_divider) v(fb) v(up) v(dn) i(vhold)
 .endc
 .end
@@ -974,9 +1162,7 @@ xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
 xdiv2 vdd 0 ck half div2
 cw_ckpll ck 0 8f
 iprobe 0 ring_out dc 0 ac 1
-.control
-op
-ac lin 1 100meg 100meg
+[control_start 1]ac lin 1 100meg 100meg
 let node_c = imag(1 / v(ring_out)) / (2 * pi * 100e6)
 echo \"node_c = \$&node_c\"
 .endc
@@ -1010,9 +1196,8 @@ xdiv2 vdd 0 ck half div2
 cw_ckpll ck 0 8f
 * bench charge kicks (zero in the quiet run, with the same breakpoints)
 i_kick_bench 0 ring_out pwl([join $wave])
-.save v(ck) v(ring_out) v(vreg)
-.control
-set wr_singlescale
+.save v(ck) v(ring_out) v(vreg) [bias_saves]
+[control_start 1]set wr_singlescale
 tran $tmax $stop 0 $tmax
 wrdata $waves v(ck) v(ring_out) v(vreg)
 .endc
@@ -1096,11 +1281,10 @@ proc noise_grid {} {
 }
 
 # The gain reference of .noise is a source of its own, connected to nothing else
-proc noise_control {output waves} {
+proc noise_control {output waves {bias 1}} {
     return "v_noise_reference noise_reference 0 dc 0 ac 1
 r_noise_reference noise_reference 0 1e3
-.control
-set wr_singlescale
+[control_start $bias]set wr_singlescale
 noise $output v_noise_reference [noise_grid]
 setplot noise1
 let density = onoise_spectrum * onoise_spectrum
@@ -1134,7 +1318,7 @@ vhold vctrl 0 $v_mid
 xlpf vctrl vc1 0 lpf
 h_sense_bench sense 0 vhold 1
 "
-    append text [noise_control v(sense) $waves]
+    append text [noise_control v(sense) $waves 0]
     return $text
 }
 
@@ -1168,6 +1352,25 @@ xring vreg 0 vdd en b0 b1 b2 ring_out ring
     return $text
 }
 
+proc ring_point_deck {band level} {
+    set text [ring_bias_deck $band $level]
+    append text "[control_start 1]echo \"n1 = \$&v(xring.n1)\"\necho \"n2 = \$&v(xring.n2)\"\necho \"out = \$&v(ring_out)\"\n.endc\n.end\n"
+    return $text
+}
+
+# NODES: the switching-point voltages of n1, n2 and the output
+proc ring_noise_deck {band level nodes waves} {
+    set text [ring_bias_deck $band $level]
+    lassign $nodes n1 n2 out
+    append text "vhold_n1 xring.n1 0 $n1
+vhold_n2 xring.n2 0 $n2
+vhold ring_out 0 $out
+h_sense_bench sense 0 vhold 1
+"
+    append text [noise_control v(sense) $waves]
+    return $text
+}
+
 proc measure_noise {tag point code} {
     global run_dir
     set results [dict create]
@@ -1180,17 +1383,9 @@ proc measure_noise {tag point code} {
 
     set band [dict get $point band]
     set level [dict get $point vctrl]
-    set text [ring_bias_deck $band $level]
-    append text ".control\nop\necho \"n1 = \$&v(xring.n1)\"\necho \"n2 = \$&v(xring.n2)\"\necho \"out = \$&v(ring_out)\"\n.endc\n.end\n"
-    set bias [run_block ${tag}_ring_bias $text {n1 n2 out}]
-    set text [ring_bias_deck $band $level]
-    append text "vhold_n1 xring.n1 0 [dict get $bias n1]
-vhold_n2 xring.n2 0 [dict get $bias n2]
-vhold ring_out 0 [dict get $bias out]
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves(ring)]
-    run_block ${tag}_ring $text
+    set bias [run_block ${tag}_ring_bias [ring_point_deck $band $level] {n1 n2 out}]
+    set nodes [list [dict get $bias n1] [dict get $bias n2] [dict get $bias out]]
+    run_block ${tag}_ring [ring_noise_deck $band $level $nodes $waves(ring)]
 
     set grid ""
     foreach name {pump resistor regulator ring} {
@@ -1208,6 +1403,6 @@ h_sense_bench sense 0 vhold 1
         file delete $waves($name)
     }
     dict set results freq_hz $grid
-    dict set results ring_bias [list [dict get $bias n1] [dict get $bias n2] [dict get $bias out]]
+    dict set results ring_bias $nodes
     return $results
 }
