@@ -53,3 +53,12 @@ first FB edge came at 31.6 ns without the bias nodeset and at 19.6 ns with it, s
 failed with no feedback edge in the first case. From a count below 2 the counter takes 17 counts
 of 2 ns to reach its loop, so the run now lasts 50 ns. Both starts then give a divider delay of
 567.0 to 567.3 ps.
+
+## Resolution of the slow bands
+
+The model bench at tt with these decks gives the committed ring table exactly for bands 0 to 3,
+while bands 4 to 7 moved by up to 0.12% (band 6 at 1.15 V, 484.56 to 483.99 MHz), although their
+bias point changed by microvolts only. Band 6 alone moved by up to 0.03% when the maximum time
+step went from 47.2 to 47.0 ps, and by up to 0.14% when it was halved (scratch decks, tt). The
+slow bands' figures therefore carry about 0.1% from the time step of the third ring group, while
+a rerun of the same deck gives the same table to the last digit.
