@@ -1,4 +1,4 @@
-pfd_reset: overlap of UP and DN with REF and FB edges together, the PFD loaded by the pump
+pfd_reset: overlap and edge differences of UP and DN with REF and FB edges together, the PFD loaded by the pump
 
 * supply
 vsup vsrc 0 {vdd}

@@ -1,5 +1,6 @@
-* Overlap of UP and DN at half swing for the pfd_reset bench. The including deck supplies vdd and
-* the nets up and dn, and starts REF and FB at tdref + k tref (k = 0 .. cycles - 1).
+* Overlap of UP and DN at half swing for the pfd_reset bench, and the differences of their rising
+* and of their falling edges (UP minus DN). The including deck supplies vdd and the nets up and dn,
+* and starts REF and FB at tdref + k tref (k = 0 .. cycles - 1).
 
 .param tref=20n tdref=2n tedge=100p cycles=6 lead=1
 .csparam tref={tref}
@@ -53,7 +54,8 @@ while k < cycles
     end
   end
 
-* overlap: from the later rise to the earlier fall (negative for a gap between the pulses)
+* overlap: from the later rise to the earlier fall (negative for a gap between the pulses); the
+* edge differences keep their sign, and the cycle of largest magnitude stands for each
   if $failed = 0
     let start = max(up_rise, dn_rise)
     let finish = min(up_fall, dn_fall)
@@ -61,6 +63,8 @@ while k < cycles
     let rise_ps = (up_rise - dn_rise) * 1e12
     let fall_ps = (up_fall - dn_fall) * 1e12
     echo "overlap_c{$&cycle}_ps = $&overlap_ps"
+    echo "up_dn_rise_c{$&cycle}_ps = $&rise_ps"
+    echo "up_dn_fall_c{$&cycle}_ps = $&fall_ps"
     if $measured = 0 | overlap_ps > $worst
       set worst = "$&overlap_ps"
     end
@@ -81,5 +85,7 @@ else
   echo "reset_ps = $worst"
   echo "up_dn_rise_ps = $worst_rise"
   echo "up_dn_fall_ps = $worst_fall"
+  let edge_ps = max(abs($worst_rise), abs($worst_fall))
+  echo "up_dn_edge_ps = $&edge_ps"
 end
 .endc

@@ -54,9 +54,47 @@ def test_known_overlap_and_skews(tmp_path):
     _, _, count, lead = timing()
     for index in range(lead, count):
         assert figures[f"overlap_c{index}_ps"] == pytest.approx(130.0, abs=1.0)
+        assert figures[f"up_dn_rise_c{index}_ps"] == pytest.approx(-50.0, abs=1.0)
+        assert figures[f"up_dn_fall_c{index}_ps"] == pytest.approx(20.0, abs=1.0)
     assert figures["reset_ps"] == pytest.approx(130.0, abs=1.0)
     assert figures["up_dn_rise_ps"] == pytest.approx(-50.0, abs=1.0)
     assert figures["up_dn_fall_ps"] == pytest.approx(20.0, abs=1.0)
+    assert figures["up_dn_edge_ps"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_small_edge_differences(tmp_path):
+    # UP rises 3 ps before DN and falls 4 ps after it, the size that the row judges
+    figures, _ = run_deck(tmp_path, up=(100e-12, 304e-12), dn=(103e-12, 300e-12))
+    assert figures["up_dn_rise_ps"] == pytest.approx(-3.0, abs=0.3)
+    assert figures["up_dn_fall_ps"] == pytest.approx(4.0, abs=0.3)
+    assert figures["up_dn_edge_ps"] == pytest.approx(4.0, abs=0.3)
+
+
+@pytest.mark.parametrize("up, dn, rise, fall", [
+    ((150e-12, 300e-12), (100e-12, 290e-12), 50.0, 10.0),
+    ((100e-12, 280e-12), (110e-12, 320e-12), -10.0, -40.0),
+])
+def test_edge_figure_takes_the_larger_difference(tmp_path, up, dn, rise, fall):
+    figures, _ = run_deck(tmp_path, up=up, dn=dn)
+    assert figures["up_dn_rise_ps"] == pytest.approx(rise, abs=1.0)
+    assert figures["up_dn_fall_ps"] == pytest.approx(fall, abs=1.0)
+    assert figures["up_dn_edge_ps"] == pytest.approx(max(abs(rise), abs(fall)), abs=1.0)
+
+
+def test_worst_edge_cycle_in_either_order(tmp_path):
+    _, _, count, lead = timing()
+    # UP and DN 1 ps apart in every cycle but two: one of +6 ps rise and -7 ps fall, and one of
+    # -4 ps rise and +5 ps fall, whose differences are smaller but of the other sign
+    large = ([(100e-12, 300e-12)], [(94e-12, 307e-12)])
+    small = ([(100e-12, 300e-12)], [(104e-12, 295e-12)])
+    # The lead cycle is worse still and must be left out.
+    lead_cycle = {lead - 1: ([(100e-12, 300e-12)], [(140e-12, 250e-12)])}
+    for order in ({lead: large, count - 1: small}, {lead: small, count - 1: large}):
+        figures, _ = run_deck(tmp_path, up=(100e-12, 300e-12), dn=(101e-12, 299e-12),
+                              cycles={**lead_cycle, **order})
+        assert figures["up_dn_rise_ps"] == pytest.approx(6.0, abs=0.3)
+        assert figures["up_dn_fall_ps"] == pytest.approx(-7.0, abs=0.3)
+        assert figures["up_dn_edge_ps"] == pytest.approx(7.0, abs=0.3)
 
 
 def test_worst_cycle_in_either_order(tmp_path):
@@ -75,6 +113,7 @@ def test_up_and_dn_swapped(tmp_path):
     assert figures["reset_ps"] == pytest.approx(130.0, abs=1.0)
     assert figures["up_dn_rise_ps"] == pytest.approx(50.0, abs=1.0)
     assert figures["up_dn_fall_ps"] == pytest.approx(-20.0, abs=1.0)
+    assert figures["up_dn_edge_ps"] == pytest.approx(50.0, abs=1.0)
 
 
 def test_gap_between_pulses_is_negative(tmp_path):
@@ -86,7 +125,16 @@ def test_missing_pulse_fails(tmp_path):
     _, _, count, _ = timing()
     figures, output = run_deck(tmp_path, cycles={count - 2: ([(100e-12, 300e-12)], [])})
     assert "reset_ps" not in figures
+    assert "up_dn_edge_ps" not in figures
     assert f"cycle {count - 2}: dn has no pulse" in output
+
+
+def test_flat_up_fails(tmp_path):
+    _, _, count, lead = timing()
+    figures, output = run_deck(tmp_path, cycles={index: ([], [(100e-12, 300e-12)]) for index in range(count)})
+    for name in ("reset_ps", "up_dn_rise_ps", "up_dn_fall_ps", "up_dn_edge_ps"):
+        assert name not in figures
+    assert f"cycle {lead}: up has no pulse" in output
 
 
 def test_second_pulse_fails(tmp_path):
@@ -94,6 +142,7 @@ def test_second_pulse_fails(tmp_path):
     twice = [(100e-12, 300e-12), (2e-9, 2.2e-9)]
     figures, output = run_deck(tmp_path, cycles={lead + 1: (twice, [(150e-12, 280e-12)])})
     assert "reset_ps" not in figures
+    assert "up_dn_edge_ps" not in figures
     assert f"cycle {lead + 1}: up pulses more than once" in output
 
 
