@@ -38,7 +38,7 @@ constants:
 build/generated: design/constants.tsv scripts/constants.tcl
 	tclsh scripts/constants.tcl design/constants.tsv build/generated
 
-unit: setup
+unit: setup netlist layout
 	$(PYTHON) -m pytest -q
 
 # The test command: unit tests, then sign-off of every configuration, every row at every corner

@@ -1059,7 +1059,7 @@ proc measure_preset {tag temp} {
 
 # Latency and pump on-time
 # The divider (div2, then divcnt at M = 10) runs from a 1 GHz clock with ring-like edges and
-# drives a PFD input as its load. A second PFD with the pump gets REF and FB from sources: the
+# drives a PFD input as its load, and its logic copy the logic's clock input. A second PFD with the pump gets REF and FB from sources: the
 # first pair aligned, for the reset overlap, then FB 2 ns ahead of REF, so that the down current
 # settles before the reset and its half-height crossing is clear. The counter starts in whatever
 # state the DC point leaves it, which moves with the search (a first FB edge at 19.6 or 31.6 ns
@@ -1073,8 +1073,9 @@ proc latency_deck {waves} {
 rck ck_source ck 50
 [logic_input m0 0][logic_input m1 $vdd][logic_input m2 0][logic_input m3 $vdd]
 xdiv2 vdd 0 ck half div2
-xdivcnt vdd 0 half m0 m1 m2 m3 fb_divider divcnt
+xdivcnt vdd 0 half m0 m1 m2 m3 fb_divider fbl_divider divcnt
 xpfd_load vdd 0 0 fb_divider up_load dn_load pfd
+cw_fblogic fbl_divider 0 10f
 vref ref_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 27n 0 27.1n $vdd 37n $vdd 37.1n 0)
 rref ref_source ref 50
 vfb fb_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 25n 0 25.1n $vdd 35n $vdd 35.1n 0)

@@ -23,11 +23,11 @@ rm2 m2_src m2 1k
 rm3 m3_src m3 1k
 
 xdiv2 vdd 0 ck ck2 div2
-xcnt vdd 0 ck2 m0 m1 m2 m3 fb divcnt
+xcnt vdd 0 ck2 m0 m1 m2 m3 fb fbl divcnt
 
-* FB loads: PFD input and the logic's counter
+* FB loads: the PFD input on FB, the logic's clock input and its route on FBL
 cpfd fb 0 5f
-clogic fb 0 5f
+clogic fbl 0 10f
 
 .save v(ck) v(fb)
 .option method=trap

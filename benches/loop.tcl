@@ -254,8 +254,8 @@ proc loop_held {name band code levels {before ""}} {
     }
     set text [loop_core_deck "loop held run, pump off" $band $code \
         "pulse(0 $vdd $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)" 0 $ic \
-        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end $restart [loop_hold_source "pwl($points)"]]
-    append text [loop_run_end $nodes $waves "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)"]
+        "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end $restart [loop_hold_source "pwl($points)"]]
+    append text [loop_run_end $nodes $waves "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)"]
     set run [loop_simulate $name $text {}]
     set run [dict merge $run [loop_figures_dict [loop_python held $waves $::loop_ratio $vdd {*}$ends]]]
     foreach key {fb_a fb_b vctrl_end vc1_end} {
@@ -341,8 +341,8 @@ proc loop_ready {name held band code v_start skew} {
     append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
     set text [loop_core_deck "loop ready run, vctrl held, pump on" $band $code "pwl($points)" \
         "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)" $ic \
-        "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end 1 [loop_hold_source "dc $v_start"]]
-    append text [loop_run_end $nodes $waves "v(fb) v(out) v(xcore.vctrl) v(xcore.vc1)"]
+        "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end 1 [loop_hold_source "dc $v_start"]]
+    append text [loop_run_end $nodes $waves "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)"]
     set run [loop_simulate $name $text {}]
     set run [dict merge $run [loop_figures_dict [loop_python held $waves $::loop_ratio $vdd $t_end]]]
     foreach key {f_out_1 fb_a fb_b} {
@@ -377,7 +377,7 @@ proc loop_transistor {name ready band code v_start skew waves} {
     set t_stop [expr {$ref_first + ($count - 1) * $period + $loop_step_s + 0.5 * $period}]
     set ic [loop_restart_ic [dict get $ready nodes] {vsrc refsrc cpen pd ringen xcore.vctrl xcore.vc1}]
     append ic "\n.ic v(xcore.vctrl)=$v_start v(xcore.vc1)=$v_start"
-    set vectors "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
+    set vectors "v(ref) v(xcore.fbpfd) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
     set text [loop_core_deck $name $band $code "pwl($points)" $vdd $ic $vectors $t_stop 1]
     append text [loop_run_end "" $waves $vectors]
     set run [loop_simulate $name $text {}]
@@ -401,7 +401,7 @@ proc loop_whole {band code tap_v phase0} {
     set t_enable [expr {$ref_first + 0.3e-9}]
     set t_stop [expr {$ref_first + ($loop_settle_cycles + 0.5) * $period}]
     set ic [loop_restart_ic [dict get $lead nodes] {vsrc refsrc cpen pd ringen}]
-    set vectors "v(ref) v(fb) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
+    set vectors "v(ref) v(xcore.fbpfd) v(out) v(vsrc) i(vsup) v(xcore.vctrl) v(xcore.vc1)"
     set text [loop_core_deck whole $band $code "pwl($points)" \
         "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)" $ic $vectors $t_stop 1]
     append text [loop_run_end "" $waves $vectors]
@@ -447,7 +447,7 @@ proc loop_core_runs {oscillator band code v_settled zero_skew} {
         [expr {$ready_miss * 100}] $v_lock_core $v_start]
     set waves [file join $run_dir transistor.txt]
     set run [loop_transistor transistor $ready $band $code $v_start $zero_skew $waves]
-    set ten [loop_figures_dict [loop_python transistor $waves $loop_ratio $vdd [dict get $run stretch_start] \
+    set ten [loop_figures_dict [loop_python transistor $waves $loop_ratio $vdd $zero_skew [dict get $run stretch_start] \
         [dict get $run step_time] $loop_step_s $::loop_blocks $band $code]]
     if {![dict exists $ten transistor_good]} {
         fail "transistor run: no verdict"

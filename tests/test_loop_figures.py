@@ -132,8 +132,9 @@ def transistor_waves(path, settled=10e-12, drift=0.0, response=None, rise_tone=2
     return stretch_start, step_time
 
 
-def run_transistor(path, capsys, stretch_start, step_time, model=True, step=STEP):
-    arguments = ["transistor", str(path), "20", str(VDD), repr(float(stretch_start)), repr(float(step_time)), repr(float(step))]
+def run_transistor(path, capsys, stretch_start, step_time, model=True, step=STEP, settled=10e-12):
+    arguments = ["transistor", str(path), "20", str(VDD), repr(settled), repr(float(stretch_start)),
+                 repr(float(step_time)), repr(float(step))]
     if model:
         arguments += [str(BLOCKS), "1", "16"]
     status = loop_figures.main(arguments)
@@ -179,9 +180,15 @@ def test_transistor_unsettled_stretch_is_refused(tmp_path, capsys):
     assert status == 0
     assert printed["stretch_refused"] == 1 and printed["transistor_good"] == 0
     assert "spur_edges_dbc" not in printed and "power_stretch_mw" not in printed
-    # 1.5 ps over the stretch alone is settled
-    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=1.5e-12 * (STRETCH + LEAD - 1) / STRETCH))
+    # 1.5 ps from the settled skew at the stretch's first edge is settled
+    waves_at = transistor_waves(path, drift=1.5e-12 * (STRETCH + LEAD) / STRETCH)
+    status, printed = run_transistor(path, capsys, *waves_at)
     assert printed["stretch_refused"] == 0
+    assert printed["stretch_span_ps"] == pytest.approx(1.5, abs=0.01)
+    # a steady stretch 3 ps off the settling run's skew is refused, on either side
+    for settled in (7e-12, 13e-12):
+        status, printed = run_transistor(path, capsys, *transistor_waves(path), settled=settled)
+        assert printed["stretch_refused"] == 1
 
 
 def test_transistor_wrong_correction_or_count_fails(tmp_path, capsys):
@@ -230,7 +237,7 @@ def test_whole_known_answer(tmp_path, capsys):
 
 def test_missing_short_or_garbled_runs_fail(tmp_path):
     assert loop_figures.main(["settling", str(tmp_path / "missing.txt"), "20", "1.8", "0"]) == 1
-    assert loop_figures.main(["transistor", str(tmp_path / "missing.txt"), "20", "1.8", "0", "1e-7", "3e-10"]) == 1
+    assert loop_figures.main(["transistor", str(tmp_path / "missing.txt"), "20", "1.8", "0", "0", "1e-7", "3e-10"]) == 1
     path = tmp_path / "short.txt"
     close = settling_waves(path, cycles=60)
     assert loop_figures.main(["settling", str(path), "20", str(VDD), str(close)]) == 1

@@ -3,7 +3,7 @@
 usage: python3 -m pllmodel.loop_figures oscillator BLOCKS RATIO BAND
        python3 -m pllmodel.loop_figures settling WAVES RATIO VDD CLOSE [BLOCKS BAND CODE VLOCK]
        python3 -m pllmodel.loop_figures held WAVES RATIO VDD LEVEL_END [LEVEL_END ...]
-       python3 -m pllmodel.loop_figures transistor WAVES RATIO VDD STRETCH_START STEP_TIME STEP [BLOCKS BAND CODE]
+       python3 -m pllmodel.loop_figures transistor WAVES RATIO VDD SETTLED STRETCH_START STEP_TIME STEP [BLOCKS BAND CODE]
        python3 -m pllmodel.loop_figures whole WAVES RATIO VDD
        python3 -m pllmodel.loop_figures behavioural WAVES RATIO
 """
@@ -180,12 +180,13 @@ def step_prediction(blocks, ratio, band, code, times, phase0, frequency_error):
     return step.predict_phase_error(blocks, ratio, band, code, times, phase0, offset, 0.0)
 
 
-def transistor(path, ratio, vdd, stretch_start, step_time, step_s, model=None):
+def transistor(path, ratio, vdd, settled, stretch_start, step_time, step_s, model=None):
     """Figures of the transistor run: a locked stretch from stretch_start to the reference phase
     step, whose first delayed reference edge comes at step_time, then the response to the step.
 
-    The stretch gives the spur and the power, and is refused when its skew spans more than
-    STRETCH_SPAN_S. The count and the correction's sign are judged on the step, and with
+    The run starts at the settled skew of the settling run (settled, s). The stretch gives the spur
+    and the power, and is refused when any of its skews lies more than STRETCH_SPAN_S from the
+    settled one. The count and the correction's sign are judged on the step, and with
     model = (blocks, band, code) the skew after the step is compared with the model's prediction
     from the measured skew and frequency at the step.
     """
@@ -207,8 +208,9 @@ def transistor(path, ratio, vdd, stretch_start, step_time, step_s, model=None):
 
     # stretch
     skew = pair_skew(stretch, fb)
-    settled = float(skew.mean())
-    span = float(skew.max() - skew.min())
+    mean = float(skew.mean())
+    span = float(np.max(np.abs(skew - settled)))
+    trend = float(np.polyfit(stretch - stretch[0], skew, 1)[0] * (stretch[-1] - stretch[0]))
     start, stop = float(stretch[0]), float(stretch[-1])
     fb_stretch = fb[(fb >= start - 0.5 / F_REF) & (fb <= stop + 0.5 / F_REF)]
     frequency_error = 1 / (mean_period(fb_stretch, start - 0.5 / F_REF, stop + 0.5 / F_REF) * F_REF) - 1
@@ -216,8 +218,9 @@ def transistor(path, ratio, vdd, stretch_start, step_time, step_s, model=None):
     figures = {
         "stretch_refused": int(refused),
         "stretch_cycles": int(stretch.size - 1),
-        "stretch_skew": settled,
+        "stretch_skew": mean,
         "stretch_span": span,
+        "stretch_trend": trend,
         "stretch_frequency_error": float(frequency_error),
     }
     if not refused:
@@ -231,8 +234,8 @@ def transistor(path, ratio, vdd, stretch_start, step_time, step_s, model=None):
         raise MeasureError("no whole feedback cycle in the run")
     step_skew = pair_skew(after, fb)
     vc1 = np.interp(after, time, wave["vc1"])
-    verdict = correction(step_skew, vc1, settled)
-    error = step_skew - settled
+    verdict = correction(step_skew, vc1, mean)
+    error = step_skew - mean
     figures.update({
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
@@ -315,16 +318,16 @@ def main(argv):
             ends = [float(value) for value in arguments[3:]]
             for name, value in held(arguments[0], int(arguments[1]), float(arguments[2]), ends).items():
                 print(f"{name} = {value!r}")
-        elif command == "transistor" and len(arguments) in (6, 9):
+        elif command == "transistor" and len(arguments) in (7, 10):
             model = None
-            if len(arguments) == 9:
-                with open(arguments[6]) as handle:
-                    model = (json.load(handle), int(arguments[7]), int(arguments[8]))
-            run = transistor(arguments[0], int(arguments[1]), float(arguments[2]), float(arguments[3]),
-                             float(arguments[4]), float(arguments[5]), model)
+            if len(arguments) == 10:
+                with open(arguments[7]) as handle:
+                    model = (json.load(handle), int(arguments[8]), int(arguments[9]))
+            run = transistor(arguments[0], int(arguments[1]), float(arguments[2]),
+                             *[float(value) for value in arguments[3:7]], model)
             rows = [("transistor_good", "good", 1, "d"), ("stretch_refused", "stretch_refused", 1, "d"),
                     ("stretch_cycles", "stretch_cycles", 1, "d"), ("stretch_skew_ps", "stretch_skew", 1e12, ".3f"),
-                    ("stretch_span_ps", "stretch_span", 1e12, ".3f"),
+                    ("stretch_span_ps", "stretch_span", 1e12, ".3f"), ("stretch_trend_ps", "stretch_trend", 1e12, ".3f"),
                     ("stretch_frequency_error_ppm", "stretch_frequency_error", 1e6, ".2f"),
                     ("count_min", "count_min", 1, "d"), ("count_max", "count_max", 1, "d"),
                     ("correction_right", "right_sign", 1, "d"), ("phase_sum_ps", "phase_sum", 1e12, ".1f"),
