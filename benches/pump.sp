@@ -1,4 +1,4 @@
-pump: zero-charge skew of the PFD and pump, filter held at the ends and centre of the control window
+pump: zero-charge skew and source-node edges of the PFD and pump, FB from the divider's output stage, filter held at the ends and centre of the control window
 
 * The charge a cycle is a small difference of two pulses, so the default tolerance leaves steps
 * of 0.1 to 0.4 fC (5 to 20 ps) between neighbouring skews. At 1e-5 it is straight to 1 ps.
@@ -48,6 +48,12 @@ xlpf vctrl vc1 0 lpf
 
 * the dynamic PFD's precharge nodes start high, as after a reset
 .ic v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd}
+
+* FB as the divider drives it, with the loads of its wiring and the logic, and the stage's delay
+* from TC to FB at each corner, 50 % to 50 %
+.include fb_stage.inc
+.param fb_stage_delay_ss=395p fb_stage_delay_tt=290p fb_stage_delay_ff=220p
+.param fb_stage_delay={vdd < 1.75 ? fb_stage_delay_ss : (vdd > 1.85 ? fb_stage_delay_ff : fb_stage_delay_tt)}
 
 .include pump_measure.inc
 
