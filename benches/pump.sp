@@ -4,10 +4,9 @@ pump: zero-charge skew and source-node edges of the PFD and pump, FB from the di
 * of 0.1 to 0.4 fC (5 to 20 ps) between neighbouring skews. At 1e-5 it is straight to 1 ps.
 .option method=trap reltol=1e-5
 
-* Pump code per corner, told apart by the supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). The codes are
-* those that the loop trim gives from the ring gain (tt about 18); ss and ff take the tt code until
-* the codes are retuned.
-.param code_ss=18 code_tt=18 code_ff=18
+* Pump code per corner, told apart by the supply (ss 1.71 V, tt 1.8 V, ff 1.89 V): the code that
+* the calibration picks for N = 20 from each corner's block table
+.param code_ss=21 code_tt=16 code_ff=19
 .param code={vdd < 1.75 ? code_ss : (vdd > 1.85 ? code_ff : code_tt)}
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
