@@ -445,7 +445,8 @@ rect m4 3.1 -7.15 4.1 -3.3
 rect m3 -23.45 -0.5 -10.0 0.5
 via2_on -23.2 0.0
 
-# CB on the end of the b lane, its bottom plate to the VSS lane
+# CB on the end of the b lane, its bottom plate to the VSS lane. At 1.6 x 1.6 node b lags node a
+# by -2.2 ps at ff to +2.5 ps at ss, extracted, and a larger or smaller plate raises the worst of the two.
 riser 8.2 $n0 -7.0
 stack 8.2 -7.0
 mim XCB 1.6 1.6 11.48 -7.0

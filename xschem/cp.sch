@@ -333,4 +333,4 @@ T {W 4: fast edge on node b, few mV drop} 1210 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=CB model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 870 0 0 {name=l177 lab=b}
 C {devices/lab_pin.sym} 1500 930 0 0 {name=l178 lab=VSS}
-T {1.6 x 1.6, about 7 fF: node b carries less junction than a} 1460 960 0 0 0.2 0.2 {}
+T {1.6 x 1.6, about 7 fF: b lags a by -2.2 (ff) to +2.5 ps (ss), the least spread} 1460 960 0 0 0.2 0.2 {}
