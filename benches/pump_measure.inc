@@ -53,12 +53,10 @@ foreach level 075 095 115
   let near_vdd = 0.9 * mean(v(vsrc))
   let near_vss = 0.1 * mean(v(vsrc))
 
-* each cycle from 5 ns before the REF edge: net charge, skew at the PFD, and how much later
-* node b switches than node a at turn-on and at turn-off
+* each cycle from 5 ns before the REF edge: net charge and skew at the PFD. A failed measure
+* keeps its old value, so each edge starts at zero and must land after t1.
   let skews = vector(points)
   let q = vector(points)
-  let on = vector(points)
-  let off = vector(points)
   set missing = 0
   let k = 0
   while k < points
@@ -66,50 +64,66 @@ foreach level 075 095 115
     let t2 = t1 + tref
     meas tran q1 find v(charge) at=$&t1
     meas tran q2 find v(charge) at=$&t2
-
-* A failed measure keeps its old value, so each edge starts at zero and must land after t1.
     let ref_edge = 0
     let fb_edge = 0
-    let a_on = 0
-    let b_on = 0
-    let a_off = 0
-    let b_off = 0
     meas tran ref_edge when v(ref)=$&mid rise=1 from=$&t1
     meas tran fb_edge when v(fb)=$&mid rise=1 from=$&t1
-    meas tran a_on when v(xcp.a)=$&near_vdd rise=1 from=$&t1
-    meas tran b_on when v(xcp.b)=$&near_vss fall=1 from=$&t1
-    meas tran a_off when v(xcp.a)=$&near_vdd fall=1 from=$&t1
-    meas tran b_off when v(xcp.b)=$&near_vss rise=1 from=$&t1
-    if ref_edge < t1 | fb_edge < t1 | a_on < t1 | b_on < t1 | a_off < a_on | b_off < b_on
-      echo "pump: an edge of REF, FB or a source node is missing in cycle $&k at $&level_v V"
+    if ref_edge < t1 | fb_edge < t1
+      echo "pump: an edge of REF or FB is missing in cycle $&k at $&level_v V"
       set missing = 1
     end
     let q[k] = (q2 - q1) * 1p
     let skews[k] = fb_edge - ref_edge
-    let on[k] = b_on - a_on
-    let off[k] = b_off - a_off
     let k = k + 1
   end
   let skew_low_ps = skews[0] * 1e12
   let skew_high_ps = skews[points-1] * 1e12
-  print skews q on off
+  print skews q
 
-* zero crossing, interpolated between the cycles on either side, and the edges there
+* zero crossing, interpolated between the cycles on either side
   let crossings = 0
+  let below = 0
   let k = 0
   while k < points - 1
     if q[k] * q[k+1] <= 0
       if q[k] <> q[k+1]
         let share = q[k] / (q[k] - q[k+1])
         let zero = skews[k] + share * (skews[k+1] - skews[k])
-        let on_zero = on[k] + share * (on[k+1] - on[k])
-        let off_zero = off[k] + share * (off[k+1] - off[k])
+        let below = k
         let crossings = crossings + 1
       end
     end
     let k = k + 1
   end
   let slope = (q[points-1] - q[0]) / (skews[points-1] - skews[0])
+
+* How much later node b switches than node a, at turn-on and at turn-off, in the two cycles
+* around the crossing. Far from it the DN or UP pulse is too short for b or a to reach its rail.
+  let on = vector(2)
+  let off = vector(2)
+  if crossings = 1
+    let j = 0
+    while j < 2
+      let t1 = tdref + (below + j + lead)*tref - 5n
+      let a_on = 0
+      let b_on = 0
+      let a_off = 0
+      let b_off = 0
+      meas tran a_on when v(xcp.a)=$&near_vdd rise=1 from=$&t1
+      meas tran b_on when v(xcp.b)=$&near_vss fall=1 from=$&t1
+      meas tran a_off when v(xcp.a)=$&near_vdd fall=1 from=$&t1
+      meas tran b_off when v(xcp.b)=$&near_vss rise=1 from=$&t1
+      if a_on < t1 | b_on < t1 | a_off < a_on | b_off < b_on
+        let cycle = below + j
+        echo "pump: an edge of a source node is missing in cycle $&cycle at $&level_v V"
+        set missing = 1
+      end
+      let on[j] = b_on - a_on
+      let off[j] = b_off - a_off
+      let j = j + 1
+    end
+  end
+
   if $missing = 1
     set failed = 1
   else
@@ -122,8 +136,8 @@ foreach level 075 095 115
 
 * At the zero-charge skew the charge balance ties the two edge differences together, so the
 * part common to both, node b's lag behind node a, is what the skew cannot show.
-        let on_ps = on_zero * 1e12
-        let off_ps = off_zero * 1e12
+        let on_ps = (on[0] + share * (on[1] - on[0])) * 1e12
+        let off_ps = (off[0] + share * (off[1] - off[0])) * 1e12
         let lag_ps = (on_ps + off_ps) / 2
         echo "source_on_{$level}_ps = $&on_ps"
         echo "source_off_{$level}_ps = $&off_ps"

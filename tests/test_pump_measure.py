@@ -144,11 +144,11 @@ def test_missing_source_node_edge_is_refused(tmp_path):
     assert "spe_ps" not in figures
     assert "source_lag_ps" not in figures
     assert not any(name.startswith("source_") for name in figures)
-    assert "edge of REF, FB or a source node is missing" in output
+    assert "an edge of a source node is missing in cycle" in output
 
 
 def test_missing_feedback_is_refused(tmp_path):
     figures, output = run_deck(tmp_path, fb=False)
     assert "spe_ps" not in figures
     assert "source_lag_ps" not in figures
-    assert "edge of REF, FB or a source node is missing" in output
+    assert "an edge of REF or FB is missing in cycle" in output
