@@ -19,6 +19,8 @@ CB was swept in the extracted pump, with only the capacitor's size changed and i
 
 The worst corner is ff below 1.5 x 1.5 and ss above it, and the two meet near 1.55 x 1.55 at about 2.3 ps. We kept 1.6 x 1.6, which is within 0.3 ps of that. With CB moved to node a (fault `cp_balancing_node_a`) the lag is -9.8, -13.1 and -7.4 ps at tt, ss and ff, while the zero-charge skew improves to 10.9, 28.6 and 7.2 ps. That is why the fault is aimed at the lag.
 
+Device mismatch moves the lag more than the capacitor does. In the bench's ten mismatch samples the worst lag is 8.9, 13.9 and 6.2 ps at tt, ss and ff (nominal 1.2, 2.5 and 2.2 ps), so the row holds the nominal design, as `pump_balance` does, and the sampled zero-charge skew stays with `spe_mismatch` (at most 37.9, 62.8 and 16.4 ps against 80).
+
 ## Zero-charge skew with the divider's FB
 
 With FB driven through a copy of the divider's output stage, the zero-charge skew is -30.0, -51.1 and -10.9 ps at tt, ss and ff (extracted, worst level), against 6.0, 13.2 and 7.4 ps with the former 100 ps ramp at code 18, so row `pump_balance` fails at tt and ss. The stage's FB edge in this bench is 196, 250 and 159 ps from 10 to 90 % against REF's 80 ps. Giving REF a ramp as slow as FB's returns the tt figure to -2.6 ps, so the cause is the unequal edges at the detector's inputs and not the pump. No capacitor size mends it (-25.1 and -43.8 ps with none). The fix belongs in front of the detector, where REF and FB should arrive with matched edges, for instance through equal buffers.
