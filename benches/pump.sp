@@ -1,13 +1,12 @@
-pump: zero-charge skew of the PFD and pump, filter held at the ends and centre of the control window
+pump: zero-charge skew and source-node edges of the PFD and pump, FB from the divider's output stage, filter held at the ends and centre of the control window
 
 * The charge a cycle is a small difference of two pulses, so the default tolerance leaves steps
 * of 0.1 to 0.4 fC (5 to 20 ps) between neighbouring skews. At 1e-5 it is straight to 1 ps.
 .option method=trap reltol=1e-5
 
-* Pump code per corner, told apart by the supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). The codes are
-* those that the loop trim gives from the ring gain (tt about 18); ss and ff take the tt code until
-* the codes are retuned.
-.param code_ss=18 code_tt=18 code_ff=18
+* Pump code per corner, told apart by the supply (ss 1.71 V, tt 1.8 V, ff 1.89 V): the code that
+* the calibration picks for N = 20 from each corner's block table
+.param code_ss=21 code_tt=16 code_ff=19
 .param code={vdd < 1.75 ? code_ss : (vdd > 1.85 ? code_ff : code_tt)}
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
@@ -48,6 +47,12 @@ xlpf vctrl vc1 0 lpf
 
 * the dynamic PFD's precharge nodes start high, as after a reset
 .ic v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd}
+
+* FB as the divider drives it, with the loads of its wiring and the logic, and the stage's delay
+* from TC to FB at each corner, 50 % to 50 %
+.include fb_stage.inc
+.param fb_stage_delay_ss=395p fb_stage_delay_tt=290p fb_stage_delay_ff=220p
+.param fb_stage_delay={vdd < 1.75 ? fb_stage_delay_ss : (vdd > 1.85 ? fb_stage_delay_ff : fb_stage_delay_tt)}
 
 .include pump_measure.inc
 
