@@ -48,10 +48,10 @@ xlpf vctrl vc1 0 lpf
 * the dynamic PFD's precharge nodes start high, as after a reset
 .ic v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd}
 
-* FB as the divider drives it, with the loads of its wiring and the logic, and the stage's delay
+* FB as the divider drives it, with the loads of its wiring, and the stage's delay
 * from TC to FB at each corner, 50 % to 50 %
 .include fb_stage.inc
-.param fb_stage_delay_ss=395p fb_stage_delay_tt=290p fb_stage_delay_ff=220p
+.param fb_stage_delay_ss=335p fb_stage_delay_tt=240p fb_stage_delay_ff=185p
 .param fb_stage_delay={vdd < 1.75 ? fb_stage_delay_ss : (vdd > 1.85 ? fb_stage_delay_ff : fb_stage_delay_tt)}
 
 .include pump_measure.inc
