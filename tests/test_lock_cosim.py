@@ -168,9 +168,10 @@ def test_deck_is_the_loop_deck_with_the_cosim_lines(tmp_path):
     result = tcl_procs.run_tcl(tmp_path, BENCH, DECK)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    # first REF crossing at 1.251 ns - 1 ns, closing 15 cycles and 0.3 ns after its pulse starts
+    # first REF crossing at 1.501 ns - 1 ns (the FB stage adds 0.3 ns), closing 15 cycles and 0.3 ns
+    # after its pulse starts
     close = float(lines[0].split()[1])
-    assert close == pytest.approx(300.501e-9, abs=1e-15)
+    assert close == pytest.approx(300.751e-9, abs=1e-15)
     deck = lines[1:]
     loop = (ROOT / "benches" / "loop_settling_behavioural.sp").read_text().splitlines()
     assert deck[0] == loop[0].replace("@RATIO@", "20")
@@ -182,5 +183,5 @@ def test_deck_is_the_loop_deck_with_the_cosim_lines(tmp_path):
     sources = {line.split()[0]: line.split("pwl(")[1].rstrip(")").split() for line in deck
                if line.startswith(("vcosim_enable ", "vcosim_reset "))}
     assert float(sources["vcosim_enable"][2]) == pytest.approx(close, rel=1e-9)
-    assert float(sources["vcosim_reset"][2]) == pytest.approx(50.251e-9, rel=1e-9)
+    assert float(sources["vcosim_reset"][2]) == pytest.approx(50.501e-9, rel=1e-9)
     assert not any("@" in line for line in deck if not line.startswith("*"))

@@ -101,16 +101,18 @@ def step_response(cycles):
     return loop_figures.step_prediction(blocks, 20, 1, 16, times, -STEP, 0.0)
 
 
-def transistor_waves(path, settled=10e-12, drift=0.0, response=None, rise_tone=2e-12, fall_tone=3e-12,
+def transistor_waves(path, settled=10e-12, drift=0.0, kick=0.0, response=None, rise_tone=2e-12, fall_tone=3e-12,
                      second_tone=5e-12, inside_ma=4.0, outside_ma=2.0, vc1_sign=-1, count_slip=False):
     """A run of LEAD cycles, a locked STRETCH and AFTER cycles after the reference is delayed by STEP.
-    The skew is settled, less drift spread over the lead and the stretch, and after the step it
+    The skew is settled, less drift spread over the lead and the stretch, with kick added in the
+    middle of the stretch, and after the step it
     follows response (the model's by default). Returns the run's stretch start and step time."""
     step_at = LEAD + STRETCH + 1
     edges = step_at + AFTER + 1
     ref = 3e-9 + np.arange(edges) * T_REF
     ref[step_at:] += STEP
     before = settled + drift * (1 - np.arange(step_at) / (step_at - 1))
+    before[LEAD + STRETCH // 2] += kick
     after = settled + (step_response(AFTER) if response is None else response)
     skew = np.concatenate([before, after])
     fb = ref + skew
@@ -176,19 +178,33 @@ def test_transistor_step_error_scales_with_the_miss(tmp_path, capsys):
 def test_transistor_unsettled_stretch_is_refused(tmp_path, capsys):
     # the skew still falls 3 ps over the lead and the stretch: no spur and no power
     path = tmp_path / "transistor.txt"
-    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=3e-12))
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=3e-12 * (STRETCH + LEAD) / STRETCH))
     assert status == 0
     assert printed["stretch_refused"] == 1 and printed["transistor_good"] == 0
+    assert printed["stretch_trend_ps"] == pytest.approx(-3.0, abs=0.01)
     assert "spur_edges_dbc" not in printed and "power_stretch_mw" not in printed
-    # 1.5 ps from the settled skew at the stretch's first edge is settled
-    waves_at = transistor_waves(path, drift=1.5e-12 * (STRETCH + LEAD) / STRETCH)
-    status, printed = run_transistor(path, capsys, *waves_at)
+    # rising by 3 ps is refused as well
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=-3e-12 * (STRETCH + LEAD) / STRETCH))
+    assert printed["stretch_refused"] == 1 and printed["stretch_trend_ps"] == pytest.approx(3.0, abs=0.01)
+    # 1.5 ps over the stretch is settled
+    status, printed = run_transistor(path, capsys, *transistor_waves(path, drift=1.5e-12 * (STRETCH + LEAD) / STRETCH))
     assert printed["stretch_refused"] == 0
-    assert printed["stretch_span_ps"] == pytest.approx(1.5, abs=0.01)
-    # a steady stretch 3 ps off the settling run's skew is refused, on either side
-    for settled in (7e-12, 13e-12):
+    assert printed["stretch_span_ps"] == pytest.approx(0.75, abs=0.01)
+    # a steady stretch 3 ps off the settling run's skew is settled, and its offset is printed
+    for settled, offset in ((7e-12, 3.0), (13e-12, -3.0)):
         status, printed = run_transistor(path, capsys, *transistor_waves(path), settled=settled)
-        assert printed["stretch_refused"] == 1
+        assert printed["stretch_refused"] == 0
+        assert printed["stretch_offset_ps"] == pytest.approx(offset, abs=0.01)
+
+
+def test_transistor_cycle_scatter_is_refused(tmp_path, capsys):
+    # one skew 2.5 ps off a steady stretch
+    path = tmp_path / "transistor.txt"
+    stretch_start, step_time = transistor_waves(path, kick=2.5e-12)
+    status, printed = run_transistor(path, capsys, stretch_start, step_time)
+    assert status == 0
+    assert printed["stretch_refused"] == 1
+    assert abs(printed["stretch_trend_ps"]) < 2
 
 
 def test_transistor_wrong_correction_or_count_fails(tmp_path, capsys):

@@ -185,8 +185,9 @@ def transistor(path, ratio, vdd, settled, stretch_start, step_time, step_s, mode
     step, whose first delayed reference edge comes at step_time, then the response to the step.
 
     The run starts at the settled skew of the settling run (settled, s). The stretch gives the spur
-    and the power, and is refused when any of its skews lies more than STRETCH_SPAN_S from the
-    settled one. The count and the correction's sign are judged on the step, and with
+    and the power, and is refused when it still moves: when any of its skews lies more than
+    STRETCH_SPAN_S from its mean, or its straight-line trend over the stretch exceeds that. Its
+    offset from the settling run's skew is printed beside it. The count and the correction's sign are judged on the step, and with
     model = (blocks, band, code) the skew after the step is compared with the model's prediction
     from the measured skew and frequency at the step.
     """
@@ -209,18 +210,19 @@ def transistor(path, ratio, vdd, settled, stretch_start, step_time, step_s, mode
     # stretch
     skew = pair_skew(stretch, fb)
     mean = float(skew.mean())
-    span = float(np.max(np.abs(skew - settled)))
+    span = float(np.max(np.abs(skew - mean)))
     trend = float(np.polyfit(stretch - stretch[0], skew, 1)[0] * (stretch[-1] - stretch[0]))
     start, stop = float(stretch[0]), float(stretch[-1])
     fb_stretch = fb[(fb >= start - 0.5 / F_REF) & (fb <= stop + 0.5 / F_REF)]
     frequency_error = 1 / (mean_period(fb_stretch, start - 0.5 / F_REF, stop + 0.5 / F_REF) * F_REF) - 1
-    refused = span > STRETCH_SPAN_S
+    refused = span > STRETCH_SPAN_S or abs(trend) > STRETCH_SPAN_S
     figures = {
         "stretch_refused": int(refused),
         "stretch_cycles": int(stretch.size - 1),
         "stretch_skew": mean,
         "stretch_span": span,
         "stretch_trend": trend,
+        "stretch_offset": mean - settled,
         "stretch_frequency_error": float(frequency_error),
     }
     if not refused:
@@ -328,6 +330,7 @@ def main(argv):
             rows = [("transistor_good", "good", 1, "d"), ("stretch_refused", "stretch_refused", 1, "d"),
                     ("stretch_cycles", "stretch_cycles", 1, "d"), ("stretch_skew_ps", "stretch_skew", 1e12, ".3f"),
                     ("stretch_span_ps", "stretch_span", 1e12, ".3f"), ("stretch_trend_ps", "stretch_trend", 1e12, ".3f"),
+                    ("stretch_offset_ps", "stretch_offset", 1e12, ".3f"),
                     ("stretch_frequency_error_ppm", "stretch_frequency_error", 1e6, ".2f"),
                     ("count_min", "count_min", 1, "d"), ("count_max", "count_max", 1, "d"),
                     ("correction_right", "right_sign", 1, "d"), ("phase_sum_ps", "phase_sum", 1e12, ".1f"),
