@@ -806,25 +806,22 @@ proc measure_ring {tag groups levels holds window steps temp} {
     return $results
 }
 
+# The point of a band at a control voltage among a ring run's results
+proc ring_point {results band level} {
+    foreach result $results {
+        if {[dict get $result band] == $band && abs([dict get $result vctrl] - $level) < 1e-9} {
+            return $result
+        }
+    }
+    error "the ring run has no point for band $band at $level V"
+}
+
 # Frequencies as one list per band, 0 to band_max, across the levels
 proc ring_table {results levels} {
     global band_max
     set table {}
     for {set band 0} {$band <= $band_max} {incr band} {
-        set row {}
-        foreach level $levels {
-            set found ""
-            foreach result $results {
-                if {[dict get $result band] == $band && abs([dict get $result vctrl] - $level) < 1e-9} {
-                    set found [dict get $result freq]
-                }
-            }
-            if {$found eq ""} {
-                error "ring table has no point for band $band at $level V"
-            }
-            lappend row $found
-        }
-        lappend table $row
+        lappend table [lmap level $levels {dict get [ring_point $results $band $level] freq}]
     }
     return $table
 }
@@ -843,15 +840,7 @@ proc ring_difference {first second} {
     foreach one $first {
         set band [dict get $one band]
         set level [dict get $one vctrl]
-        set other ""
-        foreach candidate $second {
-            if {[dict get $candidate band] == $band && abs([dict get $candidate vctrl] - $level) < 1e-9} {
-                set other [dict get $candidate freq]
-            }
-        }
-        if {$other eq ""} {
-            error "the second ring run has no point for band $band at $level V"
-        }
+        set other [dict get [ring_point $second $band $level] freq]
         set reference [dict get $one freq]
         if {![is_number $reference] || ![is_number $other] || $reference <= 0 || $other <= 0} {
             error "ring frequency '$reference' or '$other' at band $band, $level V is not a positive number"

@@ -83,15 +83,6 @@ proc json_dict {pairs} {
     return [json::write object {*}$fields]
 }
 
-proc ring_point {results band level} {
-    foreach result $results {
-        if {[dict get $result band] == $band && abs([dict get $result vctrl] - $level) < 1e-9} {
-            return $result
-        }
-    }
-    error "no ring point for band $band at $level V"
-}
-
 # Ring section of blocks.json, with the settling drift, vreg and vreg load of every point
 proc ring_json {results} {
     global levels band_max
