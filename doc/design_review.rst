@@ -500,3 +500,119 @@ on their own in ``signoff/pfdcp.toml``. Each case has a note in ``doc/notes/``.
      - DRC of both cells in Magic's full rules and the kit's KLayout deck found no violation,
        and netgen matched both cells (clean-clone run at 2c96da3). The fault
        ``cp_layout_output_drain`` failed the LVS of cp in the same run.
+
+Review of the corners, the logic and the drawn front end
+--------------------------------------------------------
+
+The landing with lock at every corner, the logic, the model, the drawn front end and the flow
+was reviewed by reading and by single runs (RV-13 to RV-24). The loop bench, the pump bench, the
+PFD and the block decks were rebuilt for it. Figures here name their runs; "CI" is the clean-clone
+run of ``.ci/run`` that the README quotes. The logic's cases (RV-18, RV-19, RV-23) are not
+rebuilt yet and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - RV-13
+     - serious
+     - The model was judged on a settling run that is mostly a frequency step, with no charge
+       for the closing edge, against an oscillator fitted to the model's own table.
+     - The transistor run holds the whole core locked, then delays the reference by 300 ps, and
+       the model predicts the skew from the state measured at the step. The settling run's
+       comparison is a printed diagnostic, scored from the edge after the closing cycle
+       (attempts record "model_agreement").
+     - Row ``model_agreement`` on the transistor step: 2.44, 6.09 and 2.13% at tt, ss and ff in
+       the loop bench runs of 20:01 UTC (tree of 0e5c594, PFD and pump extracted), and in CI.
+       Tests of the step measurement in ``tests/test_loop_figures.py``.
+   * - RV-14
+     - serious
+     - The spur was taken from ten cycles still correcting a 50 ps start.
+     - The transistor run starts at the settling run's skew and the held core's voltage, with
+       the pump already running, and takes spur and power from a six-cycle stretch that is
+       refused when it moves (a skew 2 ps from its mean, or a 2 ps trend).
+     - Rows ``spur`` and ``power`` from the stretch: -60.54 and -68.68 dBc at tt and ss, and
+       -83.88 dBc at ff from the same run's waveforms (20:01 UTC runs), and CI. A unit test
+       refuses a drifting stretch and one with a 2.5 ps outlier.
+   * - RV-15
+     - serious
+     - FB was an ideal 100 ps ramp in the pump bench and the settling run.
+     - Both drive FB through a copy of divcnt's output stage (``benches/fb_stage.inc``). It
+       showed the logic's clock input slowing the PFD's FB edge to 190 ps at tt, so divcnt now
+       gives the logic its own buffered copy, FBL (note "FB edge at the PFD slowed by the
+       logic's clock input"). REF keeps a stated 80 ps edge behind 50 ohm, and the difference of
+       the two edges still spreads the zero-charge skew over the corners (``ref-fb-edge-match``,
+       open).
+     - Pump bench at e8cb09d: zero-charge skew 2.14, 18.83 and 15.98 ps at tt, ss and ff. The
+       transistor stretch settled 0.6, -0.2 and -1.9 ps from the settling run's skew (20:01 UTC
+       runs, doc/runs/lock-whole.md). No whole run with the present design
+       (``lock-whole-corners``, open).
+   * - RV-16
+     - serious
+     - The ring table did not reproduce (740.1 against 721.7 MHz at 0.75 V, tt).
+     - The rerun lacked signoff's start-up file (``ngbehavior=hsa``), which alone gives the
+       2.5%. Every block deck now runs one thread, starts the bias from its own start-up with a
+       nodeset at its settled point, checks that point within 1 mV, and fails without the
+       simulator mode (note "Block decks that did not reproduce").
+     - ``tests/test_block_decks.py`` runs a ring group twice (identical to the last digit). The
+       loop bench prints the held core beside the table: +0.75, +0.56 and +0.40% and gains
+       0.7 to 0.9% below the table's at tt, ss and ff (20:01 UTC runs).
+   * - RV-17
+     - serious
+     - ``pump_balance`` did not measure the technique, and the balancing-capacitor fault had
+       3 ps of margin at ff only.
+     - A row on the source nodes' common lag at the zero-charge skew, ``pump_source_lag``
+       (5 ps), with CB swept against it and kept at 1.6 x 1.6 um (note "Pump source-node lag").
+       The fault has an entry for each of the two pump rows.
+     - Pump bench at e8cb09d: lag 1.13, 1.44 and 1.95 ps. With the fault: lag 6.72 and
+       13.09 ps at tt and ss, zero-charge skew 23.70 and 32.78 ps at tt and ff (scratch runs of
+       the patched tree). The lag limit is a judgement (``pump-source-lag-limit``, open).
+   * - RV-18
+     - serious
+     - The watchdog's fast check compares a live count on FB's falling edge.
+     - Not rebuilt yet.
+     - Open (``watchdog-cases``).
+   * - RV-19
+     - serious
+     - A short reference gap during a count corrupts calibration without a flag.
+     - Not rebuilt yet.
+     - Open.
+   * - RV-20
+     - serious
+     - Benches shared block figures through ``build/blocks``; no fault moved a model row;
+       README targets failed on a fresh clone.
+     - The shared record is gone: the loop and model benches each measure their blocks in
+       their own run folder. ``make lock``, ``model``, ``cases``, ``lock-whole`` and ``unit``
+       build the netlists and layouts they use. No fault moves a model row yet.
+     - CI. The README's other targets were not run in a clean clone.
+   * - RV-21
+     - serious
+     - CI took 217.8 CPU-minutes, and beside other jobs its model and loop benches ran past
+       their limits.
+     - Bench limits raised to 100 minutes (loop) and 45 (model). Nothing is cut yet.
+     - CI's wall and CPU time in the README; the budget is missed (``ci-budget-margin``, open).
+   * - RV-22
+     - moderate
+     - UP rose 8.6 ps before DN and fell 8.2 ps after it.
+     - The pump's DN input loads the PFD more than UP, and the reset NOR's stack order gave only
+       one output its Miller charge. The NOR's pull-up is now two stacks in opposite order, and
+       each output drives through three inverters (note "UP and DN edges of the PFD").
+     - Row ``pfd_edges`` of ``signoff/pfdcp.toml``: 1.85, 2.32 and 1.51 ps at tt, ss and ff
+       (sign-off run at d087843, extraction), and CI.
+   * - RV-23
+     - moderate
+     - Precharge restart, one-flop output select, divider stall and the divider's top speed.
+     - Not rebuilt yet.
+     - Open (``outdrv-synchroniser``, ``ring-divider-top``).
+   * - RV-24
+     - moderate
+     - Records did not match their runs; the mismatch row ran at code 18 everywhere.
+     - The pump bench runs at the code that calibration picks for N = 20 at each corner (16, 21
+       and 19), checked against the emulation by ``tests/test_pump_codes.py``. README, datasheet,
+       records and pending quote CI's run.
+     - CI.

@@ -38,3 +38,22 @@ The cause of the difference has not been found (`lock-whole-corners` in `signoff
 runs used the band search as it stood before it kept its stopping band, which leaves the N = 20
 band and code of ss and ff unchanged. The model's step prediction has not been compared with
 these runs.
+
+## Against the settling runs with the divider's own FB edge
+
+The whole-transistor runs above were made before three changes: the PFD now has equal output
+loads and edges (note "UP and DN edges of the PFD"), divcnt gives the logic its own buffered FB so that the
+PFD's FB carries no logic load (note "FB edge at the PFD slowed by the logic's clock input"), and
+the settling run drives FB through a copy of divcnt's output stage instead of a 100 ps ramp. The
+last is the cause that the review gave for the 23 ps at ss: the zero-charge skew moves about
+0.3 ps per ps of FB edge, and the divider's edge is 171 ps (10 to 90%) at ss against the ramp's
+80 ps.
+
+No whole run has been made since, so the comparison is with the loop bench's own transistor
+run, which starts the whole core at the settling run's voltage and skew and holds it for a
+six-cycle stretch. In the loop bench runs of 20:01 UTC (doc/runs/loop-bench.md, tree of commit
+0e5c594) the stretch settled 0.6 ps (tt), -0.2 ps (ss) and -1.9 ps (ff) from the settling run's
+skew, and at ss it moved 0.85 ps over its six cycles. The split runs now agree with the core
+within 2 ps at every corner over that stretch. A 320-cycle whole run at ss with the present
+design would settle the question; it has not been run (`lock-whole-corners` in
+`signoff/pending`).

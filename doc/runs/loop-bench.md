@@ -8,27 +8,40 @@ settle.
 The settling run keeps bias, PFD, pump, filter and preset on transistors. The regulator, ring and
 level shifter are one behavioural oscillator: the measured vctrl-to-vreg response fitted up to
 50 MHz, then the band's frequency against vctrl from the ring table, then an XSPICE oscillator
-whose divider has the measured divider latency. Its feedback edges reach the PFD through 50 ohm
-with 100 ps edges. The run starts as calibration leaves the loop, with vctrl and C1 on the tap
+whose divider has the measured divider latency and is high for one counter clock. Its edges drive
+a copy of divcnt's output stage (`benches/fb_stage.inc`), so FB reaches the PFD with the
+divider's own edge and load. REF has 100 ps ramps (80 ps from 10 to 90%) behind 50 ohm, as in the
+transistor decks. The run starts as calibration leaves the loop, with vctrl and C1 on the tap
 nearest the predicted lock voltage, and closes at a reference edge with the feedback 1 ns late. It
 runs 320 reference cycles after closing. A second settling run starts from the mirror image
 (C1 as far below the lock voltage as the tap is above it, held by C1 alone, and the feedback 1 ns
 early), to see whether the settled phase error depends on the side from which lock is approached.
+The settling run's own comparison with the model is printed as `settling_step_error_pct`, from
+the first reference edge after the closing cycle.
 
-The transistor run is the whole core (pll_core and the spine stub). A 14.6-cycle lead-in with the
-pump off holds C1 at the settling run's final voltage while regulator and ring start. Its output
-frequency sets a second lead-in of 8 cycles from the first one's node voltages, and the two give
-the voltage at which the ring runs at N f_ref. The ten-cycle run starts there with the reference
-placed 50 ps ahead of the settled skew of the settling run, so that the pump has a known error to
-correct.
+The transistor runs are of the whole core (pll_core and the spine stub), with the logic's FB
+clock input on the core's FB pin. A held run starts the core from power-down with the pump off
+and vctrl held through 100 ohm 7.5 mV below the settling run's final C1 voltage, then 7.5 mV
+above it. The frequency at the end of each level (N over the FB period of the last two cycles)
+gives the core's own frequency and gain there, printed beside the ring table's, and the voltage
+at which it runs at N f_ref. A ready run continues from the held run's nodes with vctrl held at
+that voltage and the pump running, so that the regulator and the pump's enable settle. The
+transistor run then continues with vctrl and C1 free at that voltage (moved by the ready run's
+own frequency miss), the pump running and the reference placed at the settling run's settled
+skew. After two lead cycles comes a locked stretch of six cycles, which gives the spur and the
+power. It is refused when it still moves (any skew more than 2 ps from the stretch's mean, or a
+straight-line trend of more than 2 ps over it). From the next reference edge on, the reference is
+delayed by 300 ps, and twelve cycles follow. The count and the sign of the correction are judged
+on the step, and the model predicts the skew after it from the state measured at the step (the
+skew at the step's edge and the output's frequency error over the stretch).
 
 | Figure | Run | Meaning |
 |---|---|---|
-| `locked` | both | 1 when the settling run meets the lock rule and the transistor run counts N output edges in every feedback cycle, averages Tref/N within 0.1%, and moves C1 the way the phase error asks |
+| `locked` | both | 1 when the settling run meets the lock rule and the transistor run counts N output edges in every feedback cycle, holds a settled stretch and moves C1 the way the step asks |
 | `spe_ps` | settling | mean skew over the last 50 cycles, magnitude |
-| `spur_dbc` | transistor | 50 MHz tone in the phase of the output, rising and falling edges, last 6 cycles |
-| `power_mw` | transistor | mean supply power over the same 6 cycles |
-| `step_error_pct` | settling | largest difference of the model's skew from the settling run's over the first 2 us, as a share of the 1 ns start |
+| `spur_dbc` | transistor | 50 MHz tone in the phase of the output, rising and falling edges, over the locked stretch |
+| `power_mw` | transistor | mean supply power over the locked stretch |
+| `step_error_pct` | transistor against the model | largest difference of the model's skew from the run's over the twelve cycles after the step, as a share of the step |
 | `spe_side_difference_ps` | both settling runs | difference of their settled skews |
 
 ## Runs
@@ -155,3 +168,54 @@ on their schematics, seven runs at once.
 The extracted pump's wiring makes both runs slower by about a third. The pump bench without
 mismatch gave 5.97, 13.20 and 7.35 ps of zero-charge skew at tt, ss and ff (row `pump_balance`),
 and the worst of the 30 mismatch samples 24.2 ps at ss (row `spe_mismatch`).
+
+### Lock and a phase step on transistors
+
+The runs below are the first of the held, ready and transistor runs. Each names its tree; figures
+are from the PFD and pump extracted and every other block on its schematic.
+
+Scratch runs at tt, on the committed tt block table (band 0, code 16), with the FB copy then
+still loaded by the logic's clock input (note "FB edge at the PFD slowed by the logic's clock
+input"):
+
+| Run | Result |
+|---|---|
+| settling run | locked, -29.08 ps, lock 4.34 us after closing |
+| held run with the frequency taken from OUT (note "Core frequency read while the output still carried the reference") | core +1.3% against the table, 1203 MHz/V against 1932.1; the transistor run started 0.41% off and its stretch was refused |
+| held run with the frequency from FB | core +0.75%, 1913.7 MHz/V; the ready run 0.009% off |
+| transistor run from there | stretch at -29.16 ps, within 1.83 ps of the settling run's skew, trend +2.27 ps over six cycles; -65.87 dBc, 4.993 mW; step error 3.06% |
+| the same transistor deck at `reltol=1e-4` | stretch steady at -49.91 ps (trend -0.12 ps), 20.8 ps from the default tolerance's; step error 3.54% |
+
+The last line is the one that matters most here: the settled skew of the loop moves by about
+20 ps with the simulator's tolerance, while its step response does not (note "Static phase error
+and the simulator's tolerance").
+
+`signoff sim signoff/pll.toml loop --corner C --out build/signoff/loop_C`, started 20:01 UTC at
+tt, ss and ff side by side, on the tree of commit 0e5c594 (FB to the PFD alone, the symmetric
+PFD, the deterministic block decks). The stretch was then refused when any skew lay more than
+2 ps from the settling run's skew:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, code | 0, 16 | 0, 21 | 2, 19 |
+| settling run: static phase error, lock after closing | -0.54 ps, 4.48 us | -16.49 ps, 5.76 us | +14.66 ps |
+| other side's difference | 0.14 ps | 0.45 ps | 0.53 ps |
+| held core against the table at the settled voltage | +0.75%, 1915.9 against 1932.1 MHz/V | +0.56%, 1188.3 against 1199.5 | +0.40%, 1798.0 against 1810.0 |
+| ready run's miss | 0.015% | 0.002% | 0.014% |
+| stretch: mean skew, largest distance from the settling run's skew, trend | +0.06, 1.61, 1.41 ps | -16.68, 0.57, 0.85 ps | +12.77, 3.16, -0.03 ps |
+| spur (edges, spectrum), power | -60.54, -59.02 dBc, 5.013 mW | -68.68, -68.96 dBc, 4.975 mW | refused |
+| step error against the model | 2.44% | 6.09% | 2.13% |
+| settling run against the model (diagnostic) | 41.37% | 33.78% | |
+| transistor run wall time | 336.7 s | 336.3 s | 512.9 s |
+
+At ff the transistor loop settles 1.9 ps below the settling run, with a scatter of about 1.3 ps
+from cycle to cycle and no trend, so that rule refused a stretch that was not moving. The rule
+now refuses a stretch that moves, and prints its offset from the settling run beside it. The
+ff run's own waveforms give, under that rule, a stretch 1.36 ps from its mean with a trend of
+-0.03 ps and an offset of -1.89 ps; -83.88 dBc from the edges (-70.95 dBc from the output's
+spectrum), 5.839 mW, and a step error of 2.13%.
+
+The tt transistor deck of that run, rerun alone at `reltol=1e-4` (645 s against 337 s), started
+at -0.54 ps and settled near -21 ps within four cycles, with a stretch at -21.24 ps (2.11 ps from
+its mean, trend -0.77 ps) and a step error of 3.15% (note "Static phase error and the simulator's
+tolerance").
