@@ -1073,6 +1073,9 @@ rfb fb_source fb 50
 xpfd vdd 0 ref fb up dn pfd
 xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
 vhold out 0 $v_mid
+* Both PFDs start reset. Left to the operating point, the pump's PFD came up with UP and DN both
+* high at ff and held them until the first edges, which read as 1.3 ns of overlap.
+.ic v(xpfd.upb)=$vdd v(xpfd.dnb)=$vdd v(xpfd_load.upb)=$vdd v(xpfd_load.dnb)=$vdd
 [control_start 1]set wr_singlescale
 tran 5p 50n 0 5p
 wrdata $waves v(ck) v(half) v(fb_divider) v(fb) v(up) v(dn) i(vhold)

@@ -107,6 +107,14 @@ def test_every_control_block_runs_one_thread(decks):
             assert lines[index + 1].strip() == "set num_threads=1", name
 
 
+def test_every_pfd_of_a_deck_starts_reset(decks):
+    # a PFD left to the operating point can start with UP and DN both high
+    for name in DECKS:
+        for instance in re.findall(r"^(x\w+) (?:\S+ ){6}pfd$", decks[name], re.M):
+            for node in ("upb", "dnb"):
+                assert re.search(rf"^\.ic .*v\({instance}\.{node}\)=", decks[name], re.M), (name, instance, node)
+
+
 def test_every_deck_with_the_bias_starts_it_and_prints_its_point(decks):
     with_bias = [name for name in DECKS if re.search(r"^xbias ", decks[name], re.M)]
     assert set(DECKS) - set(with_bias) == {"resistor_noise"}
