@@ -9,7 +9,7 @@ set loop_settle_cycles 320
 set loop_lead_cycles 14
 set loop_level_cycles 6
 set loop_ready_cycles 6
-set loop_transistor_lead 2
+set loop_transistor_lead 5
 set loop_stretch_cycles 6
 set loop_step_cycles 12
 
