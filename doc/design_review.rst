@@ -343,11 +343,10 @@ run and source.
      - The loop bench is two runs, a settling run with a behavioural oscillator and dividers and
        ten reference cycles of the whole transistor loop. The ring bench holds were cut after the
        regulator repair.
-     - The README gives each bench's wall time at each corner. The clean-clone run at 802a235,
-       with the flow bench and the blocks of a corner measured once for the loop and model
-       benches (note "CI time: what was cut and why"), took 2463 s on 8 cores and 217.8
-       CPU-minutes in all, against 45 minutes and 200, so the CPU budget is missed
-       (``ci-budget-margin``, open; ``model-bench-time``, open). The whole-transistor runs are the make target ``lock-whole``,
+     - The README gives each bench's wall time at each corner. The clean-clone run at c89f14d,
+       every bench measuring its own blocks, took 1906 s on 8 cores and 156.3 CPU-minutes in
+       all, inside 45 minutes and 200, and 1.8 minutes over the aim of 30 (``ci-budget-margin``,
+       open; ``model-bench-time``, open). The whole-transistor runs are the make target ``lock-whole``,
        recorded in "Whole-transistor loop runs" (tt, ss and ff).
    * - RV-7
      - moderate
@@ -527,8 +526,8 @@ rebuilt yet and stand open.
        the model predicts the skew from the state measured at the step. The settling run's
        comparison is a printed diagnostic, scored from the edge after the closing cycle
        (attempts record "model_agreement").
-     - Row ``model_agreement`` on the transistor step: 2.44, 6.09 and 2.13% at tt, ss and ff in
-       the loop bench runs of 20:01 UTC (tree of 0e5c594, PFD and pump extracted), and in CI.
+     - Row ``model_agreement`` on the transistor step: 2.63, 6.00 and 1.88% at tt, ss and ff in
+       the clean-clone run at c89f14d (PFD and pump extracted), and in every CI run.
        Tests of the step measurement in ``tests/test_loop_figures.py``.
    * - RV-14
      - serious
@@ -536,8 +535,8 @@ rebuilt yet and stand open.
      - The transistor run starts at the settling run's skew and the held core's voltage, with
        the pump already running, and takes spur and power from a six-cycle stretch that is
        refused when it moves (a skew 2 ps from its mean, or a 2 ps trend).
-     - Rows ``spur`` and ``power`` from the stretch: -60.54 and -68.68 dBc at tt and ss, and
-       -83.88 dBc at ff from the same run's waveforms (20:01 UTC runs), and CI. A unit test
+     - Rows ``spur`` and ``power`` from the stretch: -71.49, -69.41 and -62.32 dBc and 5.01,
+       4.98 and 5.84 mW at tt, ss and ff in the clean-clone run at c89f14d, and CI. A unit test
        refuses a drifting stretch and one with a 2.5 ps outlier.
    * - RV-15
      - serious
@@ -549,8 +548,8 @@ rebuilt yet and stand open.
        the two edges still spreads the zero-charge skew over the corners (``ref-fb-edge-match``,
        open).
      - Pump bench at e8cb09d: zero-charge skew 2.14, 18.83 and 15.98 ps at tt, ss and ff. The
-       transistor stretch settled 0.6, -0.2 and -1.9 ps from the settling run's skew (20:01 UTC
-       runs, doc/runs/lock-whole.md). No whole run with the present design
+       transistor stretch settled -0.8, +0.1 and +1.4 ps from the settling run's skew in the
+       clean-clone run at c89f14d (doc/runs/loop-bench.md). No whole run with the present design
        (``lock-whole-corners``, open).
    * - RV-16
      - serious
@@ -561,7 +560,7 @@ rebuilt yet and stand open.
        simulator mode (note "Block decks that did not reproduce").
      - ``tests/test_block_decks.py`` runs a ring group twice (identical to the last digit). The
        loop bench prints the held core beside the table: +0.75, +0.56 and +0.40% and gains
-       0.7 to 0.9% below the table's at tt, ss and ff (20:01 UTC runs).
+       0.7 to 0.9% below the table's at tt, ss and ff (clean-clone run at c89f14d).
    * - RV-17
      - serious
      - ``pump_balance`` did not measure the technique, and the balancing-capacitor fault had

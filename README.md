@@ -26,9 +26,8 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `802a235` (`signoff run signoff/pll.toml`), except the flow's, which come from a run of
-the flow bench after the watchdog's last change (see below). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
--40 C). `signoff/pending` lists every row that is not met or not built.
+at commit `c89f14d` (`signoff run signoff/pll.toml`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
+and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -37,22 +36,24 @@ the flow bench after the watchdog's last change (see below). Corners: tt (1.8 V,
 | Smallest band overlap | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
 | Smallest bandwidth over N after trim | 1.75 MHz or more | 2.40 MHz | 2.39 MHz | 2.43 MHz | model, pump extracted |
 | Largest bandwidth over N after trim | 3.25 MHz or less | 2.57 MHz | 2.64 MHz | 2.54 MHz | model, pump extracted |
-| Smallest phase margin | 55 degrees or more | 65.2 | 63.7 | 65.0 | model, pump extracted |
-| Static phase error, loop | 50 ps or less | 6.13 ps | 12.4 ps | 6.08 ps | loop, settling run, PFD and pump extracted |
-| Static phase error, worst of 10 mismatch samples | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, PFD and pump extracted |
-| Reference spur at 1.0 GHz | -33 dBc or less | -41.7 dBc | -37.0 dBc | -54.4 dBc | loop, transistor run, PFD and pump extracted |
-| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.29 ps | 9.83 ps | 6.10 ps | model, pump extracted |
+| Smallest phase margin | 55 degrees or more | 65.2 | 63.6 | 65.0 | model, pump extracted |
+| Static phase error, loop | 50 ps or less | 0.58 ps | 16.5 ps | 15.2 ps | loop, settling run, PFD and pump extracted |
+| Static phase error, worst of 10 mismatch samples | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump at codes 16, 21 and 19, PFD and pump extracted |
+| Reference spur at 1.0 GHz | -33 dBc or less | -71.5 dBc | -69.4 dBc | -62.3 dBc | loop, transistor run's locked stretch, PFD and pump extracted |
+| Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.30 ps | 9.84 ps | 6.05 ps | model, pump extracted |
 | Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
-| Power at 1.0 GHz (row at tt) | 14 mW or less | 4.99 mW | 4.95 mW | 5.81 mW | loop, transistor run, PFD and pump extracted |
+| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.01 mW | 4.98 mW | 5.84 mW | loop, transistor run's locked stretch, PFD and pump extracted |
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
-| Model against transistors after a phase step | 20% or less | 48.7% | 30.3% | 35.6% | loop, settling run against the model |
+| Model against transistors after a phase step | 20% or less | 2.63% | 6.00% | 1.88% | loop, transistor run's 300 ps step against the model |
 | Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 29, 0 | | | logic, RTL in Icarus |
 | Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.64 / 0.31 ns slow, 1.81 / 0.13 ns fast; 0 | | | flow, routed logic |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
-the model; ngspice's transients are noiseless. The model misses the settling run's response to a
-phase step by more than 20% at every corner (`doc/attempts/model_agreement.md`). At ss the preset
+the model; ngspice's transients are noiseless. The model's agreement is judged on a 300 ps
+reference phase step from lock on the whole transistor core (`doc/attempts/model_agreement.md`);
+the settling run, mostly a frequency step, misses the model by about 40% and is printed as a
+diagnostic. At ss the preset
 ladder follows VDD and puts the middle tap at 0.905 V, where the fastest band runs at about
 830 MHz, so the band search keeps band 0 for N = 20 by its lock-point estimate, which lies two
 taps above V_MID, and the loop closes from tap 4 at 0.997 V and locks at 1.039 V
@@ -61,23 +62,34 @@ to 19 at ff over N = 10 to 20 (model bench).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is from the loop bench at tt in the clean-clone run at commit `802a235`, with the PFD
-and pump extracted (`make lock` writes it). The loop
-bench measures the blocks at its corner (ring table through the regulator, regulator response,
-pump currents, filter, preset taps and steps, latency), lets the emulated calibration choose band
-and code at N = 20 (band 0, code 16 at tt, where the band search stops), then runs two
-simulations. The settling run keeps
-bias, PFD, pump, filter and preset on transistors with a behavioural oscillator and divider fitted
-to those measurements, starts on the preset tap with the feedback 1 ns late, and runs 320
-reference cycles; at `802a235` it met the lock rule 4.36 us after closing at tt. The transistor run
-is ten reference cycles of the whole core and spine stub, started at the settling run's voltage
-after lead-ins with the pump off, with the reference 50 ps off the settled skew: at tt it counted
-20 output edges in every feedback cycle and corrected the skew from 44.0 to 17.7 ps. `doc/runs/loop-bench.md` records every loop
-run, and `doc/runs/lock-whole.md` the whole-transistor runs. From the same start over the same
-320 cycles the whole loop on transistors locked at every corner: at tt with 9.0 ps, -66.1 dBc and
-5.36 mW (schematic, 4373 s of one core), at ss with 35.6 ps, -76.2 dBc and 4.95 mW, and at ff with
-2.45 ps, -64.8 dBc and 5.81 mW (PFD and pump extracted, 5673 and 9420 s). At ss that phase error
-is 23 ps above the settling run's, and the cause is not found yet (`lock-whole-corners`).
+The plot is from the loop bench at tt in the clean-clone run at commit `c89f14d`, with the PFD
+and pump extracted (`make lock` writes it). The loop bench measures the blocks at its corner in
+its own run folder (ring table through the regulator, regulator response, pump currents, filter,
+preset taps and steps, latency), lets the emulated calibration choose band and code at N = 20
+(band 0, code 16 at tt), then runs two kinds of simulation. The settling run keeps bias, PFD,
+pump, filter and preset on transistors with a behavioural oscillator and divider fitted to those
+measurements, drives FB through a copy of divcnt's output stage, starts on the preset tap with
+the feedback 1 ns late, and runs 320 reference cycles; it met the lock rule 4.50 us after
+closing at tt. The transistor runs are of the whole core and spine stub. A held run measures the
+core's frequency and gain at the settling run's voltage (at tt 0.75% faster than the ring table
+and with 0.8% less gain), and a ready run holds vctrl at the voltage where the core runs at N f_ref with the
+pump running. The transistor run then lets the loop run free from there at the settling run's
+skew: a six-cycle locked stretch gives the spur and the power, and is refused if its skew still
+moves by 2 ps. Then the reference is delayed by 300 ps, and over the twelve cycles after the step
+the model, started from the skew and frequency measured at the step, is compared with the core.
+At tt the stretch held within 1.86 ps of its mean, every feedback cycle counted 20 output edges,
+and C1 fell as the early feedback asked. `doc/runs/loop-bench.md` records every loop run, and
+`doc/runs/lock-whole.md` the whole-transistor runs.
+
+The loop's settled skew depends on the simulator's tolerance. The tt transistor deck, which
+settles at about 0 ps at ngspice's default tolerance, settled near -21 ps when rerun at reltol
+1e-4, while its step error moved from 2.4 to 3.2% (note "Static phase error and the simulator's
+tolerance"). The loop decks run at the default tolerance for time, so the static phase error of
+the loop carries an uncertainty of about 20 ps (`loop-tolerance` in `signoff/pending`). The
+pump bench, at reltol 1e-5, puts the zero-charge skew of the PFD and pump alone at 2.1, 18.8 and
+16.0 ps at tt, ss and ff. The whole loop on transistors over 320 cycles (`make lock-whole`) has not
+been run since the PFD, the divider's FB and the settling run changed; its last runs locked at tt,
+ss and ff (`lock-whole-corners`).
 
 The project's own rows hold the review findings (every corner, schematic unless it says model):
 
@@ -91,7 +103,8 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | The same at ss and -40 C | 0 | | 0 | | divider_ratio |
 | I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.65% | 2.21% | 3.06% | pump_reference |
 | Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.17% | 1.15% | 1.41% | pump_reference |
-| Zero-charge skew without mismatch (RV-2) | 19 ps or less | 5.97 ps | 13.2 ps | 7.35 ps | pump, PFD and pump extracted |
+| Zero-charge skew without mismatch (RV-2) | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, PFD and pump extracted |
+| Source nodes' common lag at the zero-charge skew (RV-17) | 5 ps or less | 1.13 ps | 1.44 ps | 1.95 ps | pump, PFD and pump extracted |
 | Regulator margin, ring running / off / precharge (RV-3) | 45 degrees or more | 56.0 / 50.7 / 51.0 | 58.2 / 53.5 / 54.2 | 54.0 / 47.9 / 48.1 | ldo_ac |
 | vctrl to vreg phase at 3.25 MHz (RV-3) | -5 degrees or better | -0.94 | -1.41 | -0.66 | ldo_ac |
 | Ring settling drift at the end of a level | 0.1% or less | 0.058% | 0.071% | 0.044% | ring |
@@ -100,10 +113,10 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | N values whose calibration fails (DR-1) | 0 | 0 | 0 | 0 | model |
 | Lock voltage's distance inside the window | 0 mV or more | 130 | 64 | 152 | model |
 | Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.32 to 2.74 | 2.06 to 2.95 | 2.33 to 2.68 | model |
-| Phase margin, same case (R2-1) | 55 degrees or more | 64.5 | 62.2 | 64.6 | model |
+| Phase margin, same case (R2-1) | 55 degrees or more | 64.5 | 62.1 | 64.6 | model |
 | Lock voltage inside the window, same case (R2-1) | 0 mV or more | 84 | 64 | 62 | model |
-| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 62.0 | 59.8 | 62.8 | model |
-| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.04 ps | 0.06 ps | 0.07 ps | loop, settling runs |
+| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 62.0 | 59.7 | 62.7 | model |
+| Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.09 ps | 0.45 ps | 0.01 ps | loop, settling runs |
 | Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
 
 The regulator and supply rejection figures behind RV-3 and RV-4 (-55, -38 and -28 dB at 1, 10
@@ -118,21 +131,24 @@ The PFD and the pump are drawn in Magic, one Tcl script a cell (`layout/pfd.tcl`
 every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: DRC in Magic's
 full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
 the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
-netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at `2c96da3`, where
-`signoff run signoff/pfdcp.toml` signed off with PASS.
+netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at
+`c89f14d`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| pfd | 138 um2 (14.2 x 9.75 um) | 24.6 fF | no violation | 18 devices, 6 ports match |
+| pfd | 249.6 um2 (25.6 x 9.75 um) | 53.4 fF | no violation | 28 devices, 6 ports match |
 | cp | 3527 um2 (45.7 x 77.3 um) | 603 fF | no violation | 45 devices, 12 ports match |
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Overlap of UP and DN, coincident REF and FB, PFD loaded by the pump | 250 ps or less | 154.5 ps | 195.9 ps | 128.3 ps | pfd_reset, extraction |
+| Overlap of UP and DN, coincident REF and FB, PFD loaded by the pump | 250 ps or less | 160.0 ps | 197.1 ps | 135.0 ps | pfd_reset, extraction |
 | Net charge a cycle, UP and DN overlapping 250 ps, code 16, worst of 0.75, 0.95 and 1.15 V | 0.5 fC or less | 0.208 fC | 0.173 fC | 0.262 fC | cp_charge, extraction |
+| Larger of the UP-to-DN rise and fall differences, coincident REF and FB (project row, RV-22) | 5 ps or less | 1.85 ps | 2.32 ps | 1.51 ps | pfd_reset, extraction |
 
 The UP and DN halves of both cells are mirror images, so that the two paths carry the same wire
-loads. The pump's current sources sit in one row with dummies at both ends, and the code DAC is a
+loads. The pump's DN input loads the PFD more than its UP input (21.2 against 8.8 fF extracted),
+so each PFD output drives through three inverters, and the reset NOR's pull-up is two stacks in
+opposite order, which gives both outputs the same Miller charge (`doc/notes/pfd-edge-balance.md`). The pump's current sources sit in one row with dummies at both ends, and the code DAC is a
 common-centroid array. Its vbp and vbn bypasses are 20 x 20 um MIM capacitors placed over the
 transistors (`doc/notes/cp-layout-charge.md`). In `pfd_reset` the pump's bias diode is fed by a
 sink of 8.3 uA, because the bias cell is not part of that configuration; `cp_charge` includes the
@@ -163,13 +179,16 @@ the largest band step is 32.2% at ss and -40 C, and the preset step over I_LSB R
 temperature at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2%.
 
 Two runs put the RTL into the loop through ngspice's `d_cosim` (Icarus), as make targets outside
-CI. In `make lock-cosim` the product's edge counter and lock detector watch a settling run of 1300
+CI. Both were made before divcnt gained the logic's own FB copy and the loop decks were rebuilt,
+and neither has been rerun since (`cosim-after-fbl`). In `make lock-cosim` the product's edge counter and lock detector watch a settling run of 1300
 reference cycles, and raised lock after its four windows, 20.48 us after closing, at tt and at ss
 (`doc/runs/lock-cosim.md`). In `make watchdog-cosim` the product's watchdog gates the pump of the
-whole transistor core at ff, 125 C and 1.71 V while the reference is stopped. It failed: the held
-DN slows the ring so fast that FB gives only 16 to 18 edges in 1.5 us, fewer than the 19 that the
-watchdog needs, so the pump was never disabled and vctrl fell by 0.6 to 0.9 V
-(`doc/runs/watchdog-cosim.md`, `watchdog-latency` in `signoff/pending`).
+whole transistor core at ff, 125 C and 1.71 V while the reference is stopped low. Its first run
+failed: the held DN slowed the ring faster than the watchdog counted, and vctrl fell by 0.6 to
+0.9 V. With the fast gate (`ref_missed`) the pump was off 26.9 ns after the first missing
+reference edge and vctrl ended 17.3 mV low. The fast check was restructured for timing after that
+run, and only the reference-low case has run (`doc/runs/watchdog-cosim.md`, `watchdog-cases` in
+`signoff/pending`).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -179,9 +198,8 @@ watchdog needs, so the pump was never disabled and vctrl fell by 0.6 to 0.9 V
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
 bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
-reads the figures from the flow's own reports. A `signoff sim` run of the bench after the
-watchdog's fast check moved its comparison to the falling edge of FB (207 s on eight threads on a
-quiet machine; in the clean-clone run at `802a235` the bench took 387 s on two threads) gave:
+reads the figures from the flow's own reports. In the clean-clone run at `c89f14d` the bench
+took 220 s on two threads and gave:
 
 | Figure | Value |
 |---|---|
@@ -190,53 +208,56 @@ quiet machine; in the clean-clone run at `802a235` the bench took 387 s on two t
 | Route violations (DRC and antenna) | 0 |
 | Cells | 2,530 placed, 26,786 um2, 41% of a 280 x 280 um die |
 
-In the clean-clone run at `802a235`, before that change, the slow corner's setup slack was -0.03
-ns on the half-period path of the fast check, so that run failed `flow_setup_slow`.
+In the clean-clone run at `802a235`, before the watchdog's fast check moved its comparison to the
+falling edge of FB, the slow corner's setup slack was -0.03 ns on the half-period path of that
+check, so that run failed `flow_setup_slow`.
 The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
 
 | Fault | Patch | Row that catches it |
 |---|---|---|
-| Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch` | `pump_balance` (15.2 to 22.0 ps, over 19 at ff) |
+| Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch`, entered twice | `pump_source_lag` (2.65 to 13.09 ps, over 5 at tt and ss) and `pump_balance` (12.85 to 32.78 ps, over 19 at tt and ff) |
 | Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (58.9 to 69.2%, band_steps deck) |
 | Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 
-The figures are those of the faults in the clean-clone run at `802a235`.
+The figures are those of the faults in the clean-clone run at `c89f14d`. The balancing-capacitor
+fault has an entry for each pump row, because each row catches it at two corners of the three
+(`pump-source-lag-limit` in `signoff/pending`). No fault yet moves a row of the model.
 
 ### Run time
 
-The clean-clone run of `.ci/run` at commit `802a235` (empty HOME, CI=true, nothing else running)
-took 2463 s on this machine's 8 cores. The loop's configuration runs with the drawn cells'
-configuration beside it, and its benches start longest first. The loop and model benches of a
-corner share one block measurement, so the model bench waits for the loop bench's for about six
-minutes. The wall time of each bench at each corner, one thread a run beside up to eight others,
-was:
+The clean-clone run of `.ci/run` at commit `c89f14d` (empty HOME, CI=true, nothing else running)
+took 1906 s on this machine's 8 cores and 9381 s of CPU (156.3 minutes, every process of
+`.ci/run` with the unit tests, netlisting and layout, from `/usr/bin/time`), inside the 45
+minutes and 200 CPU-minutes that keep a 2-core machine inside CI's 120. The loop's configuration
+runs with the drawn cells' configuration beside it, and its benches start longest first. Every
+bench measures its own blocks in its own run folder. The wall time of each bench at each corner,
+one thread a run beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1987 s | 1825 s | 1934 s | blocks, two settling runs, lead-ins and ten transistor cycles, PFD and pump extracted |
-| model | 748 s | 694 s | 876 s | about six minutes of it waiting for the loop bench's blocks |
-| ring | 387 s | 293 s | 520 s | three control levels |
-| pump | 374 s | 356 s | 443 s | nominal run and 10 mismatch samples, PFD and pump extracted |
-| flow | 387 s | | | no corners, two threads |
-| supply | 274 s | 265 s | 290 s | |
-| divider_ratio | 149 s | 291 s | 156 s | at ss with the run at -40 C |
-| outdrv_stop | 102 s | 80 s | 96 s | |
-| ldo_sweep | 81 s | 91 s | 130 s | |
-| band_steps | 68 s | 68 s | 76 s | |
-| ldo_ac | 64 s | 66 s | 66 s | |
-| preset_settle, pump_reference | 12 s | 11 s | 13 s | |
-| logic | 55 s | | | no corners |
+| loop | 1206 s | 1126 s | 1467 s | blocks, two settling runs, held, ready and transistor runs, PFD and pump extracted |
+| model | 475 s | 443 s | 539 s | blocks at both temperatures, ISF kicks, noise |
+| ring | 241 s | 187 s | 311 s | five control levels |
+| pump | 39 s | 37 s | 40 s | and about 38 s for each of its 10 mismatch samples at each corner |
+| flow | 220 s | | | no corners, two threads |
+| supply | 141 s | 136 s | 153 s | |
+| divider_ratio | 91 s | 87 s | 94 s | and 87 s at ss and -40 C |
+| ldo_sweep | 46 s | 56 s | 75 s | |
+| outdrv_stop | 54 s | 51 s | 55 s | |
+| band_steps | 39 s | 37 s | 43 s | |
+| ldo_ac | 34 s | 32 s | 33 s | |
+| logic | 31 s | | | no corners |
+| preset_settle, pump_reference | 6 s | 5 s | 6 s | |
 
-The CPU time of the whole run, every process of `.ci/run` with the unit tests, netlisting, layout
-and the flow included, was 13,066 s (217.8 minutes, from `/usr/bin/time`), against the 200
-minutes that keep a 2-core machine inside CI's 120. The shared block measurement saved about 17
-minutes, but the flow bench, the divider row at ss and -40 C and the tt loop in band 0 added more,
-so the budget is missed by about 18 minutes (`ci-budget-margin` in `signoff/pending`).
-`doc/notes/ci-time.md` says what was cut so far.
+The faults' reruns took 117 s more. The specification aims at 30 minutes for CI, and this run
+took 31.8. The loop bench at ff is the longest at 24.5 minutes, and the run cannot end before it
+does. Its two settling runs take 8 minutes and its held, ready and transistor runs 12; starting
+the second settling run (the RV-10 row) nearer lock, or giving it fewer cycles, would bring the
+whole run under 30 minutes (`ci-budget-margin` in `signoff/pending`).
 
 ## Running it
 
@@ -244,13 +265,15 @@ Every command installs the Python packages it needs (NumPy 2 or later, SciPy, ma
 and cocotb, all with minimum versions in the Makefile's `setup`) and builds every netlist from
 source, with the one interpreter that `PYTHON` names (default `python3`). The machine must have
 the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with
-tcllib, and the `signoff` command.
+tcllib, and the `signoff` command. Of these, this release ran `make check` (through `.ci/run`) in
+a clean clone; `make lock-whole` ran its first 8 reference cycles on the present tree (a scratch
+run at tt), and the other targets' times are from earlier runs.
 
 | Command | What it does | Time (one core) |
 |---|---|---|
-| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | about 20 minutes |
+| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | about 21 minutes |
 | `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see below |
-| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | about 10 minutes |
+| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | about 9 to 13 minutes |
 | `make ring CORNER=tt` | Ring bench at one corner | 3 to 7 minutes |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | about 1 minute |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | about 35 minutes |
@@ -261,7 +284,7 @@ tcllib, and the `signoff` command.
 | `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | about 60 minutes |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | about 6 minutes on two threads |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | seconds |
-| `make unit` | The unit tests alone | about 1 minute |
+| `make unit` | The unit tests alone, two of them ngspice runs of a ring group with the kit's models | about 3 minutes |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds |
 
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the

@@ -48,7 +48,7 @@ the output over to the reference. The logic keeps this order.
 | `SEL` | in | REF | high puts the PLL clock on `OUT`, low puts `REF` there |
 | `OUT_EN` | in | REF | low holds `OUT` low |
 | `OUT` | out | PLL clock or REF | output clock into the spine |
-| `FB` | out | FB | divider output, the output frequency over N, to the PFD and to `pll_logic` |
+| `FB` | out | FB | the divider's buffered copy for `pll_logic`, the output frequency over N; the PFD takes the divider's own output inside the core |
 
 ### Logic
 
@@ -137,7 +137,7 @@ settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the clean-clone run of `.ci/run` at commit `802a235`
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `c89f14d`
 (`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
 In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
 every bench that uses them, and every other block as its schematic (xschem leaf cells with
@@ -165,12 +165,13 @@ estimated wire loads), all in ngspice with the kit's models. The source column s
 | Smallest overlap of adjacent bands | share of the narrower band's span | 10% or more | 76.8% | 72.0% | 80.4% | ring, schematic |
 | Band steps | adjacent bands at vctrl 0.95 V | 10 to 28% | 20.9 to 22.6% | 21.6 to 23.8% | 18.7 to 20.4% | band_steps, schematic |
 | Loop bandwidth | open-loop unity-gain frequency, N = 10 to 20 after trim | 1.75 to 3.25 MHz | 2.40 to 2.57 MHz | 2.39 to 2.64 MHz | 2.43 to 2.54 MHz | model |
-| Phase margin | smallest over N = 10 to 20 | 55 degrees or more | 65.2 | 63.7 | 65.0 | model |
+| Phase margin | smallest over N = 10 to 20 | 55 degrees or more | 65.2 | 63.6 | 65.0 | model |
 | Pump code after trim | N = 10 to 20 | 1 to 31 | 15 to 18 | 13 to 21 | 17 to 19 | model |
 | Lock voltage's distance inside the control window | smallest over N | 0 mV or more | 130 mV | 64 mV | 152 mV | model |
 | Lock time | from 2 ns of phase error, vctrl at the lock voltage, until the skew stays within 100 ps | reported only | 0.62 us | 0.60 us | 0.60 us | model |
-| Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 4.36 us | 5.96 us | 3.54 us | loop, extracted front end with a behavioural oscillator |
-| Lock on transistors | N = 20, settling run and ten reference cycles of the whole core | locked | locked | locked | locked | loop, extracted front end |
+| Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 4.50 us | 5.76 us | 3.64 us | loop, extracted front end with a behavioural oscillator |
+| Lock on transistors | N = 20, settling run, then the whole core locked for six cycles and through a 300 ps reference step | locked | locked | locked | locked | loop, extracted front end |
+| Model against the transistors | largest difference of the skew after a 300 ps reference step, share of the step | 20% or less | 2.63% | 6.00% | 1.88% | loop transistor run against the model |
 
 The calibration picks band 0 and code 16 at tt, band 0 and code 21 at ss, and band 2 and code 19
 at ff for N = 20, and the loop locks at vctrl 0.885, 1.039 and 0.957 V. The settling run takes
@@ -181,33 +182,39 @@ charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than
 
 | Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|---|
-| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles | 50 ps or less | 6.13 ps | 12.4 ps | 6.08 ps | loop settling run, extracted front end with a behavioural oscillator |
-| Static phase error with mismatch | worst of 10 mismatch samples, code 18, vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 13.3 ps | 24.2 ps | 14.3 ps | pump, extracted front end |
-| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -41.7 dBc | -37.0 dBc | -54.4 dBc | loop transistor run, extracted front end |
-| Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.29 ps (N = 16) | 9.83 ps (N = 14) | 6.10 ps (N = 18) | model |
-| Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 6.88 ps | 6.77 ps | 5.53 ps | model |
+| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles, default simulator tolerance (see below) | 50 ps or less | -0.58 ps | -16.5 ps | +15.2 ps | loop settling run, extracted front end with a behavioural oscillator |
+| Zero-charge skew of PFD and pump | no mismatch, worst of vctrl 0.75, 0.95 and 1.15 V, FB from a copy of the divider's output stage, reltol 1e-5 | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, extracted front end |
+| Static phase error with mismatch | worst of 10 mismatch samples at the calibrated code (16, 21, 19), vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump, extracted front end |
+| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -71.5 dBc | -69.4 dBc | -62.3 dBc | loop transistor run's locked stretch, extracted front end |
+| Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.30 ps (N = 16) | 9.84 ps (N = 14) | 6.05 ps (N = 18) | model |
+| Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 6.89 ps | 6.78 ps | 5.48 ps | model |
 | Frequency shift for a 1% supply step | settled, either direction | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
 | Supply rejection, vreg over VDD | 1, 10 and 50 MHz, ring's average load in band 3 at 0.95 V | | -55, -38, -27 dB | -54, -35, -28 dB | -55, -42, -28 dB | supply, schematic |
-| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 4.99 mW | 4.95 mW | 5.81 mW | loop transistor run, extracted front end |
+| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 5.01 mW | 4.98 mW | 5.84 mW | loop transistor run's locked stretch, extracted front end |
 
 The jitter is an estimate. ngspice's transients are noiseless, so the model takes the noise of
 the pump, the filter resistor, the regulator and a ring stage from `.noise`, turns the ring's
 noise into phase noise with its impulse sensitivity function (measured with charge kicks), and
 integrates the loop's output phase noise. Budget lines of 0.5 ps for the reference and 1.0 ps for
 the divider and PFD are added in power. The spur is fitted to the phase of both output edges over
-the last 6 of the transistor run's ten cycles.
+the transistor run's six-cycle locked stretch; the output's spectrum over the same stretch gives
+-77.2, -69.4 and -60.7 dBc. The loop's settled skew moves by about 20 ps with the simulator's
+tolerance (the tt transistor deck settles near -21 ps at reltol 1e-4), so the static phase error
+of the loop is known to about 20 ps; the pump bench's zero-charge skew, at reltol 1e-5, is the
+better figure for the PFD and pump alone.
 
 ### Drawn front end
 
 The PFD and the pump are judged on their own as laid out (`signoff/pfdcp.toml`, which signed off
 with PASS in the same run). Neither cell has a violation in Magic's full rules or the kit's KLayout
 deck (antenna and density rules were not run), and netgen matches the layouts to their
-schematics (18 devices and 6 ports in the PFD, 45 devices and 12 ports in the pump). The wiring
-adds 24.6 fF in the PFD and 603 fF in the pump.
+schematics (28 devices and 6 ports in the PFD, 45 devices and 12 ports in the pump). The wiring
+adds 53.4 fF in the PFD and 603 fF in the pump.
 
 | Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|---|
-| Overlap of UP and DN | coincident REF and FB, PFD loaded by the pump | 250 ps or less | 154.5 ps | 195.9 ps | 128.3 ps | pfd_reset, extraction |
+| Overlap of UP and DN | coincident REF and FB, PFD loaded by the pump | 250 ps or less | 160.0 ps | 197.1 ps | 135.0 ps | pfd_reset, extraction |
+| UP-to-DN edge difference | the larger of the rise and the fall difference, coincident REF and FB | 5 ps or less | 1.85 ps | 2.32 ps | 1.51 ps | pfd_reset, extraction |
 | Net charge a cycle | UP and DN overlapping 250 ps, code 16, worst of vctrl 0.75, 0.95 and 1.15 V | 0.5 fC or less | 0.208 fC | 0.173 fC | 0.262 fC | cp_charge, extraction with the bias cell's schematic |
 
 ### Logic
@@ -235,7 +242,7 @@ slow corner's worst setup path is the fast pump gate's half-cycle path on FB, wh
 | Part | Area | Source |
 |---|---|---|
 | Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
-| PFD layout | 138 um2 (14.2 x 9.75 um) | drawn |
+| PFD layout | 249.6 um2 (25.6 x 9.75 um) | drawn |
 | Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
 | Logic | 29 592 um2 of cells (2 779 cells, 416 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
 
@@ -259,9 +266,10 @@ resistor set the noise, and below 100 kHz the pump does.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The lock transient is from the loop bench at tt in a `signoff sim` run at commit `73296f0` (PFD
-and pump extracted, every other block schematic, with the behavioural oscillator and divider in
-the settling run). `make lock` draws it again from a new run.
+The lock transient is from the loop bench at tt in the clean-clone run at commit `c89f14d` (PFD
+and pump extracted, every other block schematic): the settling run with the behavioural oscillator
+and divider, then the whole core locked for six cycles and through a 300 ps reference step.
+`make lock` draws it again from a new run.
 
 ![PFD layout](plots/pfd_layout.png) ![Pump layout](plots/cp_layout.png)
 
@@ -272,23 +280,25 @@ logic from the flow's final database by `tclsh flow/picture.tcl` after `make flo
 
 ## Not met and open
 
-These rows are not met in the run at `802a235` (`signoff/pending` holds each with its reason).
+Every row of the specification is met in the run at `c89f14d`, except the jitter stretch goal, which
+gates nothing (`signoff/pending` holds every open item with its reason).
 
 | Row | Limit | Best | Worst | State |
 |---|---|---|---|---|
-| Model against transistors after a phase step | 20% or less | 30.3% (ss) | 48.7% (tt) | not met, the model's response to a phase step misses the settling run's (loop bench, extracted front end; three attempts recorded) |
-| Random jitter, stretch goal (estimate) | 9 ps or less | 6.10 ps (ff) | 9.83 ps (ss) | stretch goal missed at ss (model) |
+| Random jitter, stretch goal (estimate) | 9 ps or less | 6.05 ps (ff) | 9.84 ps (ss) | stretch goal missed at ss (model) |
 
-Because the model misses the transistor loop by up to 49% of a phase step, the bandwidth, margin
-and jitter figures above, which are the model's, carry that uncertainty.
+The loop's static phase error moves by about 20 ps with the simulator's tolerance (the tt
+transistor deck settles near -21 ps at reltol 1e-4 against about 0 ps at the default), so it is
+known to about that much. The model agrees with the transistor core within 1.9 to 6.0% of a
+300 ps phase step.
 
 Runs outside CI with open cases:
 
 | Run | State |
 |---|---|
 | Reference stopped in a transistor loop run (`make watchdog-cosim`) | run once with the reference stopped low at ff, 125 C, 1.71 V: pump off 26.9 ns after the first missing edge, vctrl 17.3 mV lower by the end and held within 0.03 mV/us; the reference stopped high, its return and other corners are not run |
-| Whole loop on transistors (`make lock-whole`) | locked at tt (9.0 ps, -66.1 dBc, 5.36 mW, before the front end was drawn) and at ss (35.6 ps, -76.2 dBc, 4.95 mW, PFD and pump extracted). At ss that phase error is 23 ps above the settling run's, so the split runs read ss low; the cause is not found. At ff it locked with 2.45 ps, -64.8 dBc and 5.81 mW |
-| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt and ss; ff is not run |
+| Whole loop on transistors (`make lock-whole`) | locked at tt, ss and ff (9.0, 35.6 and 2.45 ps) before the PFD, the divider's FB and the settling run changed; not run since. The loop bench's transistor stretch now settles within 2 ps of the settling run at every corner |
+| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt and ss, before divcnt gained the logic's FB copy; not rerun since, ff not run |
 
 Not part of the IP yet: the layout of every block except the PFD and the pump, a top cell joining
 `pll_core` and `pll_logic`, and clearing the PFD until the closing reference edge (the PFD runs
@@ -298,9 +308,10 @@ Known weak points, from the schematic runs unless they say otherwise:
 
 | Item | State |
 |---|---|
-| Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 6.00 us after closing, 0.4 us before its end |
+| Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 5.76 us after closing, 0.64 us before its end |
 | Divider at the top of band 0 | band 0 reaches 1834 MHz at ff, while the divider_ratio bench proves the divider at 1.6 GHz; a scratch copy of that bench at 1.9 GHz at ff gave every ratio right after the counter's keeper mend |
-| Ring gain in the whole core | in the loop bench's lead-in at tt the whole core ran 1.92% fast against the ring table, and its gain read 2237 MHz/V against the table's 1512 (extracted front end), and the cause is not found |
+| Ring gain in the whole core | held at the settling run's voltage, the whole core runs 0.75, 0.56 and 0.40% fast against the ring table at tt, ss and ff, with its gain 0.7 to 0.9% below the table's (loop bench held runs, extracted front end); the cause of the offset is not found |
+| REF and FB edges | REF reaches the PFD with an 80 ps edge and FB with the divider's 101 to 171 ps, so the zero-charge skew spans -18.8 ps (ss) to +16.0 ps (ff); matched buffers in front of the PFD are not built |
 | Ring gain spread | the relative gain of the bands in use spans 1.30 to 2.52 per volt over corners and crossings |
 | Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C, and 27.9% with ff transistors and high passives |
 | Step over pump current | 4.2% spread (one sigma) over ten mismatch samples at tt, against a 3% budget; over temperature it drifts 2.55% at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2% |

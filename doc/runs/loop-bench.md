@@ -28,7 +28,7 @@ at which it runs at N f_ref. A ready run continues from the held run's nodes wit
 that voltage and the pump running, so that the regulator and the pump's enable settle. The
 transistor run then continues with vctrl and C1 free at that voltage (moved by the ready run's
 own frequency miss), the pump running and the reference placed at the settling run's settled
-skew. After two lead cycles comes a locked stretch of six cycles, which gives the spur and the
+skew. After five lead cycles comes a locked stretch of six cycles, which gives the spur and the
 power. It is refused when it still moves (any skew more than 2 ps from the stretch's mean, or a
 straight-line trend of more than 2 ps over it). From the next reference edge on, the reference is
 delayed by 300 ps, and twelve cycles follow. The count and the sign of the correction are judged
@@ -219,3 +219,36 @@ The tt transistor deck of that run, rerun alone at `reltol=1e-4` (645 s against 
 at -0.54 ps and settled near -21 ps within four cycles, with a stretch at -21.24 ps (2.11 ps from
 its mean, trend -0.77 ps) and a step error of 3.15% (note "Static phase error and the simulator's
 tolerance").
+
+### Clean-clone run at c89f14d
+
+The run of `.ci/run` at commit c89f14d (five lead cycles before the stretch), started 22:43 UTC,
+signed off with PASS. Its loop bench gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, code | 0, 16 | 0, 21 | 2, 19 |
+| settling run: static phase error, lock after closing | -0.58 ps, 4.50 us | -16.49 ps, 5.76 us | +15.23 ps, 3.64 us |
+| other side's difference | 0.09 ps | 0.45 ps | 0.01 ps |
+| held core against the table at the settled voltage | 1007.45 against 999.98 MHz, 1915.9 against 1932.1 MHz/V | 1005.63 against 999.99 MHz, 1188.3 against 1199.5 MHz/V | 1003.99 against 1000.00 MHz, 1798.0 against 1810.0 MHz/V |
+| ready run's miss | 0.009% | 0.002% | 0.021% |
+| stretch: mean skew, largest distance from its mean, trend, offset from the settling run | -1.39, 1.86, +0.83, -0.81 ps | -16.36, 0.60, +0.78, +0.13 ps | +16.60, 1.59, -1.31, +1.38 ps |
+| spur (edges, spectrum), power | -71.49, -77.15 dBc, 5.010 mW | -69.41, -69.43 dBc, 4.975 mW | -62.32, -60.66 dBc, 5.837 mW |
+| step error against the model | 2.63% | 6.00% | 1.88% |
+| settling run against the model (diagnostic) | 41.46% | 33.78% | 20.85% |
+| every feedback cycle's count | 20 | 20 | 20 |
+| transistor run wall time | 228.5 s | 218.1 s | 332.0 s |
+
+The spur moves by up to 20 dB between runs whose stretches differ by a few lead cycles (at tt
+-60.5 dBc with two lead cycles, -71.5 dBc with five; at ff -83.9 and -62.3 dBc), so the
+six-cycle figure is read as an order of magnitude. Every value so far lies more than 25 dB inside
+the specification's -33 dBc.
+
+### Clean-clone runs of `.ci/run`
+
+| Commit | Result |
+|---|---|
+| 85494a8 | every row of the specification met and 5 of 5 faults caught; SIGNOFF FAIL only because `signoff/pending` still held `pll:spec:model_agreement`, under which nothing failed. Loop figures as in the 20:01 UTC runs, with ff's stretch now taken: -83.88 dBc, 5.839 mW. 2054 s and 164 CPU-minutes |
+| 8811bdd | stopped after a few minutes, once the latency deck was found to read the pump's on-time from a PFD that started set (note "Pump on-time read from a PFD that started set") |
+| ce7a8ef | SIGNOFF FAIL: at tt the transistor run's first skew came 3.1 ps from where it was placed (-3.71 against -0.58 ps), and the stretch was still rising, by 2.05 ps over its six cycles, so it was refused and tt gave no spur, no power and no lock (stretch 1.31 ps from its mean, -1.61 ps from the settling run). ss and ff passed. The transistor run now has five lead cycles before the stretch in place of two |
+| c89f14d | SIGNOFF PASS for both configurations: 52 of 52 items of `signoff/pll.toml` and 5 of 5 faults, 4 of 4 items of `signoff/pfdcp.toml` and its fault. 1906 s and 156.3 CPU-minutes (figures above) |
