@@ -129,6 +129,16 @@ proc nearest_points {results} {
     return [list [lindex $mid 1] [lindex $any 1]]
 }
 
+# Regulator response with the ring's average load at POINT, as its blocks.json section
+proc measure_regulator {point} {
+    global run_dir
+    set waves [file join $run_dir regulator.txt]
+    run_block regulator [regulator_deck $point $waves] {vreg_dc}
+    lassign [read_waves $waves 2] frequencies gain phase
+    return [json_dict [list freq_hz [json_numbers $frequencies] gain [json_numbers $gain] \
+        phase_deg [json_numbers $phase] band [dict get $point band] vctrl_v [number_text [dict get $point vctrl]]]]
+}
+
 # Ring table, regulator, pump, filter, preset and latency, measured in the bench's own run folder
 proc measure_corner_blocks {} {
     global levels ring_groups ring_holds ring_window ring_steps pump_codes pump_levels run_dir
@@ -136,12 +146,7 @@ proc measure_corner_blocks {} {
     lassign [nearest_points $ring] mid_point
     note "regulator load taken at band [dict get $mid_point band], [dict get $mid_point vctrl] V"
 
-    set waves [file join $run_dir regulator.txt]
-    run_block regulator [regulator_deck $mid_point $waves] {vreg_dc}
-    lassign [read_waves $waves 2] frequencies gain phase
-    set regulator [json_dict [list freq_hz [json_numbers $frequencies] gain [json_numbers $gain] \
-        phase_deg [json_numbers $phase] band [dict get $mid_point band] vctrl_v [number_text [dict get $mid_point vctrl]]]]
-
+    set regulator [measure_regulator $mid_point]
     set pump [measure_pump pump $pump_codes $pump_levels ""]
     set filter [measure_filter filter $mid_point ""]
     note "filter: R [dict get $filter r_ohm] ohm, C1 [dict get $filter c1_f] F, C2 [dict get $filter c2_f] F"

@@ -1,12 +1,41 @@
-# Model and loop benches: measure the blocks at the corner, then run the model or the loop
+# Model, loop and margin benches: measure the blocks at the corner, then run the model or the loop
 set root [pwd]
 source [file join $root benches corner_blocks.tcl]
 
 set mode [lindex $argv 0]
-if {[llength $argv] != 1 || $mode ni {model loop}} {
-    fail "usage: tclsh benches/pll.tcl model|loop"
+if {[llength $argv] != 1 || $mode ni {model loop margin}} {
+    fail "usage: tclsh benches/pll.tcl model|loop|margin"
 }
 corner_settings
+set environment [list env PYTHONPATH=[file join $root model]]
+
+# Margin at the bandwidth limit: the filter, latency and regulator alone, the ring at V_MID only
+if {$mode eq "margin"} {
+    if {[catch {
+        set ring [measure_ring ring $ring_groups [list $v_mid] $ring_holds $ring_window $ring_steps ""]
+        lassign [nearest_points $ring] mid_point
+        note "regulator load taken at band [dict get $mid_point band], [dict get $mid_point vctrl] V"
+        set regulator [measure_regulator $mid_point]
+        set filter [measure_filter filter $mid_point ""]
+        note "filter: R [dict get $filter r_ohm] ohm, C1 [dict get $filter c1_f] F, C2 [dict get $filter c2_f] F"
+        set latency [measure_latency latency]
+        note "latency: divider [dict get $latency divider_s] s, pump [dict get $latency pump_s] s"
+        set blocks [file join $run_dir blocks.json]
+        set handle [open $blocks w]
+        puts $handle [json_dict [list corner [json::write string $corner] temp_c [number_text $temp] \
+            vdd_v [number_text $vdd] regulator $regulator filter [filter_json $filter] \
+            latency_s [number_text [dict get $latency latency_s]]]]
+        close $handle
+    } message]} {
+        note $errorInfo
+        fail "$message"
+    }
+    if {[catch {exec {*}$environment $python -m pllmodel.margin $blocks} output]} {
+        fail "margin: $output"
+    }
+    puts $output
+    exit 0
+}
 
 if {[catch {
     set start [clock milliseconds]
@@ -69,7 +98,6 @@ if {[catch {
 }
 
 # Model or loop
-set environment [list env PYTHONPATH=[file join $root model]]
 if {$mode eq "model"} {
     if {![file exists [file join $root model pllmodel bench.py]]} {
         fail "the model's command (pllmodel.bench) does not exist yet; blocks are in $blocks"
