@@ -200,10 +200,16 @@ proc loop_hold_source {source} {
     return "vhold holdsrc 0 $source\nrhold holdsrc xcore.vctrl 100"
 }
 
+# ngspice lowercases the path that wrnodev is given, but not the one that cd is given, so the
+# node file is written by its name from inside the run folder.
 proc loop_run_end {nodes waves vectors} {
     set text ""
     if {$nodes ne ""} {
-        append text "wrnodev $nodes\n"
+        set name [file tail $nodes]
+        if {$name ne [string tolower $name]} {
+            fail "node file $name has capitals, which wrnodev would lose"
+        }
+        append text "cd [file dirname $nodes]\nwrnodev $name\n"
     }
     append text "wrdata $waves $vectors
 rusage time totiter traniter
