@@ -31,9 +31,10 @@ clogic fbl 0 10f
 
 .save v(ck) v(fb)
 .option method=trap
-* A 20 ps step limit (1/31 of the input period) gives the same ratios as 5 ps at 1.6 GHz, at ss
-* and -40 C too, and at 1.9 GHz at ff, in a half to a third of the time (note ci-time).
-.tran 20p {45n + 160/fin} uic
+* A 20 ps step limit gives the same ratios as 5 ps at 1.6 GHz, at ss and -40 C too, and at
+* 1.95 GHz at ff, in a half to a third of the time (note ci-time).
+.param tstep=20p
+.tran {tstep} {45n + 160/fin} uic
 
 .include divider_ratio_measure.inc
 

@@ -254,8 +254,8 @@ The sequencer steps in CTRL[7:4] are 0 off, 1 bias up, 2 precharge, 3 band settl
 
 The calibration is emulated step by step in `model/pllmodel/calibration.py` (`emulate(blocks,
 ratio, gain_nominal)`, or `python3 -m pllmodel.calibration BLOCKS.json N` from the command line),
-which the model uses for its bandwidth rows. Its unit tests in `tests/test_calibration.py` work a
-synthetic table by hand.
+which the model uses for its bandwidth rows. Its unit tests in `tests/test_calibration.py` work the
+synthetic table's steps out in the test itself.
 
 The logic bench (`make logic`, bench `logic`) runs the reset test and then the cases below with
 cocotb on Icarus, around a plant that reads the block tables of tt, ss and ff in `tests/cases/`.

@@ -254,10 +254,10 @@ bandwidth and margin of a second-order loop and of the third-order loop at its b
 delay's phase at the crossover, a regulator pole and a resonance, the power-law integrals of flat,
 1/f and 1/f^2 densities, Gamma_rms of a sine and of a triangle, Hajimiri and Lee's formula at one
 offset, and the phase and frequency steps of a second-order loop. The sampled loop is checked
-against a recurrence worked by hand, with and without latency, and against the continuous
+against a recurrence written out in the test, with and without latency, and against the continuous
 second-order loop when sampled finely. Missing or garbled tables, ISFs and step inputs must fail.
 
-`tests/test_api.py` works the synthetic table's calibration at N = 20 by hand (band 1, tap 1,
+`tests/test_api.py` works the synthetic table's calibration at N = 20 out step by step (band 1, tap 1,
 code 16) and checks that |G| is 1 at the bandwidth that `api` gives, with G written out for that
 table. It holds every function to `report` at every N of the synthetic and tt tables, and checks
 that a wrong N, a missing or garbled table and a failed calibration raise.

@@ -3,7 +3,7 @@
 A rerun of the loop bench's own ring deck read band 0 at 0.75 V 2.5% fast (740.1 against
 721.7 MHz, tt), with the bias core at another point (xbias.nb 0.871 against 0.852 V). We first
 took this for the bias settling elsewhere after gmin stepping fails. The cause is the simulator
-mode instead. The sign-off's start-up file sets `ngbehavior=hsa`, and a deck run by hand without
+mode instead. The sign-off's start-up file sets `ngbehavior=hsa`, and a deck run alone in ngspice without
 it evaluates the kit's instance expressions differently. The same ring deck without that line
 gives 740.07 MHz and nb 0.8714 V, and its dynamic gmin stepping then completes. With the line,
 dynamic gmin stepping fails, true gmin stepping completes, and the deck gives 721.66 MHz, which is

@@ -35,7 +35,7 @@ The down path has one more inverter than the up path, so the edge balance drifts
 
 ## Device mismatch
 
-We ran ten mismatch samples per corner with the kit's `_mm` model sections (deck `mc.sp`, seeds 1 to 10, OUT at 0.95 V, CODE 16). That deck steps the skew by 20 ps per cycle within one transient, because `alterparam` with `reset` draws a new sample on every run. The zero-charge skew stayed within -10.0 to +7.1 ps at tt, -25.0 to +5.0 ps at ss and -11.8 to +16.7 ps at ff.
+Ten mismatch samples per corner were run with the kit's `_mm` model sections (deck `mc.sp`, seeds 1 to 10, OUT at 0.95 V, CODE 16). That deck steps the skew by 20 ps per cycle within one transient, because `alterparam` with `reset` draws a new sample on every run. The zero-charge skew stayed within -10.0 to +7.1 ps at tt, -25.0 to +5.0 ps at ss and -11.8 to +16.7 ps at ff.
 
 ## Later change
 

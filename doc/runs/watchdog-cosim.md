@@ -155,8 +155,8 @@ case was run.
 
 ### Scratch run at ff, -40 C, 1.89 V
 
-Before the hot run the same restart was run by hand (the procedures of `benches/watchdog_cosim.tcl`
-from a short Tcl driver, not through `signoff sim`) at the loop bench's own ff corner, from the
+Before the hot run the same restart was run from a short Tcl driver that called the procedures of
+`benches/watchdog_cosim.tcl` outside `signoff sim` at the loop bench's own ff corner, from the
 last lead-in of the clean-clone CI run at commit `3a67503` (band 2, code 19, 0.9543 V, -0.018%
 off), with that run's header and cell netlist. It gave the same picture: 14 feedback edges after
 the last reference edge, periods growing from 20 ns to 203 ns, the last edge at 773 ns after the
