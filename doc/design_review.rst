@@ -44,7 +44,7 @@ First review
        model). The logic bench starts up at N = 10, 14 and 20 on each corner's table. At ss and
        -40 C the largest step is 32.2% and misses the row (crossing runs at a4132b3,
        schematic), which is open as ``ring-band-steps``. The model and logic benches have not
-       run at the crossings (``crossings``, open).
+       run at the crossings.
    * - DR-2
      - serious
      - The range rows had 1.5 to 2% margin at the window ends, and the MIM corner alone lifts the
@@ -158,8 +158,8 @@ First review
        locked, and the spur and power only when the transistor run is locked as well (record
        "Loop bench runs"). The settling run met the lock rule 3.76, 6.00 and 3.56 us after
        closing at tt, ss and ff (same record, section "Extracted front end", PFD and pump
-       extracted). At ss it starts 42 mV below the lock point and meets the rule 0.4 us before
-       its end (``ss-top-band``, open). The whole loop on transistors over the same 320 cycles
+       extracted). At ss it starts 42 mV below the lock point and meets the rule 0.64 us before
+       its end in the clean-clone run at c89f14d (``ss-top-band``, open). The whole loop on transistors over the same 320 cycles
        locked at tt with 9.0 ps (record "Whole-transistor loop runs", schematic), at ss with
        35.6 ps and at ff with 2.45 ps (same record, PFD and pump extracted). At ss that is 23 ps
        above the settling run's figure, and the cause is not found (``lock-whole-corners``,
@@ -231,8 +231,9 @@ Second reading
        2M at tt, ss, ff and both crossings (note "divcnt: stuck at ss and -40 C" and attempts
        record "divider_every_ratio at ss and -40 C", ``signoff sim`` runs, schematic). The cold
        row has not yet run in a clean-clone run. Band 0 reaches 1835 MHz at ff, above the
-       bench's 1.6 GHz, and only a scratch run at 1.9 GHz covers that (``ring-divider-top``,
-       open).
+       bench's 1.6 GHz, so the row ``divider_every_ratio_top`` runs the same bench at 1.95 GHz
+       at ff (``signoff sim`` runs at 1.95 GHz gave every ratio right at tt, ss and ff, and at
+       ff with a 5 ps time step, schematic), and CI.
    * - R2-3
      - moderate
      - A write to DIV, BAND or CODE while locked had no defined effect.
@@ -297,8 +298,8 @@ run and source.
        edges", schematic). Row ``pump_balance`` (19 ps) gave 5.97, 13.2 and 7.35 ps (clean-clone
        run at 2c96da3, PFD and pump extracted) and 11.1 and 5.5 ps at the crossings (crossing
        runs at a4132b3, PFD and pump extracted). The balancing-capacitor fault gave 15.2 to
-       22.0 ps in the clean-clone run, so it fails the row only narrowly
-       (``pump-fault-margin``, open). The drawn pump's ``cp_charge`` row is under L-2.
+       22.0 ps in the clean-clone run at 2c96da3, so it failed the row only narrowly; it is now
+       caught by ``pump_source_lag`` and ``pump_balance`` together (RV-17). The drawn pump's ``cp_charge`` row is under L-2.
    * - RV-3
      - serious
      - The regulator's lag zero at 2 MHz lay inside the 2.5 MHz loop, and with the ring off the
@@ -332,8 +333,8 @@ run and source.
        times resistor left the loop gain falling with temperature").
      - Ring bench prints the gain per band, and the model bench the code for every N. The codes
        were 15 to 21 at tt, 13 to 21 at ss and 18 to 22 at ff (clean-clone run at 2c96da3,
-       model), inside 12 to 26. The pump bench still runs code 18 at every corner
-       (``pump-codes``, open), the relative gain spans 1.30 to 2.52 per volt over corners and
+       model), inside 12 to 26. The pump bench runs at the code that calibration
+       picks for N = 20 at each corner (RV-24), the relative gain spans 1.30 to 2.52 per volt over corners and
        crossings (``ring-gain-spread``, open), and the ring PMOS length stands as
        ``ring-flicker-length`` (open).
    * - RV-6
@@ -356,8 +357,8 @@ run and source.
        over codes 6 to 31 and the window, and the reverse leak is 0.36 nA (0.09 mV over 10 us)
        (note "Pump output leakage and current match over the codes", scratch runs, schematic).
      - Scratch runs over codes at five corners (note "Pump output leakage and current match
-       over the codes", schematic). The pump bench itself runs code 18 only (``pump-codes``,
-       open). In the transistor watchdog run at ff 125 C 1.71 V, vctrl held within 0.03 mV/us
+       over the codes", schematic). The pump bench runs at codes 16, 21 and 19 at tt, ss and
+       ff (RV-24). In the transistor watchdog run at ff 125 C 1.71 V, vctrl held within 0.03 mV/us
        over 1.35 us after the pump was disabled (record "Watchdog run on transistors").
    * - RV-8
      - moderate
@@ -580,7 +581,7 @@ rebuilt yet and stand open.
      - serious
      - A short reference gap during a count corrupts calibration without a flag.
      - Not rebuilt yet.
-     - Open.
+     - Open (``calibration-reference-gap``).
    * - RV-20
      - serious
      - Benches shared block figures through ``build/blocks``; no fault moved a model row;
@@ -606,8 +607,9 @@ rebuilt yet and stand open.
    * - RV-23
      - moderate
      - Precharge restart, one-flop output select, divider stall and the divider's top speed.
-     - Not rebuilt yet.
-     - Open (``outdrv-synchroniser``, ``ring-divider-top``).
+     - The divider's top speed is the row ``divider_every_ratio_top`` (1.95 GHz at ff). The rest
+       is not rebuilt yet.
+     - Open (``outdrv-synchroniser``); CI for the divider row.
    * - RV-24
      - moderate
      - Records did not match their runs; the mismatch row ran at code 18 everywhere.

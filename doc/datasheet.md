@@ -321,4 +321,4 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
 | Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
-| Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.08 ns of setup slack at the slow corner there, and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
+| Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.64 ns of setup slack at the slow corner there (clean-clone run at c89f14d), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
