@@ -3,7 +3,7 @@
 Band 0 reaches 1835 MHz at ff at the top of the control window (ring bench, clean-clone run at
 c89f14d), above the 1.6 GHz at which `divider_every_ratio` runs. The same bench was run with its
 input at 1.95 GHz, 6% above that, on the tree of commit 1af6aac (schematic of the kit inverter,
-div2 and divcnt, FB loaded as in the core), started 23:33 UTC:
+div2 and divcnt, FB loaded as in the core), one after another from 23:25 UTC:
 
 | Command | Corner | Ratio errors, M = 5 to 10 |
 |---|---|---|
