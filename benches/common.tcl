@@ -26,8 +26,13 @@ proc run_deck {name text required} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         fail "$name: ngspice stopped: $message (see $log)"
     }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return [deck_results $name [expr {([clock milliseconds] - $start) / 1000.0}] $required]
+}
 
+# The "name = value" lines of a finished run's log, checked as run_deck checks them
+proc deck_results {name seconds required} {
+    global run_dir
+    set log [file join $run_dir $name.log]
     set handle [open $log]
     set text [read $handle]
     close $handle

@@ -43,9 +43,12 @@ proc loop_progress {message} {
 
 # run_deck with progress lines and the run's time points
 proc loop_simulate {name text required} {
-    global run_dir
     loop_progress "$name started"
-    set figures [run_deck $name $text $required]
+    return [loop_finished $name [run_deck $name $text $required]]
+}
+
+proc loop_finished {name figures} {
+    global run_dir
     set points ""
     set handle [open [file join $run_dir $name.log]]
     foreach line [split [read $handle] \n] {
@@ -57,6 +60,39 @@ proc loop_simulate {name text required} {
     dict set figures points $points
     loop_progress "$name finished: [format %.1f [dict get $figures wall_s]] s, $points time points"
     return $figures
+}
+
+# A run in a process of its own, for loop_wait to collect. ngspice's exit status goes to a file
+# that appears only once it is complete.
+proc loop_start {name text} {
+    global run_dir
+    set deck [file join $run_dir $name.sp]
+    set status [file join $run_dir $name.status]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    file delete $status $status.part
+    loop_progress "$name started"
+    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3.part"; mv "$3.part" "$3"} \
+        sh $deck [file join $run_dir $name.log] $status &
+    return [dict create name $name status $status start [clock milliseconds]]
+}
+
+proc loop_wait {started} {
+    set name [dict get $started name]
+    set status [dict get $started status]
+    while {![file exists $status]} {
+        after 1000
+    }
+    # the run's own time, to the second, not the time spent waiting for it
+    set seconds [expr {[file mtime $status] - [dict get $started start] / 1000.0}]
+    set handle [open $status]
+    set code [string trim [read $handle]]
+    close $handle
+    if {$code ne "0"} {
+        fail "$name: ngspice stopped with status $code (see [file rootname $status].log)"
+    }
+    return [loop_finished $name [deck_results $name $seconds {}]]
 }
 
 proc loop_figures_dict {text} {
@@ -132,18 +168,21 @@ proc loop_settling_deck {oscillator code v_start phase0 preset cycles waves} {
     return [dict create text $text t_close $t_close ref_cross $ref_cross values $values]
 }
 
-proc loop_settling {name oscillator code v_start phase0 preset} {
-    global run_dir env loop_settle_cycles
-    set vdd $env(SIGNOFF_VDD)
-    set ratio $::loop_ratio
+# Settling run started in the background; loop_settling_figures waits for it
+proc loop_settling_start {name oscillator code v_start phase0 preset} {
+    global run_dir loop_settle_cycles
     set waves [file join $run_dir $name.txt]
     set deck [loop_settling_deck $oscillator $code $v_start $phase0 $preset $loop_settle_cycles $waves]
-    set text [dict get $deck text]
-    set t_close [dict get $deck t_close]
+    return [dict create started [loop_start $name [dict get $deck text]] waves $waves \
+        t_close [dict get $deck t_close] code $code vlock [dict get $oscillator vlock_v]]
+}
 
-    set run [loop_simulate $name $text {}]
-    set figures [loop_figures_dict [loop_python settling $waves $ratio $vdd $t_close \
-        $::loop_blocks $::loop_band $code [dict get $oscillator vlock_v]]]
+proc loop_settling_figures {settling} {
+    global env
+    set run [loop_wait [dict get $settling started]]
+    set t_close [dict get $settling t_close]
+    set figures [loop_figures_dict [loop_python settling [dict get $settling waves] $::loop_ratio \
+        $env(SIGNOFF_VDD) $t_close $::loop_blocks $::loop_band [dict get $settling code] [dict get $settling vlock]]]
     dict set figures wall_s [dict get $run wall_s]
     dict set figures points [dict get $run points]
     dict set figures t_close $t_close
@@ -503,20 +542,22 @@ proc loop_runs {blocks_json band code} {
         return
     }
 
-    # Settling runs: from the tap with the feedback late, then from the mirror of that start, which
-    # lies between taps, so C1 holds it alone until closing
-    set settling [loop_settling settling $oscillator $code $tap_v $loop_phase0 1]
+    # Settling runs: from the tap with the feedback late, and from the mirror of that start, which
+    # lies between taps, so C1 holds it alone until closing. The second runs beside the first and
+    # the transistor runs, which need only the first.
+    set other_run [loop_settling_start settling_other $oscillator $code [expr {2 * $vlock - $tap_v}] \
+        [expr {-$loop_phase0}] 0]
+    set settling [loop_settling_figures [loop_settling_start settling $oscillator $code $tap_v $loop_phase0 1]]
     if {![dict exists $settling settling_locked]} {
         fail "settling: no lock state"
     }
-    set other [loop_settling settling_other $oscillator $code [expr {2 * $vlock - $tap_v}] \
-        [expr {-$loop_phase0}] 0]
     set locked [dict get $settling settling_locked]
     set v_settled [expr {$locked ? [dict get $settling vc1_final_v] : [dict get $settling vc1_final_unlocked_v]}]
     set zero_skew [expr {1e-12 * [dict get $settling [expr {$locked ? "spe_signed_ps" : "spe_signed_unlocked_ps"}]]}]
 
     set core [loop_core_runs $oscillator $band $code $v_settled $zero_skew]
     dict with core {}
+    set other [loop_settling_figures $other_run]
 
     set handle [open [file join $run_dir loop_runs.json] w]
     puts $handle [format {{"corner": "%s", "vdd_v": %s, "ratio": %d, "close_s": %s, "stretch_start_s": %s, "step_time_s": %s, "step_s": %s, "zero_skew_s": %s}} \

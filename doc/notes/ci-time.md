@@ -56,3 +56,11 @@ minutes. The model benches spent about six minutes each waiting, and the loop be
 minutes summed, 11 more than before, most of it at tt, where band 0's faster ring gives more time
 points in every lead-in. The flow bench took 387 s on two threads. Further cuts are open
 (`ci-budget-margin`).
+
+The shared record went again with the rebuilt loop bench, and each bench measures its own blocks.
+The clean-clone run at `c89f14d` took 1906 s on 8 cores and 156.3 CPU-minutes, with the loop
+bench at ff the last to end after 24.5 minutes, two settling runs of about four minutes each
+among them. The second settling run (the RV-10 row) needs nothing from the transistor runs and
+they need nothing from it, so it now runs in a process of its own beside the first settling run
+and the transistor runs. At tt the bench gave the same figures to the last printed digit
+(`signoff sim signoff/pll.toml loop --corner tt` beside eight other jobs).
