@@ -1,7 +1,7 @@
 * FB as the divider drives it: a copy of divcnt's output stage, driven at its node tc
 * Every device and wire load is divcnt's own; the mux devices that ld and ldb steer are kept for
 * their gate load alone, with drain and source on their rail.
-.subckt fb_stage VDD VSS TC FB
+.subckt fb_stage VDD VSS TC FB FBL
 * tc to ldb
 xmitp ldb TC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmitn ldb TC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,7 +4,7 @@
 * pipeline holds real counts when the detector is enabled.
 vcosim_reset cosim_reset 0 pwl(0 0 @T_RESET@ 0 @T_RESET_END@ @VDD@)
 vcosim_enable cosim_enable 0 pwl(0 0 @T_CLOSE@ 0 @T_CLOSE_END@ @VDD@)
-acosim_inputs [ref xfb.fbl cosim_reset cosim_enable] [rtl_ref rtl_fb rtl_reset rtl_enable] cosim_adc
+acosim_inputs [ref fbl cosim_reset cosim_enable] [rtl_ref rtl_fb rtl_reset rtl_enable] cosim_adc
 .model cosim_adc adc_bridge(in_low=@HALF_VDD@ in_high=@HALF_VDD@)
 acosim_rtl [rtl_ref rtl_fb rtl_reset rtl_enable] [rtl_locked rtl_lost] cosim_rtl
 .model cosim_rtl d_cosim simulation="ivlng" sim_args=["@IMAGE@"]

@@ -58,7 +58,7 @@ abehavioural_divider ring_clock fb_digital divider_behavioural
 abehavioural_bridge [fb_digital] [fbsrc] bridge_behavioural
 .model bridge_behavioural dac_bridge(out_low=0 out_high=@VDD@ t_rise=100p t_fall=100p)
 rbehavioural_fb fbsrc tc 50
-xfb vdd 0 tc fb fb_stage
+xfb vdd 0 tc fb fbl fb_stage
 
 .ic v(vctrl)=@V_START@ v(vc1)=@V_START@
 * the dynamic PFD's precharge nodes start high, as after a reset

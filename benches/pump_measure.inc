@@ -17,7 +17,7 @@ rref ref_src ref 50
 * every skew is taken between the 50 % points of REF and FB at the PFD's inputs.
 vtc tc_src 0 pulse(0 {vdd} {tdref+skew_first-fb_stage_delay} {tedge} {tedge} {fb_high-tedge} {tref+skew_step})
 rtc tc_src tc 50
-xfb vdd 0 tc fb fb_stage
+xfb vdd 0 tc fb fbl fb_stage
 
 * vctrl held through 100 ohm
 vhold hold 0 {vhold}

@@ -185,3 +185,19 @@ def test_deck_is_the_loop_deck_with_the_cosim_lines(tmp_path):
     assert float(sources["vcosim_enable"][2]) == pytest.approx(close, rel=1e-9)
     assert float(sources["vcosim_reset"][2]) == pytest.approx(50.501e-9, rel=1e-9)
     assert not any("@" in line for line in deck if not line.startswith("*"))
+
+
+def test_rtl_inputs_are_nodes_of_the_top_level():
+    # A dotted name in a top-level element is a new, unconnected node, not the subcircuit's one
+    import re
+    cosim = (ROOT / "benches" / "lock_cosim.sp").read_text()
+    settling = (ROOT / "benches" / "loop_settling_behavioural.sp").read_text()
+    inputs = re.search(r"^acosim_inputs \[([^\]]*)\]", cosim, re.M).group(1).split()
+    driven = set()
+    for line in (settling + cosim).splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xvre" and not line.startswith("acosim"):
+            driven.update(word.lower() for word in words[1:])
+    for node in inputs:
+        assert "." not in node, node
+        assert node.lower() in driven, node

@@ -42,9 +42,9 @@ def run_deck(tmp_path, zeros_ps=(25.0, -10.0, 5.0), lags_ps=(7.0, -3.0), sign=1,
     if not node_b:
         nodes = nodes.replace("vb b 0 pulse(", "vb b 0 {vdd}\n* pulse(")
     # a matched line delays TC by the stage's delay, plus an error that the bench does not know of
-    stage = (f".subckt fb_stage VDD VSS TC FB\n"
+    stage = (f".subckt fb_stage VDD VSS TC FB FBL\n"
              f"tline TC VSS far VSS z0=50 td={STAGE_DELAY * 1e12 + stage_error_ps}p\n"
-             f"rfar far VSS 50\n"
+             f"rfar far VSS 50\nrfbl FBL VSS 1k\n"
              + ("efb FB VSS far VSS 2\n" if fb else "rfb FB VSS 1k\n")
              + ".ends\n")
     deck = f"""pump measurement test with a behavioural pump
