@@ -2,10 +2,9 @@
 
 In this run the RTL lock detector watches a real settling run. `make lock-cosim CORNER=tt` runs
 `tclsh benches/lock_cosim.tcl` under `signoff sim` as a command bench, so the run gets the
-corner's models and the extracted PFD and pump. The bench takes the loop bench's block measurement at its
-corner (`benches/corner_blocks.tcl`, made by the bench itself or read from `build/blocks` when a
-loop or model bench of the same corner and netlist made it), lets the emulated calibration choose
-band and code at N = 20,
+corner's models and the extracted PFD and pump. The bench measures the blocks at its corner in
+its own run folder, as the loop bench does (`benches/corner_blocks.tcl`), lets the emulated
+calibration choose band and code at N = 20,
 and runs the loop bench's settling deck: bias, PFD, pump, filter and preset on transistors (PFD
 and pump from their Magic extraction, capacitance only, the rest schematic), with the regulator,
 ring and divider behavioural and fitted to the measured blocks. The loop closes from the preset
@@ -13,7 +12,8 @@ tap with the feedback 1 ns late, as in the loop bench's first settling run, but 
 for 1300 reference cycles after closing instead of 320.
 
 The product's `pll_edge_counter` and `pll_lock_detect`, compiled unchanged by Icarus with
-`pll_pkg`, run inside ngspice through d_cosim (`simulation="ivlng"`). REF and FB reach them through
+`pll_pkg`, run inside ngspice through d_cosim (`simulation="ivlng"`). REF and the logic's copy of
+FB (FBL, from the copy of divcnt's output stage) reach them through
 adc_bridge models with their threshold at VDD/2, and `locked` and `lost` come back through
 dac_bridge models, so they are saved with the analog waveforms. The bridges load no node, so the
 settling circuit is the loop bench's. The deck is the loop bench's settling deck up to its
