@@ -167,7 +167,7 @@ every step of start-up, restart and mode change in reference cycles and microsec
 (`pip install ./model`), and `pllmodel.api` answers from a corner's block table and N: the
 emulated calibration's band and code, bandwidth, phase margin, lock time and the jitter estimate
 with each source's share (`doc/model.md`). The block tables of tt, ss and ff are committed in
-`tests/cases/` (`make cases`, last made at commit `967aaa3` with the PFD and pump extracted).
+`tests/cases/` (`make cases`, last made at commit `c89f14d` with the PFD and pump extracted).
 
 The short benches also ran at the crossings (`make crossings`, `doc/runs/crossings.md`): ss at
 -40 C, ff at 125 C with 1.71 V, and the passives against the transistors (ss with low resistors

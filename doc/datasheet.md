@@ -253,15 +253,15 @@ slow corner's worst setup path is the fast pump gate's half-cycle path on FB, wh
 
 The tuning curves show every band's measured points and the monotone cubic through them that the
 model uses. They are drawn by `make plots` from the block tables in `tests/cases/`, which the model
-bench wrote at commit `967aaa3` (the ring through its regulator and level shifter, schematic; the
-PFD and pump extracted). The ring tables of the run at `2c96da3` are the same to every printed
-digit.
+bench wrote at commit `c89f14d` (`make cases` in a fresh clone; the ring through its regulator and
+level shifter, schematic; the PFD and pump extracted). They are the tables of the model bench in
+the clean-clone run at the same commit, whose jitter figures they give again.
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
 The phase noise is the model's estimate at tt for N = 20 (band 0, code 16), drawn by `make plots`
-from the tt block table in `tests/cases/` (commit `967aaa3`, extracted front end) with the band
-search that keeps its stopping band, where the model gives 6.88 ps. Near 1 MHz the regulator and the filter
+from the tt block table in `tests/cases/` (commit `c89f14d`, extracted front end) with the band
+search that keeps its stopping band, where the model gives 6.89 ps. Near 1 MHz the regulator and the filter
 resistor set the noise, and below 100 kHz the pump does.
 
 ![Lock transient at tt](plots/lock_tt.png)

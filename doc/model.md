@@ -67,17 +67,17 @@ for name, share in figures.jitter.shares.items():
 
 ```
 Calibration(ratio=20, band=0, code=16, failed=False, clamped=False)
-2.51 MHz, 65.5 degrees, lock 0.60 us, jitter 6.88 ps
+2.51 MHz, 65.4 degrees, lock 0.60 us, jitter 6.89 ps
   ring: 2.17 ps, 10%
   regulator: 4.64 ps, 45%
   resistor: 3.93 ps, 33%
-  pump: 2.10 ps, 9%
+  pump: 2.13 ps, 10%
   reference: 0.50 ps, 1%
   divider: 1.00 ps, 2%
 ```
 
 These are the model's figures from that committed table, which `make cases` copied from the
-model bench at tt with the extracted front end and which was last changed at commit `bca318b`.
+model bench at tt with the extracted front end and which was last made at commit `c89f14d`.
 The lock time is the linear loop's settling only. The logic declares lock no sooner than four
 256-cycle windows after closing (see "Start-up and mode timing").
 
