@@ -47,6 +47,26 @@ proc loop_simulate {name text required} {
     return [loop_finished $name [run_deck $name $text $required]]
 }
 
+# A run whose deck names a file of the run folder by its name alone. ngspice lowercases the path
+# in a d_cosim model's sim_args, so the image is named without its folder and the run starts in
+# the run folder.
+proc loop_simulate_here {name text required} {
+    global run_dir
+    set here [pwd]
+    cd $run_dir
+    set code [catch {loop_simulate $name $text $required} result]
+    cd $here
+    return -code $code $result
+}
+
+proc loop_local_name {path} {
+    set name [file tail $path]
+    if {$name ne [string tolower $name]} {
+        fail "file name $name has capitals, which ngspice would lose"
+    }
+    return $name
+}
+
 proc loop_finished {name figures} {
     global run_dir
     set points ""

@@ -188,7 +188,7 @@ def test_deck_is_the_loop_deck_with_the_cosim_lines(tmp_path):
 
 
 def test_rtl_inputs_are_nodes_of_the_top_level():
-    # A dotted name in a top-level element is a new, unconnected node, not the subcircuit's one
+    # every RTL input is a node that a top-level element of the deck drives
     import re
     cosim = (ROOT / "benches" / "lock_cosim.sp").read_text()
     settling = (ROOT / "benches" / "loop_settling_behavioural.sp").read_text()

@@ -1,12 +1,20 @@
-# Lock co-simulation fed from a node that did not exist
+# Co-simulation image lost in a folder with capitals
 
-Once divcnt gave the logic its own FB copy, the lock co-simulation's bridge was pointed at the
-copy inside the FB stage as `xfb.fbl`. In a top-level element ngspice takes a dotted name as a new
-node of that name, not as the subcircuit's node, so the RTL's FB input hung on an unconnected node
-and saw no edge at all. `make lock-cosim CORNER=tt` at commit c89f14d (fresh clone, 23:26 UTC)
-settled as the loop bench does (-0.67 ps, lock after 4.50 us, 256 FB edges in each of its five
-windows), while the RTL lock detector never raised lock, and the bench failed.
+`make lock-cosim CORNER=tt` in fresh clones under `/work/rel/relA` (commit c89f14d) and
+`/work/rel/relE` settled as the loop bench does (-0.67 ps, lock after 4.50 us, 256 FB edges in
+each of five windows), but the RTL lock detector never raised lock and the bench failed. The log's
+first line shows why: ngspice lowercases the path in a d_cosim model's `sim_args`, so it looked for
+`/work/rel/rela/.../lock_top.vvp`, found nothing, and ran with a co-simulator of no inputs and no
+outputs, after a warning only. `make watchdog-cosim` under `/work/rel/relD` lost its RTL the same
+way, so the pump enable never reached the core and that run reported that the pump was not enabled
+before the reference stopped. CI's clone sits in a lowercase folder, where neither shows.
 
-Fix: the FB stage brings FBL out as a port, the settling and pump decks connect it, and the
-bridge takes the top-level node `fbl`. A unit test checks that every RTL input of the
-co-simulation deck is a node that a top-level element drives.
+While this was traced, the bridge's input was first blamed: it took the logic's FB copy as
+`xfb.fbl`, a node inside the FB stage. ngspice does connect such a dotted name to the subcircuit's
+node (a 1 Mohm load on `x1.mid` of a divider moves it, in a five-line deck), so that was not the
+fault. The FB stage now brings FBL out as a port all the same, and the bridge takes the top-level
+node `fbl`.
+
+Fix: the co-simulation benches name the image by its file name alone and start ngspice in the run
+folder (`loop_simulate_here`); a name with capitals fails the bench. A unit test runs a d_cosim
+inverter from a folder with capitals and checks its output.
