@@ -19,7 +19,7 @@ machine.
 | first loop bench (preset 20 mV above the predicted lock voltage, 2 ns, 5 us after closing) | tt | locked | 10.2 ps, -69.2 dBc (rising edges only), 4.07 mW | 2200 s | 315,110 for 5.8 us |
 | same | ss | not settled after 5 us | last two 50-cycle means -32.5 and -42.1 ps | | |
 | same | ff | not finished within the bench's 60 minutes | none | over 3600 s | |
-| lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC; stopped before it ended, with the session of its caller | none | | |
+| lead-in and restart (this deck), tap 3 at 0.9995 V, 1 ns, 320 cycles | tt | started 02:50 UTC; stopped before it ended, when the process that had started it was stopped | none | | |
 | same, started 03:24 UTC with `make lock-whole CORNER=tt` | tt | locked; the bench itself failed after the run, because its figure step read 5 of the 7 columns that the deck writes (mended since); figures computed from the run's waveforms with `python3 -m pllmodel.loop_figures whole whole.txt 20 1.8` | 8.98 ps (signed -8.98, the 50 cycles before -8.79), -66.1 dBc from both edges, 5.357 mW | 4373 s for the whole run, 148 s for the lead-in | 351,380 |
 | same, `make lock-whole CORNER=ss` in a clone at commit `e18b111` with the counter of `4c3aaaf` (after its keeper mend), PFD and pump extracted | ss | locked (last two 50-cycle means -34.85 and -35.64 ps) | 35.6 ps (signed -35.6), -76.2 dBc from both edges, 4.95 mW; band 0, code 21, from tap 4 at 0.9989 V | 5673 s for the whole run, 179 s for the lead-in, beside five to seven other jobs | 344,206 |
 | same, `make lock-whole CORNER=ff` in a second clone, as the ss run | ff | locked (last two 50-cycle means 2.46 and 2.45 ps) | 2.45 ps (signed +2.45), -64.8 dBc from both edges, 5.81 mW; band 2, code 19, from tap 1 at 0.9418 V | 9420 s for the whole run, 244 s for the lead-in, beside five to nine other jobs | 377,851 |
