@@ -1,8 +1,8 @@
-# Block measurements of the model and loop benches: decks and the arithmetic on their waveforms
+# Block measurements of the model and loop benches: the decks of benches/blocks and the
+# arithmetic on their waveforms
 
 # Waveform arithmetic
-# Every procedure here raises an error on input that it cannot use, and the bench turns that
-# error into a failure.
+# Each procedure raises an error on input that it cannot use, and the bench fails on it.
 
 # A plain decimal number; Tcl's own test also takes nan and inf
 proc is_number {value} {
@@ -425,14 +425,68 @@ proc band_steps {frequencies} {
 }
 
 # Decks
-# The procedures below read these globals, set by the driver: header, netlist, vdd, run_dir,
-# and the constants v_mid and band_max.
+# The procedures below read these globals, set by the driver: header, netlist, vdd, temp,
+# run_dir, and the constants v_mid and band_max.
 
-# One simulation, its wall time noted in the run folder's bench.log. The log must show every
-# analysis at the deck's temperature: the corner's, or the one a deck sets after the header.
+set block_folder [file join [file dirname [file normalize [info script]]] blocks]
+
+# Top file of a block deck
+# PARAMETERS become .param lines and START the bias's .nodeset. SETTINGS (file names, lists and
+# times) become control-language variables. They are quoted, because ngspice keeps only six digits
+# of a number that it reads into a variable, as it does of a .csparam value.
+proc block_deck {title deck temp parameters start {settings {}}} {
+    global header netlist vdd block_folder
+    set text "* $title\n.include $header\n.include $netlist\n"
+    if {$temp ne ""} {
+        # a later .temp replaces the header's, and the log's "Doing analysis at TEMP" shows it
+        append text ".temp $temp\n"
+    }
+    foreach {name value} [concat [list vdd $vdd] $parameters] {
+        append text ".param $name=$value\n"
+    }
+    if {$start ne ""} {
+        append text [bias_nodeset $start]
+    }
+    if {[llength $settings] > 0} {
+        append text ".control\n"
+        foreach {name value} $settings {
+            if {[string index $value 0] ne "("} {
+                set value "\"$value\""
+            }
+            append text "set $name = $value\n"
+        }
+        append text ".endc\n"
+    }
+    append text ".include [file join $block_folder $deck.sp]\n.end\n"
+    return $text
+}
+
+# Top file with the blocks folder's files written out
+proc deck_text {text} {
+    global block_folder
+    set expanded {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $block_folder $path]
+            }
+            if {[file dirname [file normalize $path]] eq $block_folder} {
+                set handle [open $path]
+                lappend expanded [deck_text [read $handle]]
+                close $handle
+                continue
+            }
+        }
+        lappend expanded $line
+    }
+    return [join $expanded \n]
+}
+
+
+# Runs and their checks
 proc run_block {name text {required {}}} {
     set figures [run_plain $name $text $required]
-    if {[regexp -line {^xbias } $text]} {
+    if {[regexp -line {^xbias } [deck_text $text]]} {
         check_bias $name $text $figures
     }
     return $figures
@@ -499,14 +553,11 @@ proc supply_and_bias {loaded {temp ""}} {
     return $text
 }
 
+
 # Bias start
-# A beta multiplier also balances at zero current, and on the chip its start-up circuit picks the
-# working state, not a DC search. The bias cell alone is therefore started once for each
-# temperature as the core starts it (PD high, then released, uic), its DC point is solved from a
-# nodeset at the end of that run, and every deck sets its bias nodes to that point. Each deck
-# prints its own bias point after an op, and run_block fails it unless every node lies within
-# 1 mV of the start. Nodes that hang from VDD are compared as their drop from VDD, because a
-# deck's load lowers VDD behind the supply's 0.5 ohm by up to a millivolt.
+# A beta multiplier also balances at zero current, so every deck starts the bias from the point
+# that the bias alone reaches from power-down, and fails if its own point lies more than 1 mV away.
+# Nodes that hang from VDD are compared as their drop from VDD, which a deck's load moves.
 set bias_nodes {nb pb ns x xm ng od tl sr pr nc nr xr}
 set bias_high_side {pb xm pr}
 set bias_tolerance 1e-3
@@ -549,41 +600,12 @@ proc bias_start {temp} {
     return $point
 }
 
-# The bias alone, every output loaded, power-down from PD_SOURCE
-proc bias_cell_lines {pd_source} {
-    global vdd
-    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 $pd_source\nrpd pd_source pd 50\n"
-    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
-    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
-        append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
-    }
-    return $text
-}
-
-# 100 ns in power-down, then 1 us running; the nodes at the end
 proc bias_startup_deck {temp} {
-    global bias_nodes vdd
-    set text [deck_start "bias start-up from power-down" $temp]
-    append text [bias_cell_lines "pwl(0 $vdd 100n $vdd 101n 0)"]
-    append text "[control_start]tran 1n 1.1u 0 1n uic\n"
-    foreach node $bias_nodes {
-        append text "let end_$node = v(xbias.$node)\[length(time)-1\]\necho \"$node = \$&end_$node\"\n"
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "bias start-up from power-down" bias_startup $temp {} ""]
 }
 
-# DC point from the nodes at the end of the start-up
 proc bias_point_deck {temp point} {
-    global bias_nodes
-    set text [deck_start "bias operating point from its start-up" $temp]
-    append text [bias_cell_lines 0] [bias_nodeset $point]
-    append text "[control_start]op\n"
-    foreach node $bias_nodes {
-        append text "let settled_$node = v(xbias.$node)\necho \"$node = \$&settled_$node\"\n"
-    }
-    append text "echo \"vdd = \$&v(vdd)\"\n.endc\n.end\n"
-    return $text
+    return [block_deck "bias operating point from its start-up" bias_point $temp {} $point]
 }
 
 proc bias_nodeset {point} {
@@ -849,6 +871,7 @@ proc ring_difference {first second} {
     }
     return $largest
 }
+
 
 # Regulator response
 # The running ring is represented at vreg by its average: a resistor of vreg over the mean load

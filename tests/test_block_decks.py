@@ -8,6 +8,7 @@ import tcl_procs
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks.tcl"
+DECK_FOLDER = ROOT / "benches" / "blocks"
 COMMON = ROOT / "benches" / "common.tcl"
 NODES = "nb pb ns x xm ng od tl sr pr nc nr xr".split()
 HIGH_SIDE = {"pb", "xm", "pr"}
@@ -74,16 +75,20 @@ DECKS = {
 # each deck procedure, by the name of the case above that covers it
 COVERED = {"ring_deck", "regulator_deck", "pump_deck", "filter_deck", "preset_deck", "latency_deck",
            "isf_capacitance_deck", "isf_deck", "pump_noise_deck", "resistor_noise_deck",
-           "regulator_noise_deck", "ring_point_deck", "ring_noise_deck", "ring_bias_deck",
-           "bias_startup_deck", "bias_point_deck"}
+           "regulator_noise_deck", "ring_point_deck", "ring_noise_deck", "bias_startup_deck",
+           "bias_point_deck", "block_deck", "ring_bias_deck"}
+# the cases whose deck is a file of the blocks folder
+CONVERTED = {"bias_startup", "bias_point"}
+ANALYSES = ("op", "tran", "ac", "dc", "noise")
 
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
+    """Top file and the whole text, with the decks and includes of the blocks folder written out."""
     tmp_path = tmp_path_factory.mktemp("decks")
     body = STARTS + "set point [dict create band 2 vctrl 0.95 vreg 1.148 load_a 3.8e-4 freq 7.5e8]\n"
     for name, command in DECKS.items():
-        body += f'puts "=== {name}"\nputs [{command}]\n'
+        body += f'set top [{command}]\nputs "=== {name}"\nputs $top\nputs "=== {name} whole"\nputs [deck_text $top]\n'
     body += 'puts "=== procedures"\nputs [lsort [info procs *_deck]]\n'
     result = run_tcl(tmp_path, body)
     assert result.returncode == 0, result.stderr
@@ -94,59 +99,145 @@ def decks(tmp_path_factory):
     return texts
 
 
+def control_blocks(text):
+    blocks = re.findall(r"^\.control\n(.*?)^\.endc$", text, re.M | re.S)
+    return [[line.strip() for line in block.splitlines() if line.strip() and not line.strip().startswith("*")]
+            for block in blocks]
+
+
+def deck_control(text):
+    """The deck's own control block: the last one, after any settings of the top file."""
+    blocks = control_blocks(text)
+    assert blocks
+    return blocks[-1]
+
+
 def test_every_deck_procedure_is_checked(decks):
     assert set(decks["procedures"].split()) == COVERED
 
 
+def test_every_deck_is_a_file_of_the_blocks_folder(decks):
+    used = set()
+    for name in CONVERTED:
+        includes = re.findall(r"^\.include (\S+)$", decks[name], re.M)
+        assert includes[:2] == ["/kit/header.spice", "/kit/cells.spice"], name
+        assert len(includes) == 3 and Path(includes[2]).parent == DECK_FOLDER, name
+        assert decks[name].splitlines()[0].startswith("* "), name
+        assert decks[name].rstrip().endswith(".end"), name
+        used.add(Path(includes[2]).name)
+    assert used == {path.name for path in DECK_FOLDER.glob("*.sp")}
+
+
+def test_deck_files_begin_with_a_title_comment_and_leave_the_end_to_the_top_file():
+    for path in list(DECK_FOLDER.glob("*.sp")) + list(DECK_FOLDER.glob("*.inc")):
+        lines = path.read_text().splitlines()
+        assert lines[0].startswith("* "), path.name
+        assert not any(line.strip().lower() == ".end" for line in lines), path.name
+
+
 def test_every_control_block_runs_one_thread(decks):
+    for path in DECK_FOLDER.glob("*.sp"):
+        for block in control_blocks(path.read_text()):
+            assert block[0] == "set num_threads=1", path.name
     for name in DECKS:
-        lines = decks[name].splitlines()
-        controls = [index for index, line in enumerate(lines) if line.strip() == ".control"]
-        assert controls, name
-        for index in controls:
-            assert lines[index + 1].strip() == "set num_threads=1", name
+        *settings, own = control_blocks(decks[f"{name} whole"])
+        assert own[0] == "set num_threads=1", name
+        # the top file's block only sets variables
+        for block in settings:
+            for line in block:
+                assert re.fullmatch(r"set \w+ = \S.*", line), (name, line)
+
+
+def test_every_parameter_and_setting_of_a_deck_is_given(decks):
+    for name in DECKS:
+        whole = decks[f"{name} whole"]
+        given = set(re.findall(r"^\.param (\w+)=", decks[name], re.M))
+        netlist = "\n".join(line for line in whole.split(".control")[0].splitlines() if not line.startswith("*"))
+        for expression in re.findall(r"\{([^}]*)\}", netlist):
+            for word in re.findall(r"[A-Za-z_]\w*", expression):
+                assert word in given | {"floor"}, (name, word)
+        settings = set(re.findall(r"^set (\w+) = ", decks[name], re.M))
+        own = deck_control(whole)
+        loops = {line.split()[1] for line in own if line.startswith("foreach ")}
+        for line in own:
+            for word in re.findall(r"\$(\w+)", line):
+                assert word in settings | loops, (name, word)
+        for word in settings:
+            assert any(f"${word}" in line for line in own), (name, word)
 
 
 def test_every_pfd_of_a_deck_starts_reset(decks):
     # a PFD left to the operating point can start with UP and DN both high
     for name in DECKS:
-        for instance in re.findall(r"^(x\w+) (?:\S+ ){6}pfd$", decks[name], re.M):
+        whole = decks[f"{name} whole"]
+        for instance in re.findall(r"^(x\w+) (?:\S+ ){6}pfd$", whole, re.M):
             for node in ("upb", "dnb"):
-                assert re.search(rf"^\.ic .*v\({instance}\.{node}\)=", decks[name], re.M), (name, instance, node)
+                assert re.search(rf"^\.ic .*v\({instance}\.{node}\)=", whole, re.M), (name, instance, node)
 
 
 def test_every_deck_with_the_bias_starts_it_and_prints_its_point(decks):
-    with_bias = [name for name in DECKS if re.search(r"^xbias ", decks[name], re.M)]
+    with_bias = [name for name in DECKS if re.search(r"^xbias ", decks[f"{name} whole"], re.M)]
     assert set(DECKS) - set(with_bias) == {"resistor_noise"}
     for name in with_bias:
         text = decks[name]
+        whole = decks[f"{name} whole"]
         if name == "bias_startup":
             continue
         temp = 125 if re.search(r"^\.temp 125$", text, re.M) else 27
-        nodeset = re.findall(r"^\.nodeset (.*)$", text, re.M)
-        assert len(nodeset) == 1, name
+        nodeset = re.findall(r"^\.nodeset (.*)$", whole, re.M)
+        assert len(nodeset) == 1 and re.search(r"^\.nodeset ", text, re.M), name
         values = dict(re.findall(r"v\(xbias\.(\w+)\)=(\S+)", nodeset[0]))
         assert set(values) == set(NODES), name
         for node, value in start_point(0.2 if temp == 125 else 0.0).items():
             assert float(values[node]) == pytest.approx(value, abs=1e-6), (name, node)
         if name == "bias_point":
             continue
-        control = text[text.index(".control"):]
-        assert control.splitlines()[2] == "op", name
-        for node in NODES:
-            assert f'echo "bias_{node} = $&bias_{node}"' in control, (name, node)
-        assert 'echo "bias_vdd = $&v(vdd)"' in control, name
-        for save in re.findall(r"^\.save (.*)$", text, re.M):
-            assert {f"v(xbias.{node})" for node in NODES} | {"v(vdd)"} <= set(save.split()), name
+        if name not in CONVERTED:
+            control = text[text.index(".control"):]
+            assert control.splitlines()[2] == "op", name
+            for node in NODES:
+                assert f'echo "bias_{node} = $&bias_{node}"' in control, (name, node)
+            assert 'echo "bias_vdd = $&v(vdd)"' in control, name
+            for save in re.findall(r"^\.save (.*)$", text, re.M):
+                assert {f"v(xbias.{node})" for node in NODES} | {"v(vdd)"} <= set(save.split()), name
+            continue
+        own = deck_control(whole)
+        analyses = [line for line in own if line.split()[0] in ANALYSES]
+        assert analyses[0] == "op", name
+        first = own.index("op")
+        assert own[first + 1:first + 5] == [f"foreach node {' '.join(NODES)}", "let bias = v(xbias.$node)",
+                                            'echo "bias_$node = $&bias"', "end"], name
+        assert own[first + 5] == 'echo "bias_vdd = $&v(vdd)"', name
+        for save in re.findall(r"^\.save (.*(?:\n\+.*)*)$", whole, re.M):
+            assert {f"v(xbias.{node})" for node in NODES} | {"v(vdd)"} <= set(save.replace("\n+", " ").split()), name
+
+
+def test_the_driver_and_the_decks_name_the_same_bias_nodes(tmp_path):
+    result = run_tcl(tmp_path, "puts $bias_nodes")
+    assert result.stdout.split() == NODES
+    for path in DECK_FOLDER.glob("*.sp"):
+        for line in re.findall(r"^\s*foreach node (.*)$", path.read_text(), re.M):
+            assert line.split() == NODES, path.name
 
 
 def test_bias_startup_leaves_power_down_with_uic(decks):
-    text = decks["bias_startup"]
+    text = decks["bias_startup whole"]
     assert ".nodeset" not in text
-    assert re.search(r"^vpd pd_source 0 pwl\(0 1.8 100n 1.8 101n 0\)$", text, re.M)
+    assert re.search(r"^vpd pd_source 0 pwl\(0 \{vdd\} 100n \{vdd\} 101n 0\)$", text, re.M)
     assert re.search(r"^tran .* uic$", text, re.M)
-    for node in NODES:
-        assert f'echo "{node} = $&end_{node}"' in text
+    own = deck_control(text)
+    assert f"foreach node {' '.join(NODES)}" in own
+    assert 'echo "$node = $&last"' in own
+
+
+def settings(text):
+    found = {}
+    for name, value in re.findall(r"^set (\w+) = (.*)$", text, re.M):
+        words = value.strip("( )").split()
+        # quoted, so that ngspice keeps the text and not a number of six digits
+        assert all(word.startswith('"') and word.endswith('"') for word in words), (name, value)
+        found[name] = [word.strip('"') for word in words]
+    return found
 
 
 # Bias check
@@ -310,8 +401,8 @@ def test_bias_point_does_not_depend_on_the_search(kit, tmp_path):
     # without the bias start
     body = """set text [ring_point_deck 0 0.75]
 set plain [regsub -line {^\\.nodeset .*$} $text "* no start"]
-set runs [dict create start $text start_source [string map {.control ".options gminsteps=0\\n.control"} $text] \\
-    plain $plain plain_source [string map {.control ".options gminsteps=0\\n.control"} $plain]]
+set runs [dict create start $text start_source [regsub -line {^\\.end$} $text ".options gminsteps=0\\n.end"] \\
+    plain $plain plain_source [regsub -line {^\\.end$} $plain ".options gminsteps=0\\n.end"]]
 run_block checked $text {n1 n2 out}
 dict for {name deck} $runs {
     set figures [run_plain $name $deck {n1 n2 out}]
