@@ -482,6 +482,9 @@ proc deck_text {text} {
     return [join $expanded \n]
 }
 
+proc list_setting {values} {
+    return "( [join [lmap value $values {format {"%s"} $value}]] )"
+}
 
 # Runs and their checks
 proc run_block {name text {required {}}} {
@@ -553,6 +556,13 @@ proc supply_and_bias {loaded {temp ""}} {
     return $text
 }
 
+# Waves file of a run, none left from an earlier one
+proc waves_file {name} {
+    global run_dir
+    set path [file join $run_dir $name.txt]
+    file delete $path
+    return $path
+}
 
 # Bias start
 # A beta multiplier also balances at zero current, so every deck starts the bias from the point
@@ -679,12 +689,8 @@ proc bits {value count} {
 }
 
 # Ring table
-# One transient for a group of bands. The ring starts once, then the control voltage walks up
-# the window in one band and down it in the next, so that every change is one small step of
-# vctrl or one band. Each point is held long enough for the regulator to settle, and the
-# frequency is taken over whole cycles in the last WINDOW of the hold. The regulator settles
-# more slowly on a falling vctrl, when only the load pulls vreg down, so steps down get their
-# own hold.
+# The regulator settles more slowly on a falling vctrl, when only the load pulls vreg down, so
+# steps down get their own hold.
 proc ring_schedule {bands levels holds} {
     lassign $holds hold_start hold_up hold_down hold_band
     set points {}
@@ -715,7 +721,7 @@ proc ring_schedule {bands levels holds} {
 proc ring_deck {title points tmax temp waves} {
     global vdd
     set ramp 1e-9
-    set names {vc b0 b1 b2}
+    set names {ctrl b0 b1 b2}
     foreach name $names {
         set wave($name) {}
     }
@@ -732,38 +738,11 @@ proc ring_deck {title points tmax temp waves} {
             lappend wave($name) $stop $value
         }
     }
-    set stop [lindex $points end 3]
-    set text [deck_start $title $temp klu]
-    append text [supply_and_bias {ib_ldo ib_ls} $temp]
-    append text "
-* control voltage as the loop filter would hold it
-vctrl ctrl_source 0 pwl($wave(vc))
-rctrl ctrl_source vctrl 1k
-vb0 b0_source 0 pwl($wave(b0))
-rb0 b0_source b0 50
-vb1 b1_source 0 pwl($wave(b1))
-rb1 b1_source b1 50
-vb2 b2_source 0 pwl($wave(b2))
-rb2 b2_source b2 50
-ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
-ren en_source en 50
-vpre pre_source 0 0
-rpre pre_source pre 50
-
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-.probe i(xring,1) i(xlvshift,2)
-.save v(ck) v(vreg) [bias_saves]
-[control_start 1]set wr_singlescale
-tran $tmax $stop 0 $tmax
-wrdata $waves v(ck) v(vreg) i(xring:vreg) i(xlvshift:vreg)
-.endc
-.end
-"
-    return $text
+    set settings [list waves $waves tmax $tmax tstop [lindex $points end 3]]
+    foreach name $names {
+        lappend settings ${name}_wave [list_setting $wave($name)]
+    }
+    return [block_deck $title ring $temp {} [bias_start $temp] $settings]
 }
 
 # Frequency, settling drift, vreg and vreg load current of every point of a ring run
@@ -793,7 +772,6 @@ proc ring_results {points waves window} {
 }
 
 proc measure_ring {tag groups levels holds window steps temp} {
-    global run_dir
     set results {}
     set f_top ""
     set index 0
@@ -806,9 +784,8 @@ proc measure_ring {tag groups levels holds window steps temp} {
         set tmax [format %.3g [expr {1.0 / ($steps * $f_guess)}]]
         note "$tag group $index: bands $bands, maximum step $tmax s"
         set points [ring_schedule $bands $levels $holds]
-        set waves [file join $run_dir ${tag}_$index.txt]
-        set deck [ring_deck "ring table, bands $bands" $points $tmax $temp $waves]
-        run_block ${tag}_$index $deck
+        set waves [waves_file ${tag}_$index]
+        run_block ${tag}_$index [ring_deck "ring table, bands $bands" $points $tmax $temp $waves]
         set found [ring_results $points $waves $window]
         file delete $waves
         foreach result $found {
