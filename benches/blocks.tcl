@@ -849,6 +849,19 @@ proc ring_difference {first second} {
     return $largest
 }
 
+# Ring as its average load on vreg
+# The capacitor holds half the charge that the ring draws a cycle, I / (2 f vreg), because every
+# node charges from vreg once a cycle and hangs on vreg through its PMOS for half of it.
+proc ring_equivalent {point} {
+    set vreg [dict get $point vreg]
+    set load [dict get $point load_a]
+    if {$load <= 0} {
+        error "ring load current at band [dict get $point band], [dict get $point vctrl] V is not positive: $load A"
+    }
+    set resistance [expr {$vreg / $load}]
+    set capacitance [expr {$load / (2 * [dict get $point freq] * $vreg)}]
+    return [list ring_resistance [format %.6g $resistance] ring_capacitance [format %.6g $capacitance]]
+}
 
 # Regulator response
 # The running ring is represented at vreg by its average: a resistor of vreg over the mean load
@@ -866,57 +879,20 @@ proc ring_equivalent_lines {point} {
     return "r_ring_equivalent vreg 0 [format %.6g $resistance]\nc_ring_equivalent vreg 0 [format %.6g $capacitance]\n"
 }
 
+# Regulator response
 proc regulator_deck {point waves} {
     global v_mid
-    set text [deck_start "regulator, vctrl to vreg, ring as its average load" ""]
-    append text [supply_and_bias {ib_ldo}]
-    append text "vctrl ctrl_source 0 dc $v_mid ac 1
-rctrl ctrl_source vctrl 1k
-[logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]
-[control_start 1]set wr_singlescale
-echo \"vreg_dc = \$&v(vreg)\"
-ac dec 10 100k 500meg
-let gain = mag(v(vreg) / v(vctrl))
-let phase = 180 / pi * cph(v(vreg) / v(vctrl))
-wrdata $waves gain phase
-.endc
-.end
-"
-    return $text
+    return [block_deck "regulator, vctrl to vreg, ring as its average load" regulator "" \
+        [concat [list v_mid $v_mid] [ring_equivalent $point]] [bias_start ""] [list waves $waves]]
 }
 
 # Pump currents
-# UP or DN held on, the output held by a source, every code; a DC sweep takes the three output
-# voltages at once.
 proc pump_deck {codes levels temp} {
-    global vdd
-    set text [deck_start "pump currents, every code, output held" $temp]
-    append text [supply_and_bias {ib_cp} $temp]
-    foreach node {up dn code0 code1 code2 code3 code4} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input en $vdd]
-    append text "vhold out 0 [lindex $levels 0]
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-[control_start 1]"
     set from [lindex $levels 0]
     set to [lindex $levels end]
     set step [expr {([lindex $levels end] - [lindex $levels 0]) / ([llength $levels] - 1)}]
-    foreach code $codes {
-        foreach bit [bits $code 5] index {0 1 2 3 4} {
-            append text "alter vcode$index dc = [expr {$bit * $vdd}]\n"
-        }
-        foreach direction {up down} on {vup vdn} off {vdn vup} sign {1 -1} {
-            append text "alter $on dc = $vdd\nalter $off dc = 0\ndc vhold $from $to $step\n"
-            for {set index 0} {$index < [llength $levels]} {incr index} {
-                append text "let value = $sign * i(vhold)\[$index\]\necho \"${direction}_c${code}_v$index = \$&value\"\n"
-            }
-        }
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "pump currents, every code, output held" pump $temp [list vout_from $from] [bias_start $temp] \
+        [list codes [list_setting $codes] vout_from $from vout_to $to vout_step $step]]
 }
 
 proc measure_pump {tag codes levels temp} {
@@ -949,44 +925,10 @@ proc measure_pump {tag codes levels temp} {
 }
 
 # Filter and vctrl node
-# An AC current into vctrl gives the node's admittance with everything that loads it: the lpf
-# cell, the pump's output (enabled, switches off), the preset's released switches and the
-# regulator's input, with the ring's average load on vreg. A 1 Gohm feed holds the DC point and
-# is negligible at the two frequencies used.
 proc filter_deck {point temp f_mid f_high} {
-    global vdd v_mid
-    set text [deck_start "filter admittance at vctrl" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
-    foreach node {up dn code0 code1 code2 code3 tap0 tap1 tap2 step0 step1 pre preset_en} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input code4 $vdd]
-    append text [logic_input en $vdd]
-    append text "vfeed feed 0 $v_mid
-r_dc_feed feed vctrl 1e9
-iprobe 0 vctrl dc 0 ac 1
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp vctrl cp
-xlpf vctrl vc1 0 lpf
-xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]
-[control_start 1]echo \"vctrl_dc = \$&v(vctrl)\"
-ac lin 1 $f_mid $f_mid
-let y = 1 / v(vctrl)
-let g_mid = real(y)
-let b_mid = imag(y)
-echo \"g_mid = \$&g_mid\"
-echo \"b_mid = \$&b_mid\"
-ac lin 1 $f_high $f_high
-let y = 1 / v(vctrl)
-let g_high = real(y)
-let b_high = imag(y)
-echo \"g_high = \$&g_high\"
-echo \"b_high = \$&b_high\"
-.endc
-.end
-"
-    return $text
+    global v_mid
+    return [block_deck "filter admittance at vctrl" filter $temp [concat [list v_mid $v_mid] [ring_equivalent $point]] \
+        [bias_start $temp] [list f_mid $f_mid f_high $f_high]]
 }
 
 proc measure_filter {tag point temp} {
@@ -999,32 +941,8 @@ proc measure_filter {tag point temp} {
 }
 
 # Preset levels
-# Each tap alone, then with the step current sourced and sunk, into the filter and the
-# regulator's input, each from its own operating point.
 proc preset_deck {temp} {
-    global vdd
-    set text [deck_start "preset taps and steps into the filter" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
-    foreach node {up dn code0 code1 code2 code3 code4 cp_en tap0 tap1 tap2 step0 step1 pre} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input preset_en $vdd]
-    append text "xcp vdd 0 up dn cp_en code0 code1 code2 code3 code4 ib_cp vctrl cp
-xlpf vctrl vc1 0 lpf
-xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[control_start 1]"
-    for {set tap 0} {$tap < 5} {incr tap} {
-        foreach bit [bits $tap 3] index {0 1 2} {
-            append text "alter vtap$index dc = [expr {$bit * $vdd}]\n"
-        }
-        foreach state {tap source sink} step0 {0 1 0} step1 {0 0 1} {
-            append text "alter vstep0 dc = [expr {$step0 * $vdd}]\nalter vstep1 dc = [expr {$step1 * $vdd}]\nop\n"
-            append text "echo \"${state}_$tap = \$&v(vctrl)\"\n"
-        }
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "preset taps and steps into the filter" preset $temp {} [bias_start $temp]]
 }
 
 proc measure_preset {tag temp} {

@@ -78,7 +78,7 @@ COVERED = {"ring_deck", "regulator_deck", "pump_deck", "filter_deck", "preset_de
            "regulator_noise_deck", "ring_point_deck", "ring_noise_deck", "bias_startup_deck",
            "bias_point_deck", "block_deck", "ring_bias_deck"}
 # the cases whose deck is a file of the blocks folder
-CONVERTED = {"bias_startup", "bias_point", "ring", "ring_other"}
+CONVERTED = {"bias_startup", "bias_point", "ring", "ring_other", "regulator", "pump", "pump_other", "filter", "filter_other", "preset", "preset_other"}
 ANALYSES = ("op", "tran", "ac", "dc", "noise")
 
 
@@ -246,6 +246,12 @@ def test_ring_schedule_reaches_the_deck_with_every_digit(decks):
     # band 0 up the window from the start, then band 1 down it, each point after a ramp of 1 ns
     assert found["ctrl_wave"][:8] == ["0", "0.75", "2e-7", "0.75", "2.0099999999999999e-7", "0.95", "2.6e-7", "0.95"]
     assert found["b0_wave"][8:10] == ["2.61e-7", "1.8"]
+
+
+def test_pump_codes_and_levels_reach_the_deck(decks):
+    found = settings(decks["pump"])
+    assert found["codes"] == ["1", "16", "31"]
+    assert (found["vout_from"], found["vout_to"], found["vout_step"]) == (["0.75"], ["1.15"], ["0.19999999999999996"])
 
 
 # Bias check
