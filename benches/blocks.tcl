@@ -626,12 +626,6 @@ proc bias_nodeset {point} {
     return ".nodeset [join $words]\n"
 }
 
-# Vectors a deck that limits its .save keeps for the bias check
-proc bias_saves {} {
-    global bias_nodes
-    return [join [concat v(vdd) [lmap node $bias_nodes {format v(xbias.%s) $node}]]]
-}
-
 # First lines of every .control block: one thread, and the bias point of a deck with the bias
 proc control_start {{bias 0}} {
     global bias_nodes
@@ -965,47 +959,15 @@ proc measure_preset {tag temp} {
 }
 
 # Latency and pump on-time
-# The divider (div2, then divcnt at M = 10) runs from a 1 GHz clock with ring-like edges and
-# drives a PFD input as its load, and its logic copy the logic's clock input. A second PFD with the pump gets REF and FB from sources: the
-# first pair aligned, for the reset overlap, then FB 2 ns ahead of REF, so that the down current
-# settles before the reset and its half-height crossing is clear. The counter starts in whatever
-# state the DC point leaves it, which moves with the search (a first FB edge at 19.6 or 31.6 ns
-# at tt), and from a count below 2 it takes 17 counts of 2 ns to reach its loop. The run
-# therefore lasts 50 ns, and the delay is taken at the last FB edge.
 proc latency_deck {waves} {
-    global vdd v_mid
-    set text [deck_start "latency of divider, PFD and pump; reset overlap" "" klu]
-    append text [supply_and_bias {ib_cp}]
-    append text "vck ck_source 0 pulse(0 $vdd 1n 60p 60p 440p 1n)
-rck ck_source ck 50
-[logic_input m0 0][logic_input m1 $vdd][logic_input m2 0][logic_input m3 $vdd]
-xdiv2 vdd 0 ck half div2
-xdivcnt vdd 0 half m0 m1 m2 m3 fb_divider fbl_divider divcnt
-xpfd_load vdd 0 0 fb_divider up_load dn_load pfd
-cw_fblogic fbl_divider 0 10f
-vref ref_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 27n 0 27.1n $vdd 37n $vdd 37.1n 0)
-rref ref_source ref 50
-vfb fb_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 25n 0 25.1n $vdd 35n $vdd 35.1n 0)
-rfb fb_source fb 50
-[logic_input en $vdd][logic_input code0 0][logic_input code1 0][logic_input code2 0][logic_input code3 0][logic_input code4 $vdd]
-xpfd vdd 0 ref fb up dn pfd
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-vhold out 0 $v_mid
-* Both PFDs start reset. Left to the operating point, the pump's PFD came up with UP and DN both
-* high at ff and held them until the first edges, which read as 1.3 ns of overlap.
-.ic v(xpfd.upb)=$vdd v(xpfd.dnb)=$vdd v(xpfd_load.upb)=$vdd v(xpfd_load.dnb)=$vdd
-[control_start 1]set wr_singlescale
-tran 5p 50n 0 5p
-wrdata $waves v(ck) v(half) v(fb_divider) v(fb) v(up) v(dn) i(vhold)
-.endc
-.end
-"
-    return $text
+    global v_mid
+    return [block_deck "latency of divider, PFD and pump; reset overlap" latency "" [list v_mid $v_mid] \
+        [bias_start ""] [list waves $waves]]
 }
 
 proc measure_latency {tag} {
-    global run_dir vdd
-    set waves [file join $run_dir $tag.txt]
+    global vdd
+    set waves [waves_file $tag]
     run_block $tag [latency_deck $waves]
     lassign [read_waves $waves 7] times ck half fb_divider fb up dn current
     set level [expr {$vdd / 2}]
@@ -1053,38 +1015,13 @@ proc measure_latency {tag} {
 }
 
 # Impulse sensitivity of the ring
-# The kicked node is the ring's output. Its capacitance comes from an AC run with the ring
-# stopped (EN low, the node high), as the imaginary part of its admittance at 100 MHz, and the
-# charge swing is that capacitance times the node's swing in the quiet run. The kicks are placed
-# from the quiet run's edges, so that they walk once round the cycle in steps of 1/KICKS. The
-# quiet run has no kick breakpoints, and its time steps differ from the kicked run's after the
-# first kick only.
 proc isf_capacitance_deck {band level} {
-    global vdd
-    set text [deck_start "ring output node capacitance, ring stopped" ""]
-    append text [supply_and_bias {ib_ldo ib_ls}]
-    lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en 0][logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-iprobe 0 ring_out dc 0 ac 1
-[control_start 1]ac lin 1 100meg 100meg
-let node_c = imag(1 / v(ring_out)) / (2 * pi * 100e6)
-echo \"node_c = \$&node_c\"
-.endc
-.end
-"
-    return $text
+    return [block_deck "ring output node capacitance, ring stopped" isf_node "" [list band $band ctrl_level $level] \
+        [bias_start ""]]
 }
 
 proc isf_deck {title band level kicks q_kick stop tmax waves} {
-    global vdd
-    # a triangle 20 ps wide; at 10 ps, ngspice stopped on a too small time step at the first kick
+    # triangles 20 ps wide: at 10 ps, ngspice stopped on a too small time step at the first kick
     set width 20e-12
     set peak [expr {2 * $q_kick / $width}]
     set wave {0 0}
@@ -1092,33 +1029,12 @@ proc isf_deck {title band level kicks q_kick stop tmax waves} {
         lappend wave [format %.9g [expr {$kick - $width / 2}]] 0 [format %.9g $kick] [format %.6g $peak] \
             [format %.9g [expr {$kick + $width / 2}]] 0
     }
-    set text [deck_start $title "" klu]
-    append text [supply_and_bias {ib_ldo ib_ls}]
-    lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input pre 0]
-ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
-ren en_source en 50
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-* bench charge kicks (zero in the quiet run, with the same breakpoints)
-i_kick_bench 0 ring_out pwl([join $wave])
-.save v(ck) v(ring_out) v(vreg) [bias_saves]
-[control_start 1]set wr_singlescale
-tran $tmax $stop 0 $tmax
-wrdata $waves v(ck) v(ring_out) v(vreg)
-.endc
-.end
-"
-    return $text
+    return [block_deck $title isf "" [list band $band ctrl_level $level] [bias_start ""] \
+        [list waves $waves tmax $tmax tstop $stop kick_wave [list_setting $wave]]]
 }
 
 proc measure_isf {tag point kick_count kick_cycles settle steps share} {
-    global run_dir vdd
+    global vdd
     set band [dict get $point band]
     set level [dict get $point vctrl]
     set period [expr {1.0 / [dict get $point freq]}]
@@ -1130,11 +1046,11 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
     set swing_guess [expr {[dict get $point vreg] * $node_c}]
     set q_kick [expr {$share * $swing_guess}]
 
-    # the quiet run first, long enough for the kicks with 2% to spare on the period
+    # quiet run, with 2% to spare on the period
     set stop [expr {$settle + ($kick_count * $kick_cycles + 4) * $period * 1.02}]
     set tmax [format %.3g [expr {$period / $steps}]]
-    set quiet_file [file join $run_dir ${tag}_quiet.txt]
-    set kicked_file [file join $run_dir ${tag}_kicked.txt]
+    set quiet_file [waves_file ${tag}_quiet]
+    set kicked_file [waves_file ${tag}_kicked]
     run_block ${tag}_quiet [isf_deck "ring ISF, quiet run" $band $level {} 0 $stop $tmax $quiet_file]
     lassign [read_waves $quiet_file 3] times ck node vreg
     set quiet [crossings $times $ck [expr {$vdd / 2}] rise]
@@ -1155,6 +1071,7 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
     }
     run_block ${tag}_kicked [isf_deck "ring ISF, kicked run" $band $level $kicks $q_kick $stop $tmax $kicked_file]
 
+    # charge swing of the node in the quiet run
     set low 1e9
     set high -1e9
     foreach time $times value $node {

@@ -78,7 +78,7 @@ COVERED = {"ring_deck", "regulator_deck", "pump_deck", "filter_deck", "preset_de
            "regulator_noise_deck", "ring_point_deck", "ring_noise_deck", "bias_startup_deck",
            "bias_point_deck", "block_deck", "ring_bias_deck"}
 # the cases whose deck is a file of the blocks folder
-CONVERTED = {"bias_startup", "bias_point", "ring", "ring_other", "regulator", "pump", "pump_other", "filter", "filter_other", "preset", "preset_other"}
+CONVERTED = {"bias_startup", "bias_point", "ring", "ring_other", "regulator", "pump", "pump_other", "filter", "filter_other", "preset", "preset_other", "latency", "isf_capacitance", "isf"}
 ANALYSES = ("op", "tran", "ac", "dc", "noise")
 
 
@@ -252,6 +252,12 @@ def test_pump_codes_and_levels_reach_the_deck(decks):
     found = settings(decks["pump"])
     assert found["codes"] == ["1", "16", "31"]
     assert (found["vout_from"], found["vout_to"], found["vout_step"]) == (["0.75"], ["1.15"], ["0.19999999999999996"])
+
+
+def test_kicks_reach_the_deck_with_every_digit(decks):
+    kicks = settings(decks["isf"])["kick_wave"]
+    assert kicks[:6] == ["0", "0", "1.999e-08", "0", "2e-08", "0.0001"]
+    assert len(kicks) == 2 + 6 * 2
 
 
 # Bias check
