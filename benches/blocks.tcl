@@ -119,8 +119,8 @@ proc window_average {times values from to} {
         error "averaging window $from to $to s lies outside the waveform"
     }
 
-    # only the samples from the one at or before FROM to the one at or after TO, because a ring
-    # table's waveform holds a few hundred thousand
+    # A ring table's waveform holds a few hundred thousand samples, so only the ones from FROM to
+    # TO are walked.
     set first [expr {max(0, [lsearch -bisect -real $times $from])}]
     set last [lsearch -bisect -real $times $to]
     if {[lindex $times $last] < $to} {
@@ -160,7 +160,7 @@ proc overlap_time {times a b level from to} {
         set start [expr {max($t0, $from)}]
         set stop [expr {min($t1, $to)}]
         if {$stop > $start} {
-            # share of the step during which each signal is high, by linear interpolation
+            # high part of the step, interpolated
             set high_a [high_interval $t0 $a0 $t1 $a1 $level]
             set high_b [high_interval $t0 $b0 $t1 $b1 $level]
             if {$high_a ne "" && $high_b ne ""} {
@@ -209,9 +209,8 @@ proc edge_before {edges time} {
 }
 
 # Impulse sensitivity from charge kicks
-# The phase shift of a kick is the change of the mean edge offset (kicked run minus quiet run)
-# across the kick, each mean taken over the edges between SKIP and the next kick. A kick that
-# advances the edges has a positive ISF.
+# A kick's phase shift is the change of the mean edge offset, kicked run minus quiet run, across
+# the kick. A kick that advances the edges has a positive ISF.
 proc kick_gamma {quiet kicked kicks period skip q_kick q_max} {
     if {[llength $kicks] < 2} {
         error "two or more kicks needed"
@@ -275,9 +274,8 @@ proc kick_phases {node_edges kicks} {
 }
 
 # Filter values from the admittance at the vctrl node
-# Y = j w C2 + j w C1 / (1 + j w R C1). C2 comes from the highest frequency, and R and C1 from
-# 1 / (Y - j w C2) = R + 1 / (j w C1) at a middle frequency. Two passes remove C1's share at the
-# highest frequency.
+# Y = j w C2 + j w C1 / (1 + j w R C1): C2 from the high frequency, R and C1 from
+# 1 / (Y - j w C2) at the middle one, and the passes take C1's share out of C2.
 proc filter_fit {f_mid y_mid f_high y_high} {
     foreach value [concat $y_mid $y_high [list $f_mid $f_high]] {
         if {![is_number $value]} {
@@ -316,10 +314,9 @@ proc filter_fit {f_mid y_mid f_high y_high} {
 }
 
 # Active area from a netlist
-# Kit devices only: MOS W times L (W is the total over the fingers), MIM and resistors W times
-# L, each times the instance's m. MF and mult are left out because the kit's models ignore them
-# for the value. A subcircuit counts once for every instance of it; the cells that nothing
-# instantiates are the blocks.
+# Kit devices only, W times L times m, with W the total over the fingers. MF and mult are left
+# out, because the kit's models ignore them for the value. The cells that nothing instantiates
+# are the blocks.
 proc netlist_area {path} {
     if {![file exists $path]} {
         error "no netlist $path"
@@ -528,34 +525,6 @@ proc run_plain {name text required} {
     return $figures
 }
 
-proc deck_start {title temp {solver ""}} {
-    global header netlist
-    set text "* $title\n.include $header\n.include $netlist\n"
-    if {$temp ne ""} {
-        # a later .temp replaces the header's, and the log's "Doing analysis at TEMP" shows it
-        append text ".temp $temp\n"
-    }
-    if {$solver eq "klu"} {
-        append text ".options klu\n"
-    }
-    return $text
-}
-
-# Supply, power-down and bias, with the unused bias outputs loaded as by their consumers, and the
-# bias started at its own operating point (bias_start) at the deck's temperature
-proc supply_and_bias {loaded {temp ""}} {
-    global vdd
-    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 0\nrpd pd_source pd 50\n"
-    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
-    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
-        if {$output ni $loaded} {
-            append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
-        }
-    }
-    append text [bias_nodeset [bias_start $temp]]
-    return $text
-}
-
 # Waves file of a run, none left from an earlier one
 proc waves_file {name} {
     global run_dir
@@ -626,20 +595,6 @@ proc bias_nodeset {point} {
     return ".nodeset [join $words]\n"
 }
 
-# First lines of every .control block: one thread, and the bias point of a deck with the bias
-proc control_start {{bias 0}} {
-    global bias_nodes
-    set text ".control\nset num_threads=1\n"
-    if {$bias} {
-        append text "op\n"
-        foreach node $bias_nodes {
-            append text "let bias_$node = v(xbias.$node)\necho \"bias_$node = \$&bias_$node\"\n"
-        }
-        append text "echo \"bias_vdd = \$&v(vdd)\"\n"
-    }
-    return $text
-}
-
 proc check_bias {name text figures} {
     global bias_nodes bias_high_side bias_tolerance bias_points bias_supplies
     if {![regexp -line {^\.nodeset .*v\(xbias\.} $text]} {
@@ -667,11 +622,6 @@ proc check_bias {name text figures} {
             error "$name: bias node $node [format %.2f [expr {1e3 * ($found - $start)}]] mV from its start at $key C"
         }
     }
-}
-
-# A logic input behind 50 ohm
-proc logic_input {node value} {
-    return "v$node ${node}_source 0 $value\nr$node ${node}_source $node 50\n"
 }
 
 proc bits {value count} {
@@ -855,22 +805,6 @@ proc ring_equivalent {point} {
     set resistance [expr {$vreg / $load}]
     set capacitance [expr {$load / (2 * [dict get $point freq] * $vreg)}]
     return [list ring_resistance [format %.6g $resistance] ring_capacitance [format %.6g $capacitance]]
-}
-
-# Regulator response
-# The running ring is represented at vreg by its average: a resistor of vreg over the mean load
-# current (ring and the level shifter's vreg side) and a capacitor of half the charge that the
-# ring draws a cycle over vreg, I / (2 f vreg), because every node charges from vreg once a
-# cycle and hangs on vreg through its PMOS for half of it. Both are bench parts.
-proc ring_equivalent_lines {point} {
-    set vreg [dict get $point vreg]
-    set load [dict get $point load_a]
-    if {$load <= 0} {
-        error "ring load current at band [dict get $point band], [dict get $point vctrl] V is not positive: $load A"
-    }
-    set resistance [expr {$vreg / $load}]
-    set capacitance [expr {$load / (2 * [dict get $point freq] * $vreg)}]
-    return "r_ring_equivalent vreg 0 [format %.6g $resistance]\nc_ring_equivalent vreg 0 [format %.6g $capacitance]\n"
 }
 
 # Regulator response
@@ -1101,109 +1035,40 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
 }
 
 # Noise
-# Every .noise run uses the same grid, without KLU, which breaks .noise in ngspice. A current is
-# read through a bench current-controlled source of 1 ohm, so its density in V2/Hz is the
-# current's in A2/Hz.
-proc noise_grid {} {
-    return "dec 5 1e3 1e9"
-}
-
-# The gain reference of .noise is a source of its own, connected to nothing else
-proc noise_control {output waves {bias 1}} {
-    return "v_noise_reference noise_reference 0 dc 0 ac 1
-r_noise_reference noise_reference 0 1e3
-[control_start $bias]set wr_singlescale
-noise $output v_noise_reference [noise_grid]
-setplot noise1
-let density = onoise_spectrum * onoise_spectrum
-wrdata $waves density
-.endc
-.end
-"
-}
-
 proc pump_noise_deck {code waves} {
-    global vdd v_mid
-    set text [deck_start "pump output current noise, both sources on" ""]
-    append text [supply_and_bias {ib_cp}]
-    foreach bit [bits $code 5] index {0 1 2 3 4} {
-        append text [logic_input code$index [expr {$bit * $vdd}]]
-    }
-    append text "[logic_input en $vdd][logic_input up $vdd][logic_input dn $vdd]
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-vhold out 0 $v_mid
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves]
-    return $text
+    global v_mid
+    return [block_deck "pump output current noise, both sources on" pump_noise "" [list code $code v_mid $v_mid] \
+        [bias_start ""] [list waves $waves]]
 }
 
 proc resistor_noise_deck {waves} {
     global v_mid
-    set text [deck_start "filter resistor noise, both ends held" ""]
-    append text "vhold_c1 vc1 0 $v_mid
-vhold vctrl 0 $v_mid
-xlpf vctrl vc1 0 lpf
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves 0]
-    return $text
+    return [block_deck "filter resistor noise, both ends held" resistor_noise "" [list v_mid $v_mid] "" \
+        [list waves $waves]]
 }
 
 proc regulator_noise_deck {point waves} {
     global v_mid
-    set text [deck_start "regulator output noise, vctrl quiet, ring as its average load" ""]
-    append text [supply_and_bias {ib_ldo}]
-    append text "vctrl ctrl_source 0 $v_mid
-rctrl ctrl_source vctrl 1k
-[logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]"
-    append text [noise_control v(vreg) $waves]
-    return $text
-}
-
-# The ring's DC point with EN high is the one where every stage sits at its switching point.
-# The noise run holds all three nodes there, so the current into the output's holding source
-# is the last stage's own drain noise.
-proc ring_bias_deck {band level} {
-    global vdd
-    set text [deck_start "ring at its switching point" ""]
-    append text [supply_and_bias {ib_ldo}]
-    lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en $vdd][logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-"
-    return $text
+    return [block_deck "regulator output noise, vctrl quiet, ring as its average load" regulator_noise "" \
+        [concat [list v_mid $v_mid] [ring_equivalent $point]] [bias_start ""] [list waves $waves]]
 }
 
 proc ring_point_deck {band level} {
-    set text [ring_bias_deck $band $level]
-    append text "[control_start 1]echo \"n1 = \$&v(xring.n1)\"\necho \"n2 = \$&v(xring.n2)\"\necho \"out = \$&v(ring_out)\"\n.endc\n.end\n"
-    return $text
+    return [block_deck "ring at its switching point" ring_point "" [list band $band ctrl_level $level] [bias_start ""]]
 }
 
 # NODES: the switching-point voltages of n1, n2 and the output
 proc ring_noise_deck {band level nodes waves} {
-    set text [ring_bias_deck $band $level]
     lassign $nodes n1 n2 out
-    append text "vhold_n1 xring.n1 0 $n1
-vhold_n2 xring.n2 0 $n2
-vhold ring_out 0 $out
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves]
-    return $text
+    return [block_deck "ring at its switching point" ring_noise "" \
+        [list band $band ctrl_level $level n1_level $n1 n2_level $n2 out_level $out] [bias_start ""] \
+        [list waves $waves]]
 }
 
 proc measure_noise {tag point code} {
-    global run_dir
     set results [dict create]
     foreach name {pump resistor regulator ring} {
-        set waves($name) [file join $run_dir ${tag}_$name.txt]
+        set waves($name) [waves_file ${tag}_$name]
     }
     run_block ${tag}_pump [pump_noise_deck $code $waves(pump)]
     run_block ${tag}_resistor [resistor_noise_deck $waves(resistor)]

@@ -76,9 +76,7 @@ DECKS = {
 COVERED = {"ring_deck", "regulator_deck", "pump_deck", "filter_deck", "preset_deck", "latency_deck",
            "isf_capacitance_deck", "isf_deck", "pump_noise_deck", "resistor_noise_deck",
            "regulator_noise_deck", "ring_point_deck", "ring_noise_deck", "bias_startup_deck",
-           "bias_point_deck", "block_deck", "ring_bias_deck"}
-# the cases whose deck is a file of the blocks folder
-CONVERTED = {"bias_startup", "bias_point", "ring", "ring_other", "regulator", "pump", "pump_other", "filter", "filter_other", "preset", "preset_other", "latency", "isf_capacitance", "isf"}
+           "bias_point_deck", "block_deck"}
 ANALYSES = ("op", "tran", "ac", "dc", "noise")
 
 
@@ -118,7 +116,7 @@ def test_every_deck_procedure_is_checked(decks):
 
 def test_every_deck_is_a_file_of_the_blocks_folder(decks):
     used = set()
-    for name in CONVERTED:
+    for name in DECKS:
         includes = re.findall(r"^\.include (\S+)$", decks[name], re.M)
         assert includes[:2] == ["/kit/header.spice", "/kit/cells.spice"], name
         assert len(includes) == 3 and Path(includes[2]).parent == DECK_FOLDER, name
@@ -191,15 +189,6 @@ def test_every_deck_with_the_bias_starts_it_and_prints_its_point(decks):
         for node, value in start_point(0.2 if temp == 125 else 0.0).items():
             assert float(values[node]) == pytest.approx(value, abs=1e-6), (name, node)
         if name == "bias_point":
-            continue
-        if name not in CONVERTED:
-            control = text[text.index(".control"):]
-            assert control.splitlines()[2] == "op", name
-            for node in NODES:
-                assert f'echo "bias_{node} = $&bias_{node}"' in control, (name, node)
-            assert 'echo "bias_vdd = $&v(vdd)"' in control, name
-            for save in re.findall(r"^\.save (.*)$", text, re.M):
-                assert {f"v(xbias.{node})" for node in NODES} | {"v(vdd)"} <= set(save.split()), name
             continue
         own = deck_control(whole)
         analyses = [line for line in own if line.split()[0] in ANALYSES]

@@ -278,7 +278,7 @@ While designing, one bench at one corner is run with
 | `xschem/` | Leaf blocks, one xschem schematic each, with the reason for each size beside the device |
 | `layout/` | The drawn PFD and pump, one Magic Tcl script each |
 | `spice/` | The levels above the leaves (`vco`, `divider`, `pll_core`) and the clock-spine stub |
-| `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model and loop benches, `blocks.tcl` measures the blocks, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
+| `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model and loop benches, `blocks.tcl` measures the blocks with the decks of `benches/blocks/`, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
 | `rtl/` | Start-up logic in SystemVerilog, one module a file; `pll_pkg.sv` is generated |
 | `model/pllmodel/` | The phase-domain model, the calibration emulation and the loop bench's waveform measurements |
 | `design/constants.tsv` | The shared loop constants, from which `spice/constants.spice`, `model/pllmodel/constants.py` and `rtl/pll_pkg.sv` are generated (`make constants`) |
