@@ -249,6 +249,33 @@ def test_kicks_reach_the_deck_with_every_digit(decks):
     assert len(kicks) == 2 + 6 * 2
 
 
+def test_quoted_settings_reach_ngspice_with_every_digit(tmp_path):
+    # a wave set through a list setting and alter equals the same wave in the netlist
+    wave = "0 0.75 2.0099999999999999e-7 0.85 3.8100000000000004e-7 1.15 1.6599999999999998e-6 0.95"
+    result = run_tcl(tmp_path, f"puts [list_setting {{{wave}}}]")
+    assert result.returncode == 0, result.stderr
+    deck = tmp_path / "settings.sp"
+    deck.write_text(f"""* settings
+vnetlist a 0 pwl({wave})
+ra a 0 1k
+valter b 0 pwl(0 0)
+rb b 0 1k
+.control
+set wave = {result.stdout.strip()}
+alter @valter[pwl] = [ $wave ]
+op
+set numdgt=17
+print @vnetlist[pwl] > {tmp_path / 'netlist.txt'}
+print @valter[pwl] > {tmp_path / 'alter.txt'}
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = [re.findall(r"\S+e[-+]\d+", (tmp_path / name).read_text()) for name in ("netlist.txt", "alter.txt")]
+    assert len(values[0]) == 8 and values[0] == values[1]
+
+
 # Bias check
 
 BIAS_DECK = "* deck\nxbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n.nodeset v(xbias.nb)=0.1\n"
