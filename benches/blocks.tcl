@@ -444,6 +444,14 @@ proc block_deck {title deck temp parameters start {settings {}}} {
     if {$start ne ""} {
         append text [bias_nodeset $start]
     }
+
+    # The supply's source is a literal line, because ngspice reads a .param value such as 1.71
+    # one bit away from the same literal, and the slow ring bands moved by 4e-4 with that bit.
+    # It is the first element, as it always was.
+    set path [file join $block_folder $deck.sp]
+    if {[regexp -line {^rsupply supply } [deck_text ".include $path"]]} {
+        append text "vsupply supply 0 $vdd\n"
+    }
     if {[llength $settings] > 0} {
         append text ".control\n"
         foreach {name value} $settings {
@@ -454,7 +462,7 @@ proc block_deck {title deck temp parameters start {settings {}}} {
         }
         append text ".endc\n"
     }
-    append text ".include [file join $block_folder $deck.sp]\n.end\n"
+    append text ".include $path\n.end\n"
     return $text
 }
 
@@ -682,7 +690,7 @@ proc ring_deck {title points tmax temp waves} {
             lappend wave($name) $stop $value
         }
     }
-    set settings [list waves $waves tmax $tmax tstop [lindex $points end 3]]
+    set settings [list waves $waves tmax $tmax tstop [lindex $points end 3] en_wave [list_setting [list 0 0 2n 0 2.05n $vdd]]]
     foreach name $names {
         lappend settings ${name}_wave [list_setting $wave($name)]
     }

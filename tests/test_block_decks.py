@@ -179,6 +179,9 @@ def test_every_deck_with_the_bias_starts_it_and_prints_its_point(decks):
     for name in with_bias:
         text = decks[name]
         whole = decks[f"{name} whole"]
+        # the supply's source is the top file's literal and the first element
+        assert re.search(r"^vsupply supply 0 1\.8$", text, re.M), name
+        assert [line for line in whole.splitlines() if line[:1].isalpha()][0] == "vsupply supply 0 1.8", name
         if name == "bias_startup":
             continue
         temp = 125 if re.search(r"^\.temp 125$", text, re.M) else 27
@@ -235,6 +238,7 @@ def test_ring_schedule_reaches_the_deck_with_every_digit(decks):
     # band 0 up the window from the start, then band 1 down it, each point after a ramp of 1 ns
     assert found["ctrl_wave"][:8] == ["0", "0.75", "2e-7", "0.75", "2.0099999999999999e-7", "0.95", "2.6e-7", "0.95"]
     assert found["b0_wave"][8:10] == ["2.61e-7", "1.8"]
+    assert found["en_wave"] == ["0", "0", "2n", "0", "2.05n", "1.8"]
 
 
 def test_pump_codes_and_levels_reach_the_deck(decks):

@@ -1,7 +1,7 @@
 * bias start-up from power-down
 
-* the bias alone, every output loaded, PD high for 100 ns and then released
-vsupply supply 0 {vdd}
+* the bias alone behind the top file's supply, every output loaded, PD high for 100 ns and then
+* released
 rsupply supply vdd 0.5
 vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_source pd 50
@@ -14,7 +14,7 @@ xload_ib_ls ib_ls ib_ls vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 .control
 set num_threads=1
 
-* From the initial conditions, as the core starts it, so that no DC search picks the state
+* from the initial conditions, as the core starts it
 tran 1n 1.1u 0 1n uic
 
 * bias nodes at the end

@@ -4,7 +4,7 @@
 xload_ib_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 xload_ib_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 
-* control voltage as the loop filter would hold it, and the band, both from the schedule
+* control voltage as the loop filter would hold it, band and enable, all from the schedule
 vctrl ctrl_source 0 pwl(0 0)
 rctrl ctrl_source vctrl 1k
 vb0 b0_source 0 pwl(0 0)
@@ -13,7 +13,7 @@ vb1 b1_source 0 pwl(0 0)
 rb1 b1_source b1 50
 vb2 b2_source 0 pwl(0 0)
 rb2 b2_source b2 50
-ven en_source 0 pwl(0 0 2n 0 2.05n {vdd})
+ven en_source 0 pwl(0 0)
 ren en_source en 50
 vpre pre_source 0 0
 rpre pre_source pre 50
@@ -37,6 +37,7 @@ alter @vctrl[pwl] = [ $ctrl_wave ]
 alter @vb0[pwl] = [ $b0_wave ]
 alter @vb1[pwl] = [ $b1_wave ]
 alter @vb2[pwl] = [ $b2_wave ]
+alter @ven[pwl] = [ $en_wave ]
 
 * bias point
 op
