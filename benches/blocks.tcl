@@ -428,10 +428,11 @@ proc band_steps {frequencies} {
 set block_folder [file join [file dirname [file normalize [info script]]] blocks]
 
 # Top file of a block deck
-# PARAMETERS become .param lines and START the bias's .nodeset. SETTINGS (file names, lists and
-# times) become control-language variables. They are quoted, because ngspice keeps only six digits
-# of a number that it reads into a variable, as it does of a .csparam value.
-proc block_deck {title deck temp parameters start {settings {}}} {
+# PARAMETERS become .param lines, START the bias's .nodeset, and CONDITIONS further start lines.
+# SETTINGS (file names, lists, times and levels) become control-language variables. They are
+# quoted, because ngspice keeps only six digits of a number that it reads into a variable, as it
+# does of a .csparam value.
+proc block_deck {title deck temp parameters start {settings {}} {conditions {}}} {
     global header netlist vdd block_folder
     set text "* $title\n.include $header\n.include $netlist\n"
     if {$temp ne ""} {
@@ -444,6 +445,7 @@ proc block_deck {title deck temp parameters start {settings {}}} {
     if {$start ne ""} {
         append text [bias_nodeset $start]
     }
+    append text $conditions
 
     # The supply's source is a literal line, because ngspice reads a .param value such as 1.71
     # one bit away from the same literal, and the slow ring bands moved by 4e-4 with that bit.
@@ -902,9 +904,10 @@ proc measure_preset {tag temp} {
 
 # Latency and pump on-time
 proc latency_deck {waves} {
-    global v_mid
-    return [block_deck "latency of divider, PFD and pump; reset overlap" latency "" [list v_mid $v_mid] \
-        [bias_start ""] [list waves $waves]]
+    global vdd v_mid
+    set reset ".ic [join [lmap node {xpfd.upb xpfd.dnb xpfd_load.upb xpfd_load.dnb} {format v(%s)=%s $node $vdd}]]\n"
+    return [block_deck "latency of divider, PFD and pump; reset overlap" latency "" {} [bias_start ""] \
+        [list waves $waves vdd $vdd v_mid $v_mid] $reset]
 }
 
 proc measure_latency {tag} {
@@ -963,6 +966,7 @@ proc isf_capacitance_deck {band level} {
 }
 
 proc isf_deck {title band level kicks q_kick stop tmax waves} {
+    global vdd
     # triangles 20 ps wide: at 10 ps, ngspice stopped on a too small time step at the first kick
     set width 20e-12
     set peak [expr {2 * $q_kick / $width}]
@@ -971,8 +975,10 @@ proc isf_deck {title band level kicks q_kick stop tmax waves} {
         lappend wave [format %.9g [expr {$kick - $width / 2}]] 0 [format %.9g $kick] [format %.6g $peak] \
             [format %.9g [expr {$kick + $width / 2}]] 0
     }
-    return [block_deck $title isf "" [list band $band ctrl_level $level] [bias_start ""] \
-        [list waves $waves tmax $tmax tstop $stop kick_wave [list_setting $wave]]]
+    lassign [bits $band 3] bit0 bit1 bit2
+    return [block_deck $title isf "" {} [bias_start ""] [list waves $waves tmax $tmax tstop $stop \
+        kick_wave [list_setting $wave] vdd $vdd ctrl_level $level b0_level [expr {$bit0 * $vdd}] \
+        b1_level [expr {$bit1 * $vdd}] b2_level [expr {$bit2 * $vdd}]]]
 }
 
 proc measure_isf {tag point kick_count kick_cycles settle steps share} {

@@ -4,18 +4,18 @@
 xload_ib_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 xload_ib_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 
-* control voltage and band held, ring enabled after 2 ns
-vctrl ctrl_source 0 {ctrl_level}
+* control voltage and band held, ring enabled after 2 ns, all set below
+vctrl ctrl_source 0 0
 rctrl ctrl_source vctrl 1k
-vb0 b0_source 0 {vdd*(band-2*floor(band/2))}
+vb0 b0_source 0 0
 rb0 b0_source b0 50
-vb1 b1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb1 b1_source 0 0
 rb1 b1_source b1 50
-vb2 b2_source 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb2 b2_source 0 0
 rb2 b2_source b2 50
 vpre pre_source 0 0
 rpre pre_source pre 50
-ven en_source 0 pwl(0 0 2n 0 2.05n {vdd})
+ven en_source 0 pwl(0 0)
 ren en_source en 50
 
 * regulator, ring, level shifter and divider input
@@ -32,6 +32,14 @@ i_kick_bench 0 ring_out pwl(0 0)
 
 .control
 set num_threads=1
+
+* Levels as the driver's text, which alter reads as the netlist reads a literal, where a .param
+* value would reach the circuit one bit off for some levels
+alter @vctrl[dc] = [ $ctrl_level ]
+alter @vb0[dc] = [ $b0_level ]
+alter @vb1[dc] = [ $b1_level ]
+alter @vb2[dc] = [ $b2_level ]
+alter @ven[pwl] = [ 0 0 2n 0 2.05n $vdd ]
 
 * charge kicks from the driver's list
 alter @i_kick_bench[pwl] = [ $kick_wave ]
