@@ -38,7 +38,7 @@ foreach node nb pb ns x xm ng od tl sr pr nc nr xr
 end
 echo "bias_vdd = $&v(vdd)"
 
-* Every code, UP and then DN; one DC sweep takes all output levels at once
+* every code, UP and then DN, one DC sweep over the output levels
 foreach code $codes
   foreach bit 0 1 2 3 4
     let level = logic_high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
