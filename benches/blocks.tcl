@@ -1,8 +1,8 @@
-# Block measurements of the model and loop benches: decks and the arithmetic on their waveforms
+# Block measurements of the model and loop benches: the decks of benches/blocks and the
+# arithmetic on their waveforms
 
 # Waveform arithmetic
-# Every procedure here raises an error on input that it cannot use, and the bench turns that
-# error into a failure.
+# Each procedure raises an error on input that it cannot use, and the bench fails on it.
 
 # A plain decimal number; Tcl's own test also takes nan and inf
 proc is_number {value} {
@@ -119,8 +119,8 @@ proc window_average {times values from to} {
         error "averaging window $from to $to s lies outside the waveform"
     }
 
-    # only the samples from the one at or before FROM to the one at or after TO, because a ring
-    # table's waveform holds a few hundred thousand
+    # A ring table's waveform holds a few hundred thousand samples, so only the ones from FROM to
+    # TO are walked.
     set first [expr {max(0, [lsearch -bisect -real $times $from])}]
     set last [lsearch -bisect -real $times $to]
     if {[lindex $times $last] < $to} {
@@ -160,7 +160,7 @@ proc overlap_time {times a b level from to} {
         set start [expr {max($t0, $from)}]
         set stop [expr {min($t1, $to)}]
         if {$stop > $start} {
-            # share of the step during which each signal is high, by linear interpolation
+            # high part of the step, interpolated
             set high_a [high_interval $t0 $a0 $t1 $a1 $level]
             set high_b [high_interval $t0 $b0 $t1 $b1 $level]
             if {$high_a ne "" && $high_b ne ""} {
@@ -209,9 +209,8 @@ proc edge_before {edges time} {
 }
 
 # Impulse sensitivity from charge kicks
-# The phase shift of a kick is the change of the mean edge offset (kicked run minus quiet run)
-# across the kick, each mean taken over the edges between SKIP and the next kick. A kick that
-# advances the edges has a positive ISF.
+# A kick's phase shift is the change of the mean edge offset, kicked run minus quiet run, across
+# the kick. A kick that advances the edges has a positive ISF.
 proc kick_gamma {quiet kicked kicks period skip q_kick q_max} {
     if {[llength $kicks] < 2} {
         error "two or more kicks needed"
@@ -275,9 +274,8 @@ proc kick_phases {node_edges kicks} {
 }
 
 # Filter values from the admittance at the vctrl node
-# Y = j w C2 + j w C1 / (1 + j w R C1). C2 comes from the highest frequency, and R and C1 from
-# 1 / (Y - j w C2) = R + 1 / (j w C1) at a middle frequency. Two passes remove C1's share at the
-# highest frequency.
+# Y = j w C2 + j w C1 / (1 + j w R C1): C2 from the high frequency, R and C1 from
+# 1 / (Y - j w C2) at the middle one, and the passes take C1's share out of C2.
 proc filter_fit {f_mid y_mid f_high y_high} {
     foreach value [concat $y_mid $y_high [list $f_mid $f_high]] {
         if {![is_number $value]} {
@@ -316,10 +314,9 @@ proc filter_fit {f_mid y_mid f_high y_high} {
 }
 
 # Active area from a netlist
-# Kit devices only: MOS W times L (W is the total over the fingers), MIM and resistors W times
-# L, each times the instance's m. MF and mult are left out because the kit's models ignore them
-# for the value. A subcircuit counts once for every instance of it; the cells that nothing
-# instantiates are the blocks.
+# Kit devices only, W times L times m, with W the total over the fingers. MF and mult are left
+# out, because the kit's models ignore them for the value. The cells that nothing instantiates
+# are the blocks.
 proc netlist_area {path} {
     if {![file exists $path]} {
         error "no netlist $path"
@@ -425,14 +422,81 @@ proc band_steps {frequencies} {
 }
 
 # Decks
-# The procedures below read these globals, set by the driver: header, netlist, vdd, run_dir,
-# and the constants v_mid and band_max.
+# The procedures below read these globals, set by the driver: header, netlist, vdd, temp,
+# run_dir, and the constants v_mid and band_max.
 
-# One simulation, its wall time noted in the run folder's bench.log. The log must show every
-# analysis at the deck's temperature: the corner's, or the one a deck sets after the header.
+set block_folder [file join [file dirname [file normalize [info script]]] blocks]
+
+# Top file of a block deck
+# PARAMETERS become .param lines, START the bias's .nodeset, and CONDITIONS further start lines.
+# SETTINGS (file names, lists, times and levels) become control-language variables. They are
+# quoted, because ngspice keeps only six digits of a number that it reads into a variable, as it
+# does of a .csparam value.
+proc block_deck {title deck temp parameters start {settings {}} {conditions {}}} {
+    global header netlist vdd block_folder
+    set text "* $title\n.include $header\n.include $netlist\n"
+    if {$temp ne ""} {
+        # a later .temp replaces the header's, and the log's "Doing analysis at TEMP" shows it
+        append text ".temp $temp\n"
+    }
+    foreach {name value} [concat [list vdd $vdd] $parameters] {
+        append text ".param $name=$value\n"
+    }
+    if {$start ne ""} {
+        append text [bias_nodeset $start]
+    }
+    append text $conditions
+
+    # The supply's source is a literal line, because ngspice reads a .param value such as 1.71
+    # one bit away from the same literal, and the slow ring bands moved by 4e-4 with that bit.
+    # It is the first element, as it always was.
+    set path [file join $block_folder $deck.sp]
+    if {[regexp -line {^rsupply supply } [deck_text ".include $path"]]} {
+        append text "vsupply supply 0 $vdd\n"
+    }
+    if {[llength $settings] > 0} {
+        append text ".control\n"
+        foreach {name value} $settings {
+            if {[string index $value 0] ne "("} {
+                set value "\"$value\""
+            }
+            append text "set $name = $value\n"
+        }
+        append text ".endc\n"
+    }
+    append text ".include $path\n.end\n"
+    return $text
+}
+
+# Top file with the blocks folder's files written out
+proc deck_text {text} {
+    global block_folder
+    set expanded {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $block_folder $path]
+            }
+            if {[file dirname [file normalize $path]] eq $block_folder} {
+                set handle [open $path]
+                lappend expanded [deck_text [read $handle]]
+                close $handle
+                continue
+            }
+        }
+        lappend expanded $line
+    }
+    return [join $expanded \n]
+}
+
+proc list_setting {values} {
+    return "( [join [lmap value $values {format {"%s"} $value}]] )"
+}
+
+# Runs and their checks
 proc run_block {name text {required {}}} {
     set figures [run_plain $name $text $required]
-    if {[regexp -line {^xbias } $text]} {
+    if {[regexp -line {^xbias } [deck_text $text]]} {
         check_bias $name $text $figures
     }
     return $figures
@@ -471,42 +535,18 @@ proc run_plain {name text required} {
     return $figures
 }
 
-proc deck_start {title temp {solver ""}} {
-    global header netlist
-    set text "* $title\n.include $header\n.include $netlist\n"
-    if {$temp ne ""} {
-        # a later .temp replaces the header's, and the log's "Doing analysis at TEMP" shows it
-        append text ".temp $temp\n"
-    }
-    if {$solver eq "klu"} {
-        append text ".options klu\n"
-    }
-    return $text
-}
-
-# Supply, power-down and bias, with the unused bias outputs loaded as by their consumers, and the
-# bias started at its own operating point (bias_start) at the deck's temperature
-proc supply_and_bias {loaded {temp ""}} {
-    global vdd
-    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 0\nrpd pd_source pd 50\n"
-    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
-    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
-        if {$output ni $loaded} {
-            append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
-        }
-    }
-    append text [bias_nodeset [bias_start $temp]]
-    return $text
+# Waves file of a run, none left from an earlier one
+proc waves_file {name} {
+    global run_dir
+    set path [file join $run_dir $name.txt]
+    file delete $path
+    return $path
 }
 
 # Bias start
-# A beta multiplier also balances at zero current, and on the chip its start-up circuit picks the
-# working state, not a DC search. The bias cell alone is therefore started once for each
-# temperature as the core starts it (PD high, then released, uic), its DC point is solved from a
-# nodeset at the end of that run, and every deck sets its bias nodes to that point. Each deck
-# prints its own bias point after an op, and run_block fails it unless every node lies within
-# 1 mV of the start. Nodes that hang from VDD are compared as their drop from VDD, because a
-# deck's load lowers VDD behind the supply's 0.5 ohm by up to a millivolt.
+# A beta multiplier also balances at zero current, so every deck starts the bias from the point
+# that the bias alone reaches from power-down, and fails if its own point lies more than 1 mV away.
+# Nodes that hang from VDD are compared as their drop from VDD, which a deck's load moves.
 set bias_nodes {nb pb ns x xm ng od tl sr pr nc nr xr}
 set bias_high_side {pb xm pr}
 set bias_tolerance 1e-3
@@ -549,41 +589,12 @@ proc bias_start {temp} {
     return $point
 }
 
-# The bias alone, every output loaded, power-down from PD_SOURCE
-proc bias_cell_lines {pd_source} {
-    global vdd
-    set text "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\nvpd pd_source 0 $pd_source\nrpd pd_source pd 50\n"
-    append text "xbias vdd 0 pd ib_cp ib_ldo ib_pre ib_ls bias\n"
-    foreach output {ib_cp ib_ldo ib_pre ib_ls} {
-        append text "xload_$output $output $output vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1\n"
-    }
-    return $text
-}
-
-# 100 ns in power-down, then 1 us running; the nodes at the end
 proc bias_startup_deck {temp} {
-    global bias_nodes vdd
-    set text [deck_start "bias start-up from power-down" $temp]
-    append text [bias_cell_lines "pwl(0 $vdd 100n $vdd 101n 0)"]
-    append text "[control_start]tran 1n 1.1u 0 1n uic\n"
-    foreach node $bias_nodes {
-        append text "let end_$node = v(xbias.$node)\[length(time)-1\]\necho \"$node = \$&end_$node\"\n"
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "bias start-up from power-down" bias_startup $temp {} ""]
 }
 
-# DC point from the nodes at the end of the start-up
 proc bias_point_deck {temp point} {
-    global bias_nodes
-    set text [deck_start "bias operating point from its start-up" $temp]
-    append text [bias_cell_lines 0] [bias_nodeset $point]
-    append text "[control_start]op\n"
-    foreach node $bias_nodes {
-        append text "let settled_$node = v(xbias.$node)\necho \"$node = \$&settled_$node\"\n"
-    }
-    append text "echo \"vdd = \$&v(vdd)\"\n.endc\n.end\n"
-    return $text
+    return [block_deck "bias operating point from its start-up" bias_point $temp {} $point]
 }
 
 proc bias_nodeset {point} {
@@ -592,26 +603,6 @@ proc bias_nodeset {point} {
         lappend words "v(xbias.$node)=[format %.6g $value]"
     }
     return ".nodeset [join $words]\n"
-}
-
-# Vectors a deck that limits its .save keeps for the bias check
-proc bias_saves {} {
-    global bias_nodes
-    return [join [concat v(vdd) [lmap node $bias_nodes {format v(xbias.%s) $node}]]]
-}
-
-# First lines of every .control block: one thread, and the bias point of a deck with the bias
-proc control_start {{bias 0}} {
-    global bias_nodes
-    set text ".control\nset num_threads=1\n"
-    if {$bias} {
-        append text "op\n"
-        foreach node $bias_nodes {
-            append text "let bias_$node = v(xbias.$node)\necho \"bias_$node = \$&bias_$node\"\n"
-        }
-        append text "echo \"bias_vdd = \$&v(vdd)\"\n"
-    }
-    return $text
 }
 
 proc check_bias {name text figures} {
@@ -643,11 +634,6 @@ proc check_bias {name text figures} {
     }
 }
 
-# A logic input behind 50 ohm
-proc logic_input {node value} {
-    return "v$node ${node}_source 0 $value\nr$node ${node}_source $node 50\n"
-}
-
 proc bits {value count} {
     set result {}
     for {set bit 0} {$bit < $count} {incr bit} {
@@ -657,12 +643,8 @@ proc bits {value count} {
 }
 
 # Ring table
-# One transient for a group of bands. The ring starts once, then the control voltage walks up
-# the window in one band and down it in the next, so that every change is one small step of
-# vctrl or one band. Each point is held long enough for the regulator to settle, and the
-# frequency is taken over whole cycles in the last WINDOW of the hold. The regulator settles
-# more slowly on a falling vctrl, when only the load pulls vreg down, so steps down get their
-# own hold.
+# The regulator settles more slowly on a falling vctrl, when only the load pulls vreg down, so
+# steps down get their own hold.
 proc ring_schedule {bands levels holds} {
     lassign $holds hold_start hold_up hold_down hold_band
     set points {}
@@ -693,7 +675,7 @@ proc ring_schedule {bands levels holds} {
 proc ring_deck {title points tmax temp waves} {
     global vdd
     set ramp 1e-9
-    set names {vc b0 b1 b2}
+    set names {ctrl b0 b1 b2}
     foreach name $names {
         set wave($name) {}
     }
@@ -710,38 +692,11 @@ proc ring_deck {title points tmax temp waves} {
             lappend wave($name) $stop $value
         }
     }
-    set stop [lindex $points end 3]
-    set text [deck_start $title $temp klu]
-    append text [supply_and_bias {ib_ldo ib_ls} $temp]
-    append text "
-* control voltage as the loop filter would hold it
-vctrl ctrl_source 0 pwl($wave(vc))
-rctrl ctrl_source vctrl 1k
-vb0 b0_source 0 pwl($wave(b0))
-rb0 b0_source b0 50
-vb1 b1_source 0 pwl($wave(b1))
-rb1 b1_source b1 50
-vb2 b2_source 0 pwl($wave(b2))
-rb2 b2_source b2 50
-ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
-ren en_source en 50
-vpre pre_source 0 0
-rpre pre_source pre 50
-
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-.probe i(xring,1) i(xlvshift,2)
-.save v(ck) v(vreg) [bias_saves]
-[control_start 1]set wr_singlescale
-tran $tmax $stop 0 $tmax
-wrdata $waves v(ck) v(vreg) i(xring:vreg) i(xlvshift:vreg)
-.endc
-.end
-"
-    return $text
+    set settings [list waves $waves tmax $tmax tstop [lindex $points end 3] en_wave [list_setting [list 0 0 2n 0 2.05n $vdd]]]
+    foreach name $names {
+        lappend settings ${name}_wave [list_setting $wave($name)]
+    }
+    return [block_deck $title ring $temp {} [bias_start $temp] $settings]
 }
 
 # Frequency, settling drift, vreg and vreg load current of every point of a ring run
@@ -771,7 +726,6 @@ proc ring_results {points waves window} {
 }
 
 proc measure_ring {tag groups levels holds window steps temp} {
-    global run_dir
     set results {}
     set f_top ""
     set index 0
@@ -784,9 +738,8 @@ proc measure_ring {tag groups levels holds window steps temp} {
         set tmax [format %.3g [expr {1.0 / ($steps * $f_guess)}]]
         note "$tag group $index: bands $bands, maximum step $tmax s"
         set points [ring_schedule $bands $levels $holds]
-        set waves [file join $run_dir ${tag}_$index.txt]
-        set deck [ring_deck "ring table, bands $bands" $points $tmax $temp $waves]
-        run_block ${tag}_$index $deck
+        set waves [waves_file ${tag}_$index]
+        run_block ${tag}_$index [ring_deck "ring table, bands $bands" $points $tmax $temp $waves]
         set found [ring_results $points $waves $window]
         file delete $waves
         foreach result $found {
@@ -850,12 +803,10 @@ proc ring_difference {first second} {
     return $largest
 }
 
-# Regulator response
-# The running ring is represented at vreg by its average: a resistor of vreg over the mean load
-# current (ring and the level shifter's vreg side) and a capacitor of half the charge that the
-# ring draws a cycle over vreg, I / (2 f vreg), because every node charges from vreg once a
-# cycle and hangs on vreg through its PMOS for half of it. Both are bench parts.
-proc ring_equivalent_lines {point} {
+# Ring as its average load on vreg
+# The capacitor holds half the charge that the ring draws a cycle, I / (2 f vreg), because every
+# node charges from vreg once a cycle and hangs on vreg through its PMOS for half of it.
+proc ring_equivalent {point} {
     set vreg [dict get $point vreg]
     set load [dict get $point load_a]
     if {$load <= 0} {
@@ -863,60 +814,23 @@ proc ring_equivalent_lines {point} {
     }
     set resistance [expr {$vreg / $load}]
     set capacitance [expr {$load / (2 * [dict get $point freq] * $vreg)}]
-    return "r_ring_equivalent vreg 0 [format %.6g $resistance]\nc_ring_equivalent vreg 0 [format %.6g $capacitance]\n"
+    return [list ring_resistance [format %.6g $resistance] ring_capacitance [format %.6g $capacitance]]
 }
 
+# Regulator response
 proc regulator_deck {point waves} {
     global v_mid
-    set text [deck_start "regulator, vctrl to vreg, ring as its average load" ""]
-    append text [supply_and_bias {ib_ldo}]
-    append text "vctrl ctrl_source 0 dc $v_mid ac 1
-rctrl ctrl_source vctrl 1k
-[logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]
-[control_start 1]set wr_singlescale
-echo \"vreg_dc = \$&v(vreg)\"
-ac dec 10 100k 500meg
-let gain = mag(v(vreg) / v(vctrl))
-let phase = 180 / pi * cph(v(vreg) / v(vctrl))
-wrdata $waves gain phase
-.endc
-.end
-"
-    return $text
+    return [block_deck "regulator, vctrl to vreg, ring as its average load" regulator "" \
+        [concat [list v_mid $v_mid] [ring_equivalent $point]] [bias_start ""] [list waves $waves]]
 }
 
 # Pump currents
-# UP or DN held on, the output held by a source, every code; a DC sweep takes the three output
-# voltages at once.
 proc pump_deck {codes levels temp} {
-    global vdd
-    set text [deck_start "pump currents, every code, output held" $temp]
-    append text [supply_and_bias {ib_cp} $temp]
-    foreach node {up dn code0 code1 code2 code3 code4} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input en $vdd]
-    append text "vhold out 0 [lindex $levels 0]
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-[control_start 1]"
     set from [lindex $levels 0]
     set to [lindex $levels end]
     set step [expr {([lindex $levels end] - [lindex $levels 0]) / ([llength $levels] - 1)}]
-    foreach code $codes {
-        foreach bit [bits $code 5] index {0 1 2 3 4} {
-            append text "alter vcode$index dc = [expr {$bit * $vdd}]\n"
-        }
-        foreach direction {up down} on {vup vdn} off {vdn vup} sign {1 -1} {
-            append text "alter $on dc = $vdd\nalter $off dc = 0\ndc vhold $from $to $step\n"
-            for {set index 0} {$index < [llength $levels]} {incr index} {
-                append text "let value = $sign * i(vhold)\[$index\]\necho \"${direction}_c${code}_v$index = \$&value\"\n"
-            }
-        }
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "pump currents, every code, output held" pump $temp [list vout_from $from] [bias_start $temp] \
+        [list codes [list_setting $codes] vout_from $from vout_to $to vout_step $step]]
 }
 
 proc measure_pump {tag codes levels temp} {
@@ -949,44 +863,10 @@ proc measure_pump {tag codes levels temp} {
 }
 
 # Filter and vctrl node
-# An AC current into vctrl gives the node's admittance with everything that loads it: the lpf
-# cell, the pump's output (enabled, switches off), the preset's released switches and the
-# regulator's input, with the ring's average load on vreg. A 1 Gohm feed holds the DC point and
-# is negligible at the two frequencies used.
 proc filter_deck {point temp f_mid f_high} {
-    global vdd v_mid
-    set text [deck_start "filter admittance at vctrl" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
-    foreach node {up dn code0 code1 code2 code3 tap0 tap1 tap2 step0 step1 pre preset_en} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input code4 $vdd]
-    append text [logic_input en $vdd]
-    append text "vfeed feed 0 $v_mid
-r_dc_feed feed vctrl 1e9
-iprobe 0 vctrl dc 0 ac 1
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp vctrl cp
-xlpf vctrl vc1 0 lpf
-xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]
-[control_start 1]echo \"vctrl_dc = \$&v(vctrl)\"
-ac lin 1 $f_mid $f_mid
-let y = 1 / v(vctrl)
-let g_mid = real(y)
-let b_mid = imag(y)
-echo \"g_mid = \$&g_mid\"
-echo \"b_mid = \$&b_mid\"
-ac lin 1 $f_high $f_high
-let y = 1 / v(vctrl)
-let g_high = real(y)
-let b_high = imag(y)
-echo \"g_high = \$&g_high\"
-echo \"b_high = \$&b_high\"
-.endc
-.end
-"
-    return $text
+    global v_mid
+    return [block_deck "filter admittance at vctrl" filter $temp [concat [list v_mid $v_mid] [ring_equivalent $point]] \
+        [bias_start $temp] [list f_mid $f_mid f_high $f_high]]
 }
 
 proc measure_filter {tag point temp} {
@@ -999,32 +879,8 @@ proc measure_filter {tag point temp} {
 }
 
 # Preset levels
-# Each tap alone, then with the step current sourced and sunk, into the filter and the
-# regulator's input, each from its own operating point.
 proc preset_deck {temp} {
-    global vdd
-    set text [deck_start "preset taps and steps into the filter" $temp]
-    append text [supply_and_bias {ib_cp ib_ldo ib_pre} $temp]
-    foreach node {up dn code0 code1 code2 code3 code4 cp_en tap0 tap1 tap2 step0 step1 pre} {
-        append text [logic_input $node 0]
-    }
-    append text [logic_input preset_en $vdd]
-    append text "xcp vdd 0 up dn cp_en code0 code1 code2 code3 code4 ib_cp vctrl cp
-xlpf vctrl vc1 0 lpf
-xpreset vdd 0 ib_pre tap0 tap1 tap2 step0 step1 preset_en vctrl vc1 preset
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[control_start 1]"
-    for {set tap 0} {$tap < 5} {incr tap} {
-        foreach bit [bits $tap 3] index {0 1 2} {
-            append text "alter vtap$index dc = [expr {$bit * $vdd}]\n"
-        }
-        foreach state {tap source sink} step0 {0 1 0} step1 {0 0 1} {
-            append text "alter vstep0 dc = [expr {$step0 * $vdd}]\nalter vstep1 dc = [expr {$step1 * $vdd}]\nop\n"
-            append text "echo \"${state}_$tap = \$&v(vctrl)\"\n"
-        }
-    }
-    append text ".endc\n.end\n"
-    return $text
+    return [block_deck "preset taps and steps into the filter" preset $temp {} [bias_start $temp]]
 }
 
 proc measure_preset {tag temp} {
@@ -1047,47 +903,16 @@ proc measure_preset {tag temp} {
 }
 
 # Latency and pump on-time
-# The divider (div2, then divcnt at M = 10) runs from a 1 GHz clock with ring-like edges and
-# drives a PFD input as its load, and its logic copy the logic's clock input. A second PFD with the pump gets REF and FB from sources: the
-# first pair aligned, for the reset overlap, then FB 2 ns ahead of REF, so that the down current
-# settles before the reset and its half-height crossing is clear. The counter starts in whatever
-# state the DC point leaves it, which moves with the search (a first FB edge at 19.6 or 31.6 ns
-# at tt), and from a count below 2 it takes 17 counts of 2 ns to reach its loop. The run
-# therefore lasts 50 ns, and the delay is taken at the last FB edge.
 proc latency_deck {waves} {
     global vdd v_mid
-    set text [deck_start "latency of divider, PFD and pump; reset overlap" "" klu]
-    append text [supply_and_bias {ib_cp}]
-    append text "vck ck_source 0 pulse(0 $vdd 1n 60p 60p 440p 1n)
-rck ck_source ck 50
-[logic_input m0 0][logic_input m1 $vdd][logic_input m2 0][logic_input m3 $vdd]
-xdiv2 vdd 0 ck half div2
-xdivcnt vdd 0 half m0 m1 m2 m3 fb_divider fbl_divider divcnt
-xpfd_load vdd 0 0 fb_divider up_load dn_load pfd
-cw_fblogic fbl_divider 0 10f
-vref ref_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 27n 0 27.1n $vdd 37n $vdd 37.1n 0)
-rref ref_source ref 50
-vfb fb_source 0 pwl(0 0 5n 0 5.1n $vdd 15n $vdd 15.1n 0 25n 0 25.1n $vdd 35n $vdd 35.1n 0)
-rfb fb_source fb 50
-[logic_input en $vdd][logic_input code0 0][logic_input code1 0][logic_input code2 0][logic_input code3 0][logic_input code4 $vdd]
-xpfd vdd 0 ref fb up dn pfd
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-vhold out 0 $v_mid
-* Both PFDs start reset. Left to the operating point, the pump's PFD came up with UP and DN both
-* high at ff and held them until the first edges, which read as 1.3 ns of overlap.
-.ic v(xpfd.upb)=$vdd v(xpfd.dnb)=$vdd v(xpfd_load.upb)=$vdd v(xpfd_load.dnb)=$vdd
-[control_start 1]set wr_singlescale
-tran 5p 50n 0 5p
-wrdata $waves v(ck) v(half) v(fb_divider) v(fb) v(up) v(dn) i(vhold)
-.endc
-.end
-"
-    return $text
+    set reset ".ic [join [lmap node {xpfd.upb xpfd.dnb xpfd_load.upb xpfd_load.dnb} {format v(%s)=%s $node $vdd}]]\n"
+    return [block_deck "latency of divider, PFD and pump; reset overlap" latency "" {} [bias_start ""] \
+        [list waves $waves vdd $vdd v_mid $v_mid] $reset]
 }
 
 proc measure_latency {tag} {
-    global run_dir vdd
-    set waves [file join $run_dir $tag.txt]
+    global vdd
+    set waves [waves_file $tag]
     run_block $tag [latency_deck $waves]
     lassign [read_waves $waves 7] times ck half fb_divider fb up dn current
     set level [expr {$vdd / 2}]
@@ -1135,38 +960,14 @@ proc measure_latency {tag} {
 }
 
 # Impulse sensitivity of the ring
-# The kicked node is the ring's output. Its capacitance comes from an AC run with the ring
-# stopped (EN low, the node high), as the imaginary part of its admittance at 100 MHz, and the
-# charge swing is that capacitance times the node's swing in the quiet run. The kicks are placed
-# from the quiet run's edges, so that they walk once round the cycle in steps of 1/KICKS. The
-# quiet run has no kick breakpoints, and its time steps differ from the kicked run's after the
-# first kick only.
 proc isf_capacitance_deck {band level} {
-    global vdd
-    set text [deck_start "ring output node capacitance, ring stopped" ""]
-    append text [supply_and_bias {ib_ldo ib_ls}]
-    lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en 0][logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-iprobe 0 ring_out dc 0 ac 1
-[control_start 1]ac lin 1 100meg 100meg
-let node_c = imag(1 / v(ring_out)) / (2 * pi * 100e6)
-echo \"node_c = \$&node_c\"
-.endc
-.end
-"
-    return $text
+    return [block_deck "ring output node capacitance, ring stopped" isf_node "" [list band $band ctrl_level $level] \
+        [bias_start ""]]
 }
 
 proc isf_deck {title band level kicks q_kick stop tmax waves} {
     global vdd
-    # a triangle 20 ps wide; at 10 ps, ngspice stopped on a too small time step at the first kick
+    # triangles 20 ps wide: at 10 ps, ngspice stopped on a too small time step at the first kick
     set width 20e-12
     set peak [expr {2 * $q_kick / $width}]
     set wave {0 0}
@@ -1174,33 +975,14 @@ proc isf_deck {title band level kicks q_kick stop tmax waves} {
         lappend wave [format %.9g [expr {$kick - $width / 2}]] 0 [format %.9g $kick] [format %.6g $peak] \
             [format %.9g [expr {$kick + $width / 2}]] 0
     }
-    set text [deck_start $title "" klu]
-    append text [supply_and_bias {ib_ldo ib_ls}]
     lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input pre 0]
-ven en_source 0 pwl(0 0 2n 0 2.05n $vdd)
-ren en_source en 50
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-xlvshift vdd vreg 0 ib_ls pd ring_out ck lvshift
-xdiv2 vdd 0 ck half div2
-cw_ckpll ck 0 8f
-* bench charge kicks (zero in the quiet run, with the same breakpoints)
-i_kick_bench 0 ring_out pwl([join $wave])
-.save v(ck) v(ring_out) v(vreg) [bias_saves]
-[control_start 1]set wr_singlescale
-tran $tmax $stop 0 $tmax
-wrdata $waves v(ck) v(ring_out) v(vreg)
-.endc
-.end
-"
-    return $text
+    return [block_deck $title isf "" {} [bias_start ""] [list waves $waves tmax $tmax tstop $stop \
+        kick_wave [list_setting $wave] vdd $vdd ctrl_level $level b0_level [expr {$bit0 * $vdd}] \
+        b1_level [expr {$bit1 * $vdd}] b2_level [expr {$bit2 * $vdd}]]]
 }
 
 proc measure_isf {tag point kick_count kick_cycles settle steps share} {
-    global run_dir vdd
+    global vdd
     set band [dict get $point band]
     set level [dict get $point vctrl]
     set period [expr {1.0 / [dict get $point freq]}]
@@ -1212,11 +994,11 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
     set swing_guess [expr {[dict get $point vreg] * $node_c}]
     set q_kick [expr {$share * $swing_guess}]
 
-    # the quiet run first, long enough for the kicks with 2% to spare on the period
+    # quiet run, with 2% to spare on the period
     set stop [expr {$settle + ($kick_count * $kick_cycles + 4) * $period * 1.02}]
     set tmax [format %.3g [expr {$period / $steps}]]
-    set quiet_file [file join $run_dir ${tag}_quiet.txt]
-    set kicked_file [file join $run_dir ${tag}_kicked.txt]
+    set quiet_file [waves_file ${tag}_quiet]
+    set kicked_file [waves_file ${tag}_kicked]
     run_block ${tag}_quiet [isf_deck "ring ISF, quiet run" $band $level {} 0 $stop $tmax $quiet_file]
     lassign [read_waves $quiet_file 3] times ck node vreg
     set quiet [crossings $times $ck [expr {$vdd / 2}] rise]
@@ -1237,6 +1019,7 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
     }
     run_block ${tag}_kicked [isf_deck "ring ISF, kicked run" $band $level $kicks $q_kick $stop $tmax $kicked_file]
 
+    # charge swing of the node in the quiet run
     set low 1e9
     set high -1e9
     foreach time $times value $node {
@@ -1266,109 +1049,40 @@ proc measure_isf {tag point kick_count kick_cycles settle steps share} {
 }
 
 # Noise
-# Every .noise run uses the same grid, without KLU, which breaks .noise in ngspice. A current is
-# read through a bench current-controlled source of 1 ohm, so its density in V2/Hz is the
-# current's in A2/Hz.
-proc noise_grid {} {
-    return "dec 5 1e3 1e9"
-}
-
-# The gain reference of .noise is a source of its own, connected to nothing else
-proc noise_control {output waves {bias 1}} {
-    return "v_noise_reference noise_reference 0 dc 0 ac 1
-r_noise_reference noise_reference 0 1e3
-[control_start $bias]set wr_singlescale
-noise $output v_noise_reference [noise_grid]
-setplot noise1
-let density = onoise_spectrum * onoise_spectrum
-wrdata $waves density
-.endc
-.end
-"
-}
-
 proc pump_noise_deck {code waves} {
-    global vdd v_mid
-    set text [deck_start "pump output current noise, both sources on" ""]
-    append text [supply_and_bias {ib_cp}]
-    foreach bit [bits $code 5] index {0 1 2 3 4} {
-        append text [logic_input code$index [expr {$bit * $vdd}]]
-    }
-    append text "[logic_input en $vdd][logic_input up $vdd][logic_input dn $vdd]
-xcp vdd 0 up dn en code0 code1 code2 code3 code4 ib_cp out cp
-vhold out 0 $v_mid
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves]
-    return $text
+    global v_mid
+    return [block_deck "pump output current noise, both sources on" pump_noise "" [list code $code v_mid $v_mid] \
+        [bias_start ""] [list waves $waves]]
 }
 
 proc resistor_noise_deck {waves} {
     global v_mid
-    set text [deck_start "filter resistor noise, both ends held" ""]
-    append text "vhold_c1 vc1 0 $v_mid
-vhold vctrl 0 $v_mid
-xlpf vctrl vc1 0 lpf
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves 0]
-    return $text
+    return [block_deck "filter resistor noise, both ends held" resistor_noise "" [list v_mid $v_mid] "" \
+        [list waves $waves]]
 }
 
 proc regulator_noise_deck {point waves} {
     global v_mid
-    set text [deck_start "regulator output noise, vctrl quiet, ring as its average load" ""]
-    append text [supply_and_bias {ib_ldo}]
-    append text "vctrl ctrl_source 0 $v_mid
-rctrl ctrl_source vctrl 1k
-[logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-[ring_equivalent_lines $point]"
-    append text [noise_control v(vreg) $waves]
-    return $text
-}
-
-# The ring's DC point with EN high is the one where every stage sits at its switching point.
-# The noise run holds all three nodes there, so the current into the output's holding source
-# is the last stage's own drain noise.
-proc ring_bias_deck {band level} {
-    global vdd
-    set text [deck_start "ring at its switching point" ""]
-    append text [supply_and_bias {ib_ldo}]
-    lassign [bits $band 3] bit0 bit1 bit2
-    append text "vctrl ctrl_source 0 $level
-rctrl ctrl_source vctrl 1k
-[logic_input b0 [expr {$bit0 * $vdd}]][logic_input b1 [expr {$bit1 * $vdd}]][logic_input b2 [expr {$bit2 * $vdd}]][logic_input en $vdd][logic_input pre 0]
-xldo vdd 0 vctrl ib_ldo pd pre vreg ldo
-xring vreg 0 vdd en b0 b1 b2 ring_out ring
-"
-    return $text
+    return [block_deck "regulator output noise, vctrl quiet, ring as its average load" regulator_noise "" \
+        [concat [list v_mid $v_mid] [ring_equivalent $point]] [bias_start ""] [list waves $waves]]
 }
 
 proc ring_point_deck {band level} {
-    set text [ring_bias_deck $band $level]
-    append text "[control_start 1]echo \"n1 = \$&v(xring.n1)\"\necho \"n2 = \$&v(xring.n2)\"\necho \"out = \$&v(ring_out)\"\n.endc\n.end\n"
-    return $text
+    return [block_deck "ring at its switching point" ring_point "" [list band $band ctrl_level $level] [bias_start ""]]
 }
 
 # NODES: the switching-point voltages of n1, n2 and the output
 proc ring_noise_deck {band level nodes waves} {
-    set text [ring_bias_deck $band $level]
     lassign $nodes n1 n2 out
-    append text "vhold_n1 xring.n1 0 $n1
-vhold_n2 xring.n2 0 $n2
-vhold ring_out 0 $out
-h_sense_bench sense 0 vhold 1
-"
-    append text [noise_control v(sense) $waves]
-    return $text
+    return [block_deck "ring at its switching point" ring_noise "" \
+        [list band $band ctrl_level $level n1_level $n1 n2_level $n2 out_level $out] [bias_start ""] \
+        [list waves $waves]]
 }
 
 proc measure_noise {tag point code} {
-    global run_dir
     set results [dict create]
     foreach name {pump resistor regulator ring} {
-        set waves($name) [file join $run_dir ${tag}_$name.txt]
+        set waves($name) [waves_file ${tag}_$name]
     }
     run_block ${tag}_pump [pump_noise_deck $code $waves(pump)]
     run_block ${tag}_resistor [resistor_noise_deck $waves(resistor)]
