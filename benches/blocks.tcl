@@ -454,9 +454,14 @@ proc block_deck {title deck temp parameters start {settings {}} {conditions {}}}
     if {[regexp -line {^rsupply supply } [deck_text ".include $path"]]} {
         append text "vsupply supply 0 $vdd\n"
     }
+    # ngspice lowercases the value of a set, but not the folder of a cd, so the waves file is
+    # named from inside the run folder
     if {[llength $settings] > 0} {
-        append text ".control\n"
+        append text ".control\ncd $::run_dir\n"
         foreach {name value} $settings {
+            if {$name eq "waves"} {
+                set value [local_waves $value]
+            }
             if {[string index $value 0] ne "("} {
                 set value "\"$value\""
             }
@@ -466,6 +471,19 @@ proc block_deck {title deck temp parameters start {settings {}} {conditions {}}}
     }
     append text ".include $path\n.end\n"
     return $text
+}
+
+# A waves file of the run folder by its name, after a cd into that folder
+proc local_waves {path} {
+    global run_dir
+    set name [file tail $path]
+    if {[file normalize [file dirname $path]] ne [file normalize $run_dir]} {
+        error "waves file $path lies outside the run folder"
+    }
+    if {$name ne [string tolower $name]} {
+        error "waves file $name has capitals, which ngspice would lose"
+    }
+    return $name
 }
 
 # Top file with the blocks folder's files written out

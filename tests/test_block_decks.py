@@ -52,23 +52,23 @@ set bias_supplies [dict create 27 1.7995 125 1.7993]
 # Deck texts
 
 DECKS = {
-    "ring": 'ring_deck "ring" [ring_schedule {0 1} {0.75 0.95} {200e-9 60e-9 100e-9 60e-9}] 1e-11 "" w.txt',
-    "ring_other": 'ring_deck "ring" [ring_schedule {0} {0.75 0.95} {200e-9 60e-9 100e-9 60e-9}] 1e-11 125 w.txt',
-    "regulator": "regulator_deck $point w.txt",
+    "ring": 'ring_deck "ring" [ring_schedule {0 1} {0.75 0.95} {200e-9 60e-9 100e-9 60e-9}] 1e-11 "" $run_dir/w.txt',
+    "ring_other": 'ring_deck "ring" [ring_schedule {0} {0.75 0.95} {200e-9 60e-9 100e-9 60e-9}] 1e-11 125 $run_dir/w.txt',
+    "regulator": "regulator_deck $point $run_dir/w.txt",
     "pump": 'pump_deck {1 16 31} {0.75 0.95 1.15} ""',
     "pump_other": "pump_deck {1 31} {0.75 1.15} 125",
     "filter": 'filter_deck $point "" 1e6 1e9',
     "filter_other": "filter_deck $point 125 1e6 1e9",
     "preset": 'preset_deck ""',
     "preset_other": "preset_deck 125",
-    "latency": "latency_deck w.txt",
+    "latency": "latency_deck $run_dir/w.txt",
     "isf_capacitance": "isf_capacitance_deck 2 0.95",
-    "isf": 'isf_deck "isf" 2 0.95 {2e-8 3e-8} 1e-15 4e-8 1e-11 w.txt',
-    "pump_noise": "pump_noise_deck 16 w.txt",
-    "resistor_noise": "resistor_noise_deck w.txt",
-    "regulator_noise": "regulator_noise_deck $point w.txt",
+    "isf": 'isf_deck "isf" 2 0.95 {2e-8 3e-8} 1e-15 4e-8 1e-11 $run_dir/w.txt',
+    "pump_noise": "pump_noise_deck 16 $run_dir/w.txt",
+    "resistor_noise": "resistor_noise_deck $run_dir/w.txt",
+    "regulator_noise": "regulator_noise_deck $point $run_dir/w.txt",
     "ring_point": "ring_point_deck 2 0.95",
-    "ring_noise": "ring_noise_deck 2 0.95 {0.6 0.6 0.6} w.txt",
+    "ring_noise": "ring_noise_deck 2 0.95 {0.6 0.6 0.6} $run_dir/w.txt",
     "bias_startup": 'bias_startup_deck ""',
     "bias_point": f'bias_point_deck 125 {tcl_dict(start_point(0.2))}',
 }
@@ -140,9 +140,10 @@ def test_every_control_block_runs_one_thread(decks):
     for name in DECKS:
         *settings, own = control_blocks(decks[f"{name} whole"])
         assert own[0] == "set num_threads=1", name
-        # the top file's block only sets variables
+        # the top file's block moves into the run folder and only sets variables
         for block in settings:
-            for line in block:
+            assert re.fullmatch(r"cd /\S+", block[0]), (name, block[0])
+            for line in block[1:]:
                 assert re.fullmatch(r"set \w+ = \S.*", line), (name, line)
 
 
@@ -418,7 +419,9 @@ def kit(tmp_path_factory):
     return directory
 
 
-def run_kit(kit, tmp_path, body, timeout):
+def run_kit(kit, tmp_path, body, timeout, folder=None):
+    folder = folder or tmp_path
+    folder.mkdir(parents=True, exist_ok=True)
     script = tmp_path / "case.tcl"
     script.write_text(f"""source {{{COMMON}}}
 source {{{BLOCKS}}}
@@ -428,7 +431,7 @@ set vdd 1.8
 set temp 27
 set v_mid 0.95
 set band_max 7
-set run_dir {{{tmp_path}}}
+set run_dir {{{folder}}}
 {body}
 """)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(kit))
@@ -466,7 +469,8 @@ dict for {name deck} $runs {
 
 
 def test_ring_table_reproduces_in_two_runs(kit, tmp_path):
-    # band 0 with the bench's own step, at the bottom and the middle of the window
+    # band 0 with the bench's own step, at the bottom and the middle of the window, in a run
+    # folder with capitals, whose name ngspice must not lose
     body = """set group {{{0} 2.7e9}}
 set holds {200e-9 60e-9 100e-9 60e-9}
 set first [measure_ring first $group {0.75 0.95} $holds 15e-9 25 ""]
@@ -476,7 +480,8 @@ foreach one $first other $second {
 }
 puts "difference [ring_difference $first $second]"
 """
-    result = run_kit(kit, tmp_path, body, 600)
+    folder = tmp_path / "Ring_Run"
+    result = run_kit(kit, tmp_path, body, 600, folder)
     assert result.returncode == 0, result.stderr
     points = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
     assert [(band, float(level)) for band, level, *_ in points] == [("0", 0.75), ("0", 0.95)]
@@ -485,5 +490,5 @@ puts "difference [ring_difference $first $second]"
     difference = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("difference ")]
     print(result.stdout)
     assert difference and difference[0] <= 1e-3
-    log = (tmp_path / "bench.log").read_text()
+    log = (folder / "bench.log").read_text()
     assert "first_0:" in log and "second_0:" in log
