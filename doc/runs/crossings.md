@@ -49,6 +49,45 @@ with three cores each; the logs are `build/crossing_ss_cold.log` and `build/cros
 
 The loop, model and logic benches were not run at the crossings.
 
+## Run at c89f14d
+
+`make crossings` ran again in a fresh clone at commit `c89f14d` (the symmetric PFD, the divider's
+FBL copy, the pump bench at the calibrated codes with FB from the divider's output stage, and the
+row `pump_source_lag`), started 23:48 UTC and done in 28 minutes of wall time and 84 CPU-minutes
+beside other jobs. The four corners ran one after another; the logs are
+`build/crossing_*.log` of that clone. PFD and pump extracted, every other block schematic.
+
+| Row | Limit | ss, -40 C | ff, 125 C, 1.71 V | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|
+| range_low | 500 MHz or less | 96.6 MHz | 258.5 MHz | 181.3 MHz | 170.7 MHz |
+| range_high | 1000 MHz or more | 1412.8 MHz | 1399.9 MHz | 1219.6 MHz | 1665.3 MHz |
+| band_overlap | 10% or more | 80.9% | 76.9% | 80.7% | 71.1% |
+| spe_mismatch, worst of 10 samples | 80 ps or less | 41.0 ps | **4 of 10 samples gave no figure** | 41.5 ps | 31.9 ps |
+| supply_step | 0.1% or less | 0.009% | 0.021% | 0.019% | 0.008% |
+| preset_settled | 1 mV or less | 0.33 mV | 0.001 mV | 0.009 mV | 0.003 mV |
+| pump_reference_track | 5% or less | 2.21% | 2.65% | 2.54% | 3.57% |
+| pump_reference_step_ratio | 2% or less | 1.15% | **2.55%, missed** | **4.56%, missed** | 0.04% |
+| outdrv_stop_high / _low | 4 or less | 2 / 1 | 2 / 1 | 2 / 1 | 2 / 1 |
+| outdrv_no_runt | 0.5 or more | 0.98 | 0.97 | 0.96 | 1.00 |
+| regulator_monotonic | 1 mV or less | 0 | 0 | 0 | 0 |
+| regulator margins, ring on / off / precharge | 45 degrees or more | 57.2 / 51.1 / 50.7 | 57.5 / 53.3 / 55.3 | 52.8 / 49.5 / 50.4 | 60.1 / 52.5 / 52.7 |
+| regulator_phase_3m25 | -5 degrees or better | -1.17 | -1.21 | -0.72 | -1.30 |
+| divider_every_ratio (and the cold row) | 0 | 0 | 0 | 0 | 0 |
+| band_step_min | 10% or more | 22.7% | 15.4% | 16.8% | 22.1% |
+| band_step_max | 28% or less | **32.2%, missed** | 19.0% | 19.8% | 27.9% |
+| pump_balance | 19 ps or less | 7.7 ps | 5.6 ps | 17.0 ps | 14.4 ps |
+| pump_source_lag | 5 ps or less | **7.96 ps, missed** | 4.53 ps | 2.89 ps | 3.17 ps |
+| ring_settled | 0.1% or less | 0.067% | 0.056% | 0.074% | 0.052% |
+| ring_time_step | 50 or more | 53.0 | 56.8 | 56.5 | 54.3 |
+
+Two misses are new. At ss and -40 C the pump's source nodes lag by 7.96 ps at the zero-charge
+skew, against the 5 ps of `pump_source_lag` (`pump-source-lag-cold` in `signoff/pending`). At ff,
+125 C and 1.71 V four of the ten mismatch samples found no zero-charge skew at 1.15 V: the pump
+bench tells its corner by the supply, so at 1.71 V it takes the code and the FB stage delay of
+ss (21 and 335 ps), and the skews it sweeps (-246 to -6 ps) miss the zero crossing of those
+samples (`pump-bench-crossing-code` in `signoff/pending`). The step-ratio and band-step misses are
+those of the earlier runs.
+
 ## Passives against transistors
 
 `make crossings-passives` runs the same benches at two more corners, each with the passives at the
