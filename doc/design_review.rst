@@ -587,15 +587,23 @@ rebuilt yet and stand open.
      - Benches shared block figures through ``build/blocks``; no fault moved a model row;
        README targets failed on a fresh clone.
      - The shared record is gone: the loop and model benches each measure their blocks in
-       their own run folder. ``make lock``, ``model``, ``cases``, ``lock-whole`` and ``unit``
-       build the netlists and layouts they use. No fault moves a model row yet.
-     - CI. The README's other targets were not run in a clean clone.
+       their own run folder, each block measurement an ngspice deck of ``benches/blocks/``.
+       Every README command builds what it uses. The fault ``lpf_c1_units`` (C1 with 2 units
+       instead of 22) fails ``phase_margin_at_limit``, a row that the model computes from the
+       filter, latency and regulator measured by the short margin bench.
+     - CI, with the fault at tt, ss and ff. Every README command ran in a fresh clone with an
+       empty HOME (README, "Running it"); the runs in folders with capitals found ngspice
+       lowercasing three kinds of path (notes "Node file lost in a folder with capitals" and
+       "Co-simulation image lost in a folder with capitals").
    * - RV-21
      - serious
      - CI took 217.8 CPU-minutes, and beside other jobs its model and loop benches ran past
        their limits.
-     - Bench limits raised to 100 minutes (loop) and 45 (model). Nothing is cut yet.
-     - CI's wall and CPU time in the README; the budget is missed (``ci-budget-margin``, open).
+     - Bench limits raised to 100 minutes (loop) and 45 (model). The loop bench's second
+       settling run now runs beside the first and the transistor runs.
+     - CI's wall and CPU time per bench in the README, from the clean-clone run that it names:
+       inside 45 minutes and 200 CPU-minutes (``ci-budget-margin`` says how far from the aim of
+       30 minutes).
    * - RV-22
      - moderate
      - UP rose 8.6 ps before DN and fell 8.2 ps after it.
@@ -615,5 +623,8 @@ rebuilt yet and stand open.
      - Records did not match their runs; the mismatch row ran at code 18 everywhere.
      - The pump bench runs at the code that calibration picks for N = 20 at each corner (16, 21
        and 19), checked against the emulation by ``tests/test_pump_codes.py``. README, datasheet,
-       records and pending quote CI's run.
-     - CI.
+       records and pending quote CI's run; each pending item names its run or says that none is
+       kept; the two xfail tests are pending items; the divider's top-frequency check is the row
+       ``divider_every_ratio_top``; records say what was run, not who ran it.
+     - CI. The README, datasheet and pending items were read against the clean-clone run that
+       they name; the older records were read only where they quote a figure that moved.

@@ -101,6 +101,7 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | 0 | 0 | 0 | ldo_sweep |
 | Divider ratios wrong at 1.6 GHz, M = 5 to 10 | 0 | 0 | 0 | 0 | divider_ratio |
 | The same at ss and -40 C | 0 | | 0 | | divider_ratio |
+| The same at 1.95 GHz, above band 0 at the window top at ff | 0 | | | 0 | divider_ratio |
 | I_cp R K_vco change from 27 C to either end (RV-1) | 5% or less | 0.65% | 2.21% | 3.06% | pump_reference |
 | Step over I_LSB R change over temperature (RV-1) | 2% or less | 1.17% | 1.15% | 1.41% | pump_reference |
 | Zero-charge skew without mismatch (RV-2) | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, PFD and pump extracted |
@@ -115,7 +116,7 @@ The project's own rows hold the review findings (every corner, schematic unless 
 | Bandwidth, calibrated at one temperature end and run at the other (R2-1) | 1.75 to 3.25 MHz | 2.32 to 2.74 | 2.06 to 2.95 | 2.33 to 2.68 | model |
 | Phase margin, same case (R2-1) | 55 degrees or more | 64.5 | 62.1 | 64.6 | model |
 | Lock voltage inside the window, same case (R2-1) | 0 mV or more | 84 | 64 | 62 | model |
-| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 62.0 | 59.7 | 62.7 | model |
+| Margin of a loop crossing at 3.25 MHz (DR-8) | 55 degrees or more | 62.0 | 59.7 | 62.7 | margin (model on the measured filter, latency and regulator) |
 | Settled skew, lock approached from either side (RV-10) | 5 ps or less | 0.09 ps | 0.45 ps | 0.01 ps | loop, settling runs |
 | Reference-loss checks of the logic bench (DR-7) | 0 | 0 | | | logic |
 
@@ -222,10 +223,13 @@ The routed block is in `doc/plots/logic_routed.png`.
 | Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
+| Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (@LPF@, margin bench) |
 
 The figures are those of the faults in the clean-clone run at `c89f14d`. The balancing-capacitor
 fault has an entry for each pump row, because each row catches it at two corners of the three
-(`pump-source-lag-limit` in `signoff/pending`). No fault yet moves a row of the model.
+(`pump-source-lag-limit` in `signoff/pending`). The filter fault moves a row whose figure the
+model computes from the filter, latency and regulator that the margin bench measures at the
+corner, so its reruns take about a minute and a half a corner.
 
 ### Run time
 
@@ -264,28 +268,33 @@ whole run under 30 minutes (`ci-budget-margin` in `signoff/pending`).
 Every command installs the Python packages it needs (NumPy 2 or later, SciPy, matplotlib, pytest
 and cocotb, all with minimum versions in the Makefile's `setup`) and builds every netlist from
 source, with the one interpreter that `PYTHON` names (default `python3`). The machine must have
-the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with
-tcllib, and the `signoff` command. Of these, this release ran `make check` (through `.ci/run`) in
-a clean clone; `make lock-whole` ran its first 8 reference cycles on the present tree (a scratch
-run at tt), and the other targets' times are from earlier runs.
+the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout (for the kit's DRC deck
+and the layout pictures), Icarus Verilog, Yosys (with its built-in slang front end), OpenROAD with
+the stock flow under `$FLOW_HOME`, Tcl with tcllib, and the `signoff` command. `.ci/run` installs
+Tcl, tcllib, make and Icarus when they are missing and stops when another tool is.
 
-| Command | What it does | Time (one core) |
-|---|---|---|
-| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | about 21 minutes |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see below |
-| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | about 9 to 13 minutes |
-| `make ring CORNER=tt` | Ring bench at one corner | 3 to 7 minutes |
-| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | about 1 minute |
-| `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | about 35 minutes |
-| `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | about 15 minutes a crossing on six cores |
-| `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | about 1 minute |
-| `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 40 minutes or more |
-| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | about 25 minutes |
-| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | about 60 minutes |
-| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | about 6 minutes on two threads |
-| `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | seconds |
-| `make unit` | The unit tests alone, two of them ngspice runs of a ring group with the kit's models | about 3 minutes |
-| `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds |
+For this release every command below was run in a fresh clone with an empty HOME on this
+machine, on 2026-12-21 and 22 (UTC), beside up to eight other jobs, so the times are those of a
+loaded machine. The folders of the later runs had capitals in their names, which ngspice once lost
+(note "Node file lost in a folder with capitals"). The last column names the commit.
+
+| Command | What it does | Wall time, CPU time | Commit, result |
+|---|---|---|---|
+| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | @LOCKT@ | @LOCKC@ |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see "Run time" | `@CI@`, SIGNOFF PASS |
+| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | @MODELT@ | @MODELC@ |
+| `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
+| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 33 s | `c89f14d`, 29 cases, no failed check |
+| `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | 29.6 min, 25.1 min | `c89f14d`, the committed tables |
+| `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | 28.1 min, 84 min | `c89f14d`, with the misses that the record lists |
+| `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
+| `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss), @WHOLEFF@ (ff), about 70 CPU-minutes each | `c89f14d`, locked at tt and ss@WHOLEFFR@ |
+| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | @LCT@ | @LCC@ |
+| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | @WDT@ | @WDC@ |
+| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 4.3 min on two threads | `c89f14d`, the flow rows met |
+| `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
+| `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | @UNITT@ | @UNITC@ |
+| `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds | `c89f14d` |
 
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -301,7 +310,7 @@ While designing, one bench at one corner is run with
 | `xschem/` | Leaf blocks, one xschem schematic each, with the reason for each size beside the device |
 | `layout/` | The drawn PFD and pump, one Magic Tcl script each |
 | `spice/` | The levels above the leaves (`vco`, `divider`, `pll_core`) and the clock-spine stub |
-| `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model and loop benches, `blocks.tcl` measures the blocks with the decks of `benches/blocks/`, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
+| `benches/` | ngspice decks, their measurement includes, and the Tcl command benches (`pll.tcl` drives the model, loop and margin benches, `blocks.tcl` measures the blocks with the decks of `benches/blocks/`, `loop.tcl` runs the loop, `logic.tcl` the logic); the settling run's behavioural oscillator and `loop_behavioural.sp` are not part of the IP |
 | `rtl/` | Start-up logic in SystemVerilog, one module a file; `pll_pkg.sv` is generated |
 | `model/pllmodel/` | The phase-domain model, the calibration emulation and the loop bench's waveform measurements |
 | `design/constants.tsv` | The shared loop constants, from which `spice/constants.spice`, `model/pllmodel/constants.py` and `rtl/pll_pkg.sv` are generated (`make constants`) |

@@ -49,11 +49,25 @@ last is the cause that the review gave for the 23 ps at ss: the zero-charge skew
 0.3 ps per ps of FB edge, and the divider's edge is 171 ps (10 to 90%) at ss against the ramp's
 80 ps.
 
-No whole run has been made since, so the comparison is with the loop bench's own transistor
-run, which starts the whole core at the settling run's voltage and skew and holds it for a
+Until the runs of the next section, no whole run had been made since, so the comparison was with
+the loop bench's own transistor run, which starts the whole core at the settling run's voltage and skew and holds it for a
 six-cycle stretch. In the loop bench runs of 20:01 UTC (doc/runs/loop-bench.md, tree of commit
 0e5c594) the stretch settled 0.6 ps (tt), -0.2 ps (ss) and -1.9 ps (ff) from the settling run's
 skew, and at ss it moved 0.85 ps over its six cycles. The split runs now agree with the core
-within 2 ps at every corner over that stretch. A 320-cycle whole run at ss with the present
-design would settle the question; it has not been run (`lock-whole-corners` in
-`signoff/pending`).
+within 2 ps at every corner over that stretch.
+
+## Runs with the present design
+
+`make lock-whole CORNER=C` ran in three fresh clones at commit `c89f14d`, side by side from 23:19
+UTC with up to eight other jobs on the machine, each with an empty HOME. The settling run of the
+clean-clone run at the same commit is the comparison.
+
+| Corner | Result | Whole run | Settling run | Difference | Spur, power | Wall time (lead-in, whole run) | Time points |
+|---|---|---|---|---|---|---|---|
+| tt | locked (last two 50-cycle means -3.17 and -3.05 ps) | -3.05 ps | -0.58 ps | 2.5 ps | -66.2 dBc, 5.014 mW | 206 s, 4806 s; 1:27:51 for the command | 351,788 |
+| ss | locked (-16.97 and -17.71 ps) | -17.71 ps | -16.49 ps | 1.2 ps | -73.1 dBc, 4.975 mW | 165 s, 4399 s; 1:19:37 for the command | 344,247 |
+| ff | @FF@ | | | | | | |
+
+At ss the whole loop now settles 1.2 ps from the settling run, where it was 23 ps apart before the
+FB edge, the PFD and the FB copy changed. The split runs that CI judges therefore give the static
+phase error of the whole transistor loop within a few picoseconds at tt and ss.
