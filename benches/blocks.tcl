@@ -540,7 +540,7 @@ proc run_plain {name text required} {
     if {![regexp -line {Compatibility modes selected:.*\mhs\M.*\ma\M} $log]} {
         error "$name: ngspice ran without the sign-off's HSPICE compatibility (ngbehavior=hsa)"
     }
-    # ngspice's stderr can cut into these lines, so only whole ones count
+    # only whole lines count
     set found [regexp -all -inline {Doing analysis at TEMP = (\S+) and TNOM} $log]
     if {[llength $found] == 0} {
         error "$name: the log names no analysis temperature"

@@ -13,7 +13,8 @@ proc read_constants {path} {
 }
 
 # Write DECK.sp in the run folder, run ngspice on it, and return the "name = value" lines it echoed.
-# Any ngspice error, a missing figure or a value that is not a number fails the bench.
+# Any ngspice error, a missing figure or a value that is not a number fails the bench. stderr goes
+# to its own file, because its notes, unbuffered, cut into stdout's lines where a buffer ends.
 proc run_deck {name text required} {
     global run_dir
     set deck [file join $run_dir $name.sp]
@@ -23,7 +24,7 @@ proc run_deck {name text required} {
     close $handle
 
     set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    if {[catch {exec ngspice -b $deck > $log 2> [file rootname $log].err} message]} {
         fail "$name: ngspice stopped: $message (see $log)"
     }
     return [deck_results $name [expr {([clock milliseconds] - $start) / 1000.0}] $required]
@@ -36,10 +37,17 @@ proc deck_results {name seconds required} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    foreach line [split $text \n] {
+    set errors ""
+    set err [file rootname $log].err
+    if {[file exists $err]} {
+        set handle [open $err]
+        set errors [read $handle]
+        close $handle
+    }
+    foreach line [split "$text\n$errors" \n] {
         # gmin and source stepping report "failed" on the way to a good operating point
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {^\s*meas.* failed!} $line]} {
-            fail "$name: $line (see $log)"
+            fail "$name: $line (see $log and $err)"
         }
     }
 

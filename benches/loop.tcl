@@ -93,8 +93,8 @@ proc loop_start {name text} {
     close $handle
     file delete $status $status.part
     loop_progress "$name started"
-    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3.part"; mv "$3.part" "$3"} \
-        sh $deck [file join $run_dir $name.log] $status &
+    exec sh -c {ngspice -b "$1" > "$2.log" 2> "$2.err"; echo $? > "$3.part"; mv "$3.part" "$3"} \
+        sh $deck [file join $run_dir $name] $status &
     return [dict create name $name status $status start [clock milliseconds]]
 }
 

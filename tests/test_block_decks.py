@@ -459,7 +459,8 @@ dict for {name deck} $runs {
         name, *values = line.split()
         points[name] = [float(value) for value in values]
     assert set(points) == {"start", "start_source", "plain", "plain_source"}
-    logs = {name: (tmp_path / f"{name}.log").read_text() for name in points}
+    logs = {name: (tmp_path / f"{name}.log").read_text() + (tmp_path / f"{name}.err").read_text()
+            for name in points}
     assert "Source stepping completed" in logs["plain_source"]
     for name, values in points.items():
         assert len(values) == len(NODES) + 1

@@ -72,6 +72,15 @@ of this bench and other jobs on the machine.
 | 1300 cycles after closing (this bench) | tt | 1, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 3.361 ps (signed -3.361), lock rule met 3.82 us after closing | 357 s blocks, 1131 s settling, 1506 s in all | 230,300 |
 | same | ss | 0, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 12.427 ps (signed -12.427), lock rule met 5.94 us after closing | 284 s blocks, 1042 s settling, 1341 s in all | 215,730 |
 | 1300 cycles, `make lock-cosim CORNER=tt` at commit `73296f0`, blocks read from the model bench of the same corner | tt | 1, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 3.361 ps (signed -3.361), lock rule met 3.82 us after closing | 329 s waiting for the blocks, 1213 s settling | 230,300 |
+| 1300 cycles, `make lock-cosim CORNER=tt` in a fresh clone under `/work/rel/relA` at commit `c89f14d`, started 23:21 UTC | tt | 0, 16 | failed: the RTL never ran | no rise of `locked`; 5 windows of 256 FB edges on the waveform | 0.674 ps (signed -0.674), lock rule met 4.50 us after closing | 286 s blocks, 1225 s settling | 229,354 |
+| the same under `/work/rel/relE` at commit `4ed10fa` (FBL brought out as a port) | tt | 0, 16 | failed the same way | as above | as above | 28 min for the command | 229,354 |
+| the same under `/work/rel/relG` at commit `b97a3d5` (the image named from the run folder) | tt | 0, 16 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 0.758 ps (signed -0.758), lock rule met 4.50 us after closing | 263 s blocks, 1245 s settling; 25.5 min and 22.2 CPU-minutes for the command | 229,204 |
+
+In the two failed runs ngspice had lowercased the folder of the RTL image, found no image, and run
+the co-simulator with no inputs or outputs after a warning only (note "Co-simulation image lost
+in a folder with capitals"). The bench failed them because `locked` never rose. The run at
+`b97a3d5` is the first with the logic's FB copy and the symmetric PFD; ss and ff have not run
+with them.
 
 The runs of 1150 cycles end 126 cycles after lock, before the detector checks any window while
 locked, so in them `locked` could not have fallen. The bench now runs 1300 cycles, to 20 cycles
