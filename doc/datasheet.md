@@ -297,8 +297,8 @@ Runs outside CI with open cases:
 | Run | State |
 |---|---|
 | Reference stopped in a transistor loop run (`make watchdog-cosim`) | run once with the reference stopped low at ff, 125 C, 1.71 V: pump off 26.9 ns after the first missing edge, vctrl 17.3 mV lower by the end and held within 0.03 mV/us; the reference stopped high, its return and other corners are not run |
-| Whole loop on transistors (`make lock-whole`) | locked at tt, ss and ff (9.0, 35.6 and 2.45 ps) before the PFD, the divider's FB and the settling run changed; not run since. The loop bench's transistor stretch now settles within 2 ps of the settling run at every corner |
-| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt and ss, before divcnt gained the logic's FB copy; not rerun since, ff not run |
+| Whole loop on transistors (`make lock-whole`) | at commit c89f14d locked at tt with -3.05 ps and at ss with -17.71 ps, 2.5 and 1.2 ps from the settling runs; @WHOLEFFDS@ |
+| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt (20.48 us after closing) on the logic's FB copy at commit b97a3d5; ss and ff not run with the present design |
 
 Not part of the IP yet: the layout of every block except the PFD and the pump, a top cell joining
 `pll_core` and `pll_logic`, and clearing the PFD until the closing reference edge (the PFD runs
@@ -309,11 +309,11 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Item | State |
 |---|---|
 | Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 5.76 us after closing, 0.64 us before its end |
-| Divider at the top of band 0 | band 0 reaches 1834 MHz at ff, while the divider_ratio bench proves the divider at 1.6 GHz; a scratch copy of that bench at 1.9 GHz at ff gave every ratio right after the counter's keeper mend |
 | Ring gain in the whole core | held at the settling run's voltage, the whole core runs 0.75, 0.56 and 0.40% fast against the ring table at tt, ss and ff, with its gain 0.7 to 0.9% below the table's (loop bench held runs, extracted front end); the cause of the offset is not found |
 | REF and FB edges | REF reaches the PFD with an 80 ps edge and FB with the divider's 101 to 171 ps, so the zero-charge skew spans -18.8 ps (ss) to +16.0 ps (ff); matched buffers in front of the PFD are not built |
 | Ring gain spread | the relative gain of the bands in use spans 1.30 to 2.52 per volt over corners and crossings |
 | Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C, and 27.9% with ff transistors and high passives |
+| Pump source nodes at ss and -40 C | they lag by 7.96 ps at the zero-charge skew, against the 5 ps held at tt, ss and ff (crossing run at c89f14d) |
 | Step over pump current | 4.2% spread (one sigma) over ten mismatch samples at tt, against a 3% budget; over temperature it drifts 2.55% at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2% |
 | Regulator current | about 1 mA at tt, against 0.5 mW in the power budget for regulator and bias |
 | Regulator offset | -20 mV at ff, 125 C and 1.71 V, leaving 40 dB of DC supply rejection at the window top |
