@@ -160,10 +160,10 @@ First review
        closing at tt, ss and ff (same record, section "Extracted front end", PFD and pump
        extracted). At ss it starts 42 mV below the lock point and meets the rule 0.64 us before
        its end in the clean-clone run at c89f14d (``ss-top-band``, open). The whole loop on transistors over the same 320 cycles
-       locked at tt with 9.0 ps (record "Whole-transistor loop runs", schematic), at ss with
-       35.6 ps and at ff with 2.45 ps (same record, PFD and pump extracted). At ss that is 23 ps
-       above the settling run's figure, and the cause is not found (``lock-whole-corners``,
-       open).
+       locked at tt, ss and ff with -3.05, -17.71 and +11.29 ps at commit c89f14d, within 4 ps
+       of the settling runs of that commit (record "Whole-transistor loop runs", PFD and pump
+       extracted); before the FB edge, the PFD and the FB copy changed it had settled 23 ps
+       from the settling run at ss.
    * - DR-12
      - moderate
      - The loop command repeated every block run in series, 24 to 39 minutes a corner.
@@ -550,8 +550,8 @@ rebuilt yet and stand open.
        open).
      - Pump bench at e8cb09d: zero-charge skew 2.14, 18.83 and 15.98 ps at tt, ss and ff. The
        transistor stretch settled -0.8, +0.1 and +1.4 ps from the settling run's skew in the
-       clean-clone run at c89f14d (doc/runs/loop-bench.md). No whole run with the present design
-       (``lock-whole-corners``, open).
+       clean-clone run at c89f14d (doc/runs/loop-bench.md), and the whole loop over 320 cycles
+       2.5, 1.2 and 3.9 ps from it (``make lock-whole`` at c89f14d, doc/runs/lock-whole.md).
    * - RV-16
      - serious
      - The ring table did not reproduce (740.1 against 721.7 MHz at 0.75 V, tt).

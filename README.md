@@ -87,9 +87,9 @@ settles at about 0 ps at ngspice's default tolerance, settled near -21 ps when r
 tolerance"). The loop decks run at the default tolerance for time, so the static phase error of
 the loop carries an uncertainty of about 20 ps (`loop-tolerance` in `signoff/pending`). The
 pump bench, at reltol 1e-5, puts the zero-charge skew of the PFD and pump alone at 2.1, 18.8 and
-16.0 ps at tt, ss and ff. The whole loop on transistors over 320 cycles (`make lock-whole`) has not
-been run since the PFD, the divider's FB and the settling run changed; its last runs locked at tt,
-ss and ff (`lock-whole-corners`).
+16.0 ps at tt, ss and ff. The whole loop on transistors over the same 320 cycles (`make
+lock-whole` at commit `c89f14d`, schematic with the PFD and pump extracted) locked at every corner
+with -3.05, -17.71 and +11.29 ps, within 4 ps of the settling runs (`doc/runs/lock-whole.md`).
 
 The project's own rows hold the review findings (every corner, schematic unless it says model):
 
@@ -280,20 +280,20 @@ loaded machine. The folders of the later runs had capitals in their names, which
 
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
-| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | @LOCKT@ | @LOCKC@ |
+| `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
 | `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see "Run time" | `@CI@`, SIGNOFF PASS |
-| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | @MODELT@ | @MODELC@ |
+| `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 33 s | `c89f14d`, 29 cases, no failed check |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | 29.6 min, 25.1 min | `c89f14d`, the committed tables |
 | `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | 28.1 min, 84 min | `c89f14d`, with the misses that the record lists |
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
-| `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss), @WHOLEFF@ (ff), about 70 CPU-minutes each | `c89f14d`, locked at tt and ss@WHOLEFFR@ |
-| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | @LCT@ | @LCC@ |
+| `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
+| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
 | `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | @WDT@ | @WDC@ |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 4.3 min on two threads | `c89f14d`, the flow rows met |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
-| `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | @UNITT@ | @UNITC@ |
+| `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds | `c89f14d` |
 
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the

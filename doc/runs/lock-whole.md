@@ -34,7 +34,7 @@ it settles 2.45 ps late, against the settling run's 6.17 ps early (clean-clone r
 and its spur and power (-64.8 dBc, 5.81 mW) agree with the ten-cycle run's power (5.90 mW). At ss
 it settles 35.6 ps early, against the settling run's 12.3 ps, so at ss the split runs that CI
 judges read the static phase error 23 ps low. It is still inside the 50 ps of the specification.
-The cause of the difference has not been found (`lock-whole-corners` in `signoff/pending`). These
+The runs of the last section, with the present design, no longer show the difference. These
 runs used the band search as it stood before it kept its stopping band, which leaves the N = 20
 band and code of ss and ff unchanged. The model's step prediction has not been compared with
 these runs.
@@ -66,8 +66,10 @@ clean-clone run at the same commit is the comparison.
 |---|---|---|---|---|---|---|---|
 | tt | locked (last two 50-cycle means -3.17 and -3.05 ps) | -3.05 ps | -0.58 ps | 2.5 ps | -66.2 dBc, 5.014 mW | 206 s, 4806 s; 1:27:51 for the command | 351,788 |
 | ss | locked (-16.97 and -17.71 ps) | -17.71 ps | -16.49 ps | 1.2 ps | -73.1 dBc, 4.975 mW | 165 s, 4399 s; 1:19:37 for the command | 344,247 |
-| ff | @FF@ | | | | | | |
+| ff | locked (+11.20 and +11.29 ps) | +11.29 ps | +15.23 ps | 3.9 ps | -66.8 dBc, 5.838 mW | 320 s, 7577 s; 2:16:46 for the command | 378,270 |
 
 At ss the whole loop now settles 1.2 ps from the settling run, where it was 23 ps apart before the
-FB edge, the PFD and the FB copy changed. The split runs that CI judges therefore give the static
-phase error of the whole transistor loop within a few picoseconds at tt and ss.
+FB edge, the PFD and the FB copy changed. At tt and ff it settles 2.5 and 3.9 ps from it, so the
+split runs that CI judges give the static phase error of the whole transistor loop within 4 ps at
+every corner, well inside the 20 ps that the simulator's tolerance moves it by (note "Static phase
+error and the simulator's tolerance").

@@ -153,6 +153,36 @@ then on the ring ran with a period 1.9% longer than before the stop, so the watc
 clock, and `lost_fb` rose on the 19th feedback edge, as in the logic bench. No unguarded or `high`
 case was run.
 
+### ff, 125 C, 1.71 V, with the present RTL and the FB copy, started 00:44 UTC
+
+`make watchdog-cosim` in a fresh clone under `/work/rel/relH` at commit `b97a3d5`: the fast check
+as restructured for timing, divcnt's FB copy for the logic, the symmetric PFD. One core, beside
+other jobs. Extracted PFD and pump, every other block schematic. The lead-in came out 0.361% fast
+at 1.0888 V in 198 s, and the restart started there. An earlier run of the same command under
+`/work/rel/relD` (commit `1af6aac`) lost its RTL image to ngspice's lowercasing of the path, so
+its pump enable never reached the core and the bench reported that the pump was not enabled
+before the reference stopped (note "Co-simulation image lost in a folder with capitals").
+
+| Figure | low |
+|---|---|
+| pump disabled by the RTL | yes |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 46.63 ns |
+| feedback edges up to the disable (`fb_cycles_to_disable`) | 2 |
+| `lost_fb` raised after the last reference edge (`lost_fb_ns`) | 394.7 ns |
+| feedback edges up to `lost_fb` (`fb_cycles_to_lost`) | 19 |
+| feedback edges in the 1.5 us after the last reference edge | 73 |
+| feedback period before the stop, and at the end | 19.934 ns, 20.293 ns |
+| vctrl at the last reference edge | 1.0881 V |
+| vctrl at the end | 1.0711 V |
+| vctrl change from the stop to the end (`vctrl_change_mv`) | -17.0 mV |
+| lowest vctrl | 0.8114 V |
+| hold after the disable, less 100 ns of settling | 1353 ns |
+| droop over the hold (`vctrl_droop_mv_per_us`, `vc1_droop_mv_per_us`) | 0.034 mV/us, 0.033 mV/us |
+| wall time, time points | 2558 s, 143,238 |
+
+The restructured check disables the pump on the same feedback edge as the fast gate did, and vctrl
+ends within 0.3 mV of that run. @WDMORE@
+
 ### Scratch run at ff, -40 C, 1.89 V
 
 Before the hot run the same restart was run from a short Tcl driver that called the procedures of
