@@ -17,17 +17,22 @@ proc read_constants {path} {
 # to its own file, because its notes, unbuffered, cut into stdout's lines where a buffer ends.
 proc run_deck {name text required} {
     global run_dir
-    set deck [file join $run_dir $name.sp]
+    set deck [write_deck $name $text]
     set log [file join $run_dir $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-
     set start [clock milliseconds]
     if {[catch {exec ngspice -b $deck > $log 2> [file rootname $log].err} message]} {
         fail "$name: ngspice stopped: $message (see $log)"
     }
     return [deck_results $name [expr {([clock milliseconds] - $start) / 1000.0}] $required]
+}
+
+proc write_deck {name text} {
+    global run_dir
+    set deck [file join $run_dir $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    return $deck
 }
 
 # The "name = value" lines of a finished run's log, checked as run_deck checks them

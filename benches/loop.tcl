@@ -86,11 +86,8 @@ proc loop_finished {name figures} {
 # that appears only once it is complete.
 proc loop_start {name text} {
     global run_dir
-    set deck [file join $run_dir $name.sp]
+    set deck [write_deck $name $text]
     set status [file join $run_dir $name.status]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
     file delete $status $status.part
     loop_progress "$name started"
     exec sh -c {ngspice -b "$1" > "$2.log" 2> "$2.err"; echo $? > "$3.part"; mv "$3.part" "$3"} \

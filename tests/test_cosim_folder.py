@@ -1,10 +1,8 @@
 import os
 import subprocess
-from pathlib import Path
 
-from tcl_procs import run_tcl
+from tcl_procs import run_loop
 
-BENCHES = Path(__file__).parent.parent / "benches"
 INVERTER = """`timescale 1ps / 1ps
 module flip (input logic a, output logic y);
   assign y = ~a;
@@ -35,11 +33,10 @@ def run(tmp_path, folder, image_name):
     source.write_text(INVERTER)
     subprocess.run(["iverilog", "-g2012", "-s", "flip", "-o", str(folder / image_name), str(source)],
                    check=True, capture_output=True, timeout=60)
-    body = (f"source {{{BENCHES / 'common.tcl'}}}\nset run_dir {{{folder}}}\n"
-            f"set deck [string map [list @IMAGE@ [loop_local_name {{{folder / image_name}}}]] {{{DECK}}}]\n"
+    body = (f"set deck [string map [list @IMAGE@ [loop_local_name {{{folder / image_name}}}]] {{{DECK}}}]\n"
             "set figures [loop_simulate_here flip $deck {out_end}]\n"
             "puts \"out_end=[dict get $figures out_end] pwd=[pwd]\"")
-    return run_tcl(tmp_path, BENCHES / "loop.tcl", body)
+    return run_loop(tmp_path, folder, body)
 
 
 def test_image_found_in_a_folder_with_capitals(tmp_path):

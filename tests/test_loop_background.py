@@ -1,8 +1,6 @@
-from pathlib import Path
 
-from tcl_procs import run_tcl
+from tcl_procs import run_loop
 
-BENCHES = Path(__file__).parent.parent / "benches"
 DECK = """* background run
 v1 a 0 1
 r1 a b 1k
@@ -17,11 +15,10 @@ echo "vb = $&vb"
 
 
 def run(tmp_path, deck):
-    body = (f"source {{{BENCHES / 'common.tcl'}}}\nset run_dir {{{tmp_path}}}\n"
-            f"set started [loop_start quick {{{deck}}}]\n"
+    body = (f"set started [loop_start quick {{{deck}}}]\n"
             "set figures [loop_wait $started]\n"
             "puts \"vb=[dict get $figures vb]\"")
-    return run_tcl(tmp_path, BENCHES / "loop.tcl", body)
+    return run_loop(tmp_path, tmp_path, body)
 
 
 def test_background_run_gives_its_figures(tmp_path):
