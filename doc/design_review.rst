@@ -346,8 +346,8 @@ run and source.
        regulator repair.
      - The README gives each bench's wall time at each corner. The clean-clone run at c89f14d,
        every bench measuring its own blocks, took 1906 s on 8 cores and 156.3 CPU-minutes in
-       all, inside 45 minutes and 200, and 1.8 minutes over the aim of 30 (``ci-budget-margin``,
-       open; ``model-bench-time``, open). The whole-transistor runs are the make target ``lock-whole``,
+       all; the run at 7b8fe60 took 2819 s and 227.8 CPU-minutes on a slower machine
+       (``ci-budget-margin``, open; ``model-bench-time``, open). The whole-transistor runs are the make target ``lock-whole``,
        recorded in "Whole-transistor loop runs" (tt, ss and ff).
    * - RV-7
      - moderate
@@ -601,9 +601,10 @@ rebuilt yet and stand open.
        their limits.
      - Bench limits raised to 100 minutes (loop) and 45 (model). The loop bench's second
        settling run now runs beside the first and the transistor runs.
-     - CI's wall and CPU time per bench in the README, from the clean-clone run that it names:
-       inside 45 minutes and 200 CPU-minutes (``ci-budget-margin`` says how far from the aim of
-       30 minutes).
+     - CI's wall and CPU time per bench in the README. The clean-clone run at c89f14d took 1906 s
+       and 156.3 CPU-minutes; the run at 7b8fe60, beside one other job on a machine that then ran
+       the same deck about 30% slower, took 2819 s and 227.8 CPU-minutes, so the budget is open
+       (``ci-budget-margin``).
    * - RV-22
      - moderate
      - UP rose 8.6 ps before DN and fell 8.2 ps after it.

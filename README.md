@@ -26,7 +26,8 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `c89f14d` (`signoff run signoff/pll.toml`). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
+at commit `7b8fe60` (`signoff run signoff/pll.toml`), which gave every figure of the run at `c89f14d`
+again to the last printed digit. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
 and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
@@ -133,7 +134,7 @@ every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: 
 full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
 the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
 netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at
-`c89f14d`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
+`7b8fe60`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
@@ -199,8 +200,8 @@ run, and only the reference-low case has run (`doc/runs/watchdog-cosim.md`, `wat
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
 bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
-reads the figures from the flow's own reports. In the clean-clone run at `c89f14d` the bench
-took 220 s on two threads and gave:
+reads the figures from the flow's own reports. In the clean-clone run at `7b8fe60` the bench
+took 351 s on two threads and gave:
 
 | Figure | Value |
 |---|---|
@@ -223,9 +224,9 @@ The routed block is in `doc/plots/logic_routed.png`.
 | Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
-| Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (@LPF@, margin bench) |
+| Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (15.7 to 26.5 degrees against 55 at tt, ss and ff, margin bench) |
 
-The figures are those of the faults in the clean-clone run at `c89f14d`. The balancing-capacitor
+The figures are those of the faults in the clean-clone run at `7b8fe60`. The balancing-capacitor
 fault has an entry for each pump row, because each row catches it at two corners of the three
 (`pump-source-lag-limit` in `signoff/pending`). The filter fault moves a row whose figure the
 model computes from the filter, latency and regulator that the margin bench measures at the
@@ -233,35 +234,42 @@ corner, so its reruns take about a minute and a half a corner.
 
 ### Run time
 
-The clean-clone run of `.ci/run` at commit `c89f14d` (empty HOME, CI=true, nothing else running)
-took 1906 s on this machine's 8 cores and 9381 s of CPU (156.3 minutes, every process of
-`.ci/run` with the unit tests, netlisting and layout, from `/usr/bin/time`), inside the 45
-minutes and 200 CPU-minutes that keep a 2-core machine inside CI's 120. The loop's configuration
-runs with the drawn cells' configuration beside it, and its benches start longest first. Every
+The clean-clone run of `.ci/run` at commit `7b8fe60` (empty HOME, CI=true, started 01:37 UTC
+beside one other job, a watchdog co-simulation on one core) took 2819 s on this machine's 8 cores
+and 13,669 s of CPU (227.8 minutes, every process of `.ci/run` from `/usr/bin/time`). That misses
+both the 45 minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The run at
+`c89f14d`, with nothing else running, took 1906 s and 156.3 CPU-minutes. Most of the difference is
+the machine: the latency deck of the margin bench, the same file in both trees, took 32 s inside
+the loop bench of the `c89f14d` run, 35.5 s at 23:20 UTC beside eight jobs and 41.3 s at 02:27 UTC
+with the machine nearly idle. The rest is the margin bench (about 2 minutes a corner), the
+divider row at 1.95 GHz and the filter fault's three reruns, about 14 CPU-minutes in all. Every
 bench measures its own blocks in its own run folder. The wall time of each bench at each corner,
 one thread a run beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1206 s | 1126 s | 1467 s | blocks, two settling runs, held, ready and transistor runs, PFD and pump extracted |
-| model | 475 s | 443 s | 539 s | blocks at both temperatures, ISF kicks, noise |
-| ring | 241 s | 187 s | 311 s | five control levels |
-| pump | 39 s | 37 s | 40 s | and about 38 s for each of its 10 mismatch samples at each corner |
-| flow | 220 s | | | no corners, two threads |
-| supply | 141 s | 136 s | 153 s | |
-| divider_ratio | 91 s | 87 s | 94 s | and 87 s at ss and -40 C |
-| ldo_sweep | 46 s | 56 s | 75 s | |
-| outdrv_stop | 54 s | 51 s | 55 s | |
-| band_steps | 39 s | 37 s | 43 s | |
-| ldo_ac | 34 s | 32 s | 33 s | |
-| logic | 31 s | | | no corners |
-| preset_settle, pump_reference | 6 s | 5 s | 6 s | |
+| loop | 1752 s | 1646 s | 2060 s | blocks, two settling runs side by side, held, ready and transistor runs, PFD and pump extracted |
+| model | 764 s | 702 s | 857 s | blocks at both temperatures, ISF kicks, noise |
+| ring | 330 s | 246 s | 431 s | five control levels |
+| pump | 48 s | 51 s | 53 s | and about 66 s for each of its 10 mismatch samples at each corner |
+| flow | 351 s | | | no corners, two threads |
+| supply | 232 s | 219 s | 232 s | |
+| margin | 120 s | 117 s | 150 s | the ring at V_MID, regulator, filter, latency and the model |
+| divider_ratio | 120 s | 115 s | 119 s | and 111 s at ss and -40 C, 108 s at 1.95 GHz at ff |
+| ldo_sweep | 68 s | 66 s | 100 s | |
+| outdrv_stop | 81 s | 67 s | 75 s | |
+| band_steps | 52 s | 50 s | 57 s | |
+| ldo_ac | 46 s | 49 s | 56 s | |
+| logic | 55 s | | | no corners |
+| preset_settle, pump_reference | 11 s | 9 s | 9 s | |
 
-The faults' reruns took 117 s more. The specification aims at 30 minutes for CI, and this run
-took 31.8. The loop bench at ff is the longest at 24.5 minutes, and the run cannot end before it
-does. Its two settling runs take 8 minutes and its held, ready and transistor runs 12; starting
-the second settling run (the RV-10 row) nearer lock, or giving it fewer cycles, would bring the
-whole run under 30 minutes (`ci-budget-margin` in `signoff/pending`).
+The faults' reruns took 353 s more, the spec check 2307 s. The loop bench at ff is the longest at
+34 minutes in this run and 24.5 in the run at `c89f14d`. Its blocks take about 8 minutes, its two
+settling runs, now side by side, 7 and its held, ready and transistor runs 19. Every bench's limit
+(`minutes` in `signoff/pll.toml`, 30 for the decks) is at least twice its time here. The
+specification aims at 30 minutes; a run inside it needs the machine of the `c89f14d` run and
+fewer transistor cycles in the loop bench, for instance a held run that starts nearer its level
+than the 14 lead cycles it gives the core now (`ci-budget-margin` in `signoff/pending`).
 
 ## Running it
 
@@ -281,7 +289,7 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | see "Run time" | `@CI@`, SIGNOFF PASS |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 47 min, 228 min (see "Run time") | `7b8fe60`, SIGNOFF PASS for both configurations |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 33 s | `c89f14d`, 29 cases, no failed check |

@@ -137,8 +137,9 @@ settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the clean-clone run of `.ci/run` at commit `c89f14d`
-(`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `7b8fe60`
+(`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise;
+the run at `c89f14d` gave the same figures.
 In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
 every bench that uses them, and every other block as its schematic (xschem leaf cells with
 estimated wire loads), all in ngspice with the kit's models. The source column says which.
@@ -280,7 +281,7 @@ logic from the flow's final database by `tclsh flow/picture.tcl` after `make flo
 
 ## Not met and open
 
-Every row of the specification is met in the run at `c89f14d`, except the jitter stretch goal, which
+Every row of the specification is met in the run at `7b8fe60`, except the jitter stretch goal, which
 gates nothing (`signoff/pending` holds every open item with its reason).
 
 | Row | Limit | Best | Worst | State |
