@@ -64,3 +64,9 @@ among them. The second settling run (the RV-10 row) needs nothing from the trans
 they need nothing from it, so it now runs in a process of its own beside the first settling run
 and the transistor runs. At tt the bench gave the same figures to the last printed digit
 (`signoff sim signoff/pll.toml loop --corner tt` beside eight other jobs).
+
+The clean-clone run at `7b8fe60` gave every figure again, and took 2819 s and 227.8 CPU-minutes
+beside one other job. The machine had slowed in the meantime: the same latency deck took 32 s
+inside the loop bench of the `c89f14d` run and 41.3 s alone at 02:27 UTC. With every core busy the
+second settling run gains nothing by running beside the first; it shortens the loop bench only
+once the other benches have ended.
