@@ -181,16 +181,15 @@ the largest band step is 32.2% at ss and -40 C, and the preset step over I_LSB R
 temperature at ff with 1.71 V and 4.56% with ss transistors and low passives, against 2%.
 
 Two runs put the RTL into the loop through ngspice's `d_cosim` (Icarus), as make targets outside
-CI. Both were made before divcnt gained the logic's own FB copy and the loop decks were rebuilt,
-and neither has been rerun since (`cosim-after-fbl`). In `make lock-cosim` the product's edge counter and lock detector watch a settling run of 1300
-reference cycles, and raised lock after its four windows, 20.48 us after closing, at tt and at ss
-(`doc/runs/lock-cosim.md`). In `make watchdog-cosim` the product's watchdog gates the pump of the
-whole transistor core at ff, 125 C and 1.71 V while the reference is stopped low. Its first run
-failed: the held DN slowed the ring faster than the watchdog counted, and vctrl fell by 0.6 to
-0.9 V. With the fast gate (`ref_missed`) the pump was off 26.9 ns after the first missing
-reference edge and vctrl ended 17.3 mV low. The fast check was restructured for timing after that
-run, and only the reference-low case has run (`doc/runs/watchdog-cosim.md`, `watchdog-cases` in
-`signoff/pending`).
+CI, both run again at commit `b97a3d5` with the logic's own FB copy. In `make lock-cosim` the
+product's edge counter and lock detector watch a settling run of 1300 reference cycles, and raised
+lock after its four windows, 20.48 us after closing, at tt (`doc/runs/lock-cosim.md`; ss and ff
+have not run with the present design). In `make watchdog-cosim` the product's watchdog gates the
+pump of the whole transistor core at ff, 125 C and 1.71 V while the reference is stopped. The
+pump was off 46.6 ns after the last reference edge with the reference stopped low or high, and
+vctrl ended 17.0 mV low, against 965 mV without the watchdog (`doc/runs/watchdog-cosim.md`,
+`watchdog-cases` in `signoff/pending`). Its first run, before the fast gate (`ref_missed`), had
+failed: the held DN slowed the ring faster than the watchdog counted.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -298,7 +297,7 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
-| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | @WDT@ | @WDC@ |
+| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | 105 min, 87 min | `b97a3d5` in a folder with capitals, the pump disabled 46.6 ns after the reference stopped, low or high |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 4.3 min on two threads | `c89f14d`, the flow rows met |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
 | `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |

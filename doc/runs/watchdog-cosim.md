@@ -163,25 +163,29 @@ at 1.0888 V in 198 s, and the restart started there. An earlier run of the same 
 its pump enable never reached the core and the bench reported that the pump was not enabled
 before the reference stopped (note "Co-simulation image lost in a folder with capitals").
 
-| Figure | low |
-|---|---|
-| pump disabled by the RTL | yes |
-| pump disabled after the last reference edge (`pump_disabled_ns`) | 46.63 ns |
-| feedback edges up to the disable (`fb_cycles_to_disable`) | 2 |
-| `lost_fb` raised after the last reference edge (`lost_fb_ns`) | 394.7 ns |
-| feedback edges up to `lost_fb` (`fb_cycles_to_lost`) | 19 |
-| feedback edges in the 1.5 us after the last reference edge | 73 |
-| feedback period before the stop, and at the end | 19.934 ns, 20.293 ns |
-| vctrl at the last reference edge | 1.0881 V |
-| vctrl at the end | 1.0711 V |
-| vctrl change from the stop to the end (`vctrl_change_mv`) | -17.0 mV |
-| lowest vctrl | 0.8114 V |
-| hold after the disable, less 100 ns of settling | 1353 ns |
-| droop over the hold (`vctrl_droop_mv_per_us`, `vc1_droop_mv_per_us`) | 0.034 mV/us, 0.033 mV/us |
-| wall time, time points | 2558 s, 143,238 |
+| Figure | low | high | unguarded |
+|---|---|---|---|
+| pump disabled by the RTL | yes | yes | the pump keeps its request |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 46.63 ns | 46.64 ns | |
+| feedback edges up to the disable (`fb_cycles_to_disable`) | 2 | 2 | |
+| `lost_fb` raised after the last reference edge (`lost_fb_ns`) | 394.7 ns | 394.7 ns | |
+| feedback edges up to `lost_fb` (`fb_cycles_to_lost`) | 19 | 19 | |
+| feedback edges in the 1.5 us after the last reference edge | 73 | 73 | 16 |
+| feedback period before the stop, and at the end | 19.934 ns, 20.293 ns | 19.934 ns, 20.293 ns | 19.934 ns, 473 ns |
+| vctrl at the last reference edge | 1.0881 V | 1.0881 V | 1.0881 V |
+| vctrl at the end | 1.0711 V | 1.0711 V | 0.1228 V |
+| vctrl change from the stop to the end (`vctrl_change_mv`) | -17.0 mV | -17.0 mV | -965 mV |
+| lowest vctrl | 0.8114 V | 0.8114 V | 0.1217 V |
+| hold after the disable, less 100 ns of settling | 1353 ns | 1353 ns | |
+| droop over the hold (`vctrl_droop_mv_per_us`, `vc1_droop_mv_per_us`) | 0.034 mV/us, 0.033 mV/us | 0.034 mV/us, 0.033 mV/us | |
+| wall time, time points | 2558 s, 143,238 | 2505 s, 143,364 | 1037 s, 95,827 |
 
-The restructured check disables the pump on the same feedback edge as the fast gate did, and vctrl
-ends within 0.3 mV of that run. @WDMORE@
+The bench exited with 0 after 1 h 45 min (87 CPU-minutes). The restructured check disables the
+pump on the same feedback edge as the fast gate did, and vctrl ends within 0.3 mV of that run.
+With the reference stopped high the run is the same to a few picoseconds and tens of microvolts.
+Without the watchdog the held DN pulls vctrl down by 965 mV and the ring slows until 16 feedback
+edges have come in the 1.5 us, so the watchdog saves 948 mV. Other corners and the reference's
+return with its relock have not run on transistors.
 
 ### Scratch run at ff, -40 C, 1.89 V
 
