@@ -253,3 +253,4 @@ the specification's -33 dBc.
 | ce7a8ef | SIGNOFF FAIL: at tt the transistor run's first skew came 3.1 ps from where it was placed (-3.71 against -0.58 ps), and the stretch was still rising, by 2.05 ps over its six cycles, so it was refused and tt gave no spur, no power and no lock (stretch 1.31 ps from its mean, -1.61 ps from the settling run). ss and ff passed. The transistor run now has five lead cycles before the stretch in place of two |
 | c89f14d | SIGNOFF PASS for both configurations: 52 of 52 items of `signoff/pll.toml` and 5 of 5 faults, 4 of 4 items of `signoff/pfdcp.toml` and its fault. 1906 s and 156.3 CPU-minutes (figures above) |
 | 7b8fe60 | SIGNOFF PASS for both configurations: 53 of 53 items of `signoff/pll.toml` (the row `divider_every_ratio_top` added) and 6 of 6 faults (the filter fault added), 4 of 4 items of `signoff/pfdcp.toml` and its fault. Every loop figure as at c89f14d to the last printed digit, with the second settling run beside the first and the block measurements as deck files. 2819 s and 227.8 CPU-minutes, beside one other job, on a machine that then ran the same decks about 30% slower |
+| ec55097 | the code of 7b8fe60 with records changed, started 02:34 UTC with nothing else running: SIGNOFF PASS for both configurations, 53 of 53 items and 6 of 6 faults; 2776 s and 242.6 CPU-minutes |
