@@ -237,12 +237,14 @@ The clean-clone run of `.ci/run` at commit `7b8fe60` (empty HOME, CI=true, start
 beside one other job, a watchdog co-simulation on one core) took 2819 s on this machine's 8 cores
 and 13,669 s of CPU (227.8 minutes, every process of `.ci/run` from `/usr/bin/time`). That misses
 both the 45 minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The run at
-`c89f14d`, with nothing else running, took 1906 s and 156.3 CPU-minutes. Most of the difference is
-the machine: the latency deck of the margin bench, the same file in both trees, took 32 s inside
+`c89f14d`, with nothing else running, took 1906 s and 156.3 CPU-minutes. Much of the difference
+is the machine's speed: the latency deck of the margin bench, the same file in both trees, took 32 s inside
 the loop bench of the `c89f14d` run, 35.5 s at 23:20 UTC beside eight jobs and 41.3 s at 02:27 UTC
 with the machine nearly idle. The rest is the margin bench (about 2 minutes a corner), the
-divider row at 1.95 GHz and the filter fault's three reruns, about 14 CPU-minutes in all. Every
-bench measures its own blocks in its own run folder. The wall time of each bench at each corner,
+divider row at 1.95 GHz and the filter fault's three reruns, about 14 CPU-minutes in all. A
+second clean-clone run at `ec55097` (the same code and benches, records aside), started 02:34 UTC
+with nothing else running, took 2776 s and 242.6 CPU-minutes, SIGNOFF PASS for both
+configurations and again over both limits. Every bench measures its own blocks in its own run folder. The wall time of each bench at each corner,
 one thread a run beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
