@@ -26,6 +26,16 @@ proc run_deck {name text required} {
     return [deck_results $name [expr {([clock milliseconds] - $start) / 1000.0}] $required]
 }
 
+# A file's name without its folder, for the ngspice paths that lose their capitals (wrnodev, set,
+# d_cosim's sim_args); the run reaches the folder with cd or from its working directory
+proc local_file_name {path} {
+    set name [file tail $path]
+    if {$name ne [string tolower $name]} {
+        fail "file name $name has capitals, which ngspice would lose"
+    }
+    return $name
+}
+
 proc write_deck {name text} {
     global run_dir
     set deck [file join $run_dir $name.sp]

@@ -181,7 +181,7 @@ proc main {} {
     # Settling run from the tap with the feedback 1 ns late, as the loop bench's first one
     set waves [file join $run_dir cosim_settling.txt]
     set lock_waves [file join $run_dir cosim_lock.txt]
-    if {[catch {cosim_deck $oscillator $code $tap_v $::loop_phase0 [loop_local_name $image] $waves $lock_waves} deck]} {
+    if {[catch {cosim_deck $oscillator $code $tap_v $::loop_phase0 [local_file_name $image] $waves $lock_waves} deck]} {
         fail "deck: $deck"
     }
     lassign $deck text t_close

@@ -59,14 +59,6 @@ proc loop_simulate_here {name text required} {
     return -code $code $result
 }
 
-proc loop_local_name {path} {
-    set name [file tail $path]
-    if {$name ne [string tolower $name]} {
-        fail "file name $name has capitals, which ngspice would lose"
-    }
-    return $name
-}
-
 proc loop_finished {name figures} {
     global run_dir
     set points ""
@@ -261,11 +253,7 @@ proc loop_hold_source {source} {
 proc loop_run_end {nodes waves vectors} {
     set text ""
     if {$nodes ne ""} {
-        set name [file tail $nodes]
-        if {$name ne [string tolower $name]} {
-            fail "node file $name has capitals, which wrnodev would lose"
-        }
-        append text "cd [file dirname $nodes]\nwrnodev $name\n"
+        append text "cd [file dirname $nodes]\nwrnodev [local_file_name $nodes]\n"
     }
     append text "wrdata $waves $vectors
 rusage time totiter traniter

@@ -404,7 +404,7 @@ vrstn rstn 0 pwl(0 $vdd 0.2n $vdd 0.3n 0 0.7n 0 0.8n $vdd)
 abridge_in \[ref fb rstn $request_node\] \[dref dfb drstn dreq\] watchdog_adc
 .model watchdog_adc adc_bridge in_low=$half in_high=$half
 awatchdog \[dref dfb drstn dreq\] \[dcpen dlost\] watchdog_rtl
-.model watchdog_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"[loop_local_name $vvp]\"\]
+.model watchdog_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"[local_file_name $vvp]\"\]
 abridge_out \[dcpen dlost\] \[rtlcpen lostfb\] watchdog_dac
 .model watchdog_dac dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
 $link

@@ -33,7 +33,7 @@ def run(tmp_path, folder, image_name):
     source.write_text(INVERTER)
     subprocess.run(["iverilog", "-g2012", "-s", "flip", "-o", str(folder / image_name), str(source)],
                    check=True, capture_output=True, timeout=60)
-    body = (f"set deck [string map [list @IMAGE@ [loop_local_name {{{folder / image_name}}}]] {{{DECK}}}]\n"
+    body = (f"set deck [string map [list @IMAGE@ [local_file_name {{{folder / image_name}}}]] {{{DECK}}}]\n"
             "set figures [loop_simulate_here flip $deck {out_end}]\n"
             "puts \"out_end=[dict get $figures out_end] pwd=[pwd]\"")
     return run_loop(tmp_path, folder, body)

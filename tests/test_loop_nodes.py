@@ -1,9 +1,7 @@
 import subprocess
-from pathlib import Path
 
-from tcl_procs import run_tcl
+from tcl_procs import run_loop
 
-LOOP = Path(__file__).parent.parent / "benches" / "loop.tcl"
 CIRCUIT = """* node file
 v1 a 0 1
 r1 a b 1k
@@ -15,9 +13,8 @@ op
 
 def run_end(tmp_path, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
-    body = (f"proc fail {{message}} {{puts stderr $message; exit 1}}\n"
-            f"puts -nonewline [loop_run_end {{{folder / name}}} {{{folder / 'waves.txt'}}} v(b)]")
-    return run_tcl(tmp_path, LOOP, body)
+    body = f"puts -nonewline [loop_run_end {{{folder / name}}} {{{folder / 'waves.txt'}}} v(b)]"
+    return run_loop(tmp_path, folder, body)
 
 
 def test_node_file_written_in_a_folder_with_capitals(tmp_path):
