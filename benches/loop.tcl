@@ -269,8 +269,8 @@ print length(time)
 # and the ring only runs after about 13 cycles, so its first level is held loop_lead_cycles
 # longer; a run after another starts from its nodes with the ring running. The reference runs
 # so that the output select sees its clocks, and it is low at the end. Every node voltage is
-# written for the next run.
-proc loop_held {name band code levels {before ""}} {
+# written for the next run. A lead-in alone (lead_only) ends after its lead cycles.
+proc loop_held_deck {name band code levels {before ""} {lead_only 0}} {
     global run_dir env loop_lead_cycles loop_level_cycles
     set vdd $env(SIGNOFF_VDD)
     set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
@@ -278,7 +278,7 @@ proc loop_held {name band code levels {before ""}} {
     set waves [file join $run_dir $name.txt]
     set first [lindex $levels 0]
     if {$before eq ""} {
-        set t_level [expr {($loop_lead_cycles + 0.6 + $loop_level_cycles) * $period}]
+        set t_level [expr {($loop_lead_cycles + 0.6 + ($lead_only ? 0 : $loop_level_cycles)) * $period}]
         set delay 0
         set restart 0
         set ic ".ic v(xcore.vctrl)=$first v(xcore.vc1)=$first
@@ -306,15 +306,23 @@ proc loop_held {name band code levels {before ""}} {
         "pulse(0 $vdd $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)" 0 $ic \
         "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)" $t_end $restart [loop_hold_source "pwl($points)"]]
     append text [loop_run_end $nodes $waves "v(xcore.fbpfd) v(out) v(xcore.vctrl) v(xcore.vc1)"]
-    set run [loop_simulate $name $text {}]
-    set run [dict merge $run [loop_figures_dict [loop_python held $waves $::loop_ratio $vdd {*}$ends]]]
+    return [dict create name $name text $text ends $ends t_end $t_end nodes $nodes waves $waves \
+        count [llength $levels]]
+}
+
+# Figures of a finished held run: the frequency at each level, the last feedback edges and the
+# closing voltages
+proc loop_held_figures {deck run} {
+    set name [dict get $deck name]
+    set run [dict merge $run [loop_figures_dict [loop_python held [dict get $deck waves] $::loop_ratio \
+        $::env(SIGNOFF_VDD) {*}[dict get $deck ends]]]]
     foreach key {fb_a fb_b vctrl_end vc1_end} {
         if {![dict exists $run $key]} {
             fail "$name: no $key"
         }
     }
     set frequencies {}
-    for {set index 1} {$index <= [llength $levels]} {incr index} {
+    for {set index 1} {$index <= [dict get $deck count]} {incr index} {
         if {![dict exists $run f_out_$index]} {
             fail "$name: no frequency at level $index"
         }
@@ -322,7 +330,30 @@ proc loop_held {name band code levels {before ""}} {
     }
     dict set run frequencies $frequencies
     dict set run f_out [lindex $frequencies end]
-    dict set run t_end $t_end
+    dict set run t_end [dict get $deck t_end]
+    dict set run nodes [dict get $deck nodes]
+    return $run
+}
+
+proc loop_held {name band code levels {before ""}} {
+    set deck [loop_held_deck $name $band $code $levels $before]
+    return [loop_held_figures $deck [loop_simulate $name [dict get $deck text] {}]]
+}
+
+# A lead-in alone in a process of its own, beside the settling runs; loop_lead_figures waits
+proc loop_lead_start {name band code level} {
+    set deck [loop_held_deck $name $band $code [list $level] "" 1]
+    return [dict create deck $deck started [loop_start $name [dict get $deck text]]]
+}
+
+# The lead-in leaves only its node voltages: at ss its feedback edges start too late for a
+# frequency over its last two cycles
+proc loop_lead_nodes {lead} {
+    set run [loop_wait [dict get $lead started]]
+    set nodes [dict get $lead deck nodes]
+    if {![file readable $nodes]} {
+        fail "[dict get $lead deck name]: no node file [file tail $nodes]"
+    }
     dict set run nodes $nodes
     return $run
 }
@@ -467,8 +498,9 @@ proc loop_whole {band code tap_v phase0} {
     puts "whole_time_points = [dict get $run points]"
 }
 
-# The core on transistors from the settling run's voltage and skew: held, ready and transistor runs
-proc loop_core_runs {oscillator band code v_settled zero_skew} {
+# The core on transistors from the settling run's voltage and skew: held, ready and transistor runs,
+# the held run restarted from the lead-in's nodes
+proc loop_core_runs {oscillator band code v_settled zero_skew lead} {
     global run_dir loop_hold_step loop_step_s loop_ratio
     set vdd $::env(SIGNOFF_VDD)
     set f_ref [dict get $::loop_constants f_ref]
@@ -477,7 +509,7 @@ proc loop_core_runs {oscillator band code v_settled zero_skew} {
     # and so the voltage at N f_ref
     set f_target [expr {$loop_ratio * $f_ref}]
     set levels [list [expr {$v_settled - $loop_hold_step / 2}] [expr {$v_settled + $loop_hold_step / 2}]]
-    set held [loop_held held $band $code $levels]
+    set held [loop_held held $band $code $levels $lead]
     lassign [dict get $held frequencies] f_low f_high
     set kvco_core [expr {($f_high - $f_low) / $loop_hold_step}]
     if {$kvco_core <= 0} {
@@ -549,9 +581,11 @@ proc loop_runs {blocks_json band code} {
 
     # Settling runs: from the tap with the feedback late, and from the mirror of that start, which
     # lies between taps, so C1 holds it alone until closing. The second runs beside the first and
-    # the transistor runs, which need only the first.
+    # the transistor runs, which need only the first. The core's lead-in from power-down, at the
+    # table's lock voltage, runs beside them.
     set other_run [loop_settling_start settling_other $oscillator $code [expr {2 * $vlock - $tap_v}] \
         [expr {-$loop_phase0}] 0]
+    set lead_run [loop_lead_start lead_in $band $code $vlock]
     set settling [loop_settling_figures [loop_settling_start settling $oscillator $code $tap_v $loop_phase0 1]]
     if {![dict exists $settling settling_locked]} {
         fail "settling: no lock state"
@@ -560,7 +594,8 @@ proc loop_runs {blocks_json band code} {
     set v_settled [expr {$locked ? [dict get $settling vc1_final_v] : [dict get $settling vc1_final_unlocked_v]}]
     set zero_skew [expr {1e-12 * [dict get $settling [expr {$locked ? "spe_signed_ps" : "spe_signed_unlocked_ps"}]]}]
 
-    set core [loop_core_runs $oscillator $band $code $v_settled $zero_skew]
+    set lead [loop_lead_nodes $lead_run]
+    set core [loop_core_runs $oscillator $band $code $v_settled $zero_skew $lead]
     dict with core {}
     set other [loop_settling_figures $other_run]
 
@@ -611,7 +646,7 @@ proc loop_runs {blocks_json band code} {
     puts "held_table_kv_mhz_per_v = [format %.1f [expr {$kvco_table / 1e6}]]"
     puts "held_lock_v = [format %.5f $v_lock_core]"
     puts "ready_f_error_pct = [format %.4f [expr {$ready_miss * 100}]]"
-    foreach {prefix figures} [list held $held ready $ready] {
+    foreach {prefix figures} [list lead_in $lead held $held ready $ready] {
         puts "${prefix}_wall_s = [format %.1f [dict get $figures wall_s]]"
         puts "${prefix}_time_points = [dict get $figures points]"
     }
