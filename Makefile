@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim watchdog-cosim behavioural ring model logic cases timing crossings crossings-passives plots flow clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim watchdog-cosim behavioural ring model logic cases timing crossings crossings-passives outdrv-handover plots flow clean
 
 all: netlist layout
 
@@ -142,6 +142,15 @@ crossings-passives: setup netlist layout
 	    --out build/signoff/crossing_ss_passives_low 2>&1 | tee build/crossing_ss_passives_low.log
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner ff_passives_high \
 	    --out build/signoff/crossing_ff_passives_high 2>&1 | tee build/crossing_ff_passives_high.log
+
+# The output select handing over both ways with the PLL clock running at 1 GHz and 500 MHz, at one
+# corner (CORNER=tt, ss or ff), outside CI: about a minute and a half
+HANDOVER_CONFIG := build/handover/pll_handover.toml
+outdrv-handover: netlist
+	@mkdir -p build/handover
+	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "outdrv_handover"' \
+	    'deck = "benches/outdrv_handover.sp"' > $(HANDOVER_CONFIG)
+	signoff sim $(HANDOVER_CONFIG) outdrv_handover --corner $(CORNER)
 
 # The logic through the stock OpenROAD flow in build/flow, and the flow bench's figures from it
 flow:
