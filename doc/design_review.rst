@@ -97,9 +97,9 @@ First review
        and its shortest pulse was 0.98, 0.96 and 1.00 of a half period at tt, ss and ff
        (clean-clone run at 2c96da3, schematic). The crossings gave the same cycles and 0.98 and
        0.97 (crossing runs at a4132b3, schematic). Logic cases ``power_down``, ``bypass`` and
-       ``power_down_in_handover``. Each side of the output select retimes the other side's
-       enable through one flop, and metastability there is not covered
-       (``outdrv-synchroniser``, open).
+       ``power_down_in_handover``. With the PLL side's second flop (RV-23) the bench gave the
+       same cycles and 0.99, 0.96 and 0.99 at tt, ss and ff (bench runs at 6187444,
+       schematic).
    * - DR-7
      - serious
      - A starved error amplifier pulls the pass gate low, so vreg rises as vctrl falls.
@@ -616,9 +616,15 @@ rebuilt yet and stand open.
    * - RV-23
      - moderate
      - Precharge restart, one-flop output select, divider stall and the divider's top speed.
-     - The divider's top speed is the row ``divider_every_ratio_top`` (1.95 GHz at ff). The rest
-       is not rebuilt yet.
-     - Open (``outdrv-synchroniser``); CI for the divider row.
+     - The divider's top speed is the row ``divider_every_ratio_top`` (1.95 GHz at ff). The
+       output select's PLL side samples its request through a synchroniser flop before the
+       enable flop, both cleared with the ring, so a sample has a whole PLL period to settle
+       (note "outdrv: two flops on the PLL side of the output select"). The precharge restart
+       and the divider stall are not rebuilt yet.
+     - CI for the divider row. ``outdrv_stop`` rows met at tt, ss and ff, and
+       ``make outdrv-handover`` (clock running at 1 GHz and 500 MHz) handed over to the PLL
+       clock within the REF cycle in which SEL rose and back to REF in one cycle, with no pulse
+       below 0.95 of a half period (bench runs at 6187444, schematic).
    * - RV-24
      - moderate
      - Records did not match their runs; the mismatch row ran at code 18 everywhere.

@@ -98,9 +98,11 @@ output stays on the reference until a restart.
 | 2 power-down | held low | off, vreg pulled low |
 
 Every recalibration and every power-down first lowers `SEL` and waits 8 REF cycles for the
-output to move to the reference. Power-down then lowers `OUT_EN`, waits 8 more cycles and raises
-`PD`. Leaving power-down runs the whole start-up, in run or bypass. Leaving bypass puts the PLL
-clock back only while lock holds.
+output to move to the reference. The output driver needs 1 of them with the ring running and
+up to 2 with it stopped, and it moves to the PLL clock within the REF cycle in which `SEL` rises,
+with no short pulse at either change. Power-down then lowers `OUT_EN`, waits 8 more cycles and
+raises `PD`. Leaving power-down runs the whole start-up, in run or bypass. Leaving bypass puts
+the PLL clock back only while lock holds.
 
 A restart (the handover, then the band search) follows a write of 1 to CTRL's restart bit, an
 accepted DIV write while the loop runs or after a failed calibration, a loss of lock with
@@ -321,5 +323,4 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Bias currents when cold | IB_LDO and IB_LS settle at 6.95 to 8.24 uA at -40 C, below the 9 uA their consumers were sized for |
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
-| Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
 | Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.64 ns of setup slack at the slow corner there (clean-clone run at c89f14d), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
