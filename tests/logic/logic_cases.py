@@ -587,6 +587,26 @@ async def reference_lost_short(dut):
 
 # divider stalled
 
+async def pump_held(dut, plant, case, stalled, label):
+    """Check that the pump is gated within two lock windows of a stall and stays off while it lasts."""
+    gated = None
+    for _ in range(2 * k.LOCK_WINDOW_CYCLES + 10):
+        await FallingEdge(dut.ref_clk)
+        if not int(dut.cp_en.value):
+            gated = plant.tick
+            break
+    case.expect(gated is not None, f"{label}: pump still enabled two windows into the stall")
+    case.figure("stall_gate_cycles", None if gated is None else gated - stalled - 1)
+    held = plant.held_voltage()
+    for _ in range(300):
+        await FallingEdge(dut.ref_clk)
+        if int(dut.cp_en.value):
+            break
+    case.expect(not int(dut.cp_en.value), f"{label}: pump enabled again with the divider stalled")
+    case.expect(abs(plant.held_voltage() - held) < 1e-9, f"{label}: vctrl moved while the pump was gated")
+    case.expect(bool(await read(dut, STATUS) & LOST_LOCK), f"{label}: the stall is not flagged in STATUS")
+
+
 async def divider_stalled(dut, name, relock):
     case = Case(name)
     blocks = load_table("tt")
@@ -615,7 +635,8 @@ async def divider_stalled(dut, name, relock):
         cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
         case.expect(cycle is not None, "no lock after restart")
     else:
-        await cycles(dut, 600)
+        await pump_held(dut, plant, case, stalled, "locked")
+        await cycles(dut, 300)
         presets = [tick for tick, controls in plant.trace if tick >= stalled and controls["preset_en"]]
         case.expect(not presets, "recalibration started with auto-relock off")
         running = plant.tick
@@ -640,6 +661,173 @@ async def divider_stalled_relock(dut):
 @cocotb.test()
 async def divider_stalled_no_relock(dut):
     await divider_stalled(dut, "divider_stalled_no_relock", False)
+
+
+async def closed_before_lock(dut, blocks, ratio, case, auto_relock):
+    """Start up at ratio and return the plant 100 cycles after the close, before lock."""
+    plant = await start(dut, blocks)
+    await write(dut, DIV, ratio // 2)
+    await write(dut, CTRL, RUN | (AUTO_RELOCK if auto_relock else 0))
+    closed = await wait_for_step(dut, Step.TRACK, 3000)
+    case.expect(closed, "loop never closed")
+    await cycles(dut, 100)
+    case.expect(not await read(dut, STATUS) & LOCK, "lock shown 100 cycles after the close")
+    return plant
+
+
+@cocotb.test()
+async def divider_stalled_before_lock(dut):
+    """A stall during the pull-in with auto-relock off: pump gated and flagged, lock once it runs."""
+    case = Case("divider_stalled_before_lock")
+    blocks = load_table("tt")
+    plant = await closed_before_lock(dut, blocks, 14, case, False)
+    stalled = plant.tick
+    plant.stalled = True
+    await pump_held(dut, plant, case, stalled, "before lock")
+    presets = [tick for tick, controls in plant.trace if tick >= stalled and controls["preset_en"]]
+    case.expect(not presets, "recalibration started with auto-relock off")
+    plant.stalled = False
+    cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
+    case.expect(cycle is not None, "no lock once the divider runs again")
+    await check_calibration(dut, blocks, 14, case, plant)
+    case.close(plant)
+
+
+@cocotb.test()
+async def divider_overspeed_before_lock(dut):
+    """A ring pushed above the divider's top speed during the pull-in: auto-relock recalibrates.
+
+    The divider stops above 650 MHz, which the search at V_MID and the gain count at N = 10 stay
+    below. A short stall holds UP, the ring passes the top speed and the divider stays stopped.
+    """
+    case = Case("divider_overspeed_before_lock")
+    blocks = load_table("tt")
+    ratio = 10
+    plant = await closed_before_lock(dut, blocks, ratio, case, True)
+    plant.divider_top = 650e6
+    stalled = plant.tick
+    plant.stalled = True
+    await cycles(dut, 30)
+    plant.stalled = False
+    case.expect(plant.overspeed, "the ring did not pass the divider's top speed")
+    restarted = await wait_for_step(dut, Step.HANDOVER, 2 * k.LOCK_WINDOW_CYCLES + 10)
+    case.expect(restarted, "no restart two windows into the overspeed stall")
+    case.figure("stall_restart_cycles", plant.tick - stalled - 1 if restarted else None)
+    since = plant.tick
+    cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
+    case.expect(cycle is not None, "no lock after the restart")
+    await check_calibration(dut, blocks, ratio, case, plant, since)
+    case.expect(bool(await read(dut, STATUS) & LOST_LOCK), "the stall is not flagged in STATUS")
+    case.close(plant)
+
+
+# a restart written during precharge is ignored
+
+@cocotb.test()
+async def restart_in_precharge(dut):
+    case = Case("restart_in_precharge")
+    blocks = load_table("tt")
+    ratio = 20
+    plant = await start(dut, blocks)
+    await write(dut, DIV, ratio // 2)
+    reached = await wait_for_step(dut, Step.PRECHARGE, 2 * k.BIAS_SETTLE_CYCLES)
+    case.expect(reached, "precharge never started")
+    await cycles(dut, 8)
+    await write(dut, CTRL, RUN | AUTO_RELOCK | RESTART)
+    cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
+    case.expect(cycle is not None, f"no lock at N = {ratio}")
+    precharge = durations(plant, "ldo_pre", 1)[:1]
+    case.expect(precharge == [k.PRECHARGE_CYCLES], f"precharge {precharge} cycles")
+    handovers = [tick for tick, step, *_ in plant.steps if step == Step.HANDOVER]
+    case.expect(not handovers, "the restart started a handover")
+    await check_calibration(dut, blocks, ratio, case, plant)
+    case.close(plant)
+
+
+# reference gaps during calibration, too short for the watchdog
+
+async def wait_for_step(dut, wanted, limit, **controls):
+    """Wait until the sequencer is in step wanted with the named controls at the values given."""
+    for _ in range(limit):
+        await FallingEdge(dut.ref_clk)
+        state = dut.u_sequencer.state.value
+        if state.is_resolvable and int(state) == wanted and \
+                all(int(getattr(dut, name).value) == value for name, value in controls.items()):
+            return True
+    return False
+
+
+async def reference_gap(plant, missing):
+    """Stop the reference from its next rising edge on for missing cycles, then let it run."""
+    await FallingEdge(plant.dut.ref_clk)
+    plant.ref_running = False
+    await Timer(missing * PERIOD_PS, unit="ps")
+    plant.ref_running = True
+
+
+def steps_entered(plant, step, since=0):
+    """Times the sequencer entered step from tick since on."""
+    log = [entry[1] for entry in plant.steps if entry[0] >= since]
+    return sum(1 for previous, now in zip([None] + log, log) if now == step and previous != step)
+
+
+async def gap_in_count(dut, name, missing, count_step, late=False, **controls):
+    """A gap of missing reference cycles in a count at N = 20, tt.
+
+    The gap falls 20 cycles into the count, or with late set, so that the reference comes back
+    three cycles before the count ends, where the flag reaches the sequencer after the count.
+    """
+    case = Case(name)
+    blocks = load_table("tt")
+    ratio = 20
+    expected = calibration.emulate(blocks, ratio)
+    plant = await start(dut, blocks)
+    await write(dut, DIV, ratio // 2)
+    reached = await wait_for_step(dut, count_step, 3000, **controls)
+    case.expect(reached, f"count with {controls} never reached")
+    if late:
+        # the gap starts on the edge after the timer reads 3
+        while int(dut.u_sequencer.timer.value) > 4:
+            await FallingEdge(dut.ref_clk)
+    else:
+        await cycles(dut, 20)
+    await reference_gap(plant, missing)
+    ended = plant.tick
+    cycle = await wait_status(dut, LOCK, LOCK_LIMIT)
+    case.expect(cycle is not None, f"no lock at N = {ratio} after the gap")
+    await check_calibration(dut, blocks, ratio, case, plant)
+    status = await read(dut, STATUS)
+    case.expect(status & (REF_LOST | DONE) == REF_LOST | DONE, f"STATUS {status:#04x} after the gap")
+    wanted = len(expected["band_counts"]) + 2 + 1
+    counted = steps_entered(plant, Step.BAND_COUNT) + steps_entered(plant, Step.GAIN_COUNT)
+    case.expect(counted == wanted, f"{counted} counts with one repeated, {wanted} wanted")
+    if late:
+        # the sunk count ends and the code is being worked out when the flag comes
+        log = [entry[1] for entry in plant.steps if entry[0] >= ended]
+        runs = [step for index, step in enumerate(log) if not index or log[index - 1] != step]
+        case.expect(runs[:3] == [Step.GAIN_COUNT, Step.DIVIDE, Step.GAIN_SETTLE],
+                    f"the flag did not repeat the count after it ended: steps {runs[:3]}")
+    case.close(plant)
+
+
+@cocotb.test()
+async def reference_gap_band_count(dut):
+    await gap_in_count(dut, "reference_gap_band_count", 8, Step.BAND_COUNT, band=1)
+
+
+@cocotb.test()
+async def reference_gap_sourced_count(dut):
+    await gap_in_count(dut, "reference_gap_sourced_count", 8, Step.GAIN_COUNT, step=1)
+
+
+@cocotb.test()
+async def reference_gap_sunk_count(dut):
+    await gap_in_count(dut, "reference_gap_sunk_count", 12, Step.GAIN_COUNT, step=2)
+
+
+@cocotb.test()
+async def reference_gap_sunk_count_end(dut):
+    await gap_in_count(dut, "reference_gap_sunk_count_end", 5, Step.GAIN_COUNT, late=True, step=2)
 
 
 # DIV written while locked, during calibration, and with illegal values

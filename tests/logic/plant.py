@@ -55,6 +55,8 @@ class Plant:
         self.ref_count = 0
         self.pfd_offset = None
         self.stalled = False
+        self.divider_top = None
+        self.overspeed = False
         self.forced_rate = None
         self.in_reset = False
         self.tick = 0
@@ -157,7 +159,7 @@ class Plant:
             code = controls["code"]
             if self.pfd_offset is None:
                 self.pfd_offset = math.floor(self.ref_count - self.phase)
-            if self.stalled:
+            if self.stalled or self.overspeed:
                 charge = self.pump_current(self.pump_up, code, self.vctrl) * PERIOD
             elif not self.ref_running:
                 charge = -self.pump_current(self.pump_down, code, self.vctrl) * PERIOD
@@ -185,6 +187,7 @@ class Plant:
         self.vc1 = min(max(average - difference * self.c2 / total * decay, 0.0), 1.8)
 
         if not powered or ratio == 0:
+            self.overspeed = False
             self.last_rate = 0.0
             return 0.0
         if self.forced_rate is not None and not controls["preset_en"]:
@@ -193,7 +196,10 @@ class Plant:
         frequency = self.frequency(band, average)
         slope = (self.frequency(band, average + 1e-3) - self.frequency(band, average - 1e-3)) / 2e-3
         cycles = frequency * PERIOD + slope * difference * self.c1 / total * tau * (1 - decay)
-        self.last_rate = max(cycles, 0.0) / ratio
+
+        # a ring above the divider's top speed stalls it, and the PFD then holds UP
+        self.overspeed = self.divider_top is not None and cycles > self.divider_top * PERIOD
+        self.last_rate = 0.0 if self.overspeed else max(cycles, 0.0) / ratio
         return self.last_rate
 
     def events(self, advance):
