@@ -1,4 +1,4 @@
-// Lock and loss-of-lock detector on windows of LOCK_WINDOW_CYCLES reference cycles
+// Lock, loss-of-lock and divider-stall detector on windows of LOCK_WINDOW_CYCLES reference cycles
 module pll_lock_detect
   import pll_pkg::*;
 #(
@@ -9,7 +9,8 @@ module pll_lock_detect
     input  logic             enable,
     input  logic [WIDTH-1:0] edges,
     output logic             locked,
-    output logic             lost
+    output logic             lost,
+    output logic             stalled
 );
 
   localparam int TimerWidth = $clog2(LOCK_WINDOW_CYCLES);
@@ -26,20 +27,27 @@ module pll_lock_detect
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      timer  <= '0;
-      start  <= '0;
-      good   <= '0;
-      locked <= 1'b0;
-      lost   <= 1'b0;
+      timer   <= '0;
+      start   <= '0;
+      good    <= '0;
+      locked  <= 1'b0;
+      lost    <= 1'b0;
+      stalled <= 1'b0;
     end else if (!enable) begin
-      timer  <= '0;
-      start  <= edges;
-      good   <= '0;
-      locked <= 1'b0;
-      lost   <= 1'b0;
+      timer   <= '0;
+      start   <= edges;
+      good    <= '0;
+      locked  <= 1'b0;
+      lost    <= 1'b0;
+      stalled <= 1'b0;
     end else begin
       lost  <= 1'b0;
       timer <= timer + 1'b1;
+
+      // a whole window without a divider edge, held until the next edge
+      if (count != '0) stalled <= 1'b0;
+      else if (timer == TimerWidth'(LOCK_WINDOW_CYCLES - 1)) stalled <= 1'b1;
+
       if (timer == TimerWidth'(LOCK_WINDOW_CYCLES - 1)) begin
         start <= edges;
 

@@ -35,9 +35,12 @@ module pll_logic
   logic             ref_missed;
   logic             lost_fb;
   logic             lost_ref;
+  logic             ref_edge;
+  logic             ref_gap;
   logic             lock_enable;
   logic             locked;
   logic             lock_lost;
+  logic             divider_stalled;
   logic             cp_en_sequencer;
 
   logic [1:0]       mode;
@@ -89,7 +92,17 @@ module pll_logic
       .fb_rst_n  (fb_rst_n),
       .ref_missed(ref_missed),
       .lost_fb   (lost_fb),
-      .lost_ref  (lost_ref)
+      .lost_ref  (lost_ref),
+      .ref_edge  (ref_edge)
+  );
+
+  pll_gap_detect u_gap (
+      .ref_clk  (ref_clk),
+      .ref_rst_n(ref_rst_n),
+      .fb       (fb),
+      .fb_rst_n (fb_rst_n),
+      .ref_edge (ref_edge),
+      .gap      (ref_gap)
   );
 
   // reference clock side
@@ -98,8 +111,9 @@ module pll_logic
       .rst_n (ref_rst_n),
       .enable(lock_enable),
       .edges (edges),
-      .locked(locked),
-      .lost  (lock_lost)
+      .locked (locked),
+      .lost   (lock_lost),
+      .stalled(divider_stalled)
   );
 
   pll_sequencer #(.WIDTH(Width)) u_sequencer (
@@ -118,7 +132,9 @@ module pll_logic
       .gain          (gain),
       .locked        (locked),
       .lock_lost     (lock_lost),
+      .stalled       (divider_stalled),
       .ref_lost      (lost_ref),
+      .ref_gap       (ref_gap),
       .lock_enable   (lock_enable),
       .pd            (pd),
       .cp_en         (cp_en_sequencer),
@@ -164,7 +180,7 @@ module pll_logic
       .cal_done     (cal_done),
       .cal_failed   (cal_failed),
       .clamped      (clamped),
-      .lock_lost    (lock_lost),
+      .lock_lost    (lock_lost || divider_stalled),
       .ref_lost     (ref_lost_event),
       .state_code   (state_code),
       .cal_band     (cal_band),

@@ -20,6 +20,7 @@ package pll_pkg;
   localparam int UNLOCK_TOLERANCE = 4;  // loss of lock: count error allowed
   localparam int LOCK_WINDOWS = 4;  // windows in a row for lock
   localparam int WATCHDOG_CYCLES = 16;  // divider cycles without a reference edge
+  localparam int GAP_CYCLES = 5;  // divider cycles without a reference edge that flag a gap in a count
   localparam int GAIN_CONSTANT = 475;  // gain count: code = round(gain_constant / count difference)
   localparam int GAIN_NOMINAL = 29;  // reset value of GAIN: ring frequency change per preset tap, in 1/256
   localparam int HANDOVER_CYCLES = 8;  // reference cycles allowed for the output to move to the reference

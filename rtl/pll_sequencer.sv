@@ -3,6 +3,8 @@
 // target (or at the fastest band), presets the tap nearest the estimated lock point and
 // counts there with the step sourced and sunk, sets the pump code from the count difference and
 // closes the loop. Every recalibration and power-down first moves the output to the reference.
+// A reference gap flagged during a count, or in the few cycles after it, sends the sequencer back
+// to repeat that count.
 module pll_sequencer
   import pll_pkg::*;
 #(
@@ -24,10 +26,12 @@ module pll_sequencer
     input  logic [4:0]       code_forced,
     input  logic [7:0]       gain,
 
-    // lock detector and watchdog
+    // lock detector, watchdog and gap detector
     input  logic             locked,
     input  logic             lock_lost,
+    input  logic             stalled,
     input  logic             ref_lost,
+    input  logic             ref_gap,
     output logic             lock_enable,
 
     // pll_core controls
@@ -67,6 +71,12 @@ module pll_sequencer
   endfunction
 
   localparam int TapMiddle = (TAP_COUNT - 1) / 2;
+
+  // A gap that ends three cycles before a count's end still lies in the count, and its flag can
+  // take up to three FB periods and two flops to arrive. The guard holds the count open to a late
+  // flag for eight cycles after its end, which covers FB down to about 0.4 of REF. Slower counts
+  // are band counts far below the target, where a gap cannot change the result.
+  localparam int GapGuard = 8;
   localparam int TimerWidth = $clog2(longest(longest(BIAS_SETTLE_CYCLES, PRECHARGE_CYCLES),
                                              longest(GAIN_COUNT_CYCLES, BAND_COUNT_CYCLES)) + 1);
 
@@ -94,6 +104,15 @@ module pll_sequencer
   logic                    to_shutdown;
   logic                    div_pending;
   logic                    ref_lost_seen;
+  logic                    watchdog_event;
+
+  // gap flags and the count that they repeat
+  logic                    ref_gap_seen;
+  logic                    gap_event;
+  logic [3:0]              guard;
+  logic                    recount_gain;
+  logic                    recount_sinking;
+  logic [2:0]              recount_band;
 
   // values latched at the start of each band search
   logic                    band_override_active;
@@ -127,11 +146,14 @@ module pll_sequencer
   logic [WIDTH+1:0]        divisor;
   logic [5:0]              quotient;
   logic                    difference_positive;
+  logic                    divide_done;
   logic [4:0]              code_found;
   logic                    code_clamped;
 
   assign count = edges - start;
-  assign ref_lost_event = ref_lost && !ref_lost_seen;
+  assign watchdog_event = ref_lost && !ref_lost_seen;
+  assign gap_event = ref_gap && !ref_gap_seen;
+  assign divide_done = !difference_positive || remainder < divisor || quotient == 6'(CODE_MAX + 1);
 
   // Candidate taps are tried from the middle outward, 2 1 3 0 4 for five taps, so a tie goes to
   // the tap nearer V_MID. Each takes two cycles, one for its error and one for the comparison,
@@ -168,17 +190,28 @@ module pll_sequencer
     end
   end
 
-  // restart requests
+  // restart and recount requests
   logic active;
+  logic calibrating;
   logic restart_request;
+  logic recount_request;
+  logic recount;
   logic power_down_request;
 
-  assign active = state != Off && state != BiasUp && state != Handover && state != Shutdown;
+  assign active = state != Off && state != BiasUp && state != Precharge && state != Handover &&
+                  state != Shutdown;
+  assign calibrating = state == BandSettle || state == BandCount || state == BandCheck ||
+                       state == TapEstimate || state == GainSettle || state == GainCount ||
+                       state == Divide;
   assign power_down_request = mode == ModePowerDown && state != Off && state != Shutdown &&
                               !(state == Handover && to_shutdown);
-  assign restart_request = active && (restart || ref_lost_event ||
+  assign restart_request = active && (restart || watchdog_event ||
                            ((state == Track || state == Failed) && (div_pending || div_written)) ||
-                           (state == Track && lock_lost && auto_relock));
+                           (state == Track && (lock_lost || stalled) && auto_relock));
+  assign recount_request = gap_event && calibrating &&
+                           (state == BandCount || state == GainCount || guard != '0);
+  assign recount = recount_request && !restart_request && !power_down_request;
+  assign ref_lost_event = watchdog_event || recount;
 
   // next state
   always_comb begin
@@ -187,6 +220,10 @@ module pll_sequencer
       state_next = Handover;
     end else if (restart_request) begin
       state_next = Handover;
+    end else if (recount && recount_gain) begin
+      state_next = GainSettle;
+    end else if (recount) begin
+      state_next = BandSettle;
     end else begin
       case (state)
         Off:         if (mode != ModePowerDown) state_next = BiasUp;
@@ -212,8 +249,8 @@ module pll_sequencer
           if (timer == '0 && sinking) state_next = Divide;
           else if (timer == '0) state_next = GainSettle;
         end
-        Divide:      if (!difference_positive || remainder < divisor || quotient == 6'(CODE_MAX + 1))
-                       state_next = Track;
+        // the close waits for the guard of the sunk count
+        Divide:      if (divide_done && guard == '0) state_next = Track;
         Handover: begin
           if (timer == '0 && to_shutdown) state_next = Shutdown;
           else if (timer == '0) state_next = BandSettle;
@@ -236,6 +273,11 @@ module pll_sequencer
       to_shutdown          <= 1'b0;
       div_pending          <= 1'b0;
       ref_lost_seen        <= 1'b0;
+      ref_gap_seen         <= 1'b0;
+      guard                <= '0;
+      recount_gain         <= 1'b0;
+      recount_sinking      <= 1'b0;
+      recount_band         <= 3'(BAND_MAX);
       band_override_active <= 1'b0;
       code_override_active <= 1'b0;
       code_forced_active   <= '0;
@@ -264,6 +306,7 @@ module pll_sequencer
     end else begin
       state         <= state_next;
       ref_lost_seen <= ref_lost;
+      ref_gap_seen  <= ref_gap;
       if (timer != '0) timer <= timer - 1'b1;
       if (div_written) div_pending <= 1'b1;
 
@@ -285,6 +328,14 @@ module pll_sequencer
           default:    timer <= '0;
         endcase
         if (state_next == BandCount || state_next == GainCount) start <= edges;
+        if (state_next == BandCount) begin
+          recount_gain <= 1'b0;
+          recount_band <= band_current;
+        end
+        if (state_next == GainCount) begin
+          recount_gain    <= 1'b1;
+          recount_sinking <= sinking;
+        end
         if (state_next == Handover || state_next == BiasUp) begin
           cal_done   <= 1'b0;
           cal_failed <= 1'b0;
@@ -301,7 +352,12 @@ module pll_sequencer
         gain_active          <= gain;
         band_current         <= band_override ? band_forced : 3'(BAND_MAX);
         sinking              <= 1'b0;
+        guard                <= '0;
       end
+
+      // guard after each count
+      if ((state == BandCount || state == GainCount) && timer == '0) guard <= 4'(GapGuard);
+      else if (guard != '0) guard <= guard - 1'b1;
 
       // The count is registered when a band count ends and judged on the next cycle, which keeps
       // the Gray decode and the comparison on separate edges.
@@ -359,7 +415,7 @@ module pll_sequencer
         end
       end
 
-      if (state == Divide && state_next == Divide) begin
+      if (state == Divide && state_next == Divide && !divide_done) begin
         remainder <= remainder - divisor;
         quotient  <= quotient + 1'b1;
       end
@@ -370,6 +426,16 @@ module pll_sequencer
         cal_band <= band_current;
         cal_code <= code_found;
         clamped  <= code_clamped;
+      end
+
+      // A recount returns to the settle of the count that the gap touched. It comes last, so that
+      // it overrides the band step and the count's end above.
+      if (recount) begin
+        guard        <= '0;
+        band_current <= recount_band;
+        sinking      <= recount_gain && recount_sinking;
+        timer        <= recount_gain ? TimerWidth'(GAIN_SETTLE_CYCLES - 1)
+                                     : TimerWidth'(BAND_SETTLE_CYCLES - 1);
       end
     end
   end
@@ -425,6 +491,8 @@ module pll_sequencer
           if (state == Precharge || state == Handover) begin
             band <= band_override ? band_forced : 3'(BAND_MAX);
             m    <= div_m;
+          end else if (recount) begin
+            band <= recount_band;
           end else if (state == BandCheck && state_next == BandSettle) begin
             band <= band_current - 1'b1;
           end
@@ -433,7 +501,8 @@ module pll_sequencer
         GainSettle: begin
           band <= band_current;
           tap  <= tap_best;
-          if (state == TapEstimate) step <= StepSource;
+          if (recount) step <= recount_sinking ? StepSink : StepSource;
+          else if (state == TapEstimate) step <= StepSource;
           else if (state == GainCount) step <= StepSink;
         end
         Divide: ;
@@ -443,6 +512,9 @@ module pll_sequencer
             step      <= StepNone;
             cp_en     <= 1'b1;
             code      <= code_override_active ? code_forced_active : code_found;
+          end else begin
+            // A stalled divider leaves the PFD holding UP, so the pump is gated until FB runs.
+            cp_en <= !stalled;
           end
           sel <= locked && mode == ModeRun;
         end

@@ -12,7 +12,8 @@ module pll_watchdog
     input  logic fb_rst_n,
     output logic ref_missed,
     output logic lost_fb,
-    output logic lost_ref
+    output logic lost_ref,
+    output logic ref_edge
 );
 
   localparam int QuietWidth = $clog2(WATCHDOG_CYCLES + 1);
@@ -31,7 +32,6 @@ module pll_watchdog
   logic                  armed;
   logic [1:0]            ack_sync;
   logic [QuietWidth-1:0] quiet;
-  logic                  ref_edge;
 
   // reference domain
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
