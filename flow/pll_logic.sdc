@@ -61,3 +61,12 @@ set_false_path -hold -from [get_clocks ref] -to $ref_to_gate
 # stops with the reference gone. Their paths to the port get the same bound.
 set_max_delay -ignore_clock_latency -from [get_clocks fb] -to [get_ports cp_en] $fb_period
 set_false_path -hold -from [get_clocks fb] -to [get_ports cp_en]
+
+# Reference gap flag, FB to REF, and its acknowledge, REF to FB. They cross like the watchdog's
+# flag, onto the first flop of a two-flop synchroniser with the same bound and no hold check.
+set gap_to_ref [get_pins {u_gap.gap_meta*/D}]
+set_max_delay -ignore_clock_latency -from [get_clocks fb] -to $gap_to_ref $fb_period
+set_false_path -hold -from [get_clocks fb] -to $gap_to_ref
+set gap_to_fb [get_pins {u_gap.ack_sync[0]*/D}]
+set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $gap_to_fb $fb_period
+set_false_path -hold -from [get_clocks ref] -to $gap_to_fb

@@ -77,6 +77,7 @@ module pll_sequencer
   // flag for eight cycles after its end, which covers FB down to about 0.4 of REF. Slower counts
   // are band counts far below the target, where a gap cannot change the result.
   localparam int GapGuard = 8;
+
   localparam int TimerWidth = $clog2(longest(longest(BIAS_SETTLE_CYCLES, PRECHARGE_CYCLES),
                                              longest(GAIN_COUNT_CYCLES, BAND_COUNT_CYCLES)) + 1);
 

@@ -45,6 +45,8 @@ set sections {
         lock_loss_detect_cycles "Divider stalled or 5 edges short a window, to loss of lock"
         lock_loss_output_cycles "Divider stalled, to `sel` low"
         lock_loss_recovery_cycles "Divider running again with auto-relock off, to lock"
+        stall_gate_cycles "Divider stalled with auto-relock off, to `cp_en` low"
+        stall_restart_cycles "Divider stalled before lock with auto-relock, to the restart"
     }
 }
 
@@ -190,8 +192,8 @@ which samples the controls once a cycle, sees the pump off on the next cycle. Th
 its frequency, so the watchdog's 16 to 20 divider cycles take about as many reference periods.
 
 A restart is any of the events listed in \"Start-up logic and registers\" (section Modes and
-restarts): a DIV write while locked, a CTRL restart, loss of lock with auto-relock, or the
-reference returning. Its handover is the same whichever event started it.
+restarts): a DIV write while locked, a CTRL restart, loss of lock or a stalled divider with
+auto-relock, or the reference returning. Its handover is the same whichever event started it.
 "
 
 # write through a temporary file, so that a failure never leaves half a table

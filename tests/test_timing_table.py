@@ -16,7 +16,8 @@ FIGURES = ("bias_up_cycles", "precharge_cycles", "band_cycles", "band_search_cyc
            "handover_restart_cycles", "restart_close_cycles", "restart_lock_cycles", "bypass_entry_cycles",
            "bypass_exit_cycles", "handover_power_down_cycles", "shutdown_cycles", "power_down_cycles",
            "ref_loss_detect_cycles", "ref_loss_watchdog_cycles", "ref_loss_flag_cycles", "ref_loss_relock_cycles",
-           "lock_loss_detect_cycles", "lock_loss_output_cycles", "lock_loss_recovery_cycles")
+           "lock_loss_detect_cycles", "lock_loss_output_cycles", "lock_loss_recovery_cycles",
+           "stall_gate_cycles", "stall_restart_cycles")
 
 
 def records(first, second):

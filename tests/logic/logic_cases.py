@@ -252,6 +252,17 @@ async def wait_status(dut, mask, limit):
     return None
 
 
+async def wait_for_step(dut, wanted, limit, **controls):
+    """Wait until the sequencer is in step wanted with the named controls at the values given."""
+    for _ in range(limit):
+        await FallingEdge(dut.ref_clk)
+        state = dut.u_sequencer.state.value
+        if state.is_resolvable and int(state) == wanted and \
+                all(int(getattr(dut, name).value) == value for name, value in controls.items()):
+            return True
+    return False
+
+
 async def lock_at(dut, blocks, ratio, case, limit=LOCK_LIMIT):
     plant = await start(dut, blocks)
     await write(dut, DIV, ratio // 2)
@@ -746,17 +757,6 @@ async def restart_in_precharge(dut):
 
 # reference gaps during calibration, too short for the watchdog
 
-async def wait_for_step(dut, wanted, limit, **controls):
-    """Wait until the sequencer is in step wanted with the named controls at the values given."""
-    for _ in range(limit):
-        await FallingEdge(dut.ref_clk)
-        state = dut.u_sequencer.state.value
-        if state.is_resolvable and int(state) == wanted and \
-                all(int(getattr(dut, name).value) == value for name, value in controls.items()):
-            return True
-    return False
-
-
 async def reference_gap(plant, missing):
     """Stop the reference from its next rising edge on for missing cycles, then let it run."""
     await FallingEdge(plant.dut.ref_clk)
@@ -765,17 +765,18 @@ async def reference_gap(plant, missing):
     plant.ref_running = True
 
 
-def steps_entered(plant, step, since=0):
-    """Times the sequencer entered step from tick since on."""
-    log = [entry[1] for entry in plant.steps if entry[0] >= since]
+def steps_entered(plant, step):
+    """Times the sequencer entered step."""
+    log = [entry[1] for entry in plant.steps]
     return sum(1 for previous, now in zip([None] + log, log) if now == step and previous != step)
 
 
 async def gap_in_count(dut, name, missing, count_step, late=False, **controls):
     """A gap of missing reference cycles in a count at N = 20, tt.
 
-    The gap falls 20 cycles into the count, or with late set, so that the reference comes back
-    three cycles before the count ends, where the flag reaches the sequencer after the count.
+    The gap falls 20 cycles into the count. With late set, the reference comes back on the third
+    edge before the count's end, the last edge whose FB cycles the count still holds, and a gap
+    that only just trips the flag has it reach the sequencer after the count.
     """
     case = Case(name)
     blocks = load_table("tt")
@@ -786,7 +787,7 @@ async def gap_in_count(dut, name, missing, count_step, late=False, **controls):
     reached = await wait_for_step(dut, count_step, 3000, **controls)
     case.expect(reached, f"count with {controls} never reached")
     if late:
-        # the gap starts on the edge after the timer reads 3
+        # stop while the timer reads 3
         while int(dut.u_sequencer.timer.value) > 4:
             await FallingEdge(dut.ref_clk)
     else:
@@ -802,7 +803,8 @@ async def gap_in_count(dut, name, missing, count_step, late=False, **controls):
     counted = steps_entered(plant, Step.BAND_COUNT) + steps_entered(plant, Step.GAIN_COUNT)
     case.expect(counted == wanted, f"{counted} counts with one repeated, {wanted} wanted")
     if late:
-        # the sunk count ends and the code is being worked out when the flag comes
+        # The sunk count ends and the code is being worked out when the flag comes. Five missing
+        # edges trip the flag at the FB phase that the plant has at that point.
         log = [entry[1] for entry in plant.steps if entry[0] >= ended]
         runs = [step for index, step in enumerate(log) if not index or log[index - 1] != step]
         case.expect(runs[:3] == [Step.GAIN_COUNT, Step.DIVIDE, Step.GAIN_SETTLE],
