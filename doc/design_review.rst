@@ -507,8 +507,8 @@ Review of the corners, the logic and the drawn front end
 The landing with lock at every corner, the logic, the model, the drawn front end and the flow
 was reviewed by reading and by single runs (RV-13 to RV-24). The loop bench, the pump bench, the
 PFD and the block decks were rebuilt for it. Figures here name their runs; "CI" is the clean-clone
-run of ``.ci/run`` that the README quotes. The logic's cases (RV-18, RV-19, RV-23) are not
-rebuilt yet and stand open.
+run of ``.ci/run`` that the README quotes. RV-18 and the output select of RV-23 are not rebuilt
+yet and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -580,8 +580,18 @@ rebuilt yet and stand open.
    * - RV-19
      - serious
      - A short reference gap during a count corrupts calibration without a flag.
-     - Not rebuilt yet.
-     - Open (``calibration-reference-gap``).
+     - A gap detector on FB flags five FB cycles in a row without a REF edge, one more than FB
+       can run between two REF edges at 3.67 times REF with a late synchroniser. The flag
+       crosses to REF with an acknowledge. During a band or gain count, or in the 8 cycles
+       after it, the sequencer repeats that count from its settle and sets STATUS reference
+       lost. A gap of up to 4 or 5 missing edges in a gain count is still not seen (logic
+       document, section Reference gaps during calibration).
+     - Logic cases ``reference_gap_band_count``, ``_sourced_count``, ``_sunk_count`` and
+       ``_sunk_count_end`` at N = 20 on the tt table. On the RTL before the fix (cases at
+       b644319) they ended at band 1 with code 19, code 13, code 26 and code 19, each with
+       STATUS 0x03. At ca52d0d each repeated the count, ended at band 0 and code 16 as the
+       emulation does, and set reference lost (``make logic``, 36 cases, no failed check).
+       The short gaps in a gain count are open (``calibration-short-gap``).
    * - RV-20
      - serious
      - Benches shared block figures through ``build/blocks``; no fault moved a model row;
@@ -616,9 +626,18 @@ rebuilt yet and stand open.
    * - RV-23
      - moderate
      - Precharge restart, one-flop output select, divider stall and the divider's top speed.
-     - The divider's top speed is the row ``divider_every_ratio_top`` (1.95 GHz at ff). The rest
-       is not rebuilt yet.
-     - Open (``outdrv-synchroniser``); CI for the divider row.
+     - Restarts are ignored during bias up and precharge, as the logic document says. A lock
+       window without an FB edge, before or after lock, sets STATUS loss of lock and gates the
+       pump until FB runs, or restarts calibration with auto-relock. The divider's top speed is
+       the row ``divider_every_ratio_top`` (1.95 GHz at ff). The output select is not rebuilt
+       yet.
+     - Logic cases ``restart_in_precharge``, ``divider_stalled_no_relock``,
+       ``divider_stalled_before_lock`` and ``divider_overspeed_before_lock``. On the RTL before
+       the fix (cases at b644319) precharge ended after 19 cycles in a handover, the pump stayed
+       on through both stalls with auto-relock off, and the overspeed stall before lock never
+       restarted. At ca52d0d precharge ran 128 cycles, the pump was gated 500 and 412 cycles
+       into the stalls, and the overspeed stall restarted after 412 cycles and relocked
+       (``make logic``). Open (``outdrv-synchroniser``); CI for the divider row.
    * - RV-24
      - moderate
      - Records did not match their runs; the mismatch row ran at code 18 everywhere.

@@ -75,7 +75,7 @@ starts the core and closes the loop, in run and bypass mode alike.
 | Band search | from band 7 down, 64 cycles to settle, a 64-cycle count and a cycle to judge each band, up to the first band that reaches the target | 129 a band, 1 to 8 bands | 2.6 to 20.6 us |
 | Tap estimate | lock point from the count and GAIN, nearest tap chosen | 12 | 0.24 us |
 | Gain count | preset at that tap, step sourced, then sunk, 64 + 256 cycles each | 640 | 12.8 us |
-| Code | round(K / D) from the count difference D | 1 to 33 | up to 0.66 us |
+| Code | round(K / D) from the count difference D | 9 to 33 | 0.18 to 0.66 us |
 | Close | preset released and pump enabled on one REF edge | 1 | 0.02 us |
 | Lock detect | four 256-cycle windows in a row with 256 FB edges, within 1 | 1024 or more | 20.5 us or more |
 
@@ -103,15 +103,20 @@ output to move to the reference. Power-down then lowers `OUT_EN`, waits 8 more c
 clock back only while lock holds.
 
 A restart (the handover, then the band search) follows a write of 1 to CTRL's restart bit, an
-accepted DIV write while the loop runs or after a failed calibration, a loss of lock with
-auto-relock set, and the return of a reference that the watchdog flagged as lost.
+accepted DIV write while the loop runs or after a failed calibration, a loss of lock or a stalled
+divider with auto-relock set, and the return of a reference that the watchdog flagged as lost.
+A restart is not taken during bias up and precharge, which always run their full length.
 
 While the loop runs, a 256-cycle window more than 4 edges off clears lock and sets the sticky
 loss-of-lock flag. With auto-relock the output moves to the reference and the loop recalibrates.
-Without it the output moves to the reference and lock returns after four good windows. The
-watchdog drops `CP_EN` after one FB period without a REF edge, so that vctrl is held on C1. After
-16 such cycles it flags the reference as lost, and the logic recalibrates when the reference
-returns.
+Without it the output moves to the reference and lock returns after four good windows. A window
+with no FB edge at all, before or after lock, is a stalled divider. It sets the same flag and
+restarts calibration with auto-relock. Without auto-relock it drops `CP_EN` until FB runs again,
+so that UP does not drive vctrl to the rail. The watchdog drops `CP_EN` after one FB period
+without a REF edge, so that vctrl is held on C1. After 16 such cycles it flags the reference as
+lost, and the logic recalibrates when the reference returns. A shorter gap during a calibration
+count (five FB cycles without a REF edge) makes the logic repeat that count and also sets the
+reference-lost flag.
 
 ### Registers
 
@@ -125,7 +130,7 @@ combinationally. A refused write leaves the register unchanged and sets the refu
 | 2 | BAND | [7] override, [2:0] band | 0 | used from the next restart |
 | 3 | CODE | [7] override, [4:0] code | 0 | override with code 0 refused, used from the next restart |
 | 4 | GAIN | [7:0] ring gain per tap in 1/256 | 29 | 11.3% a tap |
-| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock, [5] reference lost, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1 |
+| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock or stalled divider, [5] reference lost or gap in a count, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1; [4] not while the divider stays stalled |
 | 6 | CAL | [7:5] band, [4:0] code found | 0 | read only, code 0 after a failure |
 | 7 | | | 0 | reads 0 |
 
@@ -320,6 +325,7 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Regulator offset | -20 mV at ff, 125 C and 1.71 V, leaving 40 dB of DC supply rejection at the window top |
 | Bias currents when cold | IB_LDO and IB_LS settle at 6.95 to 8.24 uA at -40 C, below the 9 uA their consumers were sized for |
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
+| Short reference gaps in calibration | a gap of up to 4 or 5 missing REF edges during a gain count is not seen and adds as many edges to that count, which can move the code by about 20%; in the band search such a gap can keep a band that counts 59 to 63, which locks up to 38 mV above the middle tap |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
 | Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
 | Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.64 ns of setup slack at the slow corner there (clean-clone run at c89f14d), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |

@@ -13,8 +13,9 @@ taps, band and code limits, K) comes from `design/constants.tsv` through the gen
 | `pll_logic` | top: reset synchronisers for both clocks, the blocks below, and the pump gate |
 | `pll_sequencer` | start-up, band search, tap estimate, gain count, close, modes and restarts |
 | `pll_edge_counter` | 12-bit Gray counter on FB, read through two flops in the REF domain |
-| `pll_lock_detect` | lock and loss-of-lock detector on 256-cycle windows |
+| `pll_lock_detect` | lock, loss-of-lock and divider-stall detector on 256-cycle windows |
 | `pll_watchdog` | reference watchdog and fast pump gate in the FB domain |
+| `pll_gap_detect` | flag for short reference gaps, from the FB domain, for the calibration counts |
 | `pll_registers` | register block |
 | `pll_reset_sync` | reset synchroniser |
 
@@ -24,7 +25,7 @@ taps, band and code limits, K) comes from `design/constants.tsv` through the gen
 |---|---|---|
 | `ref_clk` | in | reference clock (REF) |
 | `rst_n` | in | asynchronous reset, active low |
-| `fb` | in | divider output (FB), clock of the edge counter and the watchdog |
+| `fb` | in | divider output (FB), clock of the edge counter, the watchdog and the gap detector |
 | `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_we` | in | register write, taken on a rising REF edge |
 | `reg_rdata[7:0]` | out | register at `reg_addr`, combinational |
 | `pd`, `cp_en`, `code[4:0]`, `preset_en`, `tap[2:0]`, `step[1:0]`, `ldo_pre`, `ring_en`, `band[2:0]`, `m[3:0]`, `sel`, `out_en` | out | the `pll_core` inputs of the same names |
@@ -46,7 +47,7 @@ down. The sequencer then runs these steps, each timed in REF cycles.
 | Band search | preset at V_MID; each band from 7 (slowest) down to 0 gets 64 cycles to settle, a 64-cycle count and a cycle to judge it | 129 a band, 1 to 8 bands |
 | Tap estimate | the products, then two cycles for each candidate tap | 12 |
 | Gain count | preset at the chosen tap, step sourced, then sunk; 64 cycles to settle and a 256-cycle count each | 640 |
-| Code | round(K / D) by repeated subtraction | 1 to 33 |
+| Code | round(K / D) by repeated subtraction, at least 9 cycles (see Reference gaps) | 9 to 33 |
 | Close | preset released and pump enabled with the code, on one REF edge | 1 |
 | Lock detect | four 256-cycle windows in a row with 256 edges, within 1 | 1024 or more |
 
@@ -133,6 +134,18 @@ moves the output to the reference and restarts from the band search. With auto-r
 output moves to the reference and the loop keeps running, and lock (and the PLL clock) returns
 after four good windows.
 
+A whole window with no FB edge means that the divider has stalled, whether lock was declared or
+not. The PFD then holds UP, and vctrl would run to the rail. If the ring has become too fast for
+the divider, the stall holds itself, because UP only makes the ring faster. The detector raises
+`stalled` at the end of that window and keeps it until the next FB edge reaches the counter. It
+also sets the loss-of-lock flag (STATUS[4]), which cannot be cleared while the stall lasts. With
+auto-relock set, the sequencer restarts from the band search, where the preset brings the ring
+back to V_MID, and a divider that still gives no edge fails the calibration there. With
+auto-relock clear, the pump enable goes low and vctrl is held on C1 until FB runs again, and then
+the loop pulls in from the held voltage. A stall that begins in the middle of a window is seen at
+the end of the next one, one to two windows after it begins (412 and 500 cycles in the logic
+bench's stall cases).
+
 ## Reference watchdog
 
 When the reference stops, the PFD raises DN at the next FB edge and holds it, because no REF edge
@@ -193,8 +206,65 @@ late, pulls in without a slip and never comes near half a period of lead, so the
 not act (see "Lock detector co-simulation runs"). In the logic bench's start-up cases the gate
 acted once between the close and lock at ss with N = 20 and at ff with N = 10, and never in the
 other seven, and every case locked 1024 cycles after the close, as before the gate. When the
-divider runs again after a stall with auto-relock off, the ring starts far too fast, and the gate
-acted 120 times before lock, which came after 1444 cycles, again as before the gate.
+divider runs again after a stall with auto-relock off, the ring starts far too fast from the vctrl
+that was pumped up before the stall was seen, and the gate acted 119 times before lock, which came
+1446 cycles after the divider ran again.
+
+## Reference gaps during calibration
+
+A reference gap that ends before the watchdog's 16 FB cycles still stops the sequencer's timers,
+while the edge counter keeps counting FB. A count taken across the gap then comes out high by
+about the FB cycles that the gap held. At N = 20 and tt, 12 missing REF edges in the sunk gain
+count gave code 26 instead of 16, 8 in the sourced count gave code 13, and 8 in band 1's count
+kept band 1 instead of band 0. STATUS showed done and then lock each time (note "Reference gaps
+in the calibration counts").
+
+`pll_gap_detect` catches such gaps on FB. It takes the watchdog's `ref_edge`, which is high when
+the synchronised REF count has moved since the last FB edge, and counts the FB cycles since the
+last one. FB runs at most 3.67 times as fast as REF (band 0 at the top of the control window at
+ff, 1835 MHz, with N = 10), so the synchronised count moves at least once in every four FB cycles,
+and at most three FB cycles in a row see no move. A synchroniser flop that resolves late can add
+one, so four quiet FB cycles can occur while the reference runs, and five in a row
+(`gap_cycles`) set a sticky flag. The same
+threshold holds for FB up to four times REF (200 MHz), the FB clock that the flow times. The flag
+crosses to the REF domain through two flops and is cleared once the REF domain's copy has come
+back through two flops on FB, as the watchdog does with `lost_fb`.
+
+The sequencer acts on the rising edge of the flag during a band or gain count and in the 8 cycles
+after each count ends. It goes back to that count's settle step, with the band, tap and step of
+that count, counts again and sets the reference-lost flag (STATUS[5]). The 8 cycles after the
+count matter because the count covers the FB edges up to three cycles before its end, and the flag
+of a gap that ends there can take three FB periods to rise and two REF cycles to cross. Eight
+cycles cover FB down to about 0.4 of REF. The close waits for the 8 cycles after the sunk count,
+so the code step takes at least 9 cycles. At any other time the flag is dropped. In particular a
+short loss in lock is left to the fast gate and the lock detector, as described above.
+
+Whether a gap is caught depends on the rate r of FB against REF during the count. A gap of g
+missing REF edges puts (g + 1) r FB periods between the REF edges on either side of it. The gap is
+always caught when (g + 1) r is 6 or more and never when it is below 5, and between the two it
+depends on where the FB edges fall. A gap long enough for 16 FB cycles is also flagged by the
+watchdog, which restarts calibration.
+
+| Count at N = 20, tt | r | Always caught | Never caught |
+|---|---|---|---|
+| sunk gain count | 0.965 | 6 or more missing edges | 4 or fewer |
+| sourced gain count | 1.08 | 5 or more | 3 or fewer |
+| band 1 (count 58) | 0.91 | 6 or more | 4 or fewer |
+| band 7 (count 18) | 0.28 | 21 or more | 16 or fewer |
+
+A gap that is not caught adds g r edges to the count, fewer than 6 - r. In a slow band this does
+not matter, because the count stays far below the target of 64, and the same holds for a flag
+that comes more than 8 cycles late from a count with r below 0.4 (a count below 26). A band that
+counts 59 to 63 can reach the target and be kept instead of the next faster band. Its lock point
+then lies at most 8.5% in frequency above V_MID, about 0.75 of a tap or 38 mV, so the loop still
+locks inside the taps, but with that much less room above the lock point for a ring that
+calibrates cold and runs hot. In a gain count FB runs within about 10% of REF, so a gap of up to 4
+or 5 missing edges can be missed and adds up to 5 edges to one count. That moves D by as much and the
+code by up to about 5/D, 20% at D = 25. This is an open item (`calibration-short-gap`).
+
+Note that FB above four times REF during a count would raise the flag without a gap and repeat
+the count without end. The block tables reach 3.57 times REF at most (band 0 forced at ff,
+N = 10, at the sourced tap 4).
 
 ## Modes and restarts
 
@@ -214,11 +284,14 @@ A restart (the handover, then the band search) starts on any of these:
 
 - CTRL restart written as 1;
 - any accepted DIV write while the loop is tracking or after a failed calibration;
-- loss of lock with auto-relock set;
+- loss of lock, or a lock window with no FB edge, with auto-relock set;
 - the reference returning after the watchdog flagged it.
 
 A restart during bias up or precharge is not needed and is ignored, because the band search that
-follows latches the registers anyway.
+follows latches the registers anyway. This holds for every source above, so precharge always runs
+its full 128 cycles. A restart written to CTRL then is dropped, and a reference that the watchdog
+flagged and that returns during precharge sets STATUS[5] without a restart. A gap flag during a
+count does not restart but repeats that count (see Reference gaps during calibration).
 
 ## Registers
 
@@ -231,7 +304,7 @@ Registers are 8 bits, written on a rising REF edge with `reg_we` high and read c
 | 2 | BAND | [7] override, [2:0] band | 0 | |
 | 3 | CODE | [7] override, [4:0] code | 0 | override with code 0 refused |
 | 4 | GAIN | [7:0] ring gain per tap, 1/256 | 29 | |
-| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock, [5] reference lost, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1 |
+| 5 | STATUS | [0] lock, [1] calibration done, [2] calibration failed, [3] code clamped, [4] loss of lock or stalled divider, [5] reference lost or gap in a count, [6] refused write, [7] busy | 0x80 | [6:4] sticky, cleared by writing 1 |
 | 6 | CAL | [7:5] band, [4:0] code found | 0 | read only; code 0 after a failure |
 | 7 | | | 0 | reads 0 |
 
@@ -245,6 +318,10 @@ calibration closes, and the restart follows at once, before any lock can be decl
 CODE writes wait for a restart. With the band override set, only that band is counted and it is
 taken whatever its count. With the code override set, the gain count still runs and CAL shows
 the code it found, but the pump gets the forced code.
+
+STATUS[4] is set by a loss of lock and by a lock window without an FB edge, and a write of 1
+cannot clear it while the divider stays stalled. STATUS[5] is set when the watchdog flags a lost
+reference and when a reference gap makes the sequencer repeat a count.
 
 The sequencer steps in CTRL[7:4] are 0 off, 1 bias up, 2 precharge, 3 band settle, 4 band count,
 5 band check, 6 tap estimate, 7 gain settle, 8 gain count, 9 code, 10 track, 11 failed,
@@ -276,7 +353,12 @@ until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
 | code_clamps | a flat ring: code 31 and the clamped flag, as `emulate` |
 | reference_lost_relock, _no_relock | reference stopped for 10 us: pump off within 1.5 reference periods of the first missing edge and never back while it is away, `lost_fb` after 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
 | reference_lost_short | no pump gating in 300 locked cycles, then the reference stopped for 6 cycles: pump off within 1.5 reference periods, vctrl held, pump back within two periods of the return, nothing flagged, lock again |
-| divider_stalled_relock, _no_relock | loss of lock within two windows, output to the reference; with auto-relock a failed recalibration, then lock after a restart; without, lock again once the divider runs |
+| divider_stalled_relock, _no_relock | loss of lock within two windows, output to the reference; with auto-relock a failed recalibration, then lock after a restart; without, the pump gated within two windows and held off with vctrl still, STATUS[4] set, no recalibration, lock again once the divider runs |
+| divider_stalled_before_lock | a stall 100 cycles after the close with auto-relock off: pump gated within two windows, vctrl held, STATUS[4] set, lock once the divider runs |
+| divider_overspeed_before_lock | 100 cycles after the close at N = 10, a 30-cycle stall pushes the ring above a divider that stops over 650 MHz: with auto-relock a restart within two windows, lock, band and code equal `emulate`, STATUS[4] set |
+| restart_in_precharge | CTRL restart written 8 cycles into precharge: precharge of 128 cycles, no handover, lock at the emulated band and code |
+| reference_gap_band_count, _sourced_count, _sunk_count | at N = 20 on the tt table, the reference stopped for 8 cycles in band 1's count, 8 in the sourced and 12 in the sunk gain count: that count repeated, band and code equal `emulate`, STATUS done and reference lost, lock |
+| reference_gap_sunk_count_end | 5 cycles missing, ending three cycles before the sunk count ends: the flag arrives during the code step and the count is repeated from there, with the checks above |
 | div_written_locked | lock cleared and output moved on the edge of the write, relock at the new N; illegal M refused, old value kept, no restart |
 | div_written_calibrating | a DIV write during the gain count: no lock seen at the old M |
 | overrides | BAND and CODE held until a restart, then the forced band and code, then back to the calibrated ones |
@@ -291,4 +373,5 @@ The bench prints `failures` (checks that missed, each also listed with its reaso
 output), `cases` and `reset_unknown`, the number of outputs that are X or Z after a reset with
 every input driven in a plain Icarus testbench. The planted fault `watchdog-wrong-clock.patch`
 clocks the watchdog's slow check from the reference. The fast gate still stops the pump, and the
-reference-lost cases catch the flag that never comes.
+reference-lost cases catch the flag that never comes. The gap cases miss as well, because the gap
+detector reads the same synchronised count.

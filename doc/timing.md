@@ -6,8 +6,8 @@ The sequencer times every step in reference cycles, so a start-up, a restart or 
 takes a fixed number of cycles once the number of bands searched and the code are known. The
 tables give each step in REF cycles and in microseconds at the 50 MHz reference.
 The figures were counted in the logic bench's run, which simulates the RTL in Icarus around the
-behavioural plant, over its 29 cases with the block tables of tt, ss and ff
-(`signoff sim signoff/pll.toml logic` at commit `ff29b30`).
+behavioural plant, over its 36 cases with the block tables of tt, ss and ff
+(`signoff sim signoff/pll.toml logic` at commit `4a516e9`).
 Typical is the median over every time a step ran in those cases, and worst is the longest, with
 the first case that took it. The Figure column names the record in the bench's results
 (`build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl`).
@@ -21,24 +21,24 @@ sequence, and Modes and restarts).
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
-| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 29 | `bias_up_cycles` |
-| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 29 | `precharge_cycles` |
-| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 335 | `band_cycles` |
-| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 56 | `band_search_cycles` |
-| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 56 | `tap_estimate_cycles` |
-| Gain count, sourced and sunk | 640 | 12.80 | 640 | 12.80 | startup_tt_n10 | 45 | `gain_count_cycles` |
-| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 45 | `code_cycles` |
-| Close, from `pd` low | 1634 | 32.68 | 1898 | 37.96 | startup_ss_n20 | 27 | `startup_close_cycles` |
-| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 29 | `lock_cycles` |
-| Lock declared, from `pd` low | 2658 | 53.16 | 2922 | 58.44 | startup_ss_n20 | 21 | `startup_lock_cycles` |
+| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 36 | `bias_up_cycles` |
+| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 36 | `precharge_cycles` |
+| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 389 | `band_cycles` |
+| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 63 | `band_search_cycles` |
+| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 64 | `tap_estimate_cycles` |
+| Gain count, sourced and sunk | 640 | 12.80 | 645 | 12.90 | reference_gap_sunk_count_end | 51 | `gain_count_cycles` |
+| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 53 | `code_cycles` |
+| Close, from `pd` low | 1634 | 32.68 | 2219 | 44.38 | reference_gap_sunk_count_end | 34 | `startup_close_cycles` |
+| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 35 | `lock_cycles` |
+| Lock declared, from `pd` low | 2658 | 53.16 | 3243 | 64.86 | reference_gap_sunk_count_end | 26 | `startup_lock_cycles` |
 
 ## Restarts and mode changes
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
-| Handover to the reference before a recalibration | 8 | 0.16 | 8 | 0.16 | agreement_tt | 27 | `handover_restart_cycles` |
-| Close, from the start of the handover | 1451 | 29.02 | 1711 | 34.22 | agreement_ss | 18 | `restart_close_cycles` |
-| Lock declared, from the start of the handover | 2474 | 49.48 | 2730 | 54.60 | div_written_calibrating | 8 | `restart_lock_cycles` |
+| Handover to the reference before a recalibration | 8 | 0.16 | 8 | 0.16 | agreement_tt | 28 | `handover_restart_cycles` |
+| Close, from the start of the handover | 1450 | 29.00 | 1711 | 34.22 | agreement_ss | 19 | `restart_close_cycles` |
+| Lock declared, from the start of the handover | 2474 | 49.48 | 2730 | 54.60 | div_written_calibrating | 9 | `restart_lock_cycles` |
 | Bypass written, to `sel` low | 1 | 0.02 | 1 | 0.02 | bypass | 1 | `bypass_entry_cycles` |
 | Run written in bypass, to `sel` high | 1 | 0.02 | 1 | 0.02 | bypass | 1 | `bypass_exit_cycles` |
 | Handover to the reference before power-down | 8 | 0.16 | 8 | 0.16 | power_down | 2 | `handover_power_down_cycles` |
@@ -55,7 +55,9 @@ sequence, and Modes and restarts).
 | Reference back, first edge to lock | 2476 | 49.52 | 2476 | 49.52 | reference_lost_relock | 2 | `ref_loss_relock_cycles` |
 | Divider stalled or 5 edges short a window, to loss of lock | 244 | 4.88 | 254 | 5.08 | lock_rule | 3 | `lock_loss_detect_cycles` |
 | Divider stalled, to `sel` low | 244 | 4.88 | 244 | 4.88 | divider_stalled_relock | 2 | `lock_loss_output_cycles` |
-| Divider running again with auto-relock off, to lock | 1444 | 28.88 | 1444 | 28.88 | divider_stalled_no_relock | 1 | `lock_loss_recovery_cycles` |
+| Divider running again with auto-relock off, to lock | 1446 | 28.92 | 1446 | 28.92 | divider_stalled_no_relock | 1 | `lock_loss_recovery_cycles` |
+| Divider stalled with auto-relock off, to `cp_en` low | 456 | 9.12 | 500 | 10.00 | divider_stalled_no_relock | 2 | `stall_gate_cycles` |
+| Divider stalled before lock with auto-relock, to the restart | 412 | 8.24 | 412 | 8.24 | divider_overspeed_before_lock | 1 | `stall_restart_cycles` |
 
 ## Reading the figures
 
@@ -70,5 +72,5 @@ which samples the controls once a cycle, sees the pump off on the next cycle. Th
 its frequency, so the watchdog's 16 to 20 divider cycles take about as many reference periods.
 
 A restart is any of the events listed in "Start-up logic and registers" (section Modes and
-restarts): a DIV write while locked, a CTRL restart, loss of lock with auto-relock, or the
-reference returning. Its handover is the same whichever event started it.
+restarts): a DIV write while locked, a CTRL restart, loss of lock or a stalled divider with
+auto-relock, or the reference returning. Its handover is the same whichever event started it.
