@@ -252,15 +252,15 @@ watchdog, which restarts calibration.
 | band 1 (count 58) | 0.91 | 6 or more | 4 or fewer |
 | band 7 (count 18) | 0.28 | 21 or more | 16 or fewer |
 
-A gap that is not caught adds g r edges to the count, fewer than 6 - r. In a slow band this does
-not matter, because the count stays far below the target of 64, and the same holds for a flag
-that comes more than 8 cycles late from a count with r below 0.4 (a count below 26). A band that
-counts 59 to 63 can reach the target and be kept instead of the next faster band. Its lock point
-then lies at most 8.5% in frequency above V_MID, about 0.75 of a tap or 38 mV, so the loop still
-locks inside the taps, but with that much less room above the lock point for a ring that
-calibrates cold and runs hot. In a gain count FB runs within about 10% of REF, so a gap of up to 4
-or 5 missing edges can be missed and adds up to 5 edges to one count. That moves D by as much and the
-code by up to about 5/D, 20% at D = 25. This is an open item (`calibration-short-gap`).
+A gap that is not caught adds g r edges to the count, fewer than 6 - r. In a slow band this does not
+matter, because the count stays far below the target of 64, and the same holds for a flag that comes
+more than 8 cycles late from a count with r below 0.4 (a count below 26). A band that counts 59 to
+63 can reach the target and be kept instead of the next faster band. Its lock point then lies at
+most 8.5% in frequency above V_MID, about 0.75 of a tap or 38 mV, so the loop still locks inside the
+taps, but with that much less room above the lock point for a ring that calibrates cold and runs
+hot. In a gain count FB runs within about 10% of REF, so a gap of up to 4 or 5 missing edges can be
+missed and adds up to 5 edges to one count. That moves D by as much and the code by up to about 5/D,
+20% at D = 25. This is an open item (`calibration-short-gap`).
 
 Note that FB above four times REF during a count would raise the flag without a gap and repeat
 the count without end. The block tables reach 3.57 times REF at most (band 0 forced at ff,

@@ -5,11 +5,11 @@ cases showed both on the RTL before the fix
 (`python3 tests/logic/run_bench.py build/logic_pre --only 'reference_gap|restart_in_precharge|divider_'`
 at commit `b644319`).
 
-A restart written to CTRL during precharge was taken, although the document says that it is
-ignored. Precharge was among the states that accept a restart, so the sequencer went to the
-handover and on to the band search. In `restart_in_precharge`, with the restart written 8 cycles
-into precharge, `ldo_pre` was high for 19 cycles instead of 128. Precharge now takes no restart
-from any source, as bias up already did.
+A restart written to CTRL during precharge was taken, although "Start-up logic and registers"
+(section Modes and restarts) says that it is ignored. Precharge was among the states that accept a
+restart, so the sequencer went to the handover and on to the band search. In `restart_in_precharge`,
+with the restart written 8 cycles into precharge, `ldo_pre` was high for 19 cycles instead of 128.
+Precharge now takes no restart from any source, as bias up already did.
 
 The lock detector acted on a stalled divider only through loss of lock, which needs lock first.
 A stall before lock left the loop in track with the PFD holding UP, and with auto-relock off a
@@ -27,5 +27,5 @@ it the pump enable stays low while `stalled` holds. Both set STATUS loss of lock
 After the fix (`make logic` at commit `ca52d0d`, 36 cases, no failed check) precharge ran its 128
 cycles in `restart_in_precharge` and the loop locked at the emulated band and code. The pump was
 gated 500 cycles into the stall after lock and 412 cycles into the stall before lock, and vctrl
-held still over the 300 cycles checked after that. The overspeed stall restarted calibration after 412 cycles
-and the loop locked at band 4 and code 16, as the emulation gives for N = 10.
+held still over the 300 cycles checked after that. The overspeed stall restarted calibration
+after 412 cycles, and the loop locked at band 4 and code 16, as the emulation gives for N = 10.
