@@ -35,3 +35,8 @@ sequencer during the code step, which went back to the sunk count. The logic ben
 same tree with `watchdog-wrong-clock.patch` applied gave 26 failed checks, 10 of them in the
 reference-lost cases, and the gap cases failed as before the fix, because the gap detector reads
 the watchdog's count.
+
+The flag and its acknowledge are constrained in the SDC like the watchdog's flag. `make flow` and
+`signoff sim signoff/pll.toml flow` at commit `850da3d` met every flow row, with 0.676 ns of setup
+slack and 0.234 ns of hold slack at the slow corner, 1.820 and 0.104 ns at the fast corner, no
+route violation and 2671 cells.
