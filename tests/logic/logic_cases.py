@@ -27,6 +27,8 @@ LOCK_LIMIT = 8000
 # periods, and the reference cycles of a loss that it alone must cover
 GATE_PERIODS = 1.5
 SHORT_LOSS_CYCLES = 6
+# reference cycles that a locked loop is held with no pump gate
+HOLD_CYCLES = 300
 
 
 class Step(enum.IntEnum):
@@ -356,6 +358,39 @@ for _corner in CORNERS:
             await startup(dut, corner, ratio)
         _startup.__name__ = _startup.__qualname__ = f"startup_{_corner}_n{_ratio}"
         globals()[_startup.__name__] = cocotb.test()(_startup)
+
+
+# lock held at the top ratios, where FB's high time is shortest
+
+async def hold_lock(dut, corner, ratio):
+    case = Case(f"hold_lock_{corner}_n{ratio}")
+    blocks = load_table(corner)
+    plant = await lock_at(dut, blocks, ratio, case)
+    closed = next((tick for tick, controls in plant.trace if controls["cp_en"]), None)
+    locked = plant.tick
+    case.figure("pump_gates_to_lock", len([tick for tick in plant.gates if tick >= (closed or 0)]))
+    case.expect(int(dut.cp_en.value) == 1, "pump gated when lock is declared")
+    pump = []
+    cocotb.start_soon(watch_pump(dut, pump))
+    await cycles(dut, HOLD_CYCLES)
+    gates = [tick - locked for tick in plant.gates if tick >= locked]
+    case.expect(not gates and not pump,
+                f"pump gated {len(gates)} times in {HOLD_CYCLES} cycles of lock, first "
+                f"{gates[:8]} cycles after lock; enable falls and rises (ps) {pump[:8]}")
+    case.expect(int(dut.cp_en.value) == 1, f"pump gated after {HOLD_CYCLES} cycles of lock")
+    case.expect(int(dut.lost_fb.value) == 0, "watchdog flag raised in lock")
+    status = await read(dut, STATUS)
+    case.expect(status & (LOCK | LOST_LOCK | REF_LOST) == LOCK, f"STATUS {status:#04x} after the hold")
+    case.expect(abs(plant.last_rate - 1) < 0.002, f"divider rate {plant.last_rate:.4f} of the reference")
+    case.close(plant)
+
+
+for _corner in CORNERS:
+    for _ratio in (16, 18, 20):
+        async def _hold(dut, corner=_corner, ratio=_ratio):
+            await hold_lock(dut, corner, ratio)
+        _hold.__name__ = _hold.__qualname__ = f"hold_lock_{_corner}_n{_ratio}"
+        globals()[_hold.__name__] = cocotb.test()(_hold)
 
 
 # band and code against the emulation at the other ratios

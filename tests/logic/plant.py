@@ -202,14 +202,19 @@ class Plant:
         self.last_rate = 0.0 if self.overspeed else max(cycles, 0.0) / ratio
         return self.last_rate
 
-    def events(self, advance):
-        """FB transitions within the coming cycle, as (offset in ps, level)."""
+    def events(self, advance, ratio):
+        """FB transitions within the coming cycle, as (offset in ps, level). FB rises at each whole
+        divider phase and falls one counter clock (2/N of a period) later, as divcnt makes it."""
         found = []
         start, end = self.phase, self.phase + advance
+        high = 2 / ratio if ratio else 0.5
         if advance > 0 and not self.stalled:
-            for half in range(math.floor(2 * start) + 1, math.floor(2 * end) + 1):
-                offset = round((half / 2 - start) / advance * PERIOD_PS)
-                found.append((min(max(offset, 1), PERIOD_PS - 1), 1 - half % 2))
+            for whole in range(math.floor(start - high), math.floor(end) + 1):
+                for point, level in ((whole, 1), (whole + high, 0)):
+                    if start < point <= end:
+                        offset = round((point - start) / advance * PERIOD_PS)
+                        found.append((min(max(offset, 1), PERIOD_PS - 1), level))
+        found.sort()
         self.phase = end
         return found
 
@@ -229,7 +234,7 @@ class Plant:
             advance = self.advance(controls) if None not in controls.values() else 0.0
             if align:
                 self.phase = 1e-9
-            plan = self.events(advance)
+            plan = self.events(advance, 2 * controls["m"] if controls["m"] else 0)
             if self.ref_running:
                 plan.append((PERIOD_PS // 2, None))
             plan.sort(key=lambda item: item[0])
