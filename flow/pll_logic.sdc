@@ -2,11 +2,14 @@
 
 # Clocks
 # FB runs at most 1835 MHz / 10 = 183.5 MHz (5.45 ns): the fastest band at the top of the
-# control window at ff, ring bench, schematic. We time it at 5 ns.
+# control window at ff, ring bench, schematic. We time it at 5 ns. FB is high for one counter
+# clock, two ring cycles, whatever N: 1.09 ns at 1835 MHz, which is what a path from a flop on
+# its rising edge to one on its falling edge would get (the logic has none).
 set ref_period 20.0
 set fb_period 5.0
+set fb_high [expr {2.0 / 1.835}]
 create_clock -name ref -period $ref_period [get_ports ref_clk]
-create_clock -name fb -period $fb_period [get_ports fb]
+create_clock -name fb -period $fb_period -waveform [list 0.0 $fb_high] [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -45,17 +48,13 @@ set fb_to_ref [get_pins {u_counter.gray_meta*/D u_watchdog.lost_meta*/D}]
 set_max_delay -ignore_clock_latency -from [get_clocks fb] -to $fb_to_ref $fb_period
 set_false_path -hold -from [get_clocks fb] -to $fb_to_ref
 
-# Reference count (Gray) and the flag's acknowledge, REF to FB
-set ref_to_fb [get_pins {u_watchdog.gray_meta*/D u_watchdog.ack_sync[0]*/D}]
+# Reference count (Gray) and the flag's acknowledge, REF to FB. The count is caught on both
+# edges of FB: by gray_meta on the rising edge and gray_fall on the falling one, each the first
+# of two flops. The fast pump gate compares gray_meta with gray_fall's second flop and goes
+# straight to cp_en (below).
+set ref_to_fb [get_pins {u_watchdog.gray_meta*/D u_watchdog.gray_fall*/D u_watchdog.ack_sync[0]*/D}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_fb $fb_period
 set_false_path -hold -from [get_clocks ref] -to $ref_to_fb
-
-# Reference count (Gray) into the fast pump gate, REF to FB. It is caught on the falling edge of
-# FB by single flops (the sample and its comparison with the last one), whose outputs are only
-# used on the next rising edge. The same bound applies.
-set ref_to_gate [get_pins {u_watchdog.gray_fall*/D u_watchdog.ref_unchanged*/D}]
-set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_gate $fb_period
-set_false_path -hold -from [get_clocks ref] -to $ref_to_gate
 
 # The watchdog flag and the fast gate drive cp_en straight from the FB domain, so that the pump
 # stops with the reference gone. Their paths to the port get the same bound.

@@ -20,13 +20,18 @@ RUN, BYPASS, POWER_DOWN = 0, 1, 2
 RESTART, AUTO_RELOCK = 0x04, 0x08
 
 CASES = Path(os.environ.get("LOGIC_CASES", "tests/cases"))
+# the routed netlist's delays from REF into the watchdog's samples, made by `make delays`
+DELAYS = CASES / "logic_delays.json"
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 CORNERS = ("tt", "ss", "ff")
 LOCK_LIMIT = 8000
-# the fast pump gate: the longest allowed delay from a missing reference edge, in reference
-# periods, and the reference cycles of a loss that it alone must cover
-GATE_PERIODS = 1.5
+# the fast pump gate: the longest allowed delay from a missing reference edge, as a multiple of
+# the delay in lock (one FB period and one counter clock), and the reference cycles of a loss
+# that it alone must cover
+GATE_STRETCH = 1.5
 SHORT_LOSS_CYCLES = 6
+# reference cycles that a locked loop is held with no pump gate (RV-18)
+HOLD_CYCLES = 300
 
 
 class Step(enum.IntEnum):
@@ -57,6 +62,15 @@ GAIN_STEPS = [Step.GAIN_SETTLE, Step.GAIN_COUNT, Step.GAIN_SETTLE, Step.GAIN_COU
 def load_table(corner):
     with open(CASES / f"blocks_{corner}.json") as handle:
         return json.load(handle)
+
+
+def fb_leads_ps(blocks):
+    """How much earlier than the loop's FB the logic sees FB's rising and falling edges, in ps, at
+    the delays of the flow corner that the block table's corner takes."""
+    with open(DELAYS) as handle:
+        delays = json.load(handle)
+    corner = delays["corners"][delays["tables"][blocks.get("corner", "tt")]]
+    return tuple(round(1000 * corner[f"fb_{edge}_lead_ns"]) for edge in ("rise", "fall"))
 
 
 class Case:
@@ -201,7 +215,7 @@ async def log_gates(dut, plant):
 
 
 async def start(dut, blocks, reset_cycles=4):
-    plant = Plant(dut, blocks)
+    plant = Plant(dut, blocks, fb_leads_ps(blocks))
     plant.steps = []
     plant.gates = []
     cocotb.start_soon(log_steps(dut, plant))
@@ -347,6 +361,41 @@ for _corner in CORNERS:
         globals()[_startup.__name__] = cocotb.test()(_startup)
 
 
+# lock held at the top ratios, where FB's high time is shortest (RV-18)
+
+async def hold_lock(dut, corner, ratio):
+    case = Case(f"hold_lock_{corner}_n{ratio}")
+    blocks = load_table(corner)
+    plant = await lock_at(dut, blocks, ratio, case)
+    closed = next((tick for tick, controls in plant.trace if controls["cp_en"]), None)
+    locked = plant.tick
+    case.figure("fb_rise_lead_ps", plant.leads[0] * PERIOD_PS)
+    case.figure("fb_fall_lead_ps", plant.leads[1] * PERIOD_PS)
+    case.figure("pump_gates_to_lock", len([tick for tick in plant.gates if tick >= (closed or 0)]))
+    case.expect(int(dut.cp_en.value) == 1, "pump gated when lock is declared")
+    pump = []
+    cocotb.start_soon(watch_pump(dut, pump))
+    await cycles(dut, HOLD_CYCLES)
+    gates = [tick - locked for tick in plant.gates if tick >= locked]
+    case.expect(not gates and not pump,
+                f"pump gated {len(gates)} times in {HOLD_CYCLES} cycles of lock, first "
+                f"{gates[:8]} cycles after lock; enable falls and rises (ps) {pump[:8]}")
+    case.expect(int(dut.cp_en.value) == 1, f"pump gated after {HOLD_CYCLES} cycles of lock")
+    case.expect(int(dut.lost_fb.value) == 0, "watchdog flag raised in lock")
+    status = await read(dut, STATUS)
+    case.expect(status & (LOCK | LOST_LOCK | REF_LOST) == LOCK, f"STATUS {status:#04x} after the hold")
+    case.expect(abs(plant.last_rate - 1) < 0.002, f"divider rate {plant.last_rate:.4f} of the reference")
+    case.close(plant)
+
+
+for _corner in CORNERS:
+    for _ratio in (16, 18, 20):
+        async def _hold(dut, corner=_corner, ratio=_ratio):
+            await hold_lock(dut, corner, ratio)
+        _hold.__name__ = _hold.__qualname__ = f"hold_lock_{_corner}_n{_ratio}"
+        globals()[_hold.__name__] = cocotb.test()(_hold)
+
+
 # band and code against the emulation at the other ratios
 
 async def finished_calibration(dut, blocks, ratio, case, plant, since, gain=None):
@@ -466,17 +515,23 @@ async def stop_reference(dut, plant):
     return get_sim_time(unit="ps") + PERIOD_PS - PERIOD_PS // 2
 
 
-def pump_gated_in_time(case, pump, missing, label):
-    """Check that the pump enable fell within GATE_PERIODS reference periods of a missing edge.
+def pump_gated_in_time(case, pump, missing, ratio, label):
+    """Check that the pump enable fell within GATE_STRETCH times one FB period and one counter
+    clock (2/N of a period) of a missing rising edge of a reference stopped low.
 
-    In lock FB runs at the reference rate, so a reference period is one FB period. The plant sinks
-    the whole DN current over the period after the missing edge, which slows the ring, so the FB
-    edge that ends that period comes a few nanoseconds late.
+    The watchdog sees the reference's falling edges, and the gate comes on the falling FB edge
+    after the first rising one with no new edge since the falling FB edge before it (see the
+    Reference watchdog section of "Start-up logic and registers"). In lock FB runs at the
+    reference rate, so a reference period is one FB period. The plant sinks the whole DN current
+    over the period after the missing edge, which slows the ring, so the FB edges that end that
+    period and the counter clock after it come late.
     """
     falls = [time for kind, time in pump if kind == "fall" and time >= missing]
     latency = falls[0] - missing if falls else None
-    case.expect(latency is not None and 0.5 * PERIOD_PS <= latency <= GATE_PERIODS * PERIOD_PS,
-                f"{label}: pump disabled {latency} ps after the missing reference edge")
+    limit = GATE_STRETCH * (1 + 2 / ratio) * PERIOD_PS
+    case.expect(latency is not None and 0.5 * PERIOD_PS <= latency <= limit,
+                f"{label}: pump disabled {latency} ps after the missing reference edge, "
+                f"{limit:.0f} ps allowed")
     return latency
 
 
@@ -508,7 +563,7 @@ async def reference_lost(dut, name, relock):
         if flagged is None and int(dut.lost_fb.value):
             flagged = plant.fb_edges - stopped
             case.figure("ref_loss_watchdog_cycles", plant.tick - stopped_tick - 1)
-    pump_gated_in_time(case, pump, missing, "reference stopped")
+    pump_gated_in_time(case, pump, missing, 14, "reference stopped")
     case.expect(len(pump) == 1, f"pump enable toggled while the reference was stopped: {pump}")
     # 16 divider cycles, and three more through the watchdog's synchroniser
     case.expect(flagged is not None and k.WATCHDOG_CYCLES <= flagged <= k.WATCHDOG_CYCLES + 4,
@@ -568,7 +623,7 @@ async def reference_lost_short(dut):
     plant.ref_running = True
     await Timer(3 * PERIOD_PS, unit="ps")
 
-    latency = pump_gated_in_time(case, pump, missing, "short loss")
+    latency = pump_gated_in_time(case, pump, missing, 14, "short loss")
     rises = [time for kind, time in pump if kind == "rise"]
     back = rises[0] - returned if rises else None
     # the first returning edge is seen at the next falling FB edge and compared on the rising one

@@ -42,14 +42,23 @@ class Plant:
     loop is a per-cycle phase-domain step: pump charge from the code and the phase error into R,
     C1 and C2, and the frequency from the table. The detector keeps its phase error while the pump
     is gated and the core is powered, because the core's CP_EN reaches the pump alone, not the PFD.
+
+    FB is high for one counter clock, 1/M of its period, as the divider makes it. The logic sees
+    its rising and falling edges earlier than the loop does, by leads (rise, fall) in ps: the
+    routed netlist's delay from a REF edge to the watchdog's samples on that edge of FB, less FB's
+    own clock latency to them (tests/cases/logic_delays.json). A sample in the zero-delay RTL then
+    sees a count that changed at the REF edge when a routed one would. The loop's phase and its
+    detector are not moved.
     """
 
-    def __init__(self, dut, blocks):
+    def __init__(self, dut, blocks, leads_ps=(0, 0)):
         self.dut = dut
         self.set_table(blocks)
         self.vctrl = 0.0
         self.vc1 = 0.0
         self.phase = 0.0
+        self.leads = tuple(lead / PERIOD_PS for lead in leads_ps)
+        self.emitted = 0.0
         self.fb_level = 0
         self.ref_running = True
         self.ref_count = 0
@@ -196,15 +205,34 @@ class Plant:
         self.last_rate = max(cycles, 0.0) / ratio
         return self.last_rate
 
-    def events(self, advance):
-        """FB transitions within the coming cycle, as (offset in ps, level)."""
+    def events(self, advance, ratio):
+        """FB transitions within the coming cycle, as (offset in ps, level).
+
+        FB rises at each whole divider phase and falls 2/N of a period later (one counter clock).
+        Each edge is driven its lead ahead of the loop's phase, at this cycle's rate. An edge is
+        known by its phase, and every edge after the last one driven is driven once, so that none
+        is lost or doubled when the rate or the lead moves an edge across a cycle's end.
+        """
+        start = self.phase
+        self.phase += advance
+        if advance <= 0:
+            return []
+        rise, fall = (lead * advance for lead in self.leads)
+        high = 2 / ratio
+        due = []
+        for whole in range(math.floor(self.emitted - high), math.floor(self.phase + max(rise, fall)) + 1):
+            for point, level, lead in ((whole, 1, rise), (whole + high, 0, fall)):
+                if point > self.emitted and point - lead <= self.phase:
+                    due.append((point, level, lead))
+        due.sort()
+        if due:
+            self.emitted = due[-1][0]
+        if self.stalled:
+            return []
         found = []
-        start, end = self.phase, self.phase + advance
-        if advance > 0 and not self.stalled:
-            for half in range(math.floor(2 * start) + 1, math.floor(2 * end) + 1):
-                offset = round((half / 2 - start) / advance * PERIOD_PS)
-                found.append((min(max(offset, 1), PERIOD_PS - 1), 1 - half % 2))
-        self.phase = end
+        for point, level, lead in due:
+            offset = round((point - lead - start) / advance * PERIOD_PS)
+            found.append((min(max(offset, 1), PERIOD_PS - 1), level))
         return found
 
     async def run(self):
@@ -222,8 +250,11 @@ class Plant:
             align = self.aligned_now()
             advance = self.advance(controls) if None not in controls.values() else 0.0
             if align:
-                self.phase = 1e-9
-            plan = self.events(advance)
+                # the divider's phase as the logic sees its rising edges
+                self.phase = 1e-9 - self.leads[0] * advance
+                self.emitted = 1e-9
+            ratio = 2 * controls["m"] if controls["m"] else 0
+            plan = self.events(advance, ratio)
             if self.ref_running:
                 plan.append((PERIOD_PS // 2, None))
             plan.sort(key=lambda item: item[0])
