@@ -185,9 +185,10 @@ measurement and is not in these tables. Lock is timed only while the plant runs 
 lock rule case, which forces the divider's rate, is left out of the lock rows.
 
 While the reference is stopped, a cycle is a [format %g [expr {$period_us * 1e3}]] ns period of the missing reference.
-The fast gate drops `cp_en` one divider period after the first missing edge, and the plant,
-which samples the controls once a cycle, sees the pump off on the next cycle. The ring then holds
-its frequency, so the watchdog's 16 to 20 divider cycles take about as many reference periods.
+The fast gate drops `cp_en` one divider period and one counter clock after the first missing
+rising edge (the reference is stopped low in these cases), and the plant, which samples the
+controls once a cycle, sees the pump off on the next cycle. The ring then holds its frequency, so
+the watchdog's 16 to 20 divider cycles take about as many reference periods.
 
 A restart is any of the events listed in \"Start-up logic and registers\" (section Modes and
 restarts): a DIV write while locked, a CTRL restart, loss of lock with auto-relock, or the
