@@ -507,8 +507,8 @@ Review of the corners, the logic and the drawn front end
 The landing with lock at every corner, the logic, the model, the drawn front end and the flow
 was reviewed by reading and by single runs (RV-13 to RV-24). The loop bench, the pump bench, the
 PFD and the block decks were rebuilt for it. Figures here name their runs; "CI" is the clean-clone
-run of ``.ci/run`` that the README quotes. The logic's cases (RV-18, RV-19, RV-23) are not
-rebuilt yet and stand open.
+run of ``.ci/run`` that the README quotes. Of the logic's cases, RV-18 is rebuilt; RV-19 and
+RV-23 are not yet and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -575,8 +575,23 @@ rebuilt yet and stand open.
    * - RV-18
      - serious
      - The watchdog's fast check compares a live count on FB's falling edge.
-     - Not rebuilt yet.
-     - Open (``watchdog-cases``).
+     - The REF domain's count steps on REF's falling edge, half a period from both edges of FB in
+       lock. FB samples it on both edges, and ``ref_missed`` compares the three registers
+       (``gray_meta``, ``gray_fall`` and ``gray_last``), high when the FB period that ended at the
+       last falling edge had no REF edge; it is not registered, because no path from a
+       rising-edge flop to a falling-edge one meets FB's 1.09 ns high time, and it holds low in
+       lock without a glitch. REF's duty must lie between 30 and 80%. The gate comes one counter
+       clock later than before for a reference stopped low. The SDC gives FB its real waveform and
+       declares only the synchronisers' first flops; the flow fails on any other REF-FB path. The
+       plant drives FB high for 1/M of its period and each edge early by the routed lead of the
+       watchdog's samples (``make delays``, ``tests/cases/logic_delays.json``) (note "Watchdog's
+       fast check on a live count", "Start-up logic and registers").
+     - Logic bench: ``hold_lock`` at N = 16, 18 and 20 with each table, 300 locked cycles with no
+       gate; ``make timing`` at 6f16431: 38 cases, no failed check. The RTL before the repair
+       passes these cases in zero-delay RTL; with the routed delays written into it (scratch) the
+       six at tt and ss fail with the pump gated through lock, and this RTL so treated passes.
+       ``make flow`` at aa265ad: every flow row met (setup slack 0.166 ns slow), no undeclared
+       crossing. The transistor co-simulation (``watchdog-cases``) has not run with this check.
    * - RV-19
      - serious
      - A short reference gap during a count corrupts calibration without a flag.

@@ -46,8 +46,8 @@ and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not
 | Power at 1.0 GHz (row at tt) | 14 mW or less | 5.01 mW | 4.98 mW | 5.84 mW | loop, transistor run's locked stretch, PFD and pump extracted |
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
 | Model against transistors after a phase step | 20% or less | 2.63% | 6.00% | 1.88% | loop, transistor run's 300 ps step against the model |
-| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 29, 0 | | | logic, RTL in Icarus |
-| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.64 / 0.31 ns slow, 1.81 / 0.13 ns fast; 0 | | | flow, routed logic |
+| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 38, 0 | | | logic, RTL in Icarus (`make logic` at `6f16431`) |
+| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.17 / 0.25 ns slow, 0.71 / 0.11 ns fast; 0 | | | flow, routed logic (`make flow` at `aa265ad`) |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
@@ -197,21 +197,27 @@ failed: the held DN slowed the ring faster than the watchdog counted.
 
 `make flow` takes the logic from `rtl/` through Yosys (slang front end) and the stock OpenROAD
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
-bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
-reads the figures from the flow's own reports. In the clean-clone run at `7b8fe60` the bench
-took 351 s on two threads and gave:
+1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, high for one counter clock
+(1.09 ns), and the synchronisers' crossings bounded by one FB period (`flow/pll_logic.sdc`). The
+flow bench of `signoff/pll.toml` runs it and reads the figures from the flow's own reports. The
+flow also lists every path between REF and FB at each corner (`6_crossings_slow.rpt` and
+`_fast.rpt`) and fails on one that ends outside the declared synchronisers; `make delays` takes
+the watchdog's from them into `tests/cases/logic_delays.json` for the logic bench's plant. At
+`aa265ad`, `make flow` in a working tree took 291 s on two threads (beside other jobs) and gave:
 
 | Figure | Value |
 |---|---|
-| Setup and hold slack, slow | 0.639 and 0.314 ns |
-| Setup and hold slack, fast | 1.814 and 0.132 ns |
+| Setup and hold slack, slow | 0.166 and 0.247 ns |
+| Setup and hold slack, fast | 0.707 and 0.110 ns |
 | Route violations (DRC and antenna) | 0 |
-| Cells | 2,530 placed, 26,786 um2, 41% of a 280 x 280 um die |
+| Cells | 2,624 placed, 27,073 um2, 40% of a 280 x 280 um die |
 
-In the clean-clone run at `802a235`, before the watchdog's fast check moved its comparison to the
-falling edge of FB, the slow corner's setup slack was -0.03 ns on the half-period path of that
-check, so that run failed `flow_setup_slow`.
+The slow corner's worst setup path runs from the watchdog's samples through the fast check's
+comparison to `cp_en` (RV-18). In the clean-clone run at `7b8fe60`, before that check was
+rebuilt, the slacks were 0.639 and 0.314 ns slow and 1.814 and 0.132 ns fast. In the clean-clone
+run at `802a235`, before the check's comparison moved to the falling edge of FB, the slow corner's
+setup slack was -0.03 ns on the half-period path of that check, so that run failed
+`flow_setup_slow`.
 The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
@@ -220,7 +226,7 @@ The routed block is in `doc/plots/logic_routed.png`.
 |---|---|---|
 | Pump's balancing capacitor on node a instead of node b, in the schematic and the layout | `tests/faults/cp-balancing-node-a.patch`, entered twice | `pump_source_lag` (2.65 to 13.09 ps, over 5 at tt and ss) and `pump_balance` (12.85 to 32.78 ps, over 19 at tt and ff) |
 | Two units of the ring's band decoder swapped | `tests/faults/ring-band-decoder-swap.patch` | `band_step_max` (58.9 to 69.2%, band_steps deck) |
-| Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks) |
+| Reference watchdog clocked by the reference | `tests/faults/watchdog-wrong-clock.patch` | `logic_watchdog` (10 failed checks; 17 in a scratch copy at `6f16431`, after RV-18) |
 | Pump reference without its temperature-tracking part | `tests/faults/bias-reference-no-ptat.patch` | `pump_reference_track` (25.7 to 26.7%) |
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 | Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (15.7 to 26.5 degrees against 55 at tt, ss and ff, margin bench) |
@@ -301,6 +307,7 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
 | `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | 105 min, 87 min | `b97a3d5` in a folder with capitals, the pump disabled 46.6 ns after the reference stopped, low or high |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 4.3 min on two threads | `c89f14d`, the flow rows met |
+| `make delays` | The routed delays of the watchdog's samples, from the last `make flow` run's crossing reports, into `tests/cases/logic_delays.json` for the logic bench | seconds | not yet run in a fresh clone; the committed file was made in a working tree from `make flow` at `aa265ad` |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
 | `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds | `c89f14d` |

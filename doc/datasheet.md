@@ -34,9 +34,9 @@ the output over to the reference. The logic keeps this order.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | `VDD`, `VSS` | supply | | 1.8 V supply (1.71 to 1.89 V) and ground |
-| `REF` | in | REF | 50 MHz reference, full swing |
+| `REF` | in | REF | 50 MHz reference, full swing, high 30 to 80% of its period (the watchdog samples the steps it makes on its falling edge) |
 | `PD` | in | REF | high turns bias, regulator, ring, pump and preset off and pulls vreg low |
-| `CP_EN` | in | REF, and FB | pump enable, dropped by the watchdog (FB domain) one FB period after a missing REF edge |
+| `CP_EN` | in | REF, and FB | pump enable, dropped by the watchdog (FB domain) within one FB period and one counter clock of a missing REF edge |
 | `CODE4` to `CODE0` | in | REF | pump current in units of about 0.83 uA at tt, 1 to 31 |
 | `PRESET_EN` | in | REF | preset drives vctrl and C1 to the selected tap |
 | `TAP2` to `TAP0` | in | REF | ladder tap 0 to 4, 0.85 to 1.05 V in 50 mV steps at 1.8 V (the ladder follows VDD) |
@@ -109,7 +109,7 @@ auto-relock set, and the return of a reference that the watchdog flagged as lost
 While the loop runs, a 256-cycle window more than 4 edges off clears lock and sets the sticky
 loss-of-lock flag. With auto-relock the output moves to the reference and the loop recalibrates.
 Without it the output moves to the reference and lock returns after four good windows. The
-watchdog drops `CP_EN` after one FB period without a REF edge, so that vctrl is held on C1. After
+watchdog drops `CP_EN` at the end of an FB period without a REF edge, so that vctrl is held on C1. After
 16 such cycles it flags the reference as lost, and the logic recalibrates when the reference
 returns.
 
@@ -221,21 +221,24 @@ adds 53.4 fF in the PFD and 603 fF in the pump.
 ### Logic
 
 The logic bench runs the RTL in Icarus with cocotb around a plant built from the block tables of
-tt, ss and ff. It ran 29 cases with no failed check, and no output was unknown after reset.
+tt, ss and ff, with FB high for one counter clock and the routed delays of the watchdog's samples.
+It ran 38 cases with no failed check, and no output was unknown after reset (`make timing` at
+`6f16431`).
 
 The flow bench takes the RTL through Yosys and the stock OpenROAD flow for sky130_fd_sc_hd and
 times the routed block with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty and a 5% derate. REF is timed at 20 ns and FB at 5 ns (200 MHz, band 0 at the window top
-at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one FB period. The
-slow corner's worst setup path is the fast pump gate's half-cycle path on FB, which has more than
-2.5 ns in hand at the 100 MHz or less of FB while the loop tracks.
+at ff over N = 10), high for one counter clock (1.09 ns), and the two-flop synchronisers' crossings
+are bounded by one FB period. The slow corner's worst setup path runs from the watchdog's samples
+through its fast check's comparison to `CP_EN`. The figures are those of `make flow` at
+`aa265ad`.
 
 | Parameter | Conditions | Limit | Value | Bench, source |
 |---|---|---|---|---|
-| Setup slack | slow corner, 5% derate | 0 ns or more | 0.080 ns | flow, routed logic |
-| Hold slack | slow corner, 5% derate | 0 ns or more | 0.284 ns | flow, routed logic |
-| Setup slack | fast corner, 5% derate | 0 ns or more | 1.587 ns | flow, routed logic |
-| Hold slack | fast corner, 5% derate | 0 ns or more | 0.103 ns | flow, routed logic |
+| Setup slack | slow corner, 5% derate | 0 ns or more | 0.166 ns | flow, routed logic |
+| Hold slack | slow corner, 5% derate | 0 ns or more | 0.247 ns | flow, routed logic |
+| Setup slack | fast corner, 5% derate | 0 ns or more | 0.707 ns | flow, routed logic |
+| Hold slack | fast corner, 5% derate | 0 ns or more | 0.110 ns | flow, routed logic |
 | Route violations | DRC and antenna after detailed routing | 0 | 0 | flow, routed logic |
 
 ## Area
@@ -245,7 +248,7 @@ slow corner's worst setup path is the fast pump gate's half-cycle path on FB, wh
 | Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
 | PFD layout | 249.6 um2 (25.6 x 9.75 um) | drawn |
 | Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
-| Logic | 29 592 um2 of cells (2 779 cells, 416 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
+| Logic | 27 073 um2 of cells (2 624 cells, 376 of them sequential) on a 280 x 280 um die at 40% utilisation | `make flow` at `aa265ad`, routed |
 
 ## Plots
 
@@ -322,4 +325,4 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
 | Output select | each side retimes the other side's enable through one flop, so metastability is not covered |
-| Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.64 ns of setup slack at the slow corner there (clean-clone run at c89f14d), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
+| Logic timing | FB is timed at 5 ns, high for 1.09 ns; the watchdog's fast check to `CP_EN` leaves 0.166 ns of setup slack at the slow corner there (`make flow` at aa265ad), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed. REF's duty (30 to 80%) is a requirement that STA cannot check, because it times REF and FB as unrelated clocks |

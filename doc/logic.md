@@ -141,17 +141,50 @@ within about one FB period, before FB itself slows down. It runs on FB, so it ke
 the reference is gone, and it has two checks on the same count: a fast one that gates the pump,
 and a slow one that flags the loss and restarts calibration.
 
-The REF domain keeps a 4-bit Gray count of its own edges. The fast check samples that count on
-the falling edge of FB and compares it on the next rising edge with the sample taken one FB period
-before. When the two are equal, no REF edge came in that period, and `ref_missed` is raised on the
-same rising edge. It drops again on the first rising edge after a REF edge has been seen. In lock
-the REF and FB rising edges coincide, so the falling edge is half a period away from every REF
-edge and the sample is clean. Out of lock a sample may catch the one bit that is changing, and it
-then reads either the old or the new count, with half a period to resolve before it is used.
-For example, with REF edges at 0 and 20 ns and none at 40 ns, the samples at 30 and 50 ns are
-equal and `ref_missed` rises with the FB edge at 60 ns, one FB period after the missing edge. The
-check arms on the first change of the count after reset, so that it never acts before the REF
-domain has started to count.
+The REF domain keeps a 4-bit Gray count of its own edges, stepped on REF's falling edge. In lock
+FB rises with REF and falls one counter clock (40 ns / N, 2 to 4 ns) later, so both edges of FB
+lie near REF's rising edge and about half a REF period from every step of the count. FB samples
+the count on both edges: on the rising edge into `gray_meta` (the first of the slow check's two
+flops), and on the falling edge into `gray_fall`, whose sample before that `gray_last` keeps.
+Once a falling edge of FB has passed, `gray_last` and `gray_fall` are the samples at the two
+ends of the FB period that ended there, and `gray_meta` was taken inside it. All three are equal
+only when no REF edge came in that period, and then `ref_missed` is high. It drops on the first
+rising edge of FB that samples a new step. For example, at N = 14 (counter clock 2.9 ns) with REF
+rising at 0 and falling at 10 ns and then stopped low, FB rises at 0, 20 and 40 ns and falls at
+2.9, 22.9 and 42.9 ns. The samples at 22.9, 40 and 42.9 ns all hold the step of 10 ns, so
+`ref_missed` rises at 42.9 ns, one FB period and one counter clock after the missing rising edge
+at 20 ns. With REF stopped high after rising at 0, the step at 10 ns is the one missing, and
+`ref_missed` rises at 22.9 ns. From a rising edge of FB to the next falling one the three samples
+span more than a period, so there the comparison can only be late, never early. The check arms
+on the first change of the count after reset, so that it never acts before the REF domain has
+started to count.
+
+`ref_missed` compares registers only: no path from the REF domain ends at an FB flop other than
+the first flops of `gray_meta`, `gray_fall` and the acknowledge's synchroniser, the crossings that
+`flow/pll_logic.sdc` declares (the flow fails on any other). It is not registered itself. A
+register on the falling edge of FB would need a path from the rising-edge flops of `gray_meta`
+within FB's high time, 1.09 ns at the fastest FB (two ring cycles at 1835 MHz), which no
+flop-to-flop path meets at the slow corner: clock to output and setup alone take about 1.2 ns,
+and a scratch flow run with such a register gave -1.54 ns of setup slack. A register on the rising edge
+would keep the pump on one more FB period, and the DN current held in it slows the ring. So the
+comparison drives the pump gate, and it is free of glitches in lock: each edge of FB changes one
+or two of the samples by one step of the Gray count, one bit each, while `gray_meta` and
+`gray_last` differ in a bit that the edge leaves alone, so the comparison holds low through the
+edge. Out of lock a sample can move by two steps at a cycle slip and the comparison can then
+pulse for the flops' skew, which matters only while the loop is closed. The comparison's path to
+`cp_en` is the slow corner's worst setup path in the flow (0.166 ns of slack in the run at
+`aa265ad`).
+
+This needs REF's falling edge, and with it the count's step, inside FB's low time in lock: after
+the falling edge of FB has taken its sample and before the next rising edge. With the routed
+delays of the run at `aa265ad` (`tests/cases/logic_delays.json`: the step reaches the samples
+1.99 ns after REF's falling edge at the port at the slow corner and 0.78 ns at the fast one, and
+FB's edges reach the sample flops 0.65 to 0.67 and 0.25 to 0.27 ns after its port), a REF high
+time of 6 to 16 ns (30 to 80% duty at 50 MHz) keeps every sample at least 2 ns from a step at
+N = 10 to 20 at both corners. The low end is set at N = 10, where FB is high for 4 ns. STA cannot
+check this, because it times REF and FB as unrelated clocks; it is the reference input's duty
+requirement. Outside it, samples of the count come near its steps in lock and the gate can act
+spuriously.
 
 The slow check passes the count through two flops on FB. When 16 FB cycles pass with no change,
 `lost_fb` is raised. The flag is passed to the REF domain, which sets the sticky reference-lost
@@ -172,10 +205,10 @@ to three times faster than REF (band 0 at N = 10), and `ref_missed` then toggles
 act on. A synchronised enable would add a third REF to FB crossing and would keep the gate off
 for two FB cycles after every close, without changing what the pump sees at any other time.
 
-A loss shorter than 16 FB cycles is covered by `ref_missed` alone. The pump comes back within two
-FB periods of the first returning REF edge, nothing is flagged, and the loop pulls in again from
-the held vctrl. Lock is lost if the window in progress ends more than 4 edges off. Note that
-`ref_missed` needs FB edges to change. With the pump held the ring keeps its frequency, so FB
+A loss shorter than 16 FB cycles is covered by `ref_missed` alone. The pump comes back on the
+first rising edge of FB after the returning REF's first falling edge, nothing is flagged, and the
+loop pulls in again from the held vctrl. Lock is lost if the window in progress ends more than 4
+edges off. Note that `ref_missed` needs FB edges to change. With the pump held the ring keeps its frequency, so FB
 keeps running, but if FB had stopped first, only the lock detector would act. After a longer loss
 `lost_fb` keeps the pump off once `ref_missed` has dropped, until the acknowledge from the REF
 domain clears it a few cycles into the restart's handover. The pump then runs for the rest of the
@@ -183,18 +216,19 @@ handover, and the band search's preset takes over vctrl.
 
 ### The fast gate during acquisition
 
-The window between two falling FB edges is empty of REF edges only when the lead of FB over REF
-grows past half a period. A ring that is too slow makes windows with two REF edges, so the gate
-never takes UP current away. A ring that is too fast trips the gate once for each whole period of
-lead that it gains, that is once per cycle slip, and removes one FB period of DN from each slip
-cycle. The pull-in of a fast ring is slowed by about its relative frequency error (a few percent
-from the preset tap), and acquisition still ends in lock. The settling run closes with FB 1 ns
-late, pulls in without a slip and never comes near half a period of lead, so there the gate does
-not act (see "Lock detector co-simulation runs"). In the logic bench's start-up cases the gate
-acted once between the close and lock at ss with N = 20 and at ff with N = 10, and never in the
-other seven, and every case locked 1024 cycles after the close, as before the gate. When the
-divider runs again after a stall with auto-relock off, the ring starts far too fast, and the gate
-acted 120 times before lock, which came after 1444 cycles, again as before the gate.
+An FB period between two falling edges is empty of REF edges only when FB gains on REF. A ring
+that is too slow makes periods with two REF edges, so the gate never takes UP current away. A ring
+that is too fast trips the gate once for each whole period of lead that it gains, that is once per
+cycle slip, and removes about one FB period of DN from each slip cycle. The pull-in of a fast ring
+is slowed by about its relative frequency error (a few percent from the preset tap), and
+acquisition still ends in lock. The settling run closes with FB 1 ns late, pulls in without a slip
+and never comes near half a period of lead, so there the gate does not act (see "Lock detector
+co-simulation runs"). In the logic bench's run at `6f16431`, with FB high for one counter clock
+and the routed delays, the gate acted three times between the close and lock at tt and ff with
+N = 10 and at ss with N = 20, twice at ff with N = 14 and never in the other five start-up
+cases, and every case locked 1024 cycles after the close, as before the gate. When the divider
+runs again after a stall with auto-relock off, the ring starts far too fast, and the gate acted
+187 times before lock, which came after 1444 cycles, again as before the gate.
 
 ## Modes and restarts
 
@@ -264,18 +298,26 @@ They are written by `make cases`, which runs the model bench at each corner, and
 the pump into FB edges from the table's frequency, with a per-cycle phase-domain loop (pump charge
 from the code and the phase error into R, C1 and C2) once the pump is enabled. It sets the
 divider's phase to zero three cycles before each count window, so every window holds
-floor(cycles x f / (N f_ref)) edges, the count that `emulate` takes. On every REF edge it checks
-the mode rules: `sel` high only with the loop running, and no band, M, preset, ring or bias change
-until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
+floor(cycles x f / (N f_ref)) edges, the count that `emulate` takes. FB is high for one counter
+clock (1/M of its period), as the divider makes it. The RTL has no delays, so the plant drives
+each edge of FB earlier than the loop's FB by the routed netlist's lead of that edge: when the
+count reaches the watchdog's samples after a REF edge, less when the FB edge reaches them
+(`tests/cases/logic_delays.json`, at the slow corner for the tt and ss tables and the fast corner
+for ff). `make delays` writes that file from the crossing reports of the last `make flow` run in
+`build/flow`, and names the run's commit, so the logic bench reads no other bench's output. On
+every REF edge the plant checks the mode rules: `sel` high only with the loop running, and no band,
+M, preset, ring or bias change until `sel` has been low for 4 cycles, and `pd` only after `out_en`
+is low.
 
 | Case | What it checks |
 |---|---|
 | startup, each table at N = 10, 14, 20 | lock, band, tap, code and clamped flag equal `emulate`, bands counted, vctrl in the window, output on the PLL clock; at tt N = 20 the step lengths |
+| hold_lock, each table at N = 16, 18, 20 | lock, then 300 cycles of lock with the pump never gated (RV-18), no watchdog flag, lock kept |
 | agreement, each table | band, tap and code equal `emulate` at N = 12, 16 and 18, and with GAIN 3 and 6, which reach the outer taps |
 | calibration_fails_slow, _fast | target above band 0 (N = 20) and below band 7 (N = 10): failed in STATUS, pump off, vctrl at V_MID, output on the reference |
 | code_clamps | a flat ring: code 31 and the clamped flag, as `emulate` |
-| reference_lost_relock, _no_relock | reference stopped for 10 us: pump off within 1.5 reference periods of the first missing edge and never back while it is away, `lost_fb` after 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
-| reference_lost_short | no pump gating in 300 locked cycles, then the reference stopped for 6 cycles: pump off within 1.5 reference periods, vctrl held, pump back within two periods of the return, nothing flagged, lock again |
+| reference_lost_relock, _no_relock | reference stopped low for 10 us: pump off within 1.5 times one FB period and one counter clock of the first missing edge and never back while it is away, `lost_fb` after 16 to 20 FB cycles, vctrl held, flag set, recalibration and lock on its return |
+| reference_lost_short | no pump gating in 300 locked cycles, then the reference stopped low for 6 cycles: pump off as above, vctrl held, pump back within two periods of the return, nothing flagged, lock again |
 | divider_stalled_relock, _no_relock | loss of lock within two windows, output to the reference; with auto-relock a failed recalibration, then lock after a restart; without, lock again once the divider runs |
 | div_written_locked | lock cleared and output moved on the edge of the write, relock at the new N; illegal M refused, old value kept, no restart |
 | div_written_calibrating | a DIV write during the gain count: no lock seen at the old M |
@@ -290,5 +332,7 @@ until `sel` has been low for 4 cycles, and `pd` only after `out_en` is low.
 The bench prints `failures` (checks that missed, each also listed with its reason on the error
 output), `cases` and `reset_unknown`, the number of outputs that are X or Z after a reset with
 every input driven in a plain Icarus testbench. The planted fault `watchdog-wrong-clock.patch`
-clocks the watchdog's slow check from the reference. The fast gate still stops the pump, and the
-reference-lost cases catch the flag that never comes.
+clocks the watchdog's slow check, with `gray_meta`, from the reference. Its rising-edge sample then
+stops with the reference, a step behind the falling-edge ones, so neither check acts, and the
+reference-lost cases catch the gate and the flag that never come (17 failed checks in a scratch
+copy at `aa265ad`).

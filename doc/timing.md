@@ -6,8 +6,8 @@ The sequencer times every step in reference cycles, so a start-up, a restart or 
 takes a fixed number of cycles once the number of bands searched and the code are known. The
 tables give each step in REF cycles and in microseconds at the 50 MHz reference.
 The figures were counted in the logic bench's run, which simulates the RTL in Icarus around the
-behavioural plant, over its 29 cases with the block tables of tt, ss and ff
-(`signoff sim signoff/pll.toml logic` at commit `ff29b30`).
+behavioural plant, over its 38 cases with the block tables of tt, ss and ff
+(`signoff sim signoff/pll.toml logic` at commit `6f16431`).
 Typical is the median over every time a step ran in those cases, and worst is the longest, with
 the first case that took it. The Figure column names the record in the bench's results
 (`build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl`).
@@ -21,16 +21,16 @@ sequence, and Modes and restarts).
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
-| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 29 | `bias_up_cycles` |
-| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 29 | `precharge_cycles` |
-| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 335 | `band_cycles` |
-| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 56 | `band_search_cycles` |
-| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 56 | `tap_estimate_cycles` |
-| Gain count, sourced and sunk | 640 | 12.80 | 640 | 12.80 | startup_tt_n10 | 45 | `gain_count_cycles` |
-| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 45 | `code_cycles` |
-| Close, from `pd` low | 1634 | 32.68 | 1898 | 37.96 | startup_ss_n20 | 27 | `startup_close_cycles` |
-| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 29 | `lock_cycles` |
-| Lock declared, from `pd` low | 2658 | 53.16 | 2922 | 58.44 | startup_ss_n20 | 21 | `startup_lock_cycles` |
+| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 38 | `bias_up_cycles` |
+| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 38 | `precharge_cycles` |
+| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 398 | `band_cycles` |
+| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 65 | `band_search_cycles` |
+| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 65 | `tap_estimate_cycles` |
+| Gain count, sourced and sunk | 640 | 12.80 | 640 | 12.80 | startup_tt_n10 | 54 | `gain_count_cycles` |
+| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 54 | `code_cycles` |
+| Close, from `pd` low | 1634 | 32.68 | 1898 | 37.96 | startup_ss_n20 | 36 | `startup_close_cycles` |
+| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 38 | `lock_cycles` |
+| Lock declared, from `pd` low | 2658 | 53.16 | 2922 | 58.44 | startup_ss_n20 | 30 | `startup_lock_cycles` |
 
 ## Restarts and mode changes
 
@@ -49,7 +49,7 @@ sequence, and Modes and restarts).
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
-| Reference lost, first missing edge to `cp_en` low | 1 | 0.02 | 1 | 0.02 | reference_lost_relock | 2 | `ref_loss_detect_cycles` |
+| Reference lost, first missing edge to `cp_en` low | 2 | 0.04 | 2 | 0.04 | reference_lost_relock | 2 | `ref_loss_detect_cycles` |
 | Reference lost, first missing edge to the watchdog's `lost_fb` | 19 | 0.38 | 19 | 0.38 | reference_lost_relock | 2 | `ref_loss_watchdog_cycles` |
 | Reference back, first edge to the reference-lost flag | 2 | 0.04 | 2 | 0.04 | reference_lost_relock | 2 | `ref_loss_flag_cycles` |
 | Reference back, first edge to lock | 2476 | 49.52 | 2476 | 49.52 | reference_lost_relock | 2 | `ref_loss_relock_cycles` |
@@ -65,9 +65,10 @@ measurement and is not in these tables. Lock is timed only while the plant runs 
 lock rule case, which forces the divider's rate, is left out of the lock rows.
 
 While the reference is stopped, a cycle is a 20 ns period of the missing reference.
-The fast gate drops `cp_en` one divider period after the first missing edge, and the plant,
-which samples the controls once a cycle, sees the pump off on the next cycle. The ring then holds
-its frequency, so the watchdog's 16 to 20 divider cycles take about as many reference periods.
+The fast gate drops `cp_en` one divider period and one counter clock after the first missing
+rising edge (the reference is stopped low in these cases), and the plant, which samples the
+controls once a cycle, sees the pump off on the next cycle. The ring then holds its frequency, so
+the watchdog's 16 to 20 divider cycles take about as many reference periods.
 
 A restart is any of the events listed in "Start-up logic and registers" (section Modes and
 restarts): a DIV write while locked, a CTRL restart, loss of lock with auto-relock, or the

@@ -228,3 +228,8 @@ the last one moved to the falling edge of FB, so the half-period path to the ris
 no logic (the slow corner's setup slack on it went from -0.03 to 0.64 ns in the flow bench). The
 comparison, its inputs and the cycle on which `ref_missed` rises are the same, and the logic bench
 gave the same results, but the transistor run has not been repeated with it.
+
+The fast check was later rebuilt for RV-18 (note "Watchdog's fast check on a live count"): the
+count steps on REF's falling edge and `ref_missed` compares samples from both edges of FB, so with
+the reference stopped low it rises one counter clock later than in these runs. The transistor run
+has not been repeated with it.
