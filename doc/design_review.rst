@@ -574,8 +574,16 @@ run of ``.ci/run`` that the README quotes. RV-18 is not rebuilt and stands open.
    * - RV-18
      - serious
      - The watchdog's fast check compares a live count on FB's falling edge.
-     - Not rebuilt yet.
-     - Open (``watchdog-cases``).
+     - Not taken. A check on registered samples of a count that steps on REF's falling edge was
+       built and met the flow at both corners, but it gates the pump one counter clock later for
+       a reference stopped low, 31.5 ns against the 30 ns (1.5 periods at N = 14) that the
+       reference-loss cases allow, and that bound is not widened (note "Watchdog's fast check on
+       a live count"). The plant now gives FB its real high time of one counter clock, and the
+       SDC times FB with it.
+     - Logic cases ``hold_lock`` at N = 16, 18 and 20 with each table pass on the present RTL
+       (``make logic``), because zero-delay RTL takes the sample and the comparison together; the
+       same RTL with its routed delays written into a scratch copy failed all six at tt and ss.
+       Open (``watchdog-fast-check``).
    * - RV-19
      - serious
      - A short reference gap during a count corrupts calibration without a flag.

@@ -2,11 +2,13 @@
 
 # Clocks
 # FB runs at most 1835 MHz / 10 = 183.5 MHz (5.45 ns): the fastest band at the top of the
-# control window at ff, ring bench, schematic. We time it at 5 ns.
+# control window at ff, ring bench, schematic. We time it at 5 ns. FB is high for one counter
+# clock, two ring cycles, whatever N: 1.09 ns at 1835 MHz.
 set ref_period 20.0
 set fb_period 5.0
+set fb_high [expr {2.0 / 1.835}]
 create_clock -name ref -period $ref_period [get_ports ref_clk]
-create_clock -name fb -period $fb_period [get_ports fb]
+create_clock -name fb -period $fb_period -waveform [list 0.0 $fb_high] [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 

@@ -70,3 +70,33 @@ beside one other job. The machine had slowed in the meantime: the same latency d
 inside the loop bench of the `c89f14d` run and 41.3 s alone at 02:27 UTC. With every core busy the
 second settling run gains nothing by running beside the first; it shortens the loop bench only
 once the other benches have ended.
+
+## The lead-in beside the settling runs, and what was not cut
+
+The held run started the core from power-down and held its first level for the 14 lead cycles
+as well, so about half of its 500 s at ff was spent before the core ran. The lead-in now runs at
+the table's lock voltage in a process of its own beside the two settling runs (`lead_in`), and
+the held run restarts from its nodes with the two levels of 6 cycles each. The core's cycles are
+the same in all. At tt, alone on the machine, the bench took 1080 s (`signoff sim` at `d405ed7`):
+held 152 s after a lead-in of 139 s that ended inside the settling run's 245 s. The held core
+read 1007.48 MHz and 1914.0 MHz/V against 1007.45 MHz and 1915.9 MHz/V before, the ready run
+missed by 0.0109% against 0.0093%, and every loop row stayed met; the spur moved from -71.5 to
+-63.8 dBc because the locked stretch is not the same stretch of cycles.
+
+The clean-clone run at `d405ed7` (SIGNOFF PASS for both configurations) took 3465 s and 257.2
+CPU-minutes, with up to two processes of other work on the logic beside it for most of the run.
+With more than eight processes ready the loop bench's three processes only share the cores with
+the rest: its settling runs took 586 to 697 s against about 400 s in the run at `ec55097`. So the
+change shortens the loop bench on a machine with cores to spare and not under CI's full load.
+
+Tried and not taken, each on the decks of the `ec55097` run at tt (scratch runs, not kept):
+
+| Change | Time | Figures | Why not |
+|---|---|---|---|
+| `.options klu` in the ready deck (both runs without the sign-off's start-up file) | 78 s against 73 s | frequency within 0.0013% | no gain |
+| maximum step 30 ps in place of 20 ps in the held deck | 248 s against 282 s | both levels 0.10% low (992.07 and 1020.78 MHz against 993.08 and 1021.82 MHz) | fewer than the 50 points a ring cycle that the ring rows hold every bench to |
+| maximum step 40 ps | 214 s | 0.17% low | the same |
+| the settling run's oscillator at f/N with the divider folded into it | 245 s against about 220 s, 58693 time points against 58629 | | the time points come from the transistor PFD, pump and bias and the 400 ps step limit, not the oscillator's edges |
+
+A settling run cannot be shortened either: at ss it first meets the lock rule 5.76 us after
+closing, less than a microsecond before it ends.
