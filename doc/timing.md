@@ -6,8 +6,8 @@ The sequencer times every step in reference cycles, so a start-up, a restart or 
 takes a fixed number of cycles once the number of bands searched and the code are known. The
 tables give each step in REF cycles and in microseconds at the 50 MHz reference.
 The figures were counted in the logic bench's run, which simulates the RTL in Icarus around the
-behavioural plant, over its 36 cases with the block tables of tt, ss and ff
-(`signoff sim signoff/pll.toml logic` at commit `4a516e9`).
+behavioural plant, over its 45 cases with the block tables of tt, ss and ff
+(`signoff sim signoff/pll.toml logic` at commit `20b224b`).
 Typical is the median over every time a step ran in those cases, and worst is the longest, with
 the first case that took it. The Figure column names the record in the bench's results
 (`build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl`).
@@ -21,16 +21,16 @@ sequence, and Modes and restarts).
 
 | Step | Typical, cycles | Typical, us | Worst, cycles | Worst, us | Worst in | Times | Figure |
 |---|---|---|---|---|---|---|---|
-| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 36 | `bias_up_cycles` |
-| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 36 | `precharge_cycles` |
-| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 389 | `band_cycles` |
-| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 63 | `band_search_cycles` |
-| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 64 | `tap_estimate_cycles` |
-| Gain count, sourced and sunk | 640 | 12.80 | 645 | 12.90 | reference_gap_sunk_count_end | 51 | `gain_count_cycles` |
-| Code | 16 | 0.32 | 33 | 0.66 | code_clamps | 53 | `code_cycles` |
-| Close, from `pd` low | 1634 | 32.68 | 2219 | 44.38 | reference_gap_sunk_count_end | 34 | `startup_close_cycles` |
-| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 35 | `lock_cycles` |
-| Lock declared, from `pd` low | 2658 | 53.16 | 3243 | 64.86 | reference_gap_sunk_count_end | 26 | `startup_lock_cycles` |
+| Bias up, `pd` low to precharge | 64 | 1.28 | 64 | 1.28 | startup_tt_n10 | 45 | `bias_up_cycles` |
+| Regulator precharge | 128 | 2.56 | 128 | 2.56 | startup_tt_n10 | 45 | `precharge_cycles` |
+| Band search, one band (settle, count, check) | 129 | 2.58 | 129 | 2.58 | startup_tt_n10 | 452 | `band_cycles` |
+| Band search in all | 774 | 15.48 | 1032 | 20.64 | startup_tt_n20 | 72 | `band_search_cycles` |
+| Tap estimate | 12 | 0.24 | 12 | 0.24 | startup_tt_n10 | 73 | `tap_estimate_cycles` |
+| Gain count, sourced and sunk | 640 | 12.80 | 645 | 12.90 | reference_gap_sunk_count_end | 60 | `gain_count_cycles` |
+| Code | 17 | 0.34 | 33 | 0.66 | code_clamps | 62 | `code_cycles` |
+| Close, from `pd` low | 1636 | 32.72 | 2219 | 44.38 | reference_gap_sunk_count_end | 43 | `startup_close_cycles` |
+| Lock declared, from close | 1024 | 20.48 | 1024 | 20.48 | startup_tt_n10 | 44 | `lock_cycles` |
+| Lock declared, from `pd` low | 2662 | 53.24 | 3243 | 64.86 | reference_gap_sunk_count_end | 35 | `startup_lock_cycles` |
 
 ## Restarts and mode changes
 
@@ -55,7 +55,7 @@ sequence, and Modes and restarts).
 | Reference back, first edge to lock | 2476 | 49.52 | 2476 | 49.52 | reference_lost_relock | 2 | `ref_loss_relock_cycles` |
 | Divider stalled or 5 edges short a window, to loss of lock | 244 | 4.88 | 254 | 5.08 | lock_rule | 3 | `lock_loss_detect_cycles` |
 | Divider stalled, to `sel` low | 244 | 4.88 | 244 | 4.88 | divider_stalled_relock | 2 | `lock_loss_output_cycles` |
-| Divider running again with auto-relock off, to lock | 1446 | 28.92 | 1446 | 28.92 | divider_stalled_no_relock | 1 | `lock_loss_recovery_cycles` |
+| Divider running again with auto-relock off, to lock | 1702 | 34.04 | 1702 | 34.04 | divider_stalled_no_relock | 1 | `lock_loss_recovery_cycles` |
 | Divider stalled with auto-relock off, to `cp_en` low | 456 | 9.12 | 500 | 10.00 | divider_stalled_no_relock | 2 | `stall_gate_cycles` |
 | Divider stalled before lock with auto-relock, to the restart | 412 | 8.24 | 412 | 8.24 | divider_overspeed_before_lock | 1 | `stall_restart_cycles` |
 
