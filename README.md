@@ -26,8 +26,10 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `7b8fe60` (`signoff run signoff/pll.toml`), which gave every figure of the run at `c89f14d`
-again to the last printed digit. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
+at commit `20b224b` (`signoff run signoff/pll.toml`). Against the run at `7b8fe60` only the
+transistor run's figures (spur, power and the model's agreement), the output driver's shortest
+pulse, the logic bench and the flow moved, with the second flop of the output select, the held
+run that now restarts from a lead-in, and the logic's changes. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
 and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
@@ -40,14 +42,14 @@ and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not
 | Smallest phase margin | 55 degrees or more | 65.2 | 63.6 | 65.0 | model, pump extracted |
 | Static phase error, loop | 50 ps or less | 0.58 ps | 16.5 ps | 15.2 ps | loop, settling run, PFD and pump extracted |
 | Static phase error, worst of 10 mismatch samples | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump at codes 16, 21 and 19, PFD and pump extracted |
-| Reference spur at 1.0 GHz | -33 dBc or less | -71.5 dBc | -69.4 dBc | -62.3 dBc | loop, transistor run's locked stretch, PFD and pump extracted |
+| Reference spur at 1.0 GHz | -33 dBc or less | -64.7 dBc | -69.2 dBc | -64.3 dBc | loop, transistor run's locked stretch, PFD and pump extracted |
 | Integrated random jitter, 10 kHz to 25 MHz (estimate) | 12 ps or less | 7.30 ps | 9.84 ps | 6.05 ps | model, pump extracted |
 | Settled frequency shift for a 1% supply step | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
-| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.01 mW | 4.98 mW | 5.84 mW | loop, transistor run's locked stretch, PFD and pump extracted |
+| Power at 1.0 GHz (row at tt) | 14 mW or less | 5.04 mW | 4.99 mW | 5.86 mW | loop, transistor run's locked stretch, PFD and pump extracted |
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
-| Model against transistors after a phase step | 20% or less | 2.63% | 6.00% | 1.88% | loop, transistor run's 300 ps step against the model |
-| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 29, 0 | | | logic, RTL in Icarus |
-| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.64 / 0.31 ns slow, 1.81 / 0.13 ns fast; 0 | | | flow, routed logic |
+| Model against transistors after a phase step | 20% or less | 2.35% | 7.00% | 2.86% | loop, transistor run's 300 ps step against the model |
+| Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 45, 0 | | | logic, RTL in Icarus |
+| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.28 / 0.23 ns slow, 0.68 / 0.11 ns fast; 0 | | | flow, routed logic |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
@@ -98,7 +100,7 @@ The project's own rows hold the review findings (every corner, schematic unless 
 |---|---|---|---|---|---|
 | vctrl error at the start of a gain count (DR-5) | 1 mV or less | 0.002 | 0.089 | 0.003 | preset_settle |
 | Reference cycles until OUT carries REF, clock stopped high / low (DR-6) | 4 or less | 2 / 1 | 2 / 1 | 2 / 1 | outdrv_stop |
-| Shortest pulse at OUT, share of a half period (DR-6) | 0.5 or more | 0.98 | 0.96 | 1.00 | outdrv_stop |
+| Shortest pulse at OUT, share of a half period (DR-6) | 0.5 or more | 0.99 | 0.96 | 0.99 | outdrv_stop |
 | Largest fall of vreg while vctrl rises from 0 to 1.5 V (DR-7) | 1 mV or less | 0 | 0 | 0 | ldo_sweep |
 | Divider ratios wrong at 1.6 GHz, M = 5 to 10 | 0 | 0 | 0 | 0 | divider_ratio |
 | The same at ss and -40 C | 0 | | 0 | | divider_ratio |
@@ -134,7 +136,7 @@ every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: 
 full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
 the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
 netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at
-`7b8fe60`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
+`20b224b`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
@@ -197,21 +199,24 @@ failed: the held DN slowed the ring faster than the watchdog counted.
 
 `make flow` takes the logic from `rtl/` through Yosys (slang front end) and the stock OpenROAD
 flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns, and the synchronisers' crossings
-bounded by one FB period (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and
-reads the figures from the flow's own reports. In the clean-clone run at `7b8fe60` the bench
-took 351 s on two threads and gave:
+1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns with its real high time of one
+counter clock (1.09 ns), and the synchronisers' crossings bounded by one FB period
+(`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and reads the figures from
+the flow's own reports. In the clean-clone run at `20b224b` the bench took 292 s on two threads
+and gave:
 
 | Figure | Value |
 |---|---|
-| Setup and hold slack, slow | 0.639 and 0.314 ns |
-| Setup and hold slack, fast | 1.814 and 0.132 ns |
+| Setup and hold slack, slow | 0.278 and 0.235 ns |
+| Setup and hold slack, fast | 0.683 and 0.106 ns |
 | Route violations (DRC and antenna) | 0 |
-| Cells | 2,530 placed, 26,786 um2, 41% of a 280 x 280 um die |
+| Cells | 2,666 placed, 28,141 um2, 41% of a 280 x 280 um die |
 
 In the clean-clone run at `802a235`, before the watchdog's fast check moved its comparison to the
 falling edge of FB, the slow corner's setup slack was -0.03 ns on the half-period path of that
-check, so that run failed `flow_setup_slow`.
+check, so that run failed `flow_setup_slow`. With FB's real high time the slow corner's worst
+setup path is the FB domain's reset release into `gray_fall`, a falling-edge flop, which gets
+FB's 1.09 ns high time.
 The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
@@ -225,7 +230,7 @@ The routed block is in `doc/plots/logic_routed.png`.
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 | Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (15.7 to 26.5 degrees against 55 at tt, ss and ff, margin bench) |
 
-The figures are those of the faults in the clean-clone run at `7b8fe60`. The balancing-capacitor
+The figures are those of the faults in the clean-clone run at `20b224b`. The balancing-capacitor
 fault has an entry for each pump row, because each row catches it at two corners of the three
 (`pump-source-lag-limit` in `signoff/pending`). The filter fault moves a row whose figure the
 model computes from the filter, latency and regulator that the margin bench measures at the
@@ -233,44 +238,42 @@ corner, so its reruns take about a minute and a half a corner.
 
 ### Run time
 
-The clean-clone run of `.ci/run` at commit `7b8fe60` (empty HOME, CI=true, started 01:37 UTC
-beside one other job, a watchdog co-simulation on one core) took 2819 s on this machine's 8 cores
-and 13,669 s of CPU (227.8 minutes, every process of `.ci/run` from `/usr/bin/time`). That misses
-both the 45 minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The run at
-`c89f14d`, with nothing else running, took 1906 s and 156.3 CPU-minutes. Much of the difference
-is the machine's speed: the latency deck of the margin bench, the same file in both trees, took 32 s inside
-the loop bench of the `c89f14d` run, 35.5 s at 23:20 UTC beside eight jobs and 41.3 s at 02:27 UTC
-with the machine nearly idle. The rest is the margin bench (about 2 minutes a corner), the
-divider row at 1.95 GHz and the filter fault's three reruns, about 14 CPU-minutes in all. A
-second clean-clone run at `ec55097` (the same code and benches, records aside), started 02:34 UTC
-with nothing else running, took 2776 s and 242.6 CPU-minutes, SIGNOFF PASS for both
-configurations and again over both limits. Every bench measures its own blocks in its own run folder. The wall time of each bench at each corner,
-one thread a run beside up to eight others, taken from the times of its run folder's files, was:
+The clean-clone run of `.ci/run` at commit `20b224b` (empty HOME, CI=true, started 06:05 UTC
+with nothing else running) took 2496 s on this machine's 8 cores and 13,331 s of CPU (222.2
+minutes, every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS for both configurations.
+That is inside the 45 minutes and over the 200 CPU-minutes that keep a 2-core machine inside CI's
+120. The CPU time depends on the machine's speed as much as on the benches: the latency deck of
+the margin and loop benches took 32 s inside the run at `c89f14d` (1906 s, 156.3 CPU-minutes)
+and 43 to 58 s inside this one. The run at `d405ed7`, the same benches beside other work on the
+logic, took 3465 s and 257.2 CPU-minutes. Every bench measures its own blocks in its own run
+folder. The wall time of each bench at each corner in the run at `20b224b`, one thread a run
+beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1752 s | 1646 s | 2060 s | blocks, two settling runs side by side, held, ready and transistor runs, PFD and pump extracted |
-| model | 764 s | 702 s | 857 s | blocks at both temperatures, ISF kicks, noise |
-| ring | 330 s | 246 s | 431 s | five control levels |
-| pump | 48 s | 51 s | 53 s | and about 66 s for each of its 10 mismatch samples at each corner |
-| flow | 351 s | | | no corners, two threads |
-| supply | 232 s | 219 s | 232 s | |
-| margin | 120 s | 117 s | 150 s | the ring at V_MID, regulator, filter, latency and the model |
-| divider_ratio | 120 s | 115 s | 119 s | and 111 s at ss and -40 C, 108 s at 1.95 GHz at ff |
-| ldo_sweep | 68 s | 66 s | 100 s | |
-| outdrv_stop | 81 s | 67 s | 75 s | |
-| band_steps | 52 s | 50 s | 57 s | |
-| ldo_ac | 46 s | 49 s | 56 s | |
-| logic | 55 s | | | no corners |
-| preset_settle, pump_reference | 11 s | 9 s | 9 s | |
+| loop | 1532 s | 1436 s | 1816 s | blocks, two settling runs and the lead-in side by side, held, ready and transistor runs, PFD and pump extracted |
+| model | 720 s | 683 s | 845 s | blocks at both temperatures, ISF kicks, noise |
+| ring | 296 s | 237 s | 439 s | three control levels, every band |
+| pump | 45 s | 45 s | 45 s | and about 60 s for each of its 10 mismatch samples at each corner |
+| flow | 292 s | | | no corners, two threads |
+| supply | 190 s | 185 s | 198 s | |
+| margin | 106 s | 99 s | 142 s | the ring at V_MID, regulator, filter, latency and the model |
+| divider_ratio | 102 s | 99 s | 107 s | and 99 s at ss and -40 C, 99 s at 1.95 GHz at ff |
+| ldo_sweep | 58 s | 63 s | 85 s | |
+| outdrv_stop | 80 s | 73 s | 80 s | |
+| band_steps | 43 s | 42 s | 48 s | |
+| ldo_ac | 46 s | 43 s | 44 s | |
+| logic | 60 s | | | no corners |
+| preset_settle, pump_reference | 8 s | 8 s | 9 s | |
 
-The faults' reruns took 353 s more, the spec check 2307 s. The loop bench at ff is the longest at
-34 minutes in this run and 24.5 in the run at `c89f14d`. Its blocks take about 8 minutes, its two
-settling runs, now side by side, 7 and its held, ready and transistor runs 19. Every bench's limit
-(`minutes` in `signoff/pll.toml`, 30 for the decks) is at least twice its time here. The
-specification aims at 30 minutes; a run inside it needs the machine of the `c89f14d` run and
-fewer transistor cycles in the loop bench, for instance a held run that starts nearer its level
-than the 14 lead cycles it gives the core now (`ci-budget-margin` in `signoff/pending`).
+The faults' reruns took 289 s more, the spec check 2054 s. The loop bench at ff is the longest at
+30 minutes: its blocks take 493 s, its two settling runs 366 s with the core's lead-in from
+power-down beside them, and its held, ready and transistor runs 328, 172 and 450 s. Every
+bench's limit (`minutes` in `signoff/pll.toml`, 30 for the decks) is at least twice its time
+here. The specification aims at 30 minutes for the whole of CI, which needs about a quarter less
+CPU time: the loop bench is about half of it, and what it measures is set by the transistor runs
+that the specification asks for (note "CI time: what was cut and why" lists the cuts tried, `ci-budget-margin` in
+`signoff/pending`).
 
 ## Running it
 
@@ -290,17 +293,18 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 47 min, 228 min (see "Run time") | `7b8fe60`, SIGNOFF PASS for both configurations |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 41.6 min, 222 min (see "Run time") | `20b224b`, SIGNOFF PASS for both configurations |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
-| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 33 s | `c89f14d`, 29 cases, no failed check |
+| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 48 s | `4a61450` (the code of `20b224b`) in a folder with capitals, 45 cases, no failed check |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | 29.6 min, 25.1 min | `c89f14d`, the committed tables |
 | `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | 28.1 min, 84 min | `c89f14d`, with the misses that the record lists |
+| `make outdrv-handover CORNER=tt` | The output select handing over both ways with the PLL clock running at 1 GHz and 500 MHz, recorded in note "outdrv: two flops on the PLL side of the output select" | 76 s | `4a61450` in a folder with capitals: to the PLL clock 12.2 ns (1 GHz) and 15.2 ns (500 MHz) after SEL rose, back to REF in one cycle, shortest pulse 0.98 of a half period |
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
 | `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | 105 min, 87 min | `b97a3d5` in a folder with capitals, the pump disabled 46.6 ns after the reference stopped, low or high |
-| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 4.3 min on two threads | `c89f14d`, the flow rows met |
+| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 3.5 min on two threads, 5.6 CPU-min | `4a61450` (the code of `20b224b`) in a folder with capitals, the flow rows met with the figures of the CI run |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
 | `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds | `c89f14d` |

@@ -144,9 +144,8 @@ settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the clean-clone run of `.ci/run` at commit `7b8fe60`
-(`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise;
-the run at `c89f14d` gave the same figures.
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `20b224b`
+(`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
 In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
 every bench that uses them, and every other block as its schematic (xschem leaf cells with
 estimated wire loads), all in ngspice with the kit's models. The source column says which.
@@ -179,7 +178,7 @@ estimated wire loads), all in ngspice with the kit's models. The source column s
 | Lock time | from 2 ns of phase error, vctrl at the lock voltage, until the skew stays within 100 ps | reported only | 0.62 us | 0.60 us | 0.60 us | model |
 | Lock in the settling run | N = 20 from the preset tap with the feedback 1 ns late, until two 50-cycle means of the skew agree within 2 ps | | 4.50 us | 5.76 us | 3.64 us | loop, extracted front end with a behavioural oscillator |
 | Lock on transistors | N = 20, settling run, then the whole core locked for six cycles and through a 300 ps reference step | locked | locked | locked | locked | loop, extracted front end |
-| Model against the transistors | largest difference of the skew after a 300 ps reference step, share of the step | 20% or less | 2.63% | 6.00% | 1.88% | loop transistor run against the model |
+| Model against the transistors | largest difference of the skew after a 300 ps reference step, share of the step | 20% or less | 2.35% | 7.00% | 2.86% | loop transistor run against the model |
 
 The calibration picks band 0 and code 16 at tt, band 0 and code 21 at ss, and band 2 and code 19
 at ff for N = 20, and the loop locks at vctrl 0.885, 1.039 and 0.957 V. The settling run takes
@@ -193,12 +192,12 @@ charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than
 | Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles, default simulator tolerance (see below) | 50 ps or less | -0.58 ps | -16.5 ps | +15.2 ps | loop settling run, extracted front end with a behavioural oscillator |
 | Zero-charge skew of PFD and pump | no mismatch, worst of vctrl 0.75, 0.95 and 1.15 V, FB from a copy of the divider's output stage, reltol 1e-5 | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, extracted front end |
 | Static phase error with mismatch | worst of 10 mismatch samples at the calibrated code (16, 21, 19), vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump, extracted front end |
-| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -71.5 dBc | -69.4 dBc | -62.3 dBc | loop transistor run's locked stretch, extracted front end |
+| Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -64.7 dBc | -69.2 dBc | -64.3 dBc | loop transistor run's locked stretch, extracted front end |
 | Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.30 ps (N = 16) | 9.84 ps (N = 14) | 6.05 ps (N = 18) | model |
 | Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 6.89 ps | 6.78 ps | 5.48 ps | model |
 | Frequency shift for a 1% supply step | settled, either direction | 0.1% or less | 0.015% | 0.035% | 0.005% | supply, schematic |
 | Supply rejection, vreg over VDD | 1, 10 and 50 MHz, ring's average load in band 3 at 0.95 V | | -55, -38, -27 dB | -54, -35, -28 dB | -55, -42, -28 dB | supply, schematic |
-| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 5.01 mW | 4.98 mW | 5.84 mW | loop transistor run's locked stretch, extracted front end |
+| Power | locked at 1.0 GHz, every block, regulator included | 14 mW or less at tt | 5.04 mW | 4.99 mW | 5.86 mW | loop transistor run's locked stretch, extracted front end |
 
 The jitter is an estimate. ngspice's transients are noiseless, so the model takes the noise of
 the pump, the filter resistor, the regulator and a ring stage from `.noise`, turns the ring's
@@ -228,21 +227,21 @@ adds 53.4 fF in the PFD and 603 fF in the pump.
 ### Logic
 
 The logic bench runs the RTL in Icarus with cocotb around a plant built from the block tables of
-tt, ss and ff. It ran 29 cases with no failed check, and no output was unknown after reset.
+tt, ss and ff. It ran 45 cases with no failed check, and no output was unknown after reset.
 
 The flow bench takes the RTL through Yosys and the stock OpenROAD flow for sky130_fd_sc_hd and
 times the routed block with the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty and a 5% derate. REF is timed at 20 ns and FB at 5 ns (200 MHz, band 0 at the window top
-at ff over N = 10), and the two-flop synchronisers' crossings are bounded by one FB period. The
-slow corner's worst setup path is the fast pump gate's half-cycle path on FB, which has more than
-2.5 ns in hand at the 100 MHz or less of FB while the loop tracks.
+at ff over N = 10) with its high time of one counter clock (1.09 ns), and the two-flop
+synchronisers' crossings are bounded by one FB period. The slow corner's worst setup path is the
+FB domain's reset release into a falling-edge flop of the watchdog, which gets FB's high time.
 
 | Parameter | Conditions | Limit | Value | Bench, source |
 |---|---|---|---|---|
-| Setup slack | slow corner, 5% derate | 0 ns or more | 0.080 ns | flow, routed logic |
-| Hold slack | slow corner, 5% derate | 0 ns or more | 0.284 ns | flow, routed logic |
-| Setup slack | fast corner, 5% derate | 0 ns or more | 1.587 ns | flow, routed logic |
-| Hold slack | fast corner, 5% derate | 0 ns or more | 0.103 ns | flow, routed logic |
+| Setup slack | slow corner, 5% derate | 0 ns or more | 0.278 ns | flow, routed logic |
+| Hold slack | slow corner, 5% derate | 0 ns or more | 0.235 ns | flow, routed logic |
+| Setup slack | fast corner, 5% derate | 0 ns or more | 0.683 ns | flow, routed logic |
+| Hold slack | fast corner, 5% derate | 0 ns or more | 0.106 ns | flow, routed logic |
 | Route violations | DRC and antenna after detailed routing | 0 | 0 | flow, routed logic |
 
 ## Area
@@ -288,7 +287,7 @@ logic from the flow's final database by `tclsh flow/picture.tcl` after `make flo
 
 ## Not met and open
 
-Every row of the specification is met in the run at `7b8fe60`, except the jitter stretch goal, which
+Every row of the specification is met in the run at `20b224b`, except the jitter stretch goal, which
 gates nothing (`signoff/pending` holds every open item with its reason).
 
 | Row | Limit | Best | Worst | State |
@@ -329,4 +328,5 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
 | Short reference gaps in calibration | a gap of up to 4 or 5 missing REF edges during a gain count is not seen and adds as many edges to that count, which can move the code by about 20%; in the band search such a gap can keep a band that counts 59 to 63, which locks up to 38 mV above the middle tap |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
-| Logic timing | FB is timed at 5 ns; the watchdog's falling-edge sample leaves 0.64 ns of setup slack at the slow corner there (clean-clone run at c89f14d), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
+| Logic timing | FB is timed at 5 ns with its 1.09 ns high time (0.278 ns of setup slack at the slow corner in the run at 20b224b), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
+| Watchdog's fast check | it compares the live REF count on FB's falling edge, one counter clock after REF's edge in lock; with the slow corner's routed delays the sample and the comparison can take different counts and gate the pump through lock (found in a scratch copy of the RTL with those delays written in; the RTL bench cannot show it) |

@@ -157,12 +157,20 @@ and a slow one that flags the loss and restarts calibration.
 The REF domain keeps a 4-bit Gray count of its own edges. The fast check samples that count on
 the falling edge of FB and compares it on the next rising edge with the sample taken one FB period
 before. When the two are equal, no REF edge came in that period, and `ref_missed` is raised on the
-same rising edge. It drops again on the first rising edge after a REF edge has been seen. In lock
-the REF and FB rising edges coincide, so the falling edge is half a period away from every REF
-edge and the sample is clean. Out of lock a sample may catch the one bit that is changing, and it
-then reads either the old or the new count, with half a period to resolve before it is used.
-For example, with REF edges at 0 and 20 ns and none at 40 ns, the samples at 30 and 50 ns are
-equal and `ref_missed` rises with the FB edge at 60 ns, one FB period after the missing edge. The
+same rising edge. It drops again on the first rising edge after a REF edge has been seen.
+For example, with REF edges at 0 and 20 ns and none at 40 ns, and FB falling at 2, 22 and 42 ns,
+the samples at 22 and 42 ns are equal and `ref_missed` rises with the FB edge at 60 ns, one FB
+period after the missing edge.
+
+Note that this check has a known weakness. FB is high for one counter clock (40 ns / N), so in
+lock its falling edge comes 2 to 4 ns after REF's rising edge, where the count steps, and the
+comparison reads the live count rather than a registered one. With the slow corner's routed
+delays the sample can take the new count and the comparison the old one, and then every period
+looks empty and the pump is held off through lock (note "Watchdog's fast check on a live count").
+The RTL bench cannot show it, because zero-delay RTL takes both at once. A check on registered
+samples of a count that steps on REF's falling edge removes the race, but it gates the pump one
+counter clock later for a reference stopped low, beyond what the reference-loss cases allow, so
+it is not taken yet (`watchdog-fast-check` in `signoff/pending`). The
 check arms on the first change of the count after reset, so that it never acts before the REF
 domain has started to count.
 
