@@ -507,7 +507,7 @@ Review of the corners, the logic and the drawn front end
 The landing with lock at every corner, the logic, the model, the drawn front end and the flow
 was reviewed by reading and by single runs (RV-13 to RV-24). The loop bench, the pump bench, the
 PFD and the block decks were rebuilt for it. Figures here name their runs; "CI" is the clean-clone
-run of ``.ci/run`` that the README quotes. RV-18 is not rebuilt and stands open.
+run of ``.ci/run`` that the README quotes. Every finding here has a fix or an open row.
 
 .. list-table::
    :header-rows: 1
@@ -574,16 +574,17 @@ run of ``.ci/run`` that the README quotes. RV-18 is not rebuilt and stands open.
    * - RV-18
      - serious
      - The watchdog's fast check compares a live count on FB's falling edge.
-     - Not taken. A check on registered samples of a count that steps on REF's falling edge was
-       built and met the flow at both corners, but it gates the pump one counter clock later for
-       a reference stopped low, 31.5 ns against the 30 ns (1.5 periods at N = 14) that the
-       reference-loss cases allow, and that bound is not widened (note "Watchdog's fast check on
-       a live count"). The plant now gives FB its real high time of one counter clock, and the
-       SDC times FB with it.
-     - Logic cases ``hold_lock`` at N = 16, 18 and 20 with each table pass on the present RTL
-       (``make logic``), because zero-delay RTL takes the sample and the comparison together; the
-       same RTL with its routed delays written into a scratch copy failed all six at tt and ss.
-       Open (``watchdog-fast-check``).
+     - The comparison reads the falling-edge sample and the one before it, both registers, and
+       ``ref_missed`` takes it on the next rising edge, so the gate comes when it did. The plant
+       gives FB its real high time of one counter clock, and the SDC times FB with it. A count on
+       REF's falling edge, which also moves the sample away from the count's step, gated a
+       reference stopped low one counter clock later than the reference-loss cases allow and was
+       not taken (note "Watchdog's fast check on a live count").
+     - Logic cases ``hold_lock`` at N = 16, 18 and 20 with each table (``make logic``). With the
+       slow corner's routed delays written into scratch copies of the RTL, all six at tt and ss
+       failed before the repair (13 misses) and none after, and the reference-loss cases gated
+       28.6 ns after the missing edge in both. ``make flow`` met. Where the sample is taken stays
+       open (``watchdog-sample-point``).
    * - RV-19
      - serious
      - A short reference gap during a count corrupts calibration without a flag.

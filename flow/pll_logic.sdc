@@ -53,9 +53,9 @@ set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_fb $fb_pe
 set_false_path -hold -from [get_clocks ref] -to $ref_to_fb
 
 # Reference count (Gray) into the fast pump gate, REF to FB. It is caught on the falling edge of
-# FB by single flops (the sample and its comparison with the last one), whose outputs are only
-# used on the next rising edge. The same bound applies.
-set ref_to_gate [get_pins {u_watchdog.gray_fall*/D u_watchdog.ref_unchanged*/D}]
+# FB by one flop, and only its register and the one behind it reach the comparison, which is used
+# on the next rising edge. The same bound applies.
+set ref_to_gate [get_pins {u_watchdog.gray_fall*/D}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to $ref_to_gate $fb_period
 set_false_path -hold -from [get_clocks ref] -to $ref_to_gate
 

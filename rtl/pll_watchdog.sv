@@ -28,6 +28,7 @@ module pll_watchdog
   logic [3:0]            gray_sync;
   logic [3:0]            gray_seen;
   logic [3:0]            gray_fall;
+  logic [3:0]            gray_last;
   logic                  ref_unchanged;
   logic                  armed;
   logic [1:0]            ack_sync;
@@ -71,22 +72,24 @@ module pll_watchdog
     end
   end
 
-  // Fast check. The count is sampled on the falling edge of FB, which in lock lies half a period
-  // away from every reference edge, and the same edge registers whether the new sample equals
-  // the last one. The result is only used on the next rising edge, so a sample taken as a bit
-  // changes has half a period to resolve, and the half-period path carries no logic. Equal
-  // samples one FB period apart mean that no reference edge came in between. The check arms on
-  // the first change after reset, so that it never acts before the reference domain has started
-  // counting.
+  // Fast check. The count is sampled once, on the falling edge of FB, and the sample is compared
+  // with the one taken a period before. Both are registers, so the comparison can never read a
+  // different count from the sample, and it has FB's low phase to reach ref_missed on the next
+  // rising edge. Equal samples one FB period apart mean that no reference edge came in between.
+  // In lock the falling edge comes one counter clock after REF's edge, where the count steps, so
+  // gray_fall is a synchroniser flop with the low phase to resolve. The check arms on the first
+  // change after reset, so that it never acts before the reference domain has started counting.
   always_ff @(negedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      gray_fall     <= '0;
-      ref_unchanged <= 1'b1;
+      gray_fall <= '0;
+      gray_last <= '0;
     end else begin
-      gray_fall     <= ref_gray;
-      ref_unchanged <= ref_gray == gray_fall;
+      gray_fall <= ref_gray;
+      gray_last <= gray_fall;
     end
   end
+
+  assign ref_unchanged = gray_fall == gray_last;
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin

@@ -329,4 +329,4 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Short reference gaps in calibration | a gap of up to 4 or 5 missing REF edges during a gain count is not seen and adds as many edges to that count, which can move the code by about 20%; in the band search such a gap can keep a band that counts 59 to 63, which locks up to 38 mV above the middle tap |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
 | Logic timing | FB is timed at 5 ns with its 1.09 ns high time (0.278 ns of setup slack at the slow corner in the run at 20b224b), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
-| Watchdog's fast check | it compares the live REF count on FB's falling edge, one counter clock after REF's edge in lock; with the slow corner's routed delays the sample and the comparison can take different counts and gate the pump through lock (found in a scratch copy of the RTL with those delays written in; the RTL bench cannot show it) |
+| Watchdog's fast check | it samples the REF count on FB's falling edge, one counter clock after REF's edge in lock, where the count steps; at the slow corner with N = 20 a sample may read the old count after one read the new, which gates the pump for one FB period |

@@ -162,15 +162,15 @@ For example, with REF edges at 0 and 20 ns and none at 40 ns, and FB falling at 
 the samples at 22 and 42 ns are equal and `ref_missed` rises with the FB edge at 60 ns, one FB
 period after the missing edge.
 
-Note that this check has a known weakness. FB is high for one counter clock (40 ns / N), so in
-lock its falling edge comes 2 to 4 ns after REF's rising edge, where the count steps, and the
-comparison reads the live count rather than a registered one. With the slow corner's routed
-delays the sample can take the new count and the comparison the old one, and then every period
-looks empty and the pump is held off through lock (note "Watchdog's fast check on a live count").
-The RTL bench cannot show it, because zero-delay RTL takes both at once. A check on registered
-samples of a count that steps on REF's falling edge removes the race, but it gates the pump one
-counter clock later for a reference stopped low, beyond what the reference-loss cases allow, so
-it is not taken yet (`watchdog-fast-check` in `signoff/pending`). The
+Both operands of the comparison are registers, the sample and the one before it, so the
+comparison always reads the count that the sample took. Note that in lock FB's falling edge comes
+one counter clock (40 ns / N) after REF's rising edge, where the count steps, so `gray_fall` is a
+synchroniser flop and may read the old or the new count. A sample that reads the new count in one
+period and the old count in the next makes two equal samples and gates the pump for one FB period
+(`watchdog-sample-point` in `signoff/pending`). An earlier form compared the live count with the
+last sample, and with the slow corner's routed delays the comparison read the old count while the
+sample took the new one, so the pump was held off through lock (note "Watchdog's fast check on a
+live count"). The
 check arms on the first change of the count after reset, so that it never acts before the REF
 domain has started to count.
 

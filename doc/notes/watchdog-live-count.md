@@ -18,7 +18,7 @@ comparison the old one, which equals the sample of the period before, so every p
 empty of REF edges and the pump was held off while the loop stood locked: a held pump keeps the
 ring's frequency, so the lock detector still raised lock.
 
-## Runs on the present check
+## Runs on the check before the repair
 
 The new cases (`hold_lock`: lock, then 300 cycles with the pump never gated, at N = 16, 18 and 20
 with each table) and the plant with FB high for one counter clock were run on the RTL of
@@ -39,7 +39,29 @@ the same edge, the sample and the comparison, whose data arrive 0.6 ns apart: in
 both take the count at the same instant, and the comparison always sees the sample it just took
 in step. What shows the fault is that RTL with the routed delays written into it, last row.
 
-## The repair that was built, and why it is not taken
+## Repair
+
+The count still steps on REF's rising edge, and it is still sampled once a period on FB's falling
+edge (`gray_fall`). The comparison now reads that sample and the one before it (`gray_last`), two
+registers, and `ref_missed` takes the result on the next rising edge, so the comparison can never
+see a count other than the sample's, and the gate comes exactly when it came before. The path from
+the sample to `ref_missed` has FB's low phase, 3.9 ns of the SDC's 5 ns.
+
+| Run | Result |
+|---|---|
+| `hold_lock` at tt and ss and the three reference-loss cases, with the routed delay of the slow corner written into a scratch copy of each RTL (`assign #(1.976)` into the sample, and `#(2.574)` into the old comparison), plant without leads, `run_bench.py` | RTL before the repair: 13 misses, every `hold_lock` case at tt and ss gated through lock, 11, 8 and 14 gates between close and lock at tt with N = 16, 18 and 20 and 7, 8 and 16 at ss. Repaired RTL: no miss, at most one gate between close and lock; the reference-loss cases gate 28.6 ns after the missing edge in both |
+| `make logic` on the repair | 45 cases, no failed check |
+| `make flow` at the repair | setup slack 0.334 ns slow and 0.701 ns fast, hold slack 0.307 and 0.125 ns, 0 route violations |
+
+What is left is where the sample is taken. In lock the falling edge comes one counter clock after
+REF's edge, where the count steps, and at the slow corner with N = 20 the count reaches the sample
+flop about when FB's edge does. A sample that reads the new count in one period and the old count
+in the next gives two equal samples and gates the pump for one FB period. With fixed delays the
+samples are all new or all old, so no run shows how often jitter would flip them
+(`watchdog-sample-point` in `signoff/pending`). The check tried first removed this too, at the
+cost of a later gate.
+
+## A repair tried first and not taken
 
 A check on registered samples was built and run (commits `aa265ad` to `69bd12c`, kept in the
 history by the merge that records them; the RTL on `main` is unchanged). The count steps on REF's
@@ -65,7 +87,4 @@ corner with FB high for 1.09 ns, a comparison registered on the next rising edge
 the missing edge, and `gray_meta` against `gray_last` alone gates 141 to 268 times during
 acquisition. Any comparison of two samples that change on the same edge of FB can glitch in lock.
 
-The bound of the reference-loss cases is not widened, so the repair is not taken, and the fault
-stays open as `watchdog-fast-check` in `signoff/pending`. The plant now gives FB its real high
-time (one counter clock) and the `hold_lock` cases are in the bench; they pass on the present RTL
-because the zero-delay simulation cannot separate the sample from the comparison.
+The bound of the reference-loss cases is not widened, so that repair is not taken.
