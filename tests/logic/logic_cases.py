@@ -352,12 +352,17 @@ async def startup(dut, corner, ratio):
     case.close(plant)
 
 
+def register(name, run, *arguments):
+    """A cocotb test named name that awaits run(dut, *arguments)."""
+    async def case(dut):
+        await run(dut, *arguments)
+    case.__name__ = case.__qualname__ = name
+    globals()[name] = cocotb.test()(case)
+
+
 for _corner in CORNERS:
     for _ratio in (10, 14, 20):
-        async def _startup(dut, corner=_corner, ratio=_ratio):
-            await startup(dut, corner, ratio)
-        _startup.__name__ = _startup.__qualname__ = f"startup_{_corner}_n{_ratio}"
-        globals()[_startup.__name__] = cocotb.test()(_startup)
+        register(f"startup_{_corner}_n{_ratio}", startup, _corner, _ratio)
 
 
 # lock held at the top ratios, where FB's high time is shortest
@@ -387,10 +392,7 @@ async def hold_lock(dut, corner, ratio):
 
 for _corner in CORNERS:
     for _ratio in (16, 18, 20):
-        async def _hold(dut, corner=_corner, ratio=_ratio):
-            await hold_lock(dut, corner, ratio)
-        _hold.__name__ = _hold.__qualname__ = f"hold_lock_{_corner}_n{_ratio}"
-        globals()[_hold.__name__] = cocotb.test()(_hold)
+        register(f"hold_lock_{_corner}_n{_ratio}", hold_lock, _corner, _ratio)
 
 
 # band and code against the emulation at the other ratios
@@ -429,10 +431,7 @@ async def agreement(dut, corner):
 
 
 for _corner in CORNERS:
-    async def _agreement(dut, corner=_corner):
-        await agreement(dut, corner)
-    _agreement.__name__ = _agreement.__qualname__ = f"agreement_{_corner}"
-    globals()[_agreement.__name__] = cocotb.test()(_agreement)
+    register(f"agreement_{_corner}", agreement, _corner)
 
 
 # calibration that can't succeed

@@ -33,6 +33,11 @@ def scaled_table(blocks, transform):
     return copy
 
 
+def divider_ratio(controls):
+    """N = 2M from the controls, or 0 while M is unknown or zero."""
+    return 2 * controls["m"] if controls["m"] else 0
+
+
 class Plant:
     """Turns the logic's controls into FB edges, once a reference cycle, and checks the mode rules.
 
@@ -149,7 +154,7 @@ class Plant:
     def advance(self, controls):
         powered = not controls["pd"] and controls["ring_en"]
         band = controls["band"]
-        ratio = 2 * controls["m"] if controls["m"] else 0
+        ratio = divider_ratio(controls)
         charge = 0.0
 
         if controls["preset_en"]:
@@ -234,7 +239,7 @@ class Plant:
             advance = self.advance(controls) if None not in controls.values() else 0.0
             if align:
                 self.phase = 1e-9
-            plan = self.events(advance, 2 * controls["m"] if controls["m"] else 0)
+            plan = self.events(advance, divider_ratio(controls))
             if self.ref_running:
                 plan.append((PERIOD_PS // 2, None))
             plan.sort(key=lambda item: item[0])
