@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATED := spice/constants.spice model/pllmodel/constants.py rtl/pll_pkg.sv
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim watchdog-cosim behavioural ring model logic cases timing crossings crossings-passives outdrv-handover plots flow clean
+.PHONY: all setup netlist layout constants unit check lock lock-whole lock-cosim watchdog-cosim behavioural ring model logic cases delays timing crossings crossings-passives outdrv-handover plots flow clean
 
 all: netlist layout
 
@@ -155,6 +155,11 @@ outdrv-handover: netlist
 # The logic through the stock OpenROAD flow in build/flow, and the flow bench's figures from it
 flow:
 	tclsh benches/flow.tcl
+
+# The routed delays from REF into the watchdog's samples on FB, for the logic bench's plant, from
+# the crossing reports of the last make flow run in build/flow, into tests/cases/logic_delays.json
+delays:
+	tclsh scripts/logic_delays.tcl build/flow tests/cases/logic_delays.json
 
 # Plots of the datasheet, from the committed block tables
 MODEL_SOURCES := $(wildcard model/pllmodel/*.py)

@@ -100,6 +100,20 @@ write_file [file join $work config.mk] [config_text]
 set results [file join $work results $platform $design base]
 set reports [file join $work reports $platform $design base]
 set log [file join $work flow.log]
+
+# The commit that the run is made from, with "+changes" when the RTL or the flow's files differ
+# from it, for the crossing reports
+proc source_commit {} {
+    global root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return unknown
+    }
+    if {![catch {exec git -C $root status --porcelain -- rtl flow} changes] && $changes ne ""} {
+        append commit +changes
+    }
+    return $commit
+}
+set commit [source_commit]
 if {[catch {exec make -f [file join $env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $work config.mk] WORK_HOME=$work PROJECT_ROOT=$root \
         NUM_CORES=$cores finish >& $log} message]} {
@@ -120,7 +134,8 @@ dict for {corner name} $corners {
     set script [file join $work sta_$corner.tcl]
     write_file $script [string map [list @LIB@ $library @ODB@ [file join $results 6_final.odb] \
         @SPEF@ [file join $results 6_final.spef] @SDC@ [file join $root flow pll_logic.sdc] \
-        @CONSTRAINTS@ [file join $work sta_$corner.sdc] @REPORT@ $report @CORNER@ $corner] {
+        @CONSTRAINTS@ [file join $work sta_$corner.sdc] @REPORT@ $report @CORNER@ $corner \
+        @CROSSINGS@ [file join $reports 6_crossings_$corner.rpt] @COMMIT@ $commit] {
 read_liberty @LIB@
 read_db @ODB@
 read_sdc @SDC@
@@ -145,6 +160,47 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators >> @REPORT@
 report_checks -path_delay max -format full_clock_expanded -digits 4 >> @REPORT@
 report_checks -path_delay min -format full_clock_expanded -digits 4 >> @REPORT@
 check_setup -verbose >> @REPORT@
+
+# Every path from one clock's flops and inputs to the other's flops and outputs, with its times
+# in ns as the setup check takes them: the launching edge and its arrival at the launching flop,
+# the data at the capturing pin, the capturing edge and its arrival at the capturing flop (the
+# edge itself at an output). A crossing must end at a declared synchroniser or output (a
+# max_delay with -ignore_clock_latency, whose data arrival starts at the launching flop); any
+# other is marked "undeclared".
+proc edge_before {clock time} {
+    set period [$clock period]
+    set base [expr {floor($time / $period) * $period}]
+    set edge $base
+    foreach offset [$clock waveform] {
+        if {$base + $offset <= $time + 1e-15} {
+            set edge [expr {$base + $offset}]
+        }
+    }
+    return $edge
+}
+proc ns {seconds} {
+    return [format %.4f [expr {1e9 * $seconds}]]
+}
+set handle [open @CROSSINGS@ w]
+puts $handle "corner @CORNER@ [file tail @LIB@]"
+puts $handle "commit @COMMIT@"
+foreach {from to} {ref fb fb ref} {
+    set ends [find_timing_paths -from [get_clocks $from] -to [get_clocks $to] -path_delay max -group_path_count 100000 -endpoint_path_count 1]
+    foreach end $ends {
+        set path [$end path]
+        set arrival [$path arrival]
+        set launch [expr {$arrival - [$end data_arrival_time]}]
+        set edge [[$end target_clk_edge] time]
+        set target [$end target_clk_path]
+        set capture [expr {$target eq "NULL" ? $edge : [$target arrival]}]
+        set line [expr {[$end is_path_delay] ? "crossing" : "undeclared"}]
+        lappend line $from $to [get_full_name [$path pin]] from [get_full_name [[$path start_path] pin]]
+        lappend line launch [ns [edge_before [get_clocks $from] $launch]] [ns $launch]
+        lappend line data [ns $arrival] capture [ns $edge] [ns $capture] setup [ns [$end margin]]
+        puts $handle [join $line]
+    }
+}
+close $handle
 }]
     set corner_log [file join $work sta_$corner.log]
     if {[catch {exec openroad -no_init -no_splash -threads 1 -exit $script >& $corner_log} \
@@ -159,5 +215,13 @@ check_setup -verbose >> @REPORT@
     close $handle
     if {[regexp -line {^.*pll_logic\.sdc line \d+.*$} $text line]} {
         fail "the SDC did not read cleanly at the $corner corner: $line"
+    }
+
+    # Every path between REF and FB ends at a declared synchroniser.
+    set handle [open [file join $reports 6_crossings_$corner.rpt]]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^undeclared .*$} $text line]} {
+        fail "a path between REF and FB ends outside the declared synchronisers at the $corner corner: $line"
     }
 }
