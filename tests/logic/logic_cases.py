@@ -20,6 +20,8 @@ RUN, BYPASS, POWER_DOWN = 0, 1, 2
 RESTART, AUTO_RELOCK = 0x04, 0x08
 
 CASES = Path(os.environ.get("LOGIC_CASES", "tests/cases"))
+# the routed netlist's delays from REF into the watchdog's samples, made by `make delays`
+DELAYS = CASES / "logic_delays.json"
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 CORNERS = ("tt", "ss", "ff")
 LOCK_LIMIT = 8000
@@ -59,6 +61,15 @@ GAIN_STEPS = [Step.GAIN_SETTLE, Step.GAIN_COUNT, Step.GAIN_SETTLE, Step.GAIN_COU
 def load_table(corner):
     with open(CASES / f"blocks_{corner}.json") as handle:
         return json.load(handle)
+
+
+def fb_leads_ps(blocks):
+    """How much earlier than the loop's FB the logic sees FB's rising and falling edges, in ps, at
+    the delays of the flow corner that the block table's corner takes."""
+    with open(DELAYS) as handle:
+        delays = json.load(handle)
+    corner = delays["corners"][delays["tables"][blocks.get("corner", "tt")]]
+    return tuple(round(1000 * corner[f"fb_{edge}_lead_ns"]) for edge in ("rise", "fall"))
 
 
 class Case:
@@ -203,7 +214,7 @@ async def log_gates(dut, plant):
 
 
 async def start(dut, blocks, reset_cycles=4):
-    plant = Plant(dut, blocks)
+    plant = Plant(dut, blocks, fb_leads_ps(blocks))
     plant.steps = []
     plant.gates = []
     cocotb.start_soon(log_steps(dut, plant))
@@ -373,6 +384,8 @@ async def hold_lock(dut, corner, ratio):
     plant = await lock_at(dut, blocks, ratio, case)
     closed = next((tick for tick, controls in plant.trace if controls["cp_en"]), None)
     locked = plant.tick
+    case.figure("fb_rise_lead_ps", plant.leads[0] * PERIOD_PS)
+    case.figure("fb_fall_lead_ps", plant.leads[1] * PERIOD_PS)
     case.figure("pump_gates_to_lock", len([tick for tick in plant.gates if tick >= (closed or 0)]))
     case.expect(int(dut.cp_en.value) == 1, "pump gated when lock is declared")
     pump = []

@@ -47,14 +47,22 @@ class Plant:
     loop is a per-cycle phase-domain step: pump charge from the code and the phase error into R,
     C1 and C2, and the frequency from the table. The detector keeps its phase error while the pump
     is gated and the core is powered, because the core's CP_EN reaches the pump alone, not the PFD.
+
+    The logic sees FB's rising and falling edges earlier than the loop does, by leads (rise, fall)
+    in ps: the routed netlist's delay from a REF edge to the watchdog's samples on that edge of FB,
+    less FB's own clock latency to them (tests/cases/logic_delays.json). A sample in the zero-delay
+    RTL then sees a count that changed at the REF edge when a routed one would. The loop's phase
+    and its detector are not moved.
     """
 
-    def __init__(self, dut, blocks):
+    def __init__(self, dut, blocks, leads_ps=(0, 0)):
         self.dut = dut
         self.set_table(blocks)
         self.vctrl = 0.0
         self.vc1 = 0.0
         self.phase = 0.0
+        self.leads = tuple(lead / PERIOD_PS for lead in leads_ps)
+        self.emitted = 0.0
         self.fb_level = 0
         self.ref_running = True
         self.ref_count = 0
@@ -208,19 +216,34 @@ class Plant:
         return self.last_rate
 
     def events(self, advance, ratio):
-        """FB transitions within the coming cycle, as (offset in ps, level). FB rises at each whole
-        divider phase and falls one counter clock (2/N of a period) later, as divcnt makes it."""
-        found = []
-        start, end = self.phase, self.phase + advance
+        """FB transitions within the coming cycle, as (offset in ps, level).
+
+        FB rises at each whole divider phase and falls one counter clock (2/N of a period) later,
+        as divcnt makes it. Each edge is driven its lead ahead of the loop's phase, at this cycle's
+        rate. An edge is known by its phase, and every edge after the last one driven is driven
+        once, so that none is lost or doubled when the rate or the lead moves an edge across a
+        cycle's end.
+        """
+        start = self.phase
+        self.phase += advance
+        if advance <= 0:
+            return []
+        rise, fall = (lead * advance for lead in self.leads)
         high = 2 / ratio if ratio else 0.5
-        if advance > 0 and not self.stalled:
-            for whole in range(math.floor(start - high), math.floor(end) + 1):
-                for point, level in ((whole, 1), (whole + high, 0)):
-                    if start < point <= end:
-                        offset = round((point - start) / advance * PERIOD_PS)
-                        found.append((min(max(offset, 1), PERIOD_PS - 1), level))
-        found.sort()
-        self.phase = end
+        due = []
+        for whole in range(math.floor(self.emitted - high), math.floor(self.phase + max(rise, fall)) + 1):
+            for point, level, lead in ((whole, 1, rise), (whole + high, 0, fall)):
+                if point > self.emitted and point - lead <= self.phase:
+                    due.append((point, level, lead))
+        due.sort()
+        if due:
+            self.emitted = due[-1][0]
+        if self.stalled:
+            return []
+        found = []
+        for point, level, lead in due:
+            offset = round((point - lead - start) / advance * PERIOD_PS)
+            found.append((min(max(offset, 1), PERIOD_PS - 1), level))
         return found
 
     async def run(self):
@@ -238,7 +261,9 @@ class Plant:
             align = self.aligned_now()
             advance = self.advance(controls) if None not in controls.values() else 0.0
             if align:
-                self.phase = 1e-9
+                # the divider's phase as the logic sees its rising edges
+                self.phase = 1e-9 - self.leads[0] * advance
+                self.emitted = 1e-9
             plan = self.events(advance, divider_ratio(controls))
             if self.ref_running:
                 plan.append((PERIOD_PS // 2, None))

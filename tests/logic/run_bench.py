@@ -28,6 +28,10 @@ def main():
         if not table.is_file():
             print(f"logic bench: block table {table} is missing", file=sys.stderr)
             return 1
+    delays = arguments.cases / "logic_delays.json"
+    if not delays.is_file():
+        print(f"logic bench: routed delays {delays} are missing (make delays)", file=sys.stderr)
+        return 1
 
     results = work / "logic_results.jsonl"
     xml = work / "results.xml"

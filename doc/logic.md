@@ -347,7 +347,15 @@ cocotb on Icarus, around a plant that reads the block tables of tt, ss and ff in
 They are written by `make cases`, which runs the model bench at each corner, and
 `tclsh scripts/cases.tcl --copy CORNER` copies the table of the last model run without a new one. The plant turns band, preset tap and step, M and
 the pump into FB edges from the table's frequency, with a per-cycle phase-domain loop (pump charge
-from the code and the phase error into R, C1 and C2) once the pump is enabled. It sets the
+from the code and the phase error into R, C1 and C2) once the pump is enabled. FB is high for one
+counter clock (2/N of its period), as divcnt makes it. The plant drives each edge of FB early by the
+routed netlist's lead for that edge: the delay from a REF edge at the port to the watchdog's
+samples clocked by that edge, less FB's clock latency to them, at the flow corner that the table's
+corner takes (slow for tt and ss, fast for ff). The zero-delay RTL then samples the REF count as
+the routed one would. The leads come from the flow's crossing reports (`make flow`, then
+`make delays`, which writes `tests/cases/logic_delays.json` with the commit of the flow run). From
+the run at `501e586` they are 1.422 ns (rising edge) and 1.463 ns (falling edge) at the slow corner
+and 0.497 and 0.514 ns at the fast one. It sets the
 divider's phase to zero three cycles before each count window, so every window holds
 floor(cycles x f / (N f_ref)) edges, the count that `emulate` takes. On every REF edge it checks
 the mode rules: `sel` high only with the loop running, and no band, M, preset, ring or bias change

@@ -52,6 +52,7 @@ the sample to `ref_missed` has FB's low phase, 3.9 ns of the SDC's 5 ns.
 | `hold_lock` at tt and ss and the three reference-loss cases, with the routed delay of the slow corner written into a scratch copy of each RTL (`assign #(1.976)` into the sample, and `#(2.574)` into the old comparison), plant without leads, `run_bench.py` | RTL before the repair: 13 misses, every `hold_lock` case at tt and ss gated through lock, 11, 8 and 14 gates between close and lock at tt with N = 16, 18 and 20 and 7, 8 and 16 at ss. Repaired RTL: no miss, at most one gate between close and lock; the reference-loss cases gate 28.6 ns after the missing edge in both |
 | `make logic` on the repair | 45 cases, no failed check |
 | `make flow` at the repair | setup slack 0.334 ns slow and 0.701 ns fast, hold slack 0.307 and 0.125 ns, 0 route violations |
+| `make flow` at `501e586`, `make delays`, then `make logic` with the leads in the plant (1.422 and 1.463 ns at the slow corner, 0.497 and 0.514 ns at the fast one) | the same slack, no path between REF and FB outside the declared synchronisers; 45 cases, no failed check, no gate in any 300 held cycles, at most 2 gates between close and lock; `reference_lost_short` gates 27.2 ns after the missing edge |
 
 What is left is where the sample is taken. In lock the falling edge comes one counter clock after
 REF's edge, where the count steps, and at the slow corner with N = 20 the count reaches the sample
