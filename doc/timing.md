@@ -7,7 +7,7 @@ takes a fixed number of cycles once the number of bands searched and the code ar
 tables give each step in REF cycles and in microseconds at the 50 MHz reference.
 The figures were counted in the logic bench's run, which simulates the RTL in Icarus around the
 behavioural plant, over its 45 cases with the block tables of tt, ss and ff
-(`signoff sim signoff/pll.toml logic` at commit `20b224b`).
+(`signoff sim signoff/pll.toml logic` at commit `49e687d`).
 Typical is the median over every time a step ran in those cases, and worst is the longest, with
 the first case that took it. The Figure column names the record in the bench's results
 (`build/signoff/pll.sim.logic/spec/logic/tt/cocotb/logic_results.jsonl`).
