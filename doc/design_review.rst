@@ -576,14 +576,18 @@ run of ``.ci/run`` that the README quotes. Every finding here has a fix or an op
      - The watchdog's fast check compares a live count on FB's falling edge.
      - The comparison reads the falling-edge sample and the one before it, both registers, and
        ``ref_missed`` takes it on the next rising edge, so the gate comes when it did. The plant
-       gives FB its real high time of one counter clock, and the SDC times FB with it. A count on
+       gives FB its real high time of one counter clock and leads its edges by the routed delays
+       into the watchdog's samples (``make delays`` from the flow's crossing reports), and the SDC
+       times FB with its real waveform. A count on
        REF's falling edge, which also moves the sample away from the count's step, gated a
        reference stopped low one counter clock later than the reference-loss cases allow and was
        not taken (note "Watchdog's fast check on a live count").
      - Logic cases ``hold_lock`` at N = 16, 18 and 20 with each table (``make logic``). With the
        slow corner's routed delays written into scratch copies of the RTL, all six at tt and ss
        failed before the repair (13 misses) and none after, and the reference-loss cases gated
-       28.6 ns after the missing edge in both. ``make flow`` met. Where the sample is taken stays
+       28.6 ns after the missing edge in both. ``make flow`` met. With the leads of ``make flow``
+       at 501e586 in the plant, ``make logic`` ran 45 cases with no failed check and no gate in
+       any 300 held cycles. Where the sample is taken stays
        open (``watchdog-sample-point``).
    * - RV-19
      - serious
