@@ -185,8 +185,8 @@ temperature at ff with 1.71 V and 4.56% with ss transistors and low passives, ag
 Two runs put the RTL into the loop through ngspice's `d_cosim` (Icarus), as make targets outside
 CI, both run again at commit `b97a3d5` with the logic's own FB copy. In `make lock-cosim` the
 product's edge counter and lock detector watch a settling run of 1300 reference cycles, and raised
-lock after its four windows, 20.48 us after closing, at tt (`doc/runs/lock-cosim.md`; ss and ff
-have not run with the present design). In `make watchdog-cosim` the product's watchdog gates the
+lock after its four windows, 20.48 us after closing, at tt, and again at ss and ff at commit
+`6c8f92a` (`doc/runs/lock-cosim.md`). In `make watchdog-cosim` the product's watchdog gates the
 pump of the whole transistor core at ff, 125 C and 1.71 V while the reference is stopped. The
 pump was off 46.6 ns after the last reference edge with the reference stopped low or high, and
 vctrl ended 17.0 mV low, against 965 mV without the watchdog (`doc/runs/watchdog-cosim.md`,
@@ -302,7 +302,7 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | `make outdrv-handover CORNER=tt` | The output select handing over both ways with the PLL clock running at 1 GHz and 500 MHz, recorded in note "outdrv: two flops on the PLL side of the output select" | 76 s | `4a61450` in a folder with capitals: to the PLL clock 12.2 ns (1 GHz) and 15.2 ns (500 MHz) after SEL rose, back to REF in one cycle, shortest pulse 0.98 of a half period |
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
-| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
+| `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min (tt); 22.4 and 22.3 min (ss); 26.0 and 25.9 min (ff) | tt at `b97a3d5` in a folder with capitals, ss and ff at `6c8f92a`: locked 20.48 us after closing at each |
 | `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | 105 min, 87 min | `b97a3d5` in a folder with capitals, the pump disabled 46.6 ns after the reference stopped, low or high |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 3.5 min on two threads, 5.6 CPU-min | `4a61450` (the code of `20b224b`) in a folder with capitals, the flow rows met with the figures of the CI run |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |

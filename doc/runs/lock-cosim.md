@@ -75,12 +75,16 @@ of this bench and other jobs on the machine.
 | 1300 cycles, `make lock-cosim CORNER=tt` in a fresh clone under `/work/rel/relA` at commit `c89f14d`, started 23:21 UTC | tt | 0, 16 | failed: the RTL never ran | no rise of `locked`; 5 windows of 256 FB edges on the waveform | 0.674 ps (signed -0.674), lock rule met 4.50 us after closing | 286 s blocks, 1225 s settling | 229,354 |
 | the same under `/work/rel/relE` at commit `4ed10fa` (FBL brought out as a port) | tt | 0, 16 | failed the same way | as above | as above | 28 min for the command | 229,354 |
 | the same under `/work/rel/relG` at commit `b97a3d5` (the image named from the run folder) | tt | 0, 16 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 0.758 ps (signed -0.758), lock rule met 4.50 us after closing | 263 s blocks, 1245 s settling; 25.5 min and 22.2 CPU-minutes for the command | 229,204 |
+| `make lock-cosim CORNER=ss` in a fresh clone under `/work/rel/lockss` with an empty HOME at commit `6c8f92a`, started 15:26 UTC beside three other simulations | ss | 0, 21 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 17.032 ps (signed -17.032), lock rule met 5.78 us after closing | 262 s blocks, 1063 s settling; 22.4 min and 22.3 CPU-minutes for the command | 221,957 |
+| `make lock-cosim CORNER=ff` under `/work/rel/lockff`, the same commit and start | ff | 2, 19 | locked | raised 20.482 us after closing, after 4 windows; 5 windows of 256 FB edges; no fall, no `lost` | 14.925 ps (signed +14.925), lock rule met 3.60 us after closing | 365 s blocks, 1178 s settling; 26.0 min and 25.9 CPU-minutes for the command | 244,609 |
 
 In the two failed runs ngspice had lowercased the folder of the RTL image, found no image, and run
 the co-simulator with no inputs or outputs after a warning only (note "Co-simulation image lost
 in a folder with capitals"). The bench failed them because `locked` never rose. The run at
-`b97a3d5` is the first with the logic's FB copy and the symmetric PFD; ss and ff have not run
-with them.
+`b97a3d5` is the first with the logic's FB copy and the symmetric PFD. At `6c8f92a` ss and ff ran
+with them and locked as tt did, each on the earliest window the rule allows. Their static phase
+errors (17.0 ps at ss, +14.9 ps at ff) are those of the zero-charge skew at the corner, which the
+pump bench puts at -18.8 ps (ss) and +16.0 ps (ff) (`ref-fb-edge-match` in `signoff/pending`).
 
 The runs of 1150 cycles end 126 cycles after lock, before the detector checks any window while
 locked, so in them `locked` could not have fallen. The bench now runs 1300 cycles, to 20 cycles
@@ -104,4 +108,4 @@ tt, 12.3 ps at ss), which are taken 320 cycles after closing.
   bench's stalled-divider cases cover them.
 - The adc_bridge adds up to a time step of delay to each edge. The count is immune to it, but
   the time of `locked` carries it.
-- Only N = 20 and one start are run. ff has not been run.
+- Only N = 20 and one start are run at each corner.
