@@ -93,12 +93,17 @@ lock-cosim: setup netlist layout
 	signoff sim build/cosim/lock.toml lock_cosim --corner $(CORNER)
 
 # The RTL watchdog in Icarus, through ngspice's d_cosim, gates the pump of the transistor core while
-# the reference is stopped, at ff, 125 C and 1.71 V. Results are recorded in doc/runs.
+# the reference is stopped (CORNER=tt, ss or ff, default ff). ff runs at 125 C and 1.71 V, where the
+# held vctrl droops fastest, and tt and ss at their own settings. Results are recorded in doc/runs.
+WATCHDOG_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ff)
+WATCHDOG_AT = $(if $(filter ff,$(WATCHDOG_CORNER)),--at temp=125 --at vdd=1.71)
+WATCHDOG_OUT ?= build/signoff/watchdog_$(WATCHDOG_CORNER)
+
 watchdog-cosim: setup netlist layout
 	@mkdir -p build/cosim
 	@printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "watchdog_cosim"' \
-	    'command = "tclsh benches/watchdog_cosim.tcl"' 'cell = [$(LOOP_CELLS)]' 'minutes = 180' > build/cosim/watchdog.toml
-	signoff sim build/cosim/watchdog.toml watchdog_cosim --corner ff --at temp=125 --at vdd=1.71
+	    'command = "tclsh benches/watchdog_cosim.tcl"' 'cell = [$(LOOP_CELLS)]' 'minutes = 240' > build/cosim/watchdog.toml
+	signoff sim build/cosim/watchdog.toml watchdog_cosim --corner $(WATCHDOG_CORNER) $(WATCHDOG_AT) --out $(WATCHDOG_OUT)
 
 # Behavioural loop at N = 20 (ideal pump), used to settle the loop values
 behavioural:

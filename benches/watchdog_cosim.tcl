@@ -5,7 +5,6 @@ source [file join $watchdog_root benches loop.tcl]
 package require json
 
 # Settings
-set watchdog_table [file join $watchdog_root tests cases blocks_ff.json]
 set watchdog_closed_cycles 4
 set watchdog_after_stop 1.5e-6
 set watchdog_settle 100e-9
@@ -438,6 +437,7 @@ proc watchdog_main {argv} {
     if {[llength $argv] > 1} {
         fail "usage: tclsh benches/watchdog_cosim.tcl ?BLOCKS.json?"
     }
+    set watchdog_table [file join $watchdog_root tests cases blocks_$env(SIGNOFF_CORNER).json]
     if {[llength $argv] == 1} {
         set watchdog_table [file normalize [lindex $argv 0]]
     }
