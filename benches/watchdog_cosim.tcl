@@ -9,6 +9,11 @@ set watchdog_closed_cycles 4
 set watchdog_after_stop 1.5e-6
 set watchdog_settle 100e-9
 set watchdog_fit_min 300e-9
+set watchdog_gap_periods 8
+set watchdog_return_cycles 125
+set watchdog_relock_error 50e-12
+set watchdog_relock_cycles 32
+set watchdog_relock_band 10e-3
 set watchdog_trim_limit 0.005
 set watchdog_sources {rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_watchdog.sv benches/cosim/watchdog_top.sv}
 set watchdog_columns {ref fb cpen rtlcpen lostfb vctrl vc1}
@@ -284,6 +289,192 @@ proc watchdog_verdict {figures guarded fit_min} {
     return $reasons
 }
 
+# Return of the reference
+
+# Signed time from each reference edge to the nearest feedback edge, positive when FB is late
+proc watchdog_phase_errors {ref_edges fb_edges} {
+    if {[llength $fb_edges] == 0} {
+        error "no feedback edges after the reference came back"
+    }
+    set errors {}
+    set index 0
+    set last [expr {[llength $fb_edges] - 1}]
+    foreach edge $ref_edges {
+        while {$index < $last && abs([lindex $fb_edges $index+1] - $edge) <= abs([lindex $fb_edges $index] - $edge)} {
+            incr index
+        }
+        lappend errors [expr {[lindex $fb_edges $index] - $edge}]
+    }
+    return $errors
+}
+
+# First reference edge (an index into errors) from which cycles edges in a row keep their phase
+# error within limit and the mean vctrl between the first and last of them lies within band of
+# target. Empty when the run never meets the rule.
+proc watchdog_relock {times vctrl ref_edges errors limit cycles target band} {
+    set count [llength $ref_edges]
+    set good 0
+    for {set index 0} {$index < $count} {incr index} {
+        if {abs([lindex $errors $index]) <= $limit} {
+            incr good
+        } else {
+            set good 0
+        }
+        if {$good < $cycles} continue
+        set first [expr {$index - $cycles + 1}]
+        set mean [watchdog_mean $times $vctrl [lindex $ref_edges $first] [lindex $ref_edges $index]]
+        if {abs($mean - $target) <= $band} {
+            return [list $first $mean]
+        }
+    }
+    return {}
+}
+
+# Figures of a run in which the reference stops for a gap and comes back on its old grid. The gap
+# is the one interval between reference edges longer than one and a half periods. The pump must
+# be disabled inside it and enabled again after it.
+proc watchdog_return_figures {waves vdd period limit cycles band} {
+    set half [expr {$vdd / 2.0}]
+    set times [dict get $waves time]
+    set end [lindex $times end]
+    set ref_edges [watchdog_crossings $times [dict get $waves ref] $half rise]
+    set gaps {}
+    for {set index 1} {$index < [llength $ref_edges]} {incr index} {
+        if {[lindex $ref_edges $index] - [lindex $ref_edges $index-1] > 1.5 * $period} {
+            lappend gaps $index
+        }
+    }
+    if {[llength $gaps] != 1} {
+        error "[llength $gaps] gaps between reference edges, need exactly 1"
+    }
+    set back [lindex $gaps 0]
+    set stop [lindex $ref_edges $back-1]
+    set resumed [lindex $ref_edges $back]
+    set returned [lrange $ref_edges $back end]
+    set enables [watchdog_crossings $times [dict get $waves cpen] $half rise]
+    if {[llength $enables] == 0 || [lindex $enables 0] > $stop} {
+        error "the pump was not enabled before the reference stopped"
+    }
+    set enabled [lindex $enables 0]
+
+    # pump gate from the RTL, and the core's enable following it
+    set rtl_falls {}
+    foreach fall [watchdog_crossings $times [dict get $waves rtlcpen] $half fall] {
+        if {$fall <= $enabled} continue
+        if {$fall < $stop} {
+            error [format "the RTL disabled the pump at %.1f ns, while the reference ran" [expr {$fall * 1e9}]]
+        }
+        lappend rtl_falls $fall
+    }
+    set rtl_rises {}
+    foreach rise [watchdog_crossings $times [dict get $waves rtlcpen] $half rise] {
+        if {$rise > $enabled + 1e-9} {
+            lappend rtl_rises $rise
+        }
+    }
+    set core_falls {}
+    foreach fall [watchdog_crossings $times [dict get $waves cpen] $half fall] {
+        if {$fall > $enabled} {
+            lappend core_falls $fall
+        }
+    }
+    if {[llength $core_falls] != [llength $rtl_falls]} {
+        error "the core's pump enable does not follow the RTL's"
+    }
+    foreach core $core_falls rtl $rtl_falls {
+        if {abs($core - $rtl) > 1e-9} {
+            error "the core's pump enable does not follow the RTL's"
+        }
+    }
+
+    set vctrl [dict get $waves vctrl]
+    set stop_v [watchdog_mean $times $vctrl [expr {$stop - 3e-9}] [expr {$stop - 1e-9}]]
+    set return_v [watchdog_mean $times $vctrl [expr {$resumed - 3e-9}] [expr {$resumed - 1e-9}]]
+    set figures [dict create reference_stop_ns [expr {$stop * 1e9}] gap_ns [expr {($resumed - $stop) * 1e9}] \
+        cycles_after_return [llength $returned] run_after_return_ns [expr {($end - $resumed) * 1e9}] \
+        vctrl_stop_v $stop_v vctrl_gap_change_mv [expr {($return_v - $stop_v) * 1e3}] \
+        vctrl_end_v [watchdog_mean $times $vctrl [expr {$end - 10e-9}] $end]]
+
+    set disable ""
+    if {[llength $rtl_falls] > 0 && [lindex $rtl_falls 0] < $resumed} {
+        set disable [lindex $rtl_falls 0]
+        dict set figures pump_disabled_ns [expr {($disable - $stop) * 1e9}]
+    }
+    dict set figures pump_disabled [expr {$disable ne ""}]
+    set reenable ""
+    if {$disable ne ""} {
+        foreach rise $rtl_rises {
+            if {$rise > $disable} {
+                set reenable $rise
+                break
+            }
+        }
+    }
+    dict set figures pump_reenabled [expr {$reenable ne ""}]
+    if {$reenable ne ""} {
+        dict set figures pump_reenabled_ns [expr {($reenable - $resumed) * 1e9}]
+        set later 0
+        foreach fall $rtl_falls {
+            if {$fall > $reenable} {
+                incr later
+            }
+        }
+        dict set figures pump_gated_after_return $later
+    }
+
+    # lost_fb must stay low, because the gap is shorter than the slow check
+    set raised 0
+    foreach rise [watchdog_crossings $times [dict get $waves lostfb] $half rise] {
+        if {$rise > $enabled} {
+            set raised 1
+        }
+    }
+    dict set figures lost_fb_low [expr {!$raised}]
+
+    # phase error and relock after the return
+    set fb_edges [watchdog_crossings $times [dict get $waves fb] $half rise]
+    set errors [watchdog_phase_errors $returned $fb_edges]
+    set largest 0.0
+    foreach value $errors {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    dict set figures phase_error_first_ps [expr {[lindex $errors 0] * 1e12}]
+    dict set figures phase_error_max_ps [expr {$largest * 1e12}]
+    if {[llength $errors] >= $cycles} {
+        set tail [lrange $errors end-[expr {$cycles - 1}] end]
+        dict set figures phase_error_end_ps [expr {[tcl::mathop::+ {*}$tail] / $cycles * 1e12}]
+    }
+    set relock [watchdog_relock $times $vctrl $returned $errors $limit $cycles $stop_v $band]
+    dict set figures relocked [expr {[llength $relock] > 0}]
+    if {[llength $relock] > 0} {
+        lassign $relock first mean
+        dict set figures relock_ns [expr {([lindex $returned $first] - $resumed) * 1e9}]
+        dict set figures relock_cycles $first
+        dict set figures vctrl_relock_v $mean
+    }
+    return $figures
+}
+
+proc watchdog_return_verdict {figures} {
+    set reasons {}
+    if {![dict get $figures pump_disabled]} {
+        lappend reasons "the RTL did not disable the pump while the reference was away"
+    } elseif {![dict get $figures pump_reenabled]} {
+        lappend reasons "the pump was never enabled again after the reference came back"
+    } elseif {[dict get $figures pump_reenabled_ns] <= 0} {
+        lappend reasons [format "the pump was enabled again %.1f ns before the reference came back" \
+            [expr {-[dict get $figures pump_reenabled_ns]}]]
+    }
+    if {![dict get $figures lost_fb_low]} {
+        lappend reasons "lost_fb rose in a gap shorter than the slow check"
+    }
+    if {![dict get $figures relocked]} {
+        lappend reasons [format "no relock in the %d reference cycles after the return, largest phase error %.0f ps" \
+            [dict get $figures cycles_after_return] [dict get $figures phase_error_max_ps]]
+    }
+    return $reasons
+}
+
 # Start point
 
 # The ring table of the block table's temperature nearest the run's, from its main or other_temp part
@@ -365,22 +556,37 @@ proc watchdog_build_rtl {vvp} {
 # and every input at 0, and the synchronisers only leave X after a falling rst_n.
 proc watchdog_restart {name lead band code case vvp waves} {
     global env watchdog_closed_cycles watchdog_after_stop watchdog_vectors
+    global watchdog_gap_periods watchdog_return_cycles
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / [dict get $::loop_constants f_ref]}]
     set start [loop_restart_start $lead $vdd]
     set ref_first [expr {[dict get $start fb_first] + [dict get $start fb_period]}]
-    set points [dict get $start points]
+    set indices {}
     for {set index 0} {$index < $watchdog_closed_cycles} {incr index} {
+        lappend indices $index
+    }
+    set stop [expr {$ref_first + ($watchdog_closed_cycles - 1) * $period}]
+    set t_stop [expr {$stop + $watchdog_after_stop}]
+
+    # The returning reference keeps its old grid: its first edge comes gap_periods after the last
+    # one, and the run ends return_cycles periods later.
+    if {$case eq "return"} {
+        set back [expr {$watchdog_closed_cycles - 1 + $watchdog_gap_periods}]
+        for {set index $back} {$index < $back + $watchdog_return_cycles} {incr index} {
+            lappend indices $index
+        }
+        set t_stop [expr {$ref_first + ($back + $watchdog_return_cycles) * $period}]
+    }
+    set points [dict get $start points]
+    foreach index $indices {
         set edge [expr {$ref_first + $index * $period - 50e-12}]
         lappend points $edge 0 [expr {$edge + 100e-12}] $vdd
         if {$case ne "high" || $index < $watchdog_closed_cycles - 1} {
             lappend points [expr {$edge + $period / 2}] $vdd [expr {$edge + $period / 2 + 100e-12}] 0
         }
     }
-    set stop [expr {$ref_first + ($watchdog_closed_cycles - 1) * $period}]
     set t_enable [expr {$ref_first + 0.3e-9}]
-    set t_stop [expr {$stop + $watchdog_after_stop}]
     set request "pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] $vdd)"
     set ic [loop_restart_ic [dict get $lead nodes] {vsrc refsrc cpen pd ringen}]
     set text [loop_core_deck "watchdog $case, reference stopped" $band $code "pwl($points)" $request $ic \
@@ -428,6 +634,7 @@ print length(time)
 proc watchdog_main {argv} {
     global env run_dir watchdog_root watchdog_table watchdog_trim_limit watchdog_columns
     global watchdog_vectors watchdog_settle watchdog_fit_min
+    global watchdog_relock_error watchdog_relock_cycles watchdog_relock_band
     global loop_constants loop_ratio
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -441,13 +648,13 @@ proc watchdog_main {argv} {
     if {[llength $argv] == 1} {
         set watchdog_table [file normalize [lindex $argv 0]]
     }
-    set cases {low unguarded high}
+    set cases {low unguarded high return}
     if {[info exists env(WATCHDOG_CASES)] && $env(WATCHDOG_CASES) ne ""} {
         set cases $env(WATCHDOG_CASES)
     }
     foreach case $cases {
-        if {$case ni {low high unguarded}} {
-            fail "WATCHDOG_CASES: unknown case $case (low, high, unguarded)"
+        if {$case ni {low high unguarded return}} {
+            fail "WATCHDOG_CASES: unknown case $case (low, high, unguarded, return)"
         }
     }
     set run_dir $env(SIGNOFF_DIR)
@@ -507,6 +714,7 @@ proc watchdog_main {argv} {
     set failures {}
     set plain ""
     set never 0
+    set period [expr {1.0 / [dict get $loop_constants f_ref]}]
     foreach case $cases {
         set guarded [expr {$case ne "unguarded"}]
         if {!$guarded && $never} {
@@ -517,6 +725,29 @@ proc watchdog_main {argv} {
         }
         set waves [file join $run_dir watchdog_$case.txt]
         set run [watchdog_restart watchdog_$case $ready $band $code $case $vvp $waves]
+        if {$case eq "return"} {
+            if {[catch {
+                set data [watchdog_read_waves $waves $watchdog_columns $watchdog_vectors]
+                watchdog_return_figures $data $vdd $period $watchdog_relock_error $watchdog_relock_cycles \
+                    $watchdog_relock_band
+            } figures]} {
+                loop_progress "watchdog_return: $figures"
+                lappend failures "return: $figures"
+                continue
+            }
+            set plain [expr {$plain eq "" ? "return" : $plain}]
+            dict set figures wall_s [dict get $run wall_s]
+            dict set figures time_points [dict get $run points]
+            dict for {key value} $figures {
+                puts "return_$key = [watchdog_format $value]"
+            }
+            flush stdout
+            foreach reason [watchdog_return_verdict $figures] {
+                loop_progress "watchdog_return: $reason"
+                lappend failures "return: $reason"
+            }
+            continue
+        }
         if {[catch {
             set data [watchdog_read_waves $waves $watchdog_columns $watchdog_vectors]
             watchdog_figures $data $vdd $guarded $watchdog_settle $watchdog_fit_min
@@ -528,7 +759,7 @@ proc watchdog_main {argv} {
         if {$guarded && ![dict get $figures pump_disabled]} {
             set never 1
         }
-        if {$guarded && $plain eq ""} {
+        if {$guarded && $plain in {"" return}} {
             set plain $case
             foreach key {pump_disabled_ns fb_cycles_to_disable vctrl_droop_mv_per_us vctrl_change_mv} {
                 if {[dict exists $figures $key]} {

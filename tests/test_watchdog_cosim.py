@@ -252,3 +252,163 @@ def test_section_nearest_temperature(tmp_path, main, other, run_temp, chosen):
     result = run(tmp_path, f"puts [dict get [watchdog_section {{{blocks}}} {run_temp}] temp_c]")
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == chosen
+
+
+# Return of the reference: four edges up to 70 ns, a gap of 8 periods, then edges every 20 ns
+# from 230 ns. FB is late by `late` for the first ten returned edges and 20 ps early after them.
+# vctrl sits at 1.0 V, 0.98 V from 100 ns, and climbs back to 1.0 V by `recover` (None: never).
+PERIOD = 20 * NS
+RETURN_AT = 230 * NS
+
+
+def return_waves(tmp_path, reenable=245 * NS, disable=100 * NS, late=3 * NS, lost=None,
+                 recover=630 * NS, end=RETURN_AT + 60 * PERIOD, ref_rises=None, settled=-20e-12):
+    time = np.arange(0, end + 0.01 * NS, 0.05 * NS)
+    if ref_rises is None:
+        ref_rises = [10 * NS, 30 * NS, 50 * NS, 70 * NS] + list(np.arange(RETURN_AT, end - 1 * NS, PERIOD))
+    ref = square(time, ref_rises, 10 * NS)
+    returned = [edge for edge in ref_rises if edge >= RETURN_AT]
+    fb_rises = list(np.arange(9.5 * NS, 71 * NS, PERIOD)) + list(89.5 * NS + 20.5 * NS * np.arange(6))
+    fb_rises += [edge + (late if index < 10 else settled) for index, edge in enumerate(returned)]
+    fb = square(time, fb_rises, 5 * NS)
+    enable = step(time, 10.5 * NS, False)
+    rtl = enable if disable is None else np.minimum(enable, step(time, disable, True))
+    if disable is not None and reenable is not None:
+        rtl = np.maximum(rtl, step(time, reenable, False))
+    vctrl = np.where(time < 100 * NS, 1.0, 0.98)
+    if recover is not None:
+        vctrl = np.where(time < RETURN_AT, vctrl,
+                         0.98 + 0.02 * np.clip((time - RETURN_AT) / (recover - RETURN_AT), 0, 1))
+    flag = np.zeros_like(time) if lost is None else step(time, lost, False)
+    path = tmp_path / "return.txt"
+    data = np.column_stack([time, ref, fb, rtl, rtl, flag, vctrl, vctrl])
+    np.savetxt(path, data, fmt="%.9e", header=HEADER, comments="")
+    return path
+
+
+RETURN_CALL = "watchdog_return_figures $data {vdd} 20e-9 50e-12 32 10e-3"
+
+
+def return_run(tmp_path, path, tail):
+    return run(tmp_path, f"set data [watchdog_read_waves {{{path}}} {COLUMNS} {VECTORS}]\n"
+                         f"set figures [{RETURN_CALL.format(vdd=VDD)}]\n{tail}")
+
+
+def return_figures(tmp_path, path):
+    result = return_run(tmp_path, path, "puts $figures")
+    assert result.returncode == 0, result.stderr
+    words = result.stdout.split()
+    return {key: float(value) for key, value in zip(words[0::2], words[1::2])}
+
+
+def return_verdict(tmp_path, path):
+    result = return_run(tmp_path, path, "puts [join [watchdog_return_verdict $figures] \\n]")
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def test_return_relocks(tmp_path):
+    path = return_waves(tmp_path)
+    result = return_figures(tmp_path, path)
+    assert result["gap_ns"] == pytest.approx(160, abs=0.01)
+    assert result["reference_stop_ns"] == pytest.approx(70, abs=0.01)
+    assert result["cycles_after_return"] == 60
+    assert result["pump_disabled_ns"] == pytest.approx(30, abs=0.05)
+    assert result["pump_reenabled_ns"] == pytest.approx(15, abs=0.05)
+    assert result["pump_gated_after_return"] == 0
+    assert result["lost_fb_low"] == 1
+    assert result["vctrl_gap_change_mv"] == pytest.approx(-20, abs=0.01)
+    assert result["phase_error_first_ps"] == pytest.approx(3000, abs=1)
+    assert result["phase_error_max_ps"] == pytest.approx(3000, abs=1)
+    assert result["phase_error_end_ps"] == pytest.approx(-20, abs=1)
+    assert result["relocked"] == 1
+    assert result["relock_cycles"] == 10
+    assert result["relock_ns"] == pytest.approx(200, abs=0.01)
+    assert result["vctrl_relock_v"] == pytest.approx((0.995 * 200 + 420) / 620, abs=2e-4)
+    assert return_verdict(tmp_path, path) == ""
+
+
+def test_return_early_feedback_sign(tmp_path):
+    result = return_figures(tmp_path, return_waves(tmp_path, late=-4 * NS))
+    assert result["phase_error_first_ps"] == pytest.approx(-4000, abs=1)
+    assert result["phase_error_max_ps"] == pytest.approx(4000, abs=1)
+
+
+def test_return_waits_for_vctrl(tmp_path):
+    # Phase within the window from the tenth edge, but vctrl climbs 20 mV over 80 periods: the
+    # 32-cycle mean first comes within 10 mV of 1.0 V in the window from edge 25 on.
+    path = return_waves(tmp_path, recover=RETURN_AT + 80 * PERIOD, end=RETURN_AT + 80 * PERIOD)
+    result = return_figures(tmp_path, path)
+    assert result["relock_cycles"] == 25
+    assert result["relock_ns"] == pytest.approx(500, abs=0.01)
+    assert result["vctrl_relock_v"] == pytest.approx(0.990125, abs=2e-5)
+
+
+def test_return_without_vctrl_recovery_fails(tmp_path):
+    path = return_waves(tmp_path, recover=None)
+    assert return_figures(tmp_path, path)["relocked"] == 0
+    assert "no relock in the 60 reference cycles" in return_verdict(tmp_path, path)
+
+
+def test_return_phase_outside_window_fails(tmp_path):
+    path = return_waves(tmp_path, settled=60e-12)
+    result = return_figures(tmp_path, path)
+    assert result["relocked"] == 0
+    assert result["phase_error_end_ps"] == pytest.approx(60, abs=1)
+    assert "no relock" in return_verdict(tmp_path, path)
+
+
+def test_return_pump_never_reenabled_fails(tmp_path):
+    path = return_waves(tmp_path, reenable=None)
+    assert return_figures(tmp_path, path)["pump_reenabled"] == 0
+    assert return_verdict(tmp_path, path) == "the pump was never enabled again after the reference came back"
+
+
+def test_return_pump_reenabled_in_gap_fails(tmp_path):
+    path = return_waves(tmp_path, reenable=200 * NS)
+    assert return_figures(tmp_path, path)["pump_reenabled_ns"] == pytest.approx(-30, abs=0.05)
+    assert "enabled again 30.0 ns before" in return_verdict(tmp_path, path)
+
+
+def test_return_pump_not_disabled_fails(tmp_path):
+    path = return_waves(tmp_path, disable=None)
+    assert return_figures(tmp_path, path)["pump_disabled"] == 0
+    assert "did not disable the pump" in return_verdict(tmp_path, path)
+
+
+def test_return_lost_fb_fails(tmp_path):
+    path = return_waves(tmp_path, lost=300 * NS)
+    assert return_figures(tmp_path, path)["lost_fb_low"] == 0
+    assert "lost_fb rose" in return_verdict(tmp_path, path)
+
+
+@pytest.mark.parametrize("rises, gaps", [
+    ([10 * NS, 30 * NS, 50 * NS, 70 * NS, 90 * NS], 0),
+    ([10 * NS, 70 * NS, 90 * NS, 150 * NS, 170 * NS], 2)])
+def test_return_needs_one_gap(tmp_path, rises, gaps):
+    path = return_waves(tmp_path, ref_rises=rises, end=400 * NS)
+    result = return_run(tmp_path, path, "puts $figures")
+    assert result.returncode != 0
+    assert f"{gaps} gaps between reference edges" in result.stderr
+
+
+def test_return_garbled_row_fails(tmp_path):
+    path = return_waves(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = return_run(tmp_path, path, "puts $figures")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_phase_errors_pair_nearest_edges(tmp_path):
+    result = run(tmp_path, "puts [watchdog_phase_errors {0 20 40 60} {1 18 41.5 50 59}]")
+    assert result.returncode == 0, result.stderr
+    assert [float(value) for value in result.stdout.split()] == pytest.approx([1, -2, 1.5, -1])
+
+
+def test_phase_errors_without_feedback_fail(tmp_path):
+    result = run(tmp_path, "puts [watchdog_phase_errors {0 20} {}]")
+    assert result.returncode != 0
+    assert "no feedback edges" in result.stderr
