@@ -10,7 +10,7 @@ set watchdog_after_stop 1.5e-6
 set watchdog_settle 100e-9
 set watchdog_fit_min 300e-9
 set watchdog_gap_periods 8
-set watchdog_return_cycles 125
+set watchdog_return_cycles 150
 set watchdog_relock_error 50e-12
 set watchdog_relock_cycles 32
 set watchdog_relock_band 10e-3

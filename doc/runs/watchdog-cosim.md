@@ -6,9 +6,10 @@ drags vctrl down (DR-7). `pll_watchdog` runs on FB. It raises `ref_missed` after
 period with no reference edge and `lost_fb` after 16, and `pll_logic` gates the pump with
 `cp_en = cp_en_sequencer && !lost_fb && !ref_missed` ("Start-up logic and registers", section
 Reference watchdog). The first run below was made before `ref_missed` existed, when the gate was
-`cp_en_sequencer && !lost_fb`. The logic bench checks the watchdog in RTL alone. This run puts the same RTL on the transistor core at the
-corner where the held vctrl droops fastest (RV-7 gives 1.4 mV/us at ff, 125 C, 1.71 V, code 16), so
-that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the core's own FB.
+`cp_en_sequencer && !lost_fb`. The logic bench checks the watchdog in RTL alone. This run puts the same RTL on the transistor core, so
+that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the core's own FB. It
+runs at tt and ss at their own settings, and at ff at 125 C and 1.71 V, the corner where the held
+vctrl droops fastest (RV-7 gives 1.4 mV/us there at code 16).
 
 ## What runs
 
@@ -29,12 +30,15 @@ the closed cycles before the stop are therefore not gated.
 
 The run has three steps, all at N = 20:
 
-1. Band and code come from `python3 -m pllmodel.calibration` on the committed ff block table
-   (`tests/cases/blocks_ff.json`, measured at 1.89 V and -40 C), which gives band 2 and code 19.
-   The start voltage is where band 2 of the same table's 125 C ring section gives 1 GHz, 1.0884 V.
-   This is the case of R2-1, calibrated at the cold end and run at the hot one, and it puts vctrl
-   near the top of the window, where RV-7's reverse conduction is largest. Calibrated on the
-   table's 125 C sections, the logic would choose band 1 and code 17 at 0.965 V.
+1. Band and code come from `python3 -m pllmodel.calibration` on the committed block table of the
+   run's corner (`tests/cases/blocks_tt.json`, `blocks_ss.json` or `blocks_ff.json`). The start
+   voltage is where that band of the table's ring section nearest the run's temperature gives
+   1 GHz. This gives band 0, code 16 and 0.8859 V at tt (27 C section), and band 0, code 21 and
+   1.0395 V at ss (125 C section). The ff table was measured at 1.89 V and -40 C and gives band 2
+   and code 19, and its 125 C section puts the start at 1.0884 V. This is the case of R2-1,
+   calibrated at the cold end and run at the hot one, and it puts vctrl near the top of the
+   window, where RV-7's reverse conduction is largest. Calibrated on the table's 125 C sections,
+   the logic would choose band 1 and code 17 at 0.965 V.
 2. A 14.6-cycle lead-in with the pump off starts the core at that voltage (`loop_lead`). When its
    output is 0.5% or more off 1 GHz, a second lead-in of 8 cycles moves C1 by the table's gain.
 3. A restart from the last lead-in's node voltages: one reference edge clears the PFD, four
@@ -44,6 +48,15 @@ The run has three steps, all at N = 20:
    RTL's output, to show what the watchdog prevents. It is left out when the guarded case never
    disabled the pump, because it would then repeat that run.
 
+In the case `return` the reference stops low as in `low`, and its next rising edge comes 8
+periods (160 ns) after the last one, on the old 20 ns grid, so 7 edges are missing. By then the
+fast gate has turned the pump off, and `lost_fb` is still 11 feedback edges away. The reference
+then runs on for 150 cycles (3 us), and the loop must relock within them. We call the loop
+relocked from the first reference edge of 32 in a row whose nearest feedback edge is within
+50 ps of it, when the mean vctrl over those 32 cycles is also within 10 mV of vctrl at the stop.
+The relock time runs from the first returned edge to the first edge of that stretch. The phase
+error is the time from a reference edge to the nearest feedback edge, positive when FB is late.
+
 Without the fast gate the watchdog needs 19 feedback edges after the last reference edge before
 the pump turns off: 16 quiet cycles, and three for the Gray count to pass the synchroniser and be
 seen as unchanged. With it, the pump turns off on the second feedback edge after the last
@@ -52,21 +65,28 @@ reference edge, and `lost_fb` still rises after 19.
 ## Command
 
 ```
-make watchdog-cosim
+make watchdog-cosim CORNER=tt
 ```
 
 which writes `build/cosim/watchdog.toml` (the loop's configuration and one command bench, `tclsh
 benches/watchdog_cosim.tcl`, with every leaf cell) and runs
 
 ```
-signoff sim build/cosim/watchdog.toml watchdog_cosim --corner ff --at temp=125 --at vdd=1.71
+signoff sim build/cosim/watchdog.toml watchdog_cosim --corner tt --out build/signoff/watchdog_tt
 ```
 
-`WATCHDOG_CASES` picks the cases (default `low unguarded high`). The bench exits non-zero when a
-guarded case never disables the pump, when the hold after the pump is disabled is shorter than 300
-ns, when `lost_fb` never rises after the reference stops in a guarded case, or when a waveform is
-missing or cannot be read. The last of these conditions, and the figures `lost_fb_ns` and
-`fb_cycles_to_lost`, came with the fast gate.
+`CORNER` is tt, ss or ff. Without it the target runs ff at 125 C and 1.71 V, as it always did
+(`--corner ff --at temp=125 --at vdd=1.71`). The bench reads the block table of the run's corner,
+or the table given as its argument. `WATCHDOG_CASES` picks the cases (default `low unguarded high
+return`) and `WATCHDOG_OUT` the run folder, whose path must be in lower case (note "Co-simulation
+image lost in a folder with capitals"). The bench exits non-zero when a guarded case never
+disables the pump, when the hold after the pump is disabled is shorter than 300 ns, when
+`lost_fb` never rises after the reference stops in a guarded case, or when a waveform is missing
+or cannot be read. The last of these conditions, and the figures `lost_fb_ns` and
+`fb_cycles_to_lost`, came with the fast gate. The case `return` fails when the pump is not
+disabled in the gap, is enabled again before the reference comes back or never, when `lost_fb`
+rises, or when the loop does not relock within the 150 cycles. Its figures are printed as
+`return_NAME`.
 
 ## Runs
 
