@@ -16,8 +16,8 @@ set watchdog_relock_cycles 32
 set watchdog_relock_band 10e-3
 set watchdog_trim_limit 0.005
 set watchdog_sources {rtl/pll_pkg.sv rtl/pll_reset_sync.sv rtl/pll_watchdog.sv benches/cosim/watchdog_top.sv}
-set watchdog_columns {ref fb cpen rtlcpen lostfb vctrl vc1}
-set watchdog_vectors {v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1)}
+set watchdog_columns {ref fb cpen rtlcpen lostfb vctrl vc1 fbpfd}
+set watchdog_vectors {v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1) v(xcore.fbpfd)}
 
 proc watchdog_is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
@@ -291,7 +291,9 @@ proc watchdog_verdict {figures guarded fit_min} {
 
 # Return of the reference
 
-# Signed time from each reference edge to the nearest feedback edge, positive when FB is late
+# Signed time from each reference edge to the nearest feedback edge, positive when FB is late.
+# The feedback edges are taken at the PFD's input (fbpfd), because the core's FB output, the
+# watchdog's clock, lags it by about 170 ps at tt.
 proc watchdog_phase_errors {ref_edges fb_edges} {
     if {[llength $fb_edges] == 0} {
         error "no feedback edges after the reference came back"
@@ -432,7 +434,7 @@ proc watchdog_return_figures {waves vdd period limit cycles band} {
     dict set figures lost_fb_low [expr {!$raised}]
 
     # phase error and relock after the return
-    set fb_edges [watchdog_crossings $times [dict get $waves fb] $half rise]
+    set fb_edges [watchdog_crossings $times [dict get $waves fbpfd] $half rise]
     set errors [watchdog_phase_errors $returned $fb_edges]
     set largest 0.0
     foreach value $errors {

@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "watchdog_cosim.tcl"
 
 VDD = 1.8
-COLUMNS = "{ref fb cpen rtlcpen lostfb vctrl vc1}"
-VECTORS = "{v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1)}"
-HEADER = "time v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1)"
+COLUMNS = "{ref fb cpen rtlcpen lostfb vctrl vc1 fbpfd}"
+VECTORS = "{v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1) v(xcore.fbpfd)}"
+HEADER = "time v(ref) v(fb) v(cpen) v(rtlcpen) v(lostfb) v(xcore.vctrl) v(xcore.vc1) v(xcore.fbpfd)"
 NS = 1e-9
 
 
@@ -52,7 +52,8 @@ def waves(tmp_path, disable=400 * NS, core_follows=True, droop=1.4e-3 / 1e-6, en
         lost = disable
     flag = np.zeros_like(time) if lost is None else step(time, lost, False)
     path = tmp_path / "waves.txt"
-    data = np.column_stack([time, ref, fb, cpen, rtl, flag, vctrl, vctrl + 0.001])
+    fbpfd = square(time, np.arange(9.33 * NS, end, 20 * NS), 10 * NS)
+    data = np.column_stack([time, ref, fb, cpen, rtl, flag, vctrl, vctrl + 0.001, fbpfd])
     np.savetxt(path, data, fmt="%.9e", header=HEADER, comments="")
     return path
 
@@ -208,7 +209,7 @@ def test_short_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = " ".join(lines[100].split()[:-1])
     path.write_text("\n".join(lines) + "\n")
-    fails(tmp_path, path, "expected 8")
+    fails(tmp_path, path, "expected 9")
 
 
 def test_wrong_header_fails(tmp_path):
@@ -255,7 +256,8 @@ def test_section_nearest_temperature(tmp_path, main, other, run_temp, chosen):
 
 
 # Return of the reference: four edges up to 70 ns, a gap of 8 periods, then edges every 20 ns
-# from 230 ns. FB is late by `late` for the first ten returned edges and 20 ps early after them.
+# from 230 ns. FB at the PFD is late by `late` for the first ten returned edges and 20 ps early
+# after them, and the core's FB output lags it by 170 ps.
 # vctrl sits at 1.0 V, 0.98 V from 100 ns, and climbs back to 1.0 V by `recover` (None: never).
 PERIOD = 20 * NS
 RETURN_AT = 230 * NS
@@ -270,7 +272,8 @@ def return_waves(tmp_path, reenable=245 * NS, disable=100 * NS, late=3 * NS, los
     returned = [edge for edge in ref_rises if edge >= RETURN_AT]
     fb_rises = list(np.arange(9.5 * NS, 71 * NS, PERIOD)) + list(89.5 * NS + 20.5 * NS * np.arange(6))
     fb_rises += [edge + (late if index < 10 else settled) for index, edge in enumerate(returned)]
-    fb = square(time, fb_rises, 5 * NS)
+    fbpfd = square(time, fb_rises, 5 * NS)
+    fb = square(time, np.asarray(fb_rises) + 170e-12, 5 * NS)
     enable = step(time, 10.5 * NS, False)
     rtl = enable if disable is None else np.minimum(enable, step(time, disable, True))
     if disable is not None and reenable is not None:
@@ -281,7 +284,7 @@ def return_waves(tmp_path, reenable=245 * NS, disable=100 * NS, late=3 * NS, los
                          0.98 + 0.02 * np.clip((time - RETURN_AT) / (recover - RETURN_AT), 0, 1))
     flag = np.zeros_like(time) if lost is None else step(time, lost, False)
     path = tmp_path / "return.txt"
-    data = np.column_stack([time, ref, fb, rtl, rtl, flag, vctrl, vctrl])
+    data = np.column_stack([time, ref, fb, rtl, rtl, flag, vctrl, vctrl, fbpfd])
     np.savetxt(path, data, fmt="%.9e", header=HEADER, comments="")
     return path
 
