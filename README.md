@@ -187,11 +187,15 @@ CI, both run again at commit `b97a3d5` with the logic's own FB copy. In `make lo
 product's edge counter and lock detector watch a settling run of 1300 reference cycles, and raised
 lock after its four windows, 20.48 us after closing, at tt (`doc/runs/lock-cosim.md`; ss and ff
 have not run with the present design). In `make watchdog-cosim` the product's watchdog gates the
-pump of the whole transistor core at ff, 125 C and 1.71 V while the reference is stopped. The
-pump was off 46.6 ns after the last reference edge with the reference stopped low or high, and
-vctrl ended 17.0 mV low, against 965 mV without the watchdog (`doc/runs/watchdog-cosim.md`,
-`watchdog-cases` in `signoff/pending`). Its first run, before the fast gate (`ref_missed`), had
-failed: the held DN slowed the ring faster than the watchdog counted.
+pump of the whole transistor core while the reference is stopped, at tt, ss or ff (ff at 125 C
+and 1.71 V). At commit `9c5e0b6` the pump was off 47.2, 44.8 and 46.6 ns after the reference
+stopped low at tt, ss and ff, and vctrl ended 8.5, 8.9 and 17.0 mV low. At ff, with the RTL of
+`b97a3d5`, the watchdog saved 948 mV against the run without it. In the case `return` at tt the
+reference came back after 160 ns and the pump was enabled again 33.4 ns later, but the bench
+failed its relock rule because it read the phase error at the core's FB output, 170.7 ps behind
+the PFD. The corrected bench has not run (`doc/runs/watchdog-cosim.md`, `watchdog-cases` in
+`signoff/pending`). The first run, before the fast gate (`ref_missed`), had failed: the held DN
+slowed the ring faster than the watchdog counted.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -303,7 +307,7 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min | `b97a3d5` in a folder with capitals, locked 20.48 us after closing |
-| `make watchdog-cosim` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, at ff 125 C 1.71 V, recorded in `doc/runs/watchdog-cosim.md` | 105 min, 87 min | `b97a3d5` in a folder with capitals, the pump disabled 46.6 ns after the reference stopped, low or high |
+| `make watchdog-cosim CORNER=tt` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, and in the case `return` back after 160 ns, at tt, ss or ff (ff at 125 C 1.71 V by default), recorded in `doc/runs/watchdog-cosim.md` | 32.3 min, 32.0 CPU-min (case `low` alone, beside three other runs) | `9c5e0b6`, the pump disabled 47.2 ns after the reference stopped low, vctrl 8.5 mV low at the end |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 3.5 min on two threads, 5.6 CPU-min | `4a61450` (the code of `20b224b`) in a folder with capitals, the flow rows met with the figures of the CI run |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
 | `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |

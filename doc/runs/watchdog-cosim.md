@@ -6,10 +6,11 @@ drags vctrl down (DR-7). `pll_watchdog` runs on FB. It raises `ref_missed` after
 period with no reference edge and `lost_fb` after 16, and `pll_logic` gates the pump with
 `cp_en = cp_en_sequencer && !lost_fb && !ref_missed` ("Start-up logic and registers", section
 Reference watchdog). The first run below was made before `ref_missed` existed, when the gate was
-`cp_en_sequencer && !lost_fb`. The logic bench checks the watchdog in RTL alone. This run puts the same RTL on the transistor core, so
-that the pump, the PFD and the ring answer the RTL, and the RTL's clock is the core's own FB. It
-runs at tt and ss at their own settings, and at ff at 125 C and 1.71 V, the corner where the held
-vctrl droops fastest (RV-7 gives 1.4 mV/us there at code 16).
+`cp_en_sequencer && !lost_fb`. The logic bench checks the watchdog in RTL alone. This run puts
+the same RTL on the transistor core, so that the pump, the PFD and the ring answer the RTL, and
+the RTL's clock is the core's own FB. It runs at tt and ss at their own settings, and at ff at
+125 C and 1.71 V, the corner where the held vctrl droops fastest (RV-7 gives 1.4 mV/us there at
+code 16).
 
 ## What runs
 
@@ -52,10 +53,12 @@ In the case `return` the reference stops low as in `low`, and its next rising ed
 periods (160 ns) after the last one, on the old 20 ns grid, so 7 edges are missing. By then the
 fast gate has turned the pump off, and `lost_fb` is still 11 feedback edges away. The reference
 then runs on for 150 cycles (3 us), and the loop must relock within them. We call the loop
-relocked from the first reference edge of 32 in a row whose nearest feedback edge is within
-50 ps of it, when the mean vctrl over those 32 cycles is also within 10 mV of vctrl at the stop.
-The relock time runs from the first returned edge to the first edge of that stretch. The phase
-error is the time from a reference edge to the nearest feedback edge, positive when FB is late.
+relocked from the first reference edge of 32 in a row whose nearest feedback edge at the PFD's
+input (`xcore.fbpfd`) is within 50 ps of it, when the mean vctrl over those 32 cycles is also
+within 10 mV of vctrl at the stop. The relock time runs from the first returned edge to the
+first edge of that stretch. The phase error is the time from a reference edge to the nearest
+feedback edge, positive when FB is late. The core's FB output, which clocks the watchdog, lags
+the PFD's input by 170.7 ps at tt, so it cannot serve for the phase error.
 
 Without the fast gate the watchdog needs 19 feedback edges after the last reference edge before
 the pump turns off: 16 quiet cycles, and three for the Gray count to pass the synchroniser and be
@@ -78,7 +81,8 @@ signoff sim build/cosim/watchdog.toml watchdog_cosim --corner tt --out build/sig
 `CORNER` is tt, ss or ff. Without it the target runs ff at 125 C and 1.71 V, as it always did
 (`--corner ff --at temp=125 --at vdd=1.71`). The bench reads the block table of the run's corner,
 or the table given as its argument. `WATCHDOG_CASES` picks the cases (default `low unguarded high
-return`) and `WATCHDOG_OUT` the run folder, whose path must be in lower case (note "Co-simulation
+return`) and `WATCHDOG_OUT` the run folder (default `build/signoff/watchdog_CORNER`), whose path
+must be in lower case (note "Co-simulation
 image lost in a folder with capitals"). The bench exits non-zero when a guarded case never
 disables the pump, when the hold after the pump is disabled is shorter than 300 ns, when
 `lost_fb` never rises after the reference stops in a guarded case, or when a waveform is missing
@@ -173,7 +177,7 @@ then on the ring ran with a period 1.9% longer than before the stop, so the watc
 clock, and `lost_fb` rose on the 19th feedback edge, as in the logic bench. No unguarded or `high`
 case was run.
 
-### ff, 125 C, 1.71 V, with the present RTL and the FB copy, started 00:44 UTC
+### ff, 125 C, 1.71 V, with the restructured check and the FB copy, started 00:44 UTC
 
 `make watchdog-cosim` in a fresh clone under `/work/rel/relH` at commit `b97a3d5`: the fast check
 as restructured for timing, divcnt's FB copy for the logic, the symmetric PFD. One core, beside
@@ -207,6 +211,100 @@ Without the watchdog the held DN pulls vctrl down by 965 mV and the ring slows u
 edges have come in the 1.5 us, so the watchdog saves 948 mV. Other corners and the reference's
 return with its relock have not run on transistors.
 
+### tt, ss and ff (125 C, 1.71 V), reference stopped low, started 14:38 UTC
+
+`WATCHDOG_CASES=low make watchdog-cosim CORNER=C WATCHDOG_OUT=build/signoff/watchdog_C_low` for C
+= tt, ss and ff, started within 16 s of each other at commit `9c5e0b6`, which holds the RTL with
+the registered falling-edge samples (`gray_fall` against `gray_last`). The three ran side by side,
+one core each, beside other jobs on this machine. Extracted PFD and pump, every other block
+schematic. Every run exited with 0.
+
+| Figure | tt | ss | ff, 125 C, 1.71 V |
+|---|---|---|---|
+| band, code, start voltage | 0, 16, 0.8859 V | 0, 21, 1.0395 V | 2, 19, 1.0884 V |
+| lead-in off N f_ref, and after the second lead-in | +0.980%, +0.034% at 0.8810 V | +0.641%, +0.061% at 1.0347 V | +0.361% at 1.0888 V, none needed |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 47.23 ns | 44.76 ns | 46.64 ns |
+| feedback edges up to the disable (`fb_cycles_to_disable`) | 3 | 3 | 2 |
+| `lost_fb` raised after the last reference edge (`lost_fb_ns`) | 376.4 ns | 373.1 ns | 394.7 ns |
+| feedback edges up to `lost_fb` (`fb_cycles_to_lost`) | 19 | 19 | 19 |
+| feedback edges in the 1.5 us after the last reference edge | 74 | 74 | 73 |
+| feedback period before the stop, and at the end | 19.990 ns, 20.330 ns | 19.983 ns, 20.205 ns | 19.935 ns, 20.294 ns |
+| vctrl at the last reference edge | 0.8809 V | 1.0346 V | 1.0881 V |
+| vctrl at the end | 0.8724 V | 1.0257 V | 1.0711 V |
+| vctrl change from the stop to the end (`vctrl_change_mv`) | -8.5 mV | -8.9 mV | -17.0 mV |
+| lowest vctrl | 0.7163 V | 0.7985 V | 0.8114 V |
+| hold after the disable, less 100 ns of settling | 1353 ns | 1355 ns | 1353 ns |
+| droop over the hold (`vctrl_droop_mv_per_us`, `vc1_droop_mv_per_us`) | 0.0007 mV/us, under 0.0001 mV/us | 0.0038 mV/us, 0.0034 mV/us | 0.034 mV/us, 0.033 mV/us |
+| lead-ins, restart (wall time, time points) | 249 s; 1675 s, 148,949 | 218 s; 1504 s, 140,022 | 194 s; 1582 s, 141,349 |
+| whole make target (wall) | 32.3 min | 28.9 min | 29.8 min |
+
+At tt and ss the core's FB output was 145 ps and 179 ps behind REF at the stop, so the feedback
+edge of the last closed cycle came just after the last reference edge and is counted in
+`fb_cycles_to_disable`. At ff it came 35 ps before it. The FB output lags the PFD's own FB input
+(170.7 ps at tt, see the return run below), so these are not the PFD's phase errors. In all three runs the pump was turned off
+on the second feedback edge that met no reference edge, 2.05 ns after it (45.18 ns after the stop
+at tt, 42.70 ns at ss, 44.58 ns at ff, read from the runs' waveforms `watchdog_low.txt`). The ff
+run gives the figures of the run at `b97a3d5` to within 0.01 ns and 0.01 mV, so the registered
+samples act on the same cycle as the check before them. The slow check raised `lost_fb` on the
+19th feedback edge at every corner. Over the hold vctrl stayed within 0.04 mV/us of flat, far
+below RV-7's 1.4 mV/us.
+
+### tt, reference away for 8 periods and back, started 14:54 UTC
+
+`WATCHDOG_CASES=return make watchdog-cosim CORNER=tt WATCHDOG_OUT=build/signoff/watchdog_tt_return`
+at commit `e65d076`, beside the three runs above and then the ss run of the case `high`, one core,
+with other jobs on this machine. Extracted PFD and pump, every other block schematic. The lead-ins
+came out as in the tt run above (+0.980%, then +0.034% at 0.8810 V, 246 s). The bench exited with
+1 after 68.6 minutes, because its relock rule was never met. That was a fault of the bench at
+this commit, which read the phase error at the core's FB output and not at the PFD.
+
+| Figure | return |
+|---|---|
+| gap from the last reference edge to the first returned one (`gap_ns`) | 160 ns |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 47.23 ns |
+| pump enabled again after the first returned edge (`pump_reenabled_ns`) | 33.39 ns |
+| pump gated again after that (`pump_gated_after_return`) | never |
+| `lost_fb` stayed low (`lost_fb_low`) | yes |
+| vctrl at the stop, and its change over the gap (`vctrl_gap_change_mv`) | 0.8809 V, -8.5 mV |
+| vctrl at the end, 3 us after the return | 0.8807 V |
+| phase error at the first returned edge, read at FB (`phase_error_first_ps`) | -9317 ps |
+| mean phase error over the last 32 cycles, read at FB (`phase_error_end_ps`) | +172.7 ps |
+| relock by the rule, read at FB (`relocked`) | no |
+| restart (wall time, time points) | 3860 s, 311,129 |
+
+The pump went off on the same feedback edge as in the `low` run at tt. The first reference edge
+came back 9.3 ns after a feedback edge, so the PFD saw FB early by almost half a period. The
+falling-edge sample after the first FB edge of the return saw the new count, and the pump was
+enabled on the next rising edge of FB, 31.3 ns after the return, through the same 2.05 ns of
+bridges as before. The loop then pulled FB later (vctrl down to 0.771 V under DN), the phase
+error crossed zero at the 8th returned edge, overshot to +1.57 ns at the 15th and then decayed
+with the slow tail. C1 ended 0.3 mV below its value at the stop.
+
+The error read at FB settled at +170 ps, not near zero. A scratch run of the first 130 ns of the
+same deck (`ngspice -b` at 16:03 UTC on a copy of the run's `watchdog_return.sp` with the stop at
+130 ns and `v(fb)` and `v(xcore.fbpfd)` saved, with the run's start-up file, 2.6 minutes, not
+kept) showed FB 170.7 ps behind the PFD's input on every one of its 7 edges, within 0.3 ps. With
+that offset taken off every FB edge of the run's waveform, the bench's own
+`watchdog_phase_errors` and `watchdog_relock` give a first phase error of -9487 ps at the PFD, a
+relock from the returned edge 84 periods after the first (1680 ns after the return, mean vctrl
+0.8807 V over its 32 cycles) and a mean error of +2.0 ps over the last 32 cycles. These figures assume the offset stayed the same over the run.
+The bench was corrected at commit `c5e1e1e` to read `xcore.fbpfd` and save it. The corrected bench
+has not run on transistors.
+
+### ss, reference stopped high, started 15:18 UTC
+
+`WATCHDOG_CASES=high make watchdog-cosim CORNER=ss WATCHDOG_OUT=build/signoff/watchdog_ss_high` at
+commit `e65d076`, whose changes since `9c5e0b6` add the case `return` and leave the other cases'
+decks as they were. One core, beside the tt run of the case `return` and other jobs. Extracted PFD
+and pump, every other block schematic. The lead-ins came out as in the ss run above (+0.641%, then
++0.061% at 1.0347 V, 266 s), and the bench exited with 0 after 36.2 minutes.
+
+The run follows the `low` run at ss to 0.01 ns and 0.01 mV: the pump was disabled 44.77 ns after
+the last reference edge (`fb_cycles_to_disable` 3, as explained above), `lost_fb` rose after
+373.1 ns on the 19th feedback edge, 74 feedback edges came in the 1.5 us, vctrl went from 1.0346
+to 1.0257 V (-8.9 mV, lowest 0.7985 V), and it drooped by 0.0039 mV/us (C1 0.0034 mV/us) over
+1355 ns of hold. The restart took 1895 s for 140,006 time points.
+
 ### Scratch run at ff, -40 C, 1.89 V
 
 Before the hot run the same restart was run from a short Tcl driver that called the procedures of
@@ -234,17 +332,23 @@ droops by 0.030 mV/us, well under RV-7's 1.4 mV/us, which was computed for code 
 top (1.15 V), where the pump's reverse conduction is largest. Here vctrl sits at 1.067 V with code
 19, so the two figures are not of the same point.
 
-## What the run does not show
+With the registered falling-edge samples (runs of 14:38 and 15:18 UTC) the pump goes off on the
+second feedback edge without a reference edge at tt, ss and ff, 44.8 to 47.2 ns after the last
+reference edge, and vctrl ends 8.5 mV (tt), 8.9 mV (ss) and 17.0 mV (ff, 125 C, 1.71 V) low, with
+the reference stopped low and, at ss, high. Over the hold the droop is 0.0007, 0.0038 and
+0.034 mV/us. When the reference came back after 160 ns at tt, the pump was enabled again 33.4 ns
+after the first returned edge and `lost_fb` stayed low, as DR-7 asks. The bench's relock rule
+was not met in that run, because it read the phase error at the core's FB output (see the run).
 
-- The reference stopped high, and the unguarded case, with the fast gate. Only `low` was run.
-- The reference coming back: the relock, the lock detector's loss of lock and any restart.
-- `pll_logic` as a whole. Only the watchdog and the pump gate run in Icarus, and the sequencer's
-  enable is a source in the deck, so `lost_ref` and the restart that it starts are not exercised.
-- Other corners, bands, codes and ratios than those named above.
-- The PFD's inner nodes, so the reason why DN let go at 1.20 and 1.26 us is open.
+## What the runs do not show
 
-After this run the fast check was restructured for timing: the comparison of the new sample with
-the last one moved to the falling edge of FB, so the half-period path to the rising edge carries
-no logic (the slow corner's setup slack on it went from -0.03 to 0.64 ns in the flow bench). The
-comparison, its inputs and the cycle on which `ref_missed` rises are the same, and the logic bench
-gave the same results, but the transistor run has not been repeated with it.
+- The corrected return bench (`c5e1e1e`, phase error at `xcore.fbpfd`) on transistors, so the
+  relock after the return rests on the re-read of the tt run above. The return at ss and ff.
+- The unguarded case at tt and ss, and the reference stopped high at tt and ff with the present
+  RTL (the high case at ff ran at `b97a3d5`).
+- The lock detector's loss of lock, `lost_ref` and the restart that it starts: only the watchdog
+  and the pump gate run in Icarus, and the sequencer's enable is a source in the deck.
+- `pll_logic` as a whole, and with it the gap detector and the stall gate.
+- Other bands, codes and ratios than those named above, and ff at its own -40 C and 1.89 V with
+  the watchdog (only the scratch run before the fast gate).
+- The PFD's inner nodes, so the reason why DN let go at 1.20 and 1.26 us in the first run is open.
