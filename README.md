@@ -26,10 +26,9 @@ simulations at the same corner. The PFD and the pump are simulated from their dr
 (Magic extraction, capacitance only) in every bench that holds them; every other block is its
 schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated
 wire loads). The source column says which. The figures come from the clean-clone run of `.ci/run`
-at commit `20b224b` (`signoff run signoff/pll.toml`). Against the run at `7b8fe60` only the
-transistor run's figures (spur, power and the model's agreement), the output driver's shortest
-pulse, the logic bench and the flow moved, with the second flop of the output select, the held
-run that now restarts from a lead-in, and the logic's changes. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
+at commit `b6e3144` (`signoff run signoff/pll.toml`). Against the run at `20b224b` only the
+flow's slack moved, with the watchdog's comparison of two registered samples; every other figure
+is the same to the digits printed here. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C)
 and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not built.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
@@ -49,7 +48,7 @@ and ff (1.89 V, -40 C). `signoff/pending` lists every row that is not met or not
 | Lock on transistors | locked | locked | locked | locked | loop, both runs, PFD and pump extracted |
 | Model against transistors after a phase step | 20% or less | 2.35% | 7.00% | 2.86% | loop, transistor run's 300 ps step against the model |
 | Logic bench failed checks, cases, unknown outputs after reset | 0, 6 or more, 0 | 0, 45, 0 | | | logic, RTL in Icarus |
-| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.28 / 0.23 ns slow, 0.68 / 0.11 ns fast; 0 | | | flow, routed logic |
+| Logic through the OpenROAD flow: setup / hold slack, slow and fast corners, 5% derate; route violations | 0 ns or more; 0 | 0.33 / 0.31 ns slow, 0.70 / 0.12 ns fast; 0 | | | flow, routed logic |
 
 The jitter is an estimate from `.noise` of the pump, the filter resistor, the regulator and a ring
 stage and from the ring's impulse sensitivity function measured with charge kicks, integrated by
@@ -136,7 +135,7 @@ every wire placed by coordinates. `signoff/pfdcp.toml` judges them as laid out: 
 full rules and the kit's KLayout deck, LVS by netgen, and the two rows of the drawn front end on
 the extracted netlists (capacitance only). `signoff/pll.toml` simulates the same extracted
 netlists of pfd and cp in every bench that uses them. The figures are from the clean-clone run at
-`20b224b`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
+`b6e3144`, where `signoff run signoff/pfdcp.toml` signed off with PASS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
@@ -206,21 +205,29 @@ flow for sky130_fd_sc_hd in `build/flow/`, with the slow (ss, 100 C, 1.60 V) and
 1.95 V) Liberty, a 5% derate, REF timed at 20 ns and FB at 5 ns with its real high time of one
 counter clock (1.09 ns), and the synchronisers' crossings bounded by one FB period
 (`flow/pll_logic.sdc`). The flow bench of `signoff/pll.toml` runs it and reads the figures from
-the flow's own reports. In the clean-clone run at `20b224b` the bench took 292 s on two threads
+the flow's own reports. In the clean-clone run at `b6e3144` the bench took 338 s on two threads
 and gave:
 
 | Figure | Value |
 |---|---|
-| Setup and hold slack, slow | 0.278 and 0.235 ns |
-| Setup and hold slack, fast | 0.683 and 0.106 ns |
+| Setup and hold slack, slow | 0.334 and 0.307 ns |
+| Setup and hold slack, fast | 0.701 and 0.125 ns |
 | Route violations (DRC and antenna) | 0 |
-| Cells | 2,666 placed, 28,141 um2, 41% of a 280 x 280 um die |
+| Cells | 2,667 placed, 28,215 um2, 41% of a 280 x 280 um die |
 
 In the clean-clone run at `802a235`, before the watchdog's fast check moved its comparison to the
 falling edge of FB, the slow corner's setup slack was -0.03 ns on the half-period path of that
 check, so that run failed `flow_setup_slow`. With FB's real high time the slow corner's worst
-setup path is the FB domain's reset release into `gray_fall`, a falling-edge flop, which gets
+setup path is the FB domain's reset release into `gray_last`, a falling-edge flop, which gets
 FB's 1.09 ns high time.
+
+At each corner the flow also writes every path between REF and FB with its launch, arrival and
+capture times (`6_crossings_slow.rpt` and `6_crossings_fast.rpt` beside its timing reports), and
+the bench fails when one of them ends outside the declared synchronisers; in the run at `b6e3144`
+each corner listed 27, all declared. `make delays` turns the watchdog's paths from its REF count
+into its samples on FB into the leads by which the logic bench's plant drives FB's edges early
+(`tests/cases/logic_delays.json`, from `make flow` at `501e586`), so that the zero-delay RTL
+samples the count as the routed netlist does (`doc/logic.md`, section Verification).
 The routed block is in `doc/plots/logic_routed.png`.
 
 ### Planted faults
@@ -234,7 +241,7 @@ The routed block is in `doc/plots/logic_routed.png`.
 | Pump output wire landed on the drain of the diode MND in the layout | `tests/faults/cp-layout-output-drain.patch` | LVS of cp in `signoff/pfdcp.toml` |
 | Loop filter's C1 given 2 units instead of 22 (a dropped digit in its multiplier) | `tests/faults/lpf-c1-units.patch` | `phase_margin_at_limit`, a row from the model (15.7 to 26.5 degrees against 55 at tt, ss and ff, margin bench) |
 
-The figures are those of the faults in the clean-clone run at `20b224b`. The balancing-capacitor
+The figures are those of the faults in the clean-clone run at `b6e3144`. The balancing-capacitor
 fault has an entry for each pump row, because each row catches it at two corners of the three
 (`pump-source-lag-limit` in `signoff/pending`). The filter fault moves a row whose figure the
 model computes from the filter, latency and regulator that the margin bench measures at the
@@ -242,42 +249,46 @@ corner, so its reruns take about a minute and a half a corner.
 
 ### Run time
 
-The clean-clone run of `.ci/run` at commit `20b224b` (empty HOME, CI=true, started 06:05 UTC
-with nothing else running) took 2496 s on this machine's 8 cores and 13,331 s of CPU (222.2
-minutes, every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS for both configurations.
-That is inside the 45 minutes and over the 200 CPU-minutes that keep a 2-core machine inside CI's
-120. The CPU time depends on the machine's speed as much as on the benches: the latency deck of
-the margin and loop benches took 32 s inside the run at `c89f14d` (1906 s, 156.3 CPU-minutes)
-and 43 to 58 s inside this one. The run at `d405ed7`, the same benches beside other work on the
-logic, took 3465 s and 257.2 CPU-minutes. Every bench measures its own blocks in its own run
-folder. The wall time of each bench at each corner in the run at `20b224b`, one thread a run
-beside up to eight others, taken from the times of its run folder's files, was:
+The clean-clone run of `.ci/run` at commit `b6e3144` (empty HOME, CI=true, started 15:57 UTC
+with one co-simulation of the watchdog running beside it) took 2487 s on this machine's 8 cores
+and 12,756 s of CPU (212.6 minutes, every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS
+for both configurations. That is inside the 45 minutes and over the 200 CPU-minutes that keep a
+2-core machine inside CI's 120. The CPU time depends on the machine as much as on the benches.
+The same benches took 156.3 CPU-minutes at `c89f14d`, 222.2 at `20b224b` with nothing beside
+them, and 286 at `d0d816d`. On one machine it also grows with the load: the loop bench at tt
+alone (`signoff sim signoff/pll.toml loop --corner tt` at `4d6fc1c`, 14:55 UTC, beside four
+other simulations) took 1240 s of CPU, and 2034 s, summed over its simulations, inside the run at
+`b6e3144`. Every bench measures its own blocks in its own run folder. The wall time of each bench
+at each corner in the run at `b6e3144`, one thread a run beside up to eight others, taken from
+the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1532 s | 1436 s | 1816 s | blocks, two settling runs and the lead-in side by side, held, ready and transistor runs, PFD and pump extracted |
-| model | 720 s | 683 s | 845 s | blocks at both temperatures, ISF kicks, noise |
-| ring | 296 s | 237 s | 439 s | three control levels, every band |
-| pump | 45 s | 45 s | 45 s | and about 60 s for each of its 10 mismatch samples at each corner |
-| flow | 292 s | | | no corners, two threads |
-| supply | 190 s | 185 s | 198 s | |
-| margin | 106 s | 99 s | 142 s | the ring at V_MID, regulator, filter, latency and the model |
-| divider_ratio | 102 s | 99 s | 107 s | and 99 s at ss and -40 C, 99 s at 1.95 GHz at ff |
-| ldo_sweep | 58 s | 63 s | 85 s | |
-| outdrv_stop | 80 s | 73 s | 80 s | |
-| band_steps | 43 s | 42 s | 48 s | |
-| ldo_ac | 46 s | 43 s | 44 s | |
-| logic | 60 s | | | no corners |
-| preset_settle, pump_reference | 8 s | 8 s | 9 s | |
+| loop | 1485 s | 1417 s | 1790 s | blocks, two settling runs and the lead-in side by side, held, ready and transistor runs, PFD and pump extracted; 2034, 1952 and 2419 s of simulation summed |
+| model | 727 s | 660 s | 822 s | blocks at both temperatures, ISF kicks, noise |
+| ring | 293 s | 231 s | 424 s | three control levels, every band |
+| pump | 53 s | 54 s | 50 s | and 49 to 82 s for each of its 10 mismatch samples at each corner (1927 s in all) |
+| flow | 338 s | | | no corners, two threads |
+| supply | 235 s | 219 s | 227 s | |
+| margin | 123 s | 125 s | 134 s | the ring at V_MID, regulator, filter, latency and the model |
+| divider_ratio | 120 s | 117 s | 128 s | and 125 s at ss and -40 C, 123 s at 1.95 GHz at ff |
+| ldo_sweep | 65 s | 77 s | 97 s | |
+| outdrv_stop | 89 s | 87 s | 91 s | |
+| band_steps | 62 s | 58 s | 65 s | |
+| ldo_ac | 44 s | 41 s | 46 s | |
+| logic | 73 s | | | no corners |
+| preset_settle, pump_reference | 9 s | 9 s | 12 s | |
 
-The faults' reruns took 289 s more, the spec check 2054 s. The loop bench at ff is the longest at
-30 minutes: its blocks take 493 s, its two settling runs 366 s with the core's lead-in from
-power-down beside them, and its held, ready and transistor runs 328, 172 and 450 s. Every
-bench's limit (`minutes` in `signoff/pll.toml`, 30 for the decks) is at least twice its time
-here. The specification aims at 30 minutes for the whole of CI, which needs about a quarter less
-CPU time: the loop bench is about half of it, and what it measures is set by the transistor runs
-that the specification asks for (note "CI time: what was cut and why" lists the cuts tried, `ci-budget-margin` in
-`signoff/pending`).
+The faults' reruns took 308 s more, the spec check 2021 s. The loop bench is about half of the
+CPU time, and at ff it is the longest bench at 30 minutes: its blocks take 482 s, its two
+settling runs 392 and 381 s with the core's lead-in from power-down (267 s) beside them, and its
+held, ready and transistor runs 318, 155 and 424 s. Every bench's limit (`minutes` in
+`signoff/pll.toml`, 30 for the decks) is at least twice its time here. The specification aims at
+30 minutes for the whole of CI, 11.4 minutes less than this run, which would need about 28% less
+CPU time at this load. What the
+loop bench measures is set by the transistor runs that the specification asks for; the cuts tried
+and those left are in note "CI time: what was cut and why" and `ci-budget-margin` in
+`signoff/pending`.
 
 ## Running it
 
@@ -291,16 +302,16 @@ Tcl, tcllib, make and Icarus when they are missing and stops when another tool i
 
 For this release every command below was run in a fresh clone with an empty HOME on this
 machine, on 2026-12-21 and 22 (UTC), beside up to eight other jobs, so the times are those of a
-loaded machine. The folders of the later runs had capitals in their names, which ngspice once lost
+loaded machine. `make delays` needs the reports of a `make flow` run in the same clone. The folders of the later runs had capitals in their names, which ngspice once lost
 (note "Node file lost in a folder with capitals"). The last column names the commit.
 
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 41.6 min, 222 min (see "Run time") | `20b224b`, SIGNOFF PASS for both configurations |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 41.4 min, 212.6 min (see "Run time") | `b6e3144`, SIGNOFF PASS for both configurations |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
-| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 48 s | `4a61450` (the code of `20b224b`) in a folder with capitals, 45 cases, no failed check |
+| `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 51 s | `6c8f92a`, 45 cases, no failed check |
 | `make cases` | Regenerates the block tables in `tests/cases/` from the model bench at tt, ss and ff | 29.6 min, 25.1 min | `c89f14d`, the committed tables |
 | `make crossings` | The short benches at ss -40 C, ff 125 C 1.71 V and the two corners of passives against transistors (`make crossings-passives` alone), recorded in `doc/runs/crossings.md` | 28.1 min, 84 min | `c89f14d`, with the misses that the record lists |
 | `make outdrv-handover CORNER=tt` | The output select handing over both ways with the PLL clock running at 1 GHz and 500 MHz, recorded in note "outdrv: two flops on the PLL side of the output select" | 76 s | `4a61450` in a folder with capitals: to the PLL clock 12.2 ns (1 GHz) and 15.2 ns (500 MHz) after SEL rose, back to REF in one cycle, shortest pulse 0.98 of a half period |
@@ -308,7 +319,8 @@ loaded machine. The folders of the later runs had capitals in their names, which
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min (tt); 22.4 and 22.3 min (ss); 26.0 and 25.9 min (ff) | tt at `b97a3d5` in a folder with capitals, ss and ff at `6c8f92a`: locked 20.48 us after closing at each |
 | `make watchdog-cosim CORNER=tt` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, and in the case `return` back after 160 ns, at tt, ss or ff (ff at 125 C 1.71 V by default), recorded in `doc/runs/watchdog-cosim.md` | 32.3 min, 32.0 CPU-min (case `low` alone, beside three other runs) | `9c5e0b6`, the pump disabled 47.2 ns after the reference stopped low, vctrl 8.5 mV low at the end |
-| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures | 3.5 min on two threads, 5.6 CPU-min | `4a61450` (the code of `20b224b`) in a folder with capitals, the flow rows met with the figures of the CI run |
+| `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures and the crossing reports | 3.8 min on two threads, 6.2 CPU-min | `6c8f92a`, the flow rows met with the figures of the CI run at `b6e3144` |
+| `make delays` | The logic bench's FB leads from the crossing reports of the last `make flow`, into `tests/cases/logic_delays.json` | under a second | `6c8f92a`, after `make flow`: the committed file less its commit line |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |
 | `make unit` | The unit tests alone, some of them ngspice runs with the kit's models | 2.5 min, 2.7 min | `733d359`, every test passed but the two listed in `signoff/pending` |
 | `make netlist`, `make layout`, `make constants` | Netlists of the xschem leaf cells; GDS of the drawn cells in `build/layout/`; the generated constants from `design/constants.tsv` | seconds | `c89f14d` |

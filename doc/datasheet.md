@@ -144,7 +144,7 @@ settle, 8 gain count, 9 code, 10 track, 11 failed, 12 handover and 13 shutdown.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the clean-clone run of `.ci/run` at commit `20b224b`
+Every figure in this section comes from the clean-clone run of `.ci/run` at commit `b6e3144`
 (`signoff run signoff/pll.toml` and `signoff run signoff/pfdcp.toml`), unless it says otherwise.
 In that run the PFD and the pump are simulated as their extracted layouts (capacitance only) in
 every bench that uses them, and every other block as its schematic (xschem leaf cells with
@@ -238,10 +238,10 @@ FB domain's reset release into a falling-edge flop of the watchdog, which gets F
 
 | Parameter | Conditions | Limit | Value | Bench, source |
 |---|---|---|---|---|
-| Setup slack | slow corner, 5% derate | 0 ns or more | 0.278 ns | flow, routed logic |
-| Hold slack | slow corner, 5% derate | 0 ns or more | 0.235 ns | flow, routed logic |
-| Setup slack | fast corner, 5% derate | 0 ns or more | 0.683 ns | flow, routed logic |
-| Hold slack | fast corner, 5% derate | 0 ns or more | 0.106 ns | flow, routed logic |
+| Setup slack | slow corner, 5% derate | 0 ns or more | 0.334 ns | flow, routed logic |
+| Hold slack | slow corner, 5% derate | 0 ns or more | 0.307 ns | flow, routed logic |
+| Setup slack | fast corner, 5% derate | 0 ns or more | 0.701 ns | flow, routed logic |
+| Hold slack | fast corner, 5% derate | 0 ns or more | 0.125 ns | flow, routed logic |
 | Route violations | DRC and antenna after detailed routing | 0 | 0 | flow, routed logic |
 
 ## Area
@@ -251,7 +251,7 @@ FB domain's reset release into a falling-edge flop of the watchdog, which gets F
 | Analog core, device area | 52 010 um2 | sum of W x L of every transistor, MIM capacitor and resistor in the model bench's netlists (extracted front end), so the drawn core will be larger |
 | PFD layout | 249.6 um2 (25.6 x 9.75 um) | drawn |
 | Pump layout | 3527 um2 (45.7 x 77.3 um) | drawn |
-| Logic | 29 592 um2 of cells (2 779 cells, 416 flops) on a 280 x 280 um die at 40% utilisation | flow bench, routed |
+| Logic | 28 215 um2 of cells (2 667 placed cells, 396 flops after synthesis) on a 280 x 280 um die at 41% utilisation | flow bench, routed, run at b6e3144 |
 
 ## Plots
 
@@ -287,7 +287,7 @@ logic from the flow's final database by `tclsh flow/picture.tcl` after `make flo
 
 ## Not met and open
 
-Every row of the specification is met in the run at `20b224b`, except the jitter stretch goal, which
+Every row of the specification is met in the run at `b6e3144`, except the jitter stretch goal, which
 gates nothing (`signoff/pending` holds every open item with its reason).
 
 | Row | Limit | Best | Worst | State |
@@ -328,5 +328,5 @@ Known weak points, from the schematic runs unless they say otherwise:
 | Gain count | count differences of 22 to 29 move the code 3.5 to 4.5% a count, against a 2% budget |
 | Short reference gaps in calibration | a gap of up to 4 or 5 missing REF edges during a gain count is not seen and adds as many edges to that count, which can move the code by about 20%; in the band search such a gap can keep a band that counts 59 to 63, which locks up to 38 mV above the middle tap |
 | Ring start | the ring frequency creeps 0.06 to 0.12% over 450 ns after a start while vreg is flat |
-| Logic timing | FB is timed at 5 ns with its 1.09 ns high time (0.278 ns of setup slack at the slow corner in the run at 20b224b), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
+| Logic timing | FB is timed at 5 ns with its 1.09 ns high time (0.334 ns of setup slack at the slow corner in the run at b6e3144), and FB at about 260 MHz (band 0 forced, vctrl above the window) is not timed |
 | Watchdog's fast check | it samples the REF count on FB's falling edge, one counter clock after REF's edge in lock, where the count steps; at the slow corner with N = 20 a sample may read the old count after one read the new, which gates the pump for one FB period |

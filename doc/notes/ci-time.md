@@ -100,3 +100,20 @@ Tried and not taken, each on the decks of the `ec55097` run at tt (scratch runs,
 
 A settling run cannot be shortened either: at ss it first meets the lock rule 5.76 us after
 closing, less than a microsecond before it ends.
+
+## CPU time and the machine's load
+
+The clean-clone run at `b6e3144` took 212.6 CPU-minutes, with every figure as at `20b224b`. The
+loop bench at tt took 1240 s of CPU when it ran with four other simulations on the machine
+(`signoff sim signoff/pll.toml loop --corner tt` at `4d6fc1c`, 14:55 UTC) and 2034 s, summed over
+its simulations, inside that CI run, where up to eleven processes shared the 8 cores. Each of its
+simulations took 1.6 to 1.8 times as long there: the settling run 367 s against 212 s, the
+transistor run 406 s against 246 s. So the budget is missed by the load that CI puts on the
+machine as much as by what the benches measure, and the same code has taken 156 to 286
+CPU-minutes on this machine.
+
+Two cuts are left that change no row, and neither has been tried. The held run could hold one
+level and take the gain from the ring table, which the core matches to within 0.9%: the lock
+voltage then moves by about 0.03 mV for a 4 mV offset, and the ready run corrects the rest. That
+saves about 120 s of CPU a corner at CI's load. The loop bench could measure the pump only at the
+code that calibration picks, which the model reads alone, saving about 35 s a corner.
