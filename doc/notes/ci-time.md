@@ -106,8 +106,8 @@ closing, less than a microsecond before it ends.
 The clean-clone run at `b6e3144` took 212.6 CPU-minutes, with every figure as at `20b224b`. The
 loop bench at tt took 1240 s of CPU when it ran with four other simulations on the machine
 (`signoff sim signoff/pll.toml loop --corner tt` at `4d6fc1c`, 14:55 UTC) and 2034 s, summed over
-its simulations, inside that CI run, where up to eleven processes shared the 8 cores. Each of its
-simulations took 1.6 to 1.8 times as long there: the settling run 367 s against 212 s, the
+its simulations, inside that CI run, where up to twelve processes shared the 8 cores. Each of its
+simulations took 1.2 to 2.0 times as long there: the settling run 367 s against 212 s, the
 transistor run 406 s against 246 s. So the budget is missed by the load that CI puts on the
 machine as much as by what the benches measure, and the same code has taken 156 to 286
 CPU-minutes on this machine.
