@@ -255,7 +255,12 @@ and 12,756 s of CPU (212.6 minutes, every process of `.ci/run` from `/usr/bin/ti
 for both configurations. That is inside the 45 minutes and over the 200 CPU-minutes that keep a
 2-core machine inside CI's 120. The CPU time depends on the machine as much as on the benches.
 The same benches took 156.3 CPU-minutes at `c89f14d`, 222.2 at `20b224b` with nothing beside
-them, and 286 at `d0d816d`. On one machine it also grows with the load: the loop bench at tt
+them, and 286 at `d0d816d`. A second clean-clone run, at `adc5307` (the code of `b6e3144` with
+the watchdog co-simulation's bench and its unit tests), started 16:46 UTC beside the same kind of
+co-simulation, gave every row's figure to the same digits and SIGNOFF PASS for both
+configurations, but took 3013 s and 260.9 CPU-minutes: its simulations, with the same time
+points, took 1.1 to 1.5 times as long as in the run at `b6e3144`, so it also missed the 45
+minutes (the loop bench at ff took 2217 s). On one machine it also grows with the load: the loop bench at tt
 alone (`signoff sim signoff/pll.toml loop --corner tt` at `4d6fc1c`, 14:55 UTC, beside four
 other simulations) took 1240 s of CPU, and 2034 s, summed over its simulations, inside the run at
 `b6e3144`. Every bench measures its own blocks in its own run folder. The wall time of each bench
