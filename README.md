@@ -190,10 +190,9 @@ pump of the whole transistor core while the reference is stopped, at tt, ss or f
 and 1.71 V). At commit `9c5e0b6` the pump was off 47.2, 44.8 and 46.6 ns after the reference
 stopped low at tt, ss and ff, and vctrl ended 8.5, 8.9 and 17.0 mV low. At ff, with the RTL of
 `b97a3d5`, the watchdog saved 948 mV against the run without it. In the case `return` at tt the
-reference came back after 160 ns and the pump was enabled again 33.4 ns later, but the bench
-failed its relock rule because it read the phase error at the core's FB output, 170.7 ps behind
-the PFD. The corrected bench has not run (`doc/runs/watchdog-cosim.md`, `watchdog-cases` in
-`signoff/pending`). The first run, before the fast gate (`ref_missed`), had failed: the held DN
+reference came back after 160 ns, the pump was enabled again 33.4 ns later, and the loop
+relocked 1.68 us after the return, within 0.2 mV of vctrl at the stop (commit `0cabcfc`;
+`doc/runs/watchdog-cosim.md`, `watchdog-cases` in `signoff/pending`). The first run, before the fast gate (`ref_missed`), had failed: the held DN
 slowed the ring faster than the watchdog counted.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -323,7 +322,7 @@ loaded machine. `make delays` needs the reports of a `make flow` run in the same
 | `make timing`, `make plots` | The timing table from the logic bench; the datasheet's tuning and phase-noise plots | 33 s, 7 s | `c89f14d`, the committed files less the commit line |
 | `make lock-whole CORNER=tt` | The whole loop on transistors over the settling run's length, recorded in `doc/runs/lock-whole.md` | 88 min (tt), 80 min (ss) and 137 min (ff); 73, 65 and 112 CPU-minutes | `c89f14d`, locked at every corner |
 | `make lock-cosim CORNER=tt` | The RTL lock detector through `d_cosim` in a settling run of 1300 cycles, recorded in `doc/runs/lock-cosim.md` | 25.5 min, 22.2 min (tt); 22.4 and 22.3 min (ss); 26.0 and 25.9 min (ff) | tt at `b97a3d5` in a folder with capitals, ss and ff at `6c8f92a`: locked 20.48 us after closing at each |
-| `make watchdog-cosim CORNER=tt` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, and in the case `return` back after 160 ns, at tt, ss or ff (ff at 125 C 1.71 V by default), recorded in `doc/runs/watchdog-cosim.md` | 32.3 min, 32.0 CPU-min (case `low` alone, beside three other runs) | `9c5e0b6`, the pump disabled 47.2 ns after the reference stopped low, vctrl 8.5 mV low at the end |
+| `make watchdog-cosim CORNER=tt` | The RTL watchdog through `d_cosim` on the transistor core with the reference stopped, and in the case `return` back after 160 ns, at tt, ss or ff (ff at 125 C 1.71 V by default), recorded in `doc/runs/watchdog-cosim.md` | 93.9 min, 80.6 CPU-min (`WATCHDOG_CASES=return`, beside two CI runs); 32.3 min for the case `low` alone | `0cabcfc`, case `return`: pump off 47.2 ns after the stop, on again 33.4 ns after the return, relocked 1.68 us after it; the case `low` at tt, ss and ff at `9c5e0b6` in a worktree, not a fresh clone |
 | `make flow` | The logic through Yosys and the stock OpenROAD flow, with the flow bench's figures and the crossing reports | 3.8 min on two threads, 6.2 CPU-min | `6c8f92a`, the flow rows met with the figures of the CI run at `b6e3144` |
 | `make delays` | The logic bench's FB leads from the crossing reports of the last `make flow`, into `tests/cases/logic_delays.json` | under a second | `6c8f92a`, after `make flow`: the committed file less its commit line |
 | `make behavioural` | The behavioural loop at N = 20 with an ideal pump, used to settle the loop values | 3 s | `c89f14d` |

@@ -288,8 +288,36 @@ that offset taken off every FB edge of the run's waveform, the bench's own
 `watchdog_phase_errors` and `watchdog_relock` give a first phase error of -9487 ps at the PFD, a
 relock from the returned edge 84 periods after the first (1680 ns after the return, mean vctrl
 0.8807 V over its 32 cycles) and a mean error of +2.0 ps over the last 32 cycles. These figures assume the offset stayed the same over the run.
-The bench was corrected at commit `c5e1e1e` to read `xcore.fbpfd` and save it. The corrected bench
-has not run on transistors.
+The bench was corrected at commit `c5e1e1e` to read `xcore.fbpfd` and save it, and ran again at
+`0cabcfc` (next section).
+
+### tt, reference away for 8 periods and back, corrected bench, started 16:10 UTC
+
+`WATCHDOG_CASES=return make watchdog-cosim CORNER=tt` in a fresh clone under `/work/rel/relret`
+with an empty HOME at commit `0cabcfc`, the phase error read at the PFD's FB input. One core,
+beside two clean-clone runs of `.ci/run` one after the other, which loaded every core. Extracted
+PFD and pump, every other block schematic. The lead-ins came out as before (+0.980%, then +0.034%
+at 0.8810 V, 297 and 122 s). The bench exited with 0 after 93.9 minutes (80.6 CPU-minutes).
+
+| Figure | return |
+|---|---|
+| gap from the last reference edge to the first returned one (`gap_ns`) | 160 ns |
+| pump disabled after the last reference edge (`pump_disabled_ns`) | 47.23 ns |
+| pump enabled again after the first returned edge (`pump_reenabled_ns`) | 33.39 ns |
+| pump gated again after that (`pump_gated_after_return`) | never |
+| `lost_fb` stayed low (`lost_fb_low`) | yes |
+| vctrl at the stop, and its change over the gap (`vctrl_gap_change_mv`) | 0.8809 V, -8.5 mV |
+| phase error at the first returned edge, at the PFD (`phase_error_first_ps`) | -9487 ps |
+| relocked by the rule (`relocked`) | yes, 84 reference cycles (1680 ns) after the return |
+| mean vctrl over the 32 cycles of the relock (`vctrl_relock_v`) | 0.8807 V |
+| mean phase error over the last 32 cycles (`phase_error_end_ps`) | +2.07 ps |
+| vctrl at the end, 3 us after the return | 0.8807 V |
+| restart (wall time, time points) | 5190 s, 311,129 |
+
+The run gives every figure that the re-read of the run at `e65d076` gave, now from the bench
+itself: the first returned edge found FB 9.5 ns early at the PFD, the pump came back 33.4 ns
+after that edge, and the loop met the relock rule 1.68 us after the return, within 0.2 mV of
+vctrl at the stop.
 
 ### ss, reference stopped high, started 15:18 UTC
 
@@ -337,13 +365,13 @@ second feedback edge without a reference edge at tt, ss and ff, 44.8 to 47.2 ns 
 reference edge, and vctrl ends 8.5 mV (tt), 8.9 mV (ss) and 17.0 mV (ff, 125 C, 1.71 V) low, with
 the reference stopped low and, at ss, high. Over the hold the droop is 0.0007, 0.0038 and
 0.034 mV/us. When the reference came back after 160 ns at tt, the pump was enabled again 33.4 ns
-after the first returned edge and `lost_fb` stayed low, as DR-7 asks. The bench's relock rule
-was not met in that run, because it read the phase error at the core's FB output (see the run).
+after the first returned edge and `lost_fb` stayed low, and the loop relocked 1.68 us after the
+return (run of 16:10 UTC at `0cabcfc`; the first run's relock rule failed on the phase error read
+at the core's FB output).
 
 ## What the runs do not show
 
-- The corrected return bench (`c5e1e1e`, phase error at `xcore.fbpfd`) on transistors, so the
-  relock after the return rests on the re-read of the tt run above. The return at ss and ff.
+- The return at ss and ff.
 - The unguarded case at tt and ss, and the reference stopped high at tt and ff with the present
   RTL (the high case at ff ran at `b97a3d5`).
 - The lock detector's loss of lock, `lost_ref` and the restart that it starts: only the watchdog
