@@ -116,8 +116,11 @@ First review
        the watchdog never saw its 19 FB edges, and vctrl fell 0.6 to 0.9 V. The watchdog now
        also gates the pump one FB period after a missing reference edge (note "Watchdog too slow
        to hold vctrl"), and in the same run the pump was off 26.9 ns after the first missing
-       edge and vctrl ended 17.3 mV low. Only the reference-low case at that corner has run
-       (``watchdog-cases``, open).
+       edge and vctrl ended 17.3 mV low. With the present RTL (9c5e0b6) the pump was off 47.2,
+       44.8 and 46.6 ns after the reference stopped low at tt, ss and ff 125 C 1.71 V, and vctrl
+       ended 8.5, 8.9 and 17.0 mV low. With the reference back after 160 ns at tt (0cabcfc) the
+       pump was on again 33.4 ns after the return and the loop relocked 1.68 us after it. What
+       has not run is in ``watchdog-cases``.
    * - DR-8
      - serious
      - With RC 35% high at ss, C1/C2 = 40 left 52.5 degrees of phase margin.
