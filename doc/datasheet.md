@@ -305,7 +305,7 @@ Runs outside CI with open cases:
 |---|---|
 | Reference stopped in a transistor loop run (`make watchdog-cosim`) | at commit 9c5e0b6 the pump off 47.2, 44.8 and 46.6 ns after the last reference edge at tt, ss and ff (125 C, 1.71 V) with the reference stopped low (at ss also high), vctrl 8.5, 8.9 and 17.0 mV lower by the end and held within 0.034 mV/us; at ff at b97a3d5, 965 mV lower without the watchdog; with the reference back after 160 ns at tt the pump was on again 33.4 ns later, and the loop relocked 1.68 us after the return, within 0.2 mV of vctrl at the stop (run at 0cabcfc); the return at ss and ff is not run |
 | Whole loop on transistors (`make lock-whole`) | at commit c89f14d locked at tt, ss and ff with -3.05, -17.71 and +11.29 ps, 2.5, 1.2 and 3.9 ps from the settling runs |
-| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows at tt (20.48 us after closing) on the logic's FB copy at commit b97a3d5; ss and ff not run with the present design |
+| Lock detector in a settling run (`make lock-cosim`) | locked after its four windows (20.48 us after closing) on the logic's FB copy at tt (commit b97a3d5), ss and ff (commit 6c8f92a) |
 
 Not part of the IP yet: the layout of every block except the PFD and the pump, a top cell joining
 `pll_core` and `pll_logic`, and clearing the PFD until the closing reference edge (the PFD runs
