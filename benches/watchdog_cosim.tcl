@@ -170,6 +170,31 @@ proc watchdog_edges_until {edges time} {
     return $count
 }
 
+# The pump's first enable, which must come before the reference stops, and the falls of the RTL's
+# and the core's enables after it. The RTL must not disable the pump while the reference runs.
+proc watchdog_pump_edges {times waves half stop} {
+    set enables [watchdog_crossings $times [dict get $waves cpen] $half rise]
+    if {[llength $enables] == 0 || [lindex $enables 0] > $stop} {
+        error "the pump was not enabled before the reference stopped"
+    }
+    set enabled [lindex $enables 0]
+    set rtl_falls {}
+    foreach fall [watchdog_crossings $times [dict get $waves rtlcpen] $half fall] {
+        if {$fall <= $enabled} continue
+        if {$fall < $stop} {
+            error [format "the RTL disabled the pump at %.1f ns, while the reference ran" [expr {$fall * 1e9}]]
+        }
+        lappend rtl_falls $fall
+    }
+    set core_falls {}
+    foreach fall [watchdog_crossings $times [dict get $waves cpen] $half fall] {
+        if {$fall > $enabled} {
+            lappend core_falls $fall
+        }
+    }
+    return [list $enabled $rtl_falls $core_falls]
+}
+
 # Figures of one run after the reference stops. In a guarded run the core's pump enable is the
 # RTL's cp_en. Otherwise it is held high, and the RTL's output only shows when it would have acted.
 # A pump that is never disabled gives pump_disabled 0 and the feedback edges that were left.
@@ -182,28 +207,10 @@ proc watchdog_figures {waves vdd guarded settle fit_min} {
         error "[llength $ref_edges] reference edges, need 2 or more"
     }
     set stop [lindex $ref_edges end]
-    set enables [watchdog_crossings $times [dict get $waves cpen] $half rise]
-    if {[llength $enables] == 0 || [lindex $enables 0] > $stop} {
-        error "the pump was not enabled before the reference stopped"
-    }
-    set enabled [lindex $enables 0]
 
     # pump disabled by the RTL
-    set disable ""
-    foreach fall [watchdog_crossings $times [dict get $waves rtlcpen] $half fall] {
-        if {$fall <= $enabled} continue
-        if {$fall < $stop} {
-            error [format "the RTL disabled the pump at %.1f ns, while the reference ran" [expr {$fall * 1e9}]]
-        }
-        set disable $fall
-        break
-    }
-    set core_falls {}
-    foreach fall [watchdog_crossings $times [dict get $waves cpen] $half fall] {
-        if {$fall > $enabled} {
-            lappend core_falls $fall
-        }
-    }
+    lassign [watchdog_pump_edges $times $waves $half $stop] enabled rtl_falls core_falls
+    set disable [lindex $rtl_falls 0]
     if {$guarded && $disable ne "" && ([llength $core_falls] == 0 || abs([lindex $core_falls 0] - $disable) > 1e-9)} {
         error "the core's pump enable does not follow the RTL's"
     }
@@ -353,31 +360,13 @@ proc watchdog_return_figures {waves vdd period limit cycles band} {
     set stop [lindex $ref_edges $back-1]
     set resumed [lindex $ref_edges $back]
     set returned [lrange $ref_edges $back end]
-    set enables [watchdog_crossings $times [dict get $waves cpen] $half rise]
-    if {[llength $enables] == 0 || [lindex $enables 0] > $stop} {
-        error "the pump was not enabled before the reference stopped"
-    }
-    set enabled [lindex $enables 0]
 
     # pump gate from the RTL, and the core's enable following it
-    set rtl_falls {}
-    foreach fall [watchdog_crossings $times [dict get $waves rtlcpen] $half fall] {
-        if {$fall <= $enabled} continue
-        if {$fall < $stop} {
-            error [format "the RTL disabled the pump at %.1f ns, while the reference ran" [expr {$fall * 1e9}]]
-        }
-        lappend rtl_falls $fall
-    }
+    lassign [watchdog_pump_edges $times $waves $half $stop] enabled rtl_falls core_falls
     set rtl_rises {}
     foreach rise [watchdog_crossings $times [dict get $waves rtlcpen] $half rise] {
         if {$rise > $enabled + 1e-9} {
             lappend rtl_rises $rise
-        }
-    }
-    set core_falls {}
-    foreach fall [watchdog_crossings $times [dict get $waves cpen] $half fall] {
-        if {$fall > $enabled} {
-            lappend core_falls $fall
         }
     }
     if {[llength $core_falls] != [llength $rtl_falls]} {
