@@ -248,51 +248,46 @@ corner, so its reruns take about a minute and a half a corner.
 
 ### Run time
 
-The clean-clone run of `.ci/run` at commit `b6e3144` (empty HOME, CI=true, started 15:57 UTC
-with one co-simulation of the watchdog running beside it) took 2487 s on this machine's 8 cores
-and 12,756 s of CPU (212.6 minutes, every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS
-for both configurations. That is inside the 45 minutes and over the 200 CPU-minutes that keep a
-2-core machine inside CI's 120. The CPU time depends on the machine as much as on the benches.
-The same benches took 156.3 CPU-minutes at `c89f14d`, 222.2 at `20b224b` with nothing beside
-them, and 286 at `d0d816d`. A second clean-clone run, at `adc5307` (the code of `b6e3144` with
-the watchdog co-simulation's bench and its unit tests), started 16:46 UTC beside the same kind of
-co-simulation, gave every row's figure to the same digits and SIGNOFF PASS for both
-configurations, but took 3013 s and 260.9 CPU-minutes: its simulations, with the same time
-points, took 1.1 to 1.5 times as long as in the run at `b6e3144`, so it also missed the 45
-minutes (the loop bench at ff took 2217 s). On one machine it also grows with the load: the loop bench at tt
-alone (`signoff sim signoff/pll.toml loop --corner tt` at `4d6fc1c`, 14:55 UTC, beside four
-other simulations) took 1240 s of CPU, and 2034 s, summed over its simulations, inside the run at
-`b6e3144`. Every bench measures its own blocks in its own run folder. The wall time of each bench
-at each corner in the run at `b6e3144`, one thread a run beside up to eight others, taken from
-the times of its run folder's files, was:
+The clean-clone run of `.ci/run` at commit `2fbb569` (empty HOME, CI=true, started 18:00 UTC with
+nothing else running) took 1967 s on this machine's 8 cores and 10,748 s of CPU (179.1 minutes,
+every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS for both configurations, with
+every row's figure as in the run at `b6e3144` that the tables above quote. That is inside the 45
+minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The margin depends on
+the machine and its load: the run at `b6e3144` (15:57 UTC, one co-simulation of the watchdog
+beside it) took 2487 s and 212.6 CPU-minutes, and the run at `adc5307` (16:46 UTC, the same) took
+3013 s and 260.9 CPU-minutes with the same time points in every simulation. The same benches took
+156.3 CPU-minutes at `c89f14d` and 222.2 at `20b224b`. Every bench measures its own blocks in its
+own run folder. The wall time of each bench at each corner in the run at `2fbb569`, one thread a
+run beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1485 s | 1417 s | 1790 s | blocks, two settling runs and the lead-in side by side, held, ready and transistor runs, PFD and pump extracted; 2034, 1952 and 2419 s of simulation summed |
-| model | 727 s | 660 s | 822 s | blocks at both temperatures, ISF kicks, noise |
-| ring | 293 s | 231 s | 424 s | three control levels, every band |
-| pump | 53 s | 54 s | 50 s | and 49 to 82 s for each of its 10 mismatch samples at each corner (1927 s in all) |
-| flow | 338 s | | | no corners, two threads |
-| supply | 235 s | 219 s | 227 s | |
-| margin | 123 s | 125 s | 134 s | the ring at V_MID, regulator, filter, latency and the model |
-| divider_ratio | 120 s | 117 s | 128 s | and 125 s at ss and -40 C, 123 s at 1.95 GHz at ff |
-| ldo_sweep | 65 s | 77 s | 97 s | |
-| outdrv_stop | 89 s | 87 s | 91 s | |
-| band_steps | 62 s | 58 s | 65 s | |
-| ldo_ac | 44 s | 41 s | 46 s | |
-| logic | 73 s | | | no corners |
-| preset_settle, pump_reference | 9 s | 9 s | 12 s | |
+| loop | 1105 s | 1031 s | 1309 s | blocks, two settling runs and the lead-in side by side, held, ready and transistor runs, PFD and pump extracted; 1550, 1474 and 1732 s of simulation summed |
+| model | 626 s | 582 s | 716 s | blocks at both temperatures, ISF kicks, noise |
+| ring | 291 s | 218 s | 382 s | three control levels, every band |
+| pump | 38 s | 36 s | 38 s | and 43 to 58 s for each of its 10 mismatch samples at each corner (1467 s in all) |
+| flow | 217 s | | | no corners, two threads |
+| supply | 155 s | 149 s | 165 s | |
+| margin | 84 s | 78 s | 105 s | the ring at V_MID, regulator, filter, latency and the model |
+| divider_ratio | 85 s | 82 s | 90 s | and 84 s at ss and -40 C, 83 s at 1.95 GHz at ff |
+| ldo_sweep | 46 s | 55 s | 71 s | |
+| outdrv_stop | 65 s | 60 s | 64 s | |
+| band_steps | 39 s | 38 s | 43 s | |
+| ldo_ac | 32 s | 30 s | 32 s | |
+| logic | 53 s | | | no corners |
+| preset_settle, pump_reference | 7 s | 6 s | 6 s | |
 
-The faults' reruns took 308 s more, the spec check 2021 s. The loop bench is about half of the
-CPU time, and at ff it is the longest bench at 30 minutes: its blocks take 482 s, its two
-settling runs 392 and 381 s with the core's lead-in from power-down (267 s) beside them, and its
-held, ready and transistor runs 318, 155 and 424 s. Every bench's limit (`minutes` in
+The faults' reruns took 289 s more, the spec check 1528 s. The loop bench is about half of the
+CPU time, and at ff it is the longest bench at 22 minutes: its blocks take 382 s, its two
+settling runs 276 and 277 s with the core's lead-in from power-down (158 s) beside them, and its
+held, ready and transistor runs 187, 102 and 350 s. Every bench's limit (`minutes` in
 `signoff/pll.toml`, 30 for the decks) is at least twice its time here. The specification aims at
-30 minutes for the whole of CI, 11.4 minutes less than this run, which would need about 28% less
-CPU time at this load. What the
-loop bench measures is set by the transistor runs that the specification asks for; the cuts tried
-and those left are in note "CI time: what was cut and why" and `ci-budget-margin` in
-`signoff/pending`.
+30 minutes for the whole of CI, 2.8 minutes less than this run, whose spec check (1528 s) and
+fault reruns (289 s) run one after the other. The cuts left that change no row, one held level
+with the ring table's gain (about 90 s at ff) and the pump measured only at the chosen code (about
+30 s), would give part of that. What the loop bench measures is set by the transistor runs that the specification
+asks for; the cuts tried and those left are in note "CI time: what was cut and why" and
+`ci-budget-margin` in `signoff/pending`.
 
 ## Running it
 
@@ -312,7 +307,7 @@ loaded machine. `make delays` needs the reports of a `make flow` run in the same
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 41.4 min, 212.6 min (see "Run time") | `b6e3144`, SIGNOFF PASS for both configurations |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 32.8 min, 179.1 min (see "Run time") | `2fbb569`, SIGNOFF PASS for both configurations |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 51 s | `6c8f92a`, 45 cases, no failed check |

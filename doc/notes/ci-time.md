@@ -117,3 +117,7 @@ level and take the gain from the ring table, which the core matches to within 0.
 voltage then moves by about 0.03 mV for a 4 mV offset, and the ready run corrects the rest. That
 saves about 120 s of CPU a corner at CI's load. The loop bench could measure the pump only at the
 code that calibration picks, which the model reads alone, saving about 35 s a corner.
+
+The clean-clone run at `2fbb569`, started 18:00 UTC with nothing else on the machine, took 1967 s
+and 179.1 CPU-minutes with every figure as at `b6e3144`: the loop bench's settling run at tt took
+294 s there, between the 212 s beside four simulations and the 367 s of the run at `b6e3144`.

@@ -258,3 +258,4 @@ the specification's -33 dBc.
 | 20b224b | with the output select's second PLL-side flop and the logic's reference-gap, precharge and stall changes; started 06:05 UTC with nothing else running: SIGNOFF PASS for both configurations, 53 of 53 items and 6 of 6 faults. Spur -64.70, -69.19 and -64.30 dBc, power 5.039, 4.991 and 5.864 mW, model agreement 2.35, 7.00 and 2.86% at tt, ss and ff; static phase error 0.579, 16.486 and 15.225 ps and the two sides 0.088, 0.453 and 0.006 ps apart, as before. 2496 s and 222.2 CPU-minutes |
 | b6e3144 | with the watchdog's registered comparison, the flow's crossing reports and the plant's routed leads; started 15:57 UTC with one co-simulation of the watchdog beside it: SIGNOFF PASS for both configurations, 53 of 53 items and 6 of 6 faults. Every loop figure as at 20b224b to the last printed digit. Loop bench 1485, 1417 and 1790 s at tt, ss and ff; the whole run 2487 s and 212.6 CPU-minutes |
 | adc5307 | the code of b6e3144 with the watchdog co-simulation's bench and unit tests; started 16:46 UTC with one co-simulation beside it: SIGNOFF PASS for both configurations, every row's figure as at b6e3144. The same time points in every loop simulation, each 1.1 to 1.5 times as long: loop bench 1975, 1922 and 2217 s at tt, ss and ff; the whole run 3013 s and 260.9 CPU-minutes |
+| 2fbb569 | the code of adc5307 with the co-simulation bench's procedures merged; started 18:00 UTC with nothing else running: SIGNOFF PASS for both configurations, every row's figure as at b6e3144. Loop bench 1105, 1031 and 1309 s at tt, ss and ff; the whole run 1967 s and 179.1 CPU-minutes |
