@@ -34,7 +34,7 @@ the output over to the reference. The logic keeps this order.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | `VDD`, `VSS` | supply | | 1.8 V supply (1.71 to 1.89 V) and ground |
-| `REF` | in | REF | 50 MHz reference, full swing |
+| `REF` | in | REF | 50 MHz reference, full swing, with a 10 to 90% edge of 80 ps or less at the pin. Every bench here drives REF with 100 ps ramps, 80 ps from 10 to 90%. A slower edge moves the static phase error late |
 | `PD` | in | REF | high turns bias, regulator, ring, pump and preset off and pulls vreg low |
 | `CP_EN` | in | REF, and FB | pump enable, dropped by the watchdog (FB domain) one FB period after a missing REF edge |
 | `CODE4` to `CODE0` | in | REF | pump current in units of about 0.83 uA at tt, 1 to 31 |
@@ -189,9 +189,9 @@ charge on C1 decays with R C1 (0.5 us), and because its rule is far tighter than
 
 | Parameter | Conditions | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|---|
-| Static phase error in the loop | N = 20, untrimmed, mean skew over the last 50 cycles, default simulator tolerance (see below) | 50 ps or less | -0.58 ps | -16.5 ps | +15.2 ps | loop settling run, extracted front end with a behavioural oscillator |
-| Zero-charge skew of PFD and pump | no mismatch, worst of vctrl 0.75, 0.95 and 1.15 V, FB from a copy of the divider's output stage, reltol 1e-5 | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, extracted front end |
-| Static phase error with mismatch | worst of 10 mismatch samples at the calibrated code (16, 21, 19), vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump, extracted front end |
+| Static phase error in the loop | N = 20, untrimmed, REF with an 80 ps edge, mean skew over the last 50 cycles, default simulator tolerance (see below) | 50 ps or less | -0.58 ps | -16.5 ps | +15.2 ps | loop settling run, extracted front end with a behavioural oscillator |
+| Zero-charge skew of PFD and pump | no mismatch, REF with an 80 ps edge, worst of vctrl 0.75, 0.95 and 1.15 V, FB from a copy of the divider's output stage, reltol 1e-5 | 19 ps or less | 2.14 ps | 18.8 ps | 16.0 ps | pump, extracted front end |
+| Static phase error with mismatch | REF with an 80 ps edge, worst of 10 mismatch samples at the calibrated code (16, 21, 19), vctrl 0.75, 0.95 and 1.15 V | 80 ps or less | 22.3 ps | 44.2 ps | 32.5 ps | pump, extracted front end |
 | Reference spur | 50 MHz offset, output at 1.0 GHz, locked | -33 dBc or less (stretch -35) | -64.7 dBc | -69.2 dBc | -64.3 dBc | loop transistor run's locked stretch, extracted front end |
 | Random jitter (estimate) | integrated from 10 kHz to 25 MHz, worst N | 12 ps or less (stretch 9) | 7.30 ps (N = 16) | 9.84 ps (N = 14) | 6.05 ps (N = 18) | model |
 | Random jitter at 1.0 GHz (estimate) | the same, N = 20 | | 6.89 ps | 6.78 ps | 5.48 ps | model |
@@ -317,7 +317,7 @@ Known weak points, from the schematic runs unless they say otherwise:
 |---|---|
 | Top band at ss | band 0 runs at about 830 MHz at the middle tap (0.905 V at 1.71 V), so N = 20 starts from tap 4, 42 mV below its lock point, and the settling run meets the lock rule 5.76 us after closing, 0.64 us before its end |
 | Ring gain in the whole core | held at the settling run's voltage, the whole core runs 0.75, 0.56 and 0.40% fast against the ring table at tt, ss and ff, with its gain 0.7 to 0.9% below the table's (loop bench held runs, extracted front end); the cause of the offset is not found |
-| REF and FB edges | REF reaches the PFD with an 80 ps edge and FB with the divider's 101 to 171 ps, so the zero-charge skew spans -18.8 ps (ss) to +16.0 ps (ff); matched buffers in front of the PFD are not built |
+| REF and FB edges | REF reaches the PFD with the edge of its pin (see Pins) and FB with the divider's 101 to 171 ps, so the zero-charge skew spans -18.8 ps (ss) to +16.0 ps (ff); matched buffers in front of the PFD are not built |
 | Ring gain spread | the relative gain of the bands in use spans 1.30 to 2.52 per volt over corners and crossings |
 | Band steps at the crossings | 15.4 to 32.2%, beyond the planned range at ss -40 C, and 27.9% with ff transistors and high passives |
 | Pump source nodes at ss and -40 C | they lag by 7.96 ps at the zero-charge skew, against the 5 ps held at tt, ss and ff (crossing run at c89f14d) |
