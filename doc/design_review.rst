@@ -508,9 +508,10 @@ Review of the corners, the logic and the drawn front end
 --------------------------------------------------------
 
 The landing with lock at every corner, the logic, the model, the drawn front end and the flow
-was reviewed by reading and by single runs (RV-13 to RV-25). The loop bench, the pump bench, the
-PFD and the block decks were rebuilt for it. Figures here name their runs; "CI" is the clean-clone
-run of ``.ci/run`` that the README quotes. Every finding here has a fix or an open row.
+was reviewed by reading and by single runs (RV-13 to RV-24); DS-1 was found later, while the
+datasheet's pin table was written. The loop bench, the pump bench, the PFD and the block decks
+were rebuilt for it. Figures here name their runs; "CI" is the clean-clone run of ``.ci/run``
+that the README quotes. Every finding here has a fix or an open row.
 
 .. list-table::
    :header-rows: 1
@@ -668,7 +669,7 @@ run of ``.ci/run`` that the README quotes. Every finding here has a fix or an op
        ``divider_every_ratio_top``; records say what was run, not who ran it.
      - CI. The README, datasheet and pending items were read against the clean-clone run that
        they name; the older records were read only where they quote a figure that moved.
-   * - RV-25
+   * - DS-1
      - moderate
      - The datasheet gave REF no edge rate; a slower edge moves the static phase error late.
      - The pin table asks for 80 ps or less; the phase-error and zero-charge skew rows name

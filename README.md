@@ -327,6 +327,10 @@ loaded machine. `make delays` needs the reports of a `make flow` run in the same
 `signoff` is the sign-off tool this project needs. It is installed on the machine, not part of the
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, which `make check` prints.
+`signoff/vco.toml` and `signoff/divider.toml` hold the locked rows of a drawn ring oscillator and
+a drawn divider, which go beyond the specification and are not drawn yet: their layouts are
+empty, they have no benches, and every one of their rows stands in `signoff/pending`, so both end
+with `SIGNOFF OPEN`.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/pll.toml BENCH --corner tt`.
@@ -342,6 +346,6 @@ While designing, one bench at one corner is run with
 | `rtl/` | Start-up logic in SystemVerilog, one module a file; `pll_pkg.sv` is generated |
 | `model/pllmodel/` | The phase-domain model, the calibration emulation and the loop bench's waveform measurements |
 | `design/constants.tsv` | The shared loop constants, from which `spice/constants.spice`, `model/pllmodel/constants.py` and `rtl/pll_pkg.sv` are generated (`make constants`) |
-| `signoff/` | The two configurations (`pll.toml` of kind models, `pfdcp.toml` of kind analog for the drawn front end), the locked corners and rows, and the list of open items |
+| `signoff/` | The four configurations (`pll.toml` of kind models, `pfdcp.toml` of kind analog for the drawn front end, `vco.toml` and `divider.toml` of kind analog for blocks not drawn yet), the locked corners and rows, and the list of open items |
 | `tests/` | Unit tests, the logic bench, the block tables (`tests/cases/`, made by `make cases`) and the planted faults (`tests/faults/`) |
 | `doc/` | Design review, the logic and model documents, notes on design failures, records of longer runs, plots |
