@@ -251,9 +251,12 @@ corner, so its reruns take about a minute and a half a corner.
 The clean-clone run of `.ci/run` at commit `2fbb569` (empty HOME, CI=true, started 18:00 UTC with
 nothing else running) took 1967 s on this machine's 8 cores and 10,748 s of CPU (179.1 minutes,
 every process of `.ci/run` from `/usr/bin/time`), SIGNOFF PASS for both configurations, with
-every row's figure as in the run at `b6e3144` that the tables above quote. That is inside the 45
-minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The margin depends on
-the machine and its load: the run at `b6e3144` (15:57 UTC, one co-simulation of the watchdog
+every row's figure as in the run at `b6e3144` that the tables above quote. The run at `1866cb3`
+(started 10:36 UTC on 2026-12-23, nothing else running, the locked set beside the clone so that
+the lock check ran) took 1990 s and 175.8 CPU-minutes, and printed the same text for every row
+and fault of `signoff/pll.toml` as the run at `a3eb219` (`doc/runs/loop-bench.md`). That is
+inside the 45 minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The
+margin depends on the machine and its load: the run at `b6e3144` (15:57 UTC, one co-simulation of the watchdog
 beside it) took 2487 s and 212.6 CPU-minutes, and the run at `adc5307` (16:46 UTC, the same) took
 3013 s and 260.9 CPU-minutes with the same time points in every simulation. The same benches took
 156.3 CPU-minutes at `c89f14d` and 222.2 at `20b224b`. Every bench measures its own blocks in its
@@ -307,7 +310,7 @@ loaded machine. `make delays` needs the reports of a `make flow` run in the same
 | Command | What it does | Wall time, CPU time | Commit, result |
 |---|---|---|---|
 | `make lock` | The main job: the loop bench at tt, with each simulation's start and end shown while it runs, then the loop figures and `doc/plots/lock_tt.png` | 30.5 min, 25.5 min | `733d359` in a folder with capitals, every loop row met at tt and the plot drawn (the stderr fix of `5e8892e` came after) |
-| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 32.8 min, 179.1 min (see "Run time") | `2fbb569`, SIGNOFF PASS for both configurations |
+| `make check` | The tests, as CI runs them (`.ci/run`): unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` | 33.2 min, 175.8 min (see "Run time") | `1866cb3`, SIGNOFF PASS for `pll.toml` and `pfdcp.toml`, SIGNOFF OPEN for `vco.toml` and `divider.toml` |
 | `make model CORNER=tt` | Block measurements and the phase-domain model at one corner | 11.5 min, 8.6 min | `5e8892e` in a folder with capitals, every model row met at tt |
 | `make ring CORNER=tt` | Ring bench at one corner | 5.6 min, 4.0 min | `c89f14d`, every row met |
 | `make logic` | The logic bench: reset test in Icarus and the cocotb cases | 51 s | `6c8f92a`, 45 cases, no failed check |

@@ -259,3 +259,5 @@ the specification's -33 dBc.
 | b6e3144 | with the watchdog's registered comparison, the flow's crossing reports and the plant's routed leads; started 15:57 UTC with one co-simulation of the watchdog beside it: SIGNOFF PASS for both configurations, 53 of 53 items and 6 of 6 faults. Every loop figure as at 20b224b to the last printed digit. Loop bench 1485, 1417 and 1790 s at tt, ss and ff; the whole run 2487 s and 212.6 CPU-minutes |
 | adc5307 | the code of b6e3144 with the watchdog co-simulation's bench and unit tests; started 16:46 UTC with one co-simulation beside it: SIGNOFF PASS for both configurations, every row's figure as at b6e3144. The same time points in every loop simulation, each 1.1 to 1.5 times as long: loop bench 1975, 1922 and 2217 s at tt, ss and ff; the whole run 3013 s and 260.9 CPU-minutes |
 | 2fbb569 | the code of adc5307 with the co-simulation bench's procedures merged; started 18:00 UTC with nothing else running: SIGNOFF PASS for both configurations, every row's figure as at b6e3144. Loop bench 1105, 1031 and 1309 s at tt, ss and ff; the whole run 1967 s and 179.1 CPU-minutes |
+| a3eb219 | the code of 2fbb569 with documents changed; the landing run, with the locked set beside the clone: SIGNOFF FAIL, because the lock check found `signoff/divider.limits.toml` and `signoff/vco.limits.toml` missing (2 of 4 locked files); 53 of 53 items of `signoff/pll.toml` passed. make check stopped at pfdcp's verdict after 2137 s. A clean-clone run at the same commit with nothing beside the clone (09:05 UTC) printed N/A for the lock and SIGNOFF PASS for both configurations, 1951 s and 177.3 CPU-minutes |
+| 1866cb3 | the code of a3eb219 with the two locked files copied and `signoff/vco.toml` and `signoff/divider.toml` added; started 10:36 UTC on 2026-12-23 with nothing else running, the locked set beside the clone: SIGNOFF PASS for `pll.toml` (lock passed) and `pfdcp.toml`, SIGNOFF OPEN for `vco.toml` and `divider.toml`; every row and fault of `pll.toml` printed the same text as in the run at a3eb219 (09:05 UTC); 402 unit tests passed and 2 xfailed; 1990 s and 175.8 CPU-minutes |
