@@ -256,11 +256,11 @@ every row's figure as in the run at `b6e3144` that the tables above quote. The r
 the lock check ran) took 1990 s and 175.8 CPU-minutes, and printed the same text for every row
 and fault of `signoff/pll.toml` as the run at `a3eb219` (`doc/runs/loop-bench.md`). That is
 inside the 45 minutes and the 200 CPU-minutes that keep a 2-core machine inside CI's 120. The
-margin depends on the machine and its load: the run at `b6e3144` (15:57 UTC, one co-simulation of the watchdog
-beside it) took 2487 s and 212.6 CPU-minutes, and the run at `adc5307` (16:46 UTC, the same) took
-3013 s and 260.9 CPU-minutes with the same time points in every simulation. The same benches took
-156.3 CPU-minutes at `c89f14d` and 222.2 at `20b224b`. Every bench measures its own blocks in its
-own run folder. The wall time of each bench at each corner in the run at `2fbb569`, one thread a
+margin depends on the machine and its load: the run at `b6e3144` (15:57 UTC, one co-simulation
+of the watchdog beside it) took 2487 s and 212.6 CPU-minutes, and the run at `adc5307` (16:46 UTC,
+the same) took 3013 s and 260.9 CPU-minutes with the same time points in every simulation. The
+same benches took 156.3 CPU-minutes at `c89f14d` and 222.2 at `20b224b`. Every bench measures its
+own blocks in its own run folder. The wall time of each bench at each corner in the run at `2fbb569`, one thread a
 run beside up to eight others, taken from the times of its run folder's files, was:
 
 | Bench | tt | ss | ff | Notes |
